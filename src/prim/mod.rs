@@ -1,0 +1,13 @@
+//! Typed layout primitives. Each returns a Cell whose layout and netlist come from the same fields.
+
+pub mod mos;
+pub mod quad;
+pub mod row;
+pub mod tied_mos;
+pub mod unit_array;
+
+pub use mos::{Mos, MosKind};
+pub use quad::Quad;
+pub use row::{DeviceRow, RowSlot};
+pub use tied_mos::TiedMos;
+pub use unit_array::UnitArray;

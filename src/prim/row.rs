@@ -1,0 +1,368 @@
+//! DeviceRow: MOS devices side by side in one row, each on its own Activ island, wired as a
+//! fishbone: every source/drain column runs down on Metal1 to a Metal2 track of its net, every gate
+//! runs up from a poly bar to a Metal2 track of its net, and a tap row under the tracks ties the
+//! body. UnitArray and Quad are slot lists for this one builder, so all of them draw alike.
+//!
+//! Dummies have every terminal on the body net; their columns and gate join one Metal1 cap and run
+//! straight down to the tap.
+
+use crate::cell::{Cell, Device, Netlist};
+use crate::geom::{Rect, Transform};
+use crate::prim::mos::{Mos, MosKind};
+use crate::tech::{self, Tech};
+use std::fmt;
+
+/// Activ-to-Activ gap between neighbouring slots. Wider than Act.b (210 nm) so that a via pad on a
+/// slot's outer column stays clear of the neighbour's column by more than M1.b.
+pub const SLOT_GAP: i64 = 440;
+/// Metal2 track width and space (Mn.a 200 nm, Mn.b 210 nm): a Via1 sits inside with 55 nm to spare.
+pub const TRACK_W: i64 = 300;
+pub const TRACK_SPACE: i64 = 300;
+/// Height of a tap strip: one contact with the Activ enclosure on both sides.
+pub const TAP_H: i64 = 300;
+
+/// One device of the row.
+#[derive(Clone, Debug)]
+pub struct RowSlot {
+    pub name: String,
+    pub mos: Mos,
+    pub source: String,
+    pub drain: String,
+    pub gate: String,
+    /// What the device is for, written beside it in the netlist.
+    pub role: String,
+}
+
+impl RowSlot {
+    pub fn new(name: &str, mos: Mos, source: &str, drain: &str, gate: &str, role: &str) -> RowSlot {
+        RowSlot {
+            name: name.to_string(),
+            mos,
+            source: source.to_string(),
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            role: role.to_string(),
+        }
+    }
+
+    /// A dummy: every terminal on the body net, so it is off and keeps its neighbours' edges alike.
+    pub fn dummy(name: &str, mos: Mos, body: &str) -> RowSlot {
+        RowSlot::new(name, mos, body, body, body, "dummy, all terminals on the body")
+    }
+
+    fn is_dummy(&self, body: &str) -> bool {
+        self.source == body && self.drain == body && self.gate == body
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct DeviceRow {
+    pub kind: MosKind,
+    pub slots: Vec<RowSlot>,
+    /// Net of the body tie: the substrate net of an NMOS row, the well net of a PMOS row.
+    pub body: String,
+    /// A PMOS row's substrate net, tied by a p+ strip outside the well.
+    pub substrate: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum RowError {
+    Empty,
+    MixedKinds(String),
+    GateOnBody(String),
+    PortNotDrawn(String),
+    SubstrateOnNmosRow(String),
+}
+
+impl fmt::Display for RowError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            RowError::Empty => write!(f, "a device row needs at least one slot"),
+            RowError::MixedKinds(s) => write!(f, "slot '{s}' is not of the row's MOS kind"),
+            RowError::GateOnBody(s) => {
+                write!(f, "slot '{s}' has its gate on the body but is not a dummy; the row cannot wire that")
+            }
+            RowError::PortNotDrawn(p) => write!(f, "port '{p}' is on no track or tap of the row"),
+            RowError::SubstrateOnNmosRow(s) => {
+                write!(f, "an NMOS row's substrate is its body; a separate substrate net '{s}' cannot be tied")
+            }
+        }
+    }
+}
+
+impl std::error::Error for RowError {}
+
+/// Where a terminal column goes.
+enum Route {
+    Up,
+    Down(String),
+    Tap,
+}
+
+/// A Metal2 track: its net and rectangle (x range set once the row's width is known).
+struct Track {
+    net: String,
+    y0: i64,
+}
+
+fn push_unique(list: &mut Vec<String>, net: &str) {
+    if !list.iter().any(|n| n == net) {
+        list.push(net.to_string());
+    }
+}
+
+/// Nets in port order first, then in order of appearance.
+fn port_order(nets: Vec<String>, ports: &[String]) -> Vec<String> {
+    let mut out: Vec<String> = ports.iter().filter(|p| nets.contains(p)).cloned().collect();
+    for n in nets {
+        push_unique(&mut out, &n);
+    }
+    out
+}
+
+impl DeviceRow {
+    pub fn build(&self, name: &str, ports: &[String], tech: &Tech) -> Result<Cell, RowError> {
+        let r = &tech.rules;
+        if self.slots.is_empty() {
+            return Err(RowError::Empty);
+        }
+        if self.kind == MosKind::N {
+            if let Some(s) = &self.substrate {
+                if s != &self.body {
+                    return Err(RowError::SubstrateOnNmosRow(s.clone()));
+                }
+            }
+        }
+        for s in &self.slots {
+            if s.mos.kind != self.kind {
+                return Err(RowError::MixedKinds(s.name.clone()));
+            }
+            if s.gate == self.body && !s.is_dummy(&self.body) {
+                return Err(RowError::GateOnBody(s.name.clone()));
+            }
+        }
+        let mut cell = Cell::new(name);
+        let layouts: Vec<_> = self.slots.iter().map(|s| s.mos.draw(tech)).collect();
+
+        // Common heights: the poly bar clears every finger's end and keeps the gate's Metal1 pad
+        // M1.b away from the tops of the source/drain strips.
+        let metal_top = layouts.iter().map(|l| l.metal_top).max().unwrap();
+        let poly_top = layouts.iter().map(|l| l.poly_top).max().unwrap();
+        let low = layouts.iter().map(|l| l.poly_bottom.min(l.columns[0].metal.y0)).min().unwrap();
+        let bar_y0 = tech.grid_floor(poly_top.max(metal_top + r.m1_b + r.m1_c1 - r.cnt_d) + r.grid - 1);
+        let bar_y1 = bar_y0 + r.cnt_a + 2 * r.cnt_d;
+        let cont_y0 = bar_y0 + r.cnt_d;
+        let gate_pad = (cont_y0 - r.m1_c1, cont_y0 + r.cnt_a + r.m1_c1);
+
+        // Place the slots left to right.
+        let mut x = 0;
+        let mut placed = Vec::new();
+        for l in &layouts {
+            let t = Transform::shift(x - l.extent.x0, 0);
+            x = t.apply(&l.extent).x1 + SLOT_GAP;
+            placed.push(t);
+        }
+        let slots_x1 = x - SLOT_GAP;
+
+        let mut top_nets = Vec::new();
+        let mut bottom_nets = Vec::new();
+        let mut psd_boxes = Vec::new();
+        let mut nwell_boxes = Vec::new();
+        // (x centre of a column, route) and gate stubs (x centre, net, bottom y).
+        let mut down = Vec::new();
+        let mut to_tap = Vec::new();
+        let mut stubs = Vec::new();
+
+        for ((slot, lay), t) in self.slots.iter().zip(&layouts).zip(&placed) {
+            let dummy = slot.is_dummy(&self.body);
+            for (layer, rect) in &lay.shapes {
+                let rect = t.apply(rect);
+                if *layer == tech::PSD.drawing {
+                    psd_boxes.push(rect);
+                } else if *layer == tech::NWELL.drawing {
+                    nwell_boxes.push(rect);
+                } else {
+                    cell.add(*layer, rect);
+                }
+            }
+            // Gate: each finger up to one poly bar, a contact over each finger, one Metal1 bar.
+            let gates: Vec<Rect> = lay.gates.iter().map(|g| t.apply(g)).collect();
+            let mut conts = Vec::new();
+            for g in &gates {
+                if g.y1 < bar_y0 {
+                    cell.draw(&tech::GATPOLY, Rect::new(g.x0, g.y1, g.x1, bar_y0));
+                }
+                let cx = tech.grid_floor((g.x0 + g.x1) / 2 - r.cnt_a / 2);
+                conts.push(Rect::new(cx, cont_y0, cx + r.cnt_a, cont_y0 + r.cnt_a));
+            }
+            let mut bar = Rect::new(gates[0].x0, bar_y0, gates.last().unwrap().x1, bar_y1);
+            for c in &conts {
+                bar = bar.union(&c.grow_xy(r.cnt_d, 0));
+                cell.draw(&tech::CONT, *c);
+            }
+            cell.draw(&tech::GATPOLY, bar);
+            psd_boxes.push(bar.grow(r.psd_c));
+            let mut m1_bar = Rect::new(conts[0].x0 - r.m1_c1, gate_pad.0, conts.last().unwrap().x1 + r.m1_c1, gate_pad.1);
+
+            for col in &lay.columns {
+                let metal = t.apply(&col.metal);
+                let net = if col.index % 2 == 0 { &slot.source } else { &slot.drain };
+                let route = if dummy || *net == slot.gate {
+                    Route::Up
+                } else if *net == self.body {
+                    Route::Tap
+                } else {
+                    Route::Down(net.clone())
+                };
+                match route {
+                    Route::Up => {
+                        cell.draw(&tech::METAL1, metal.extend_to_y(gate_pad.1));
+                        m1_bar = m1_bar.union(&Rect::new(metal.x0, gate_pad.0, metal.x1, gate_pad.1));
+                        if dummy && col.index == 0 {
+                            to_tap.push(metal);
+                        }
+                    }
+                    Route::Tap => to_tap.push(metal),
+                    Route::Down(n) => {
+                        push_unique(&mut bottom_nets, &n);
+                        down.push((metal, n));
+                    }
+                }
+            }
+            cell.draw(&tech::METAL1, m1_bar);
+            if !dummy {
+                push_unique(&mut top_nets, &slot.gate);
+                let mid = &conts[conts.len() / 2];
+                stubs.push((mid.centre().x, slot.gate.clone(), m1_bar.y1));
+            }
+        }
+
+        let top_nets = port_order(top_nets, ports);
+        let bottom_nets = port_order(bottom_nets, ports);
+        // Nets with both a gate track and a drain track are joined by a riser past the last slot.
+        let risers: Vec<String> = top_nets.iter().filter(|n| bottom_nets.contains(n)).cloned().collect();
+        let pitch = TRACK_W + TRACK_SPACE;
+        let riser_x = |i: usize| slots_x1 + SLOT_GAP + i as i64 * pitch + r.v1_a / 2 + r.v1_c;
+        let row_x0 = 0;
+        let row_x1 = if risers.is_empty() { slots_x1 } else { riser_x(risers.len() - 1) + SLOT_GAP };
+
+        let top_y0 = gate_pad.1 + r.m1_b + r.v1_c1 + 100;
+        let top: Vec<Track> =
+            top_nets.iter().enumerate().map(|(i, n)| Track { net: n.clone(), y0: top_y0 + i as i64 * pitch }).collect();
+        let bottom_y1 = low - 400;
+        let bottom: Vec<Track> = bottom_nets
+            .iter()
+            .enumerate()
+            .map(|(i, n)| Track { net: n.clone(), y0: bottom_y1 - TRACK_W - i as i64 * pitch })
+            .collect();
+        let track_rect = |t: &Track| Rect::new(row_x0, t.y0, row_x1, t.y0 + TRACK_W);
+        for t in top.iter().chain(&bottom) {
+            cell.draw(&tech::METAL2, track_rect(t));
+        }
+        let find = |tracks: &[Track], net: &str| tracks.iter().find(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2);
+
+        // A Via1 with its Metal1 pad (end caps along the strip) at (x, y).
+        let via = |cell: &mut Cell, x: i64, y: i64| {
+            let v = Rect::centred(x, y, r.v1_a, r.v1_a);
+            cell.draw(&tech::VIA1, v);
+            cell.draw(&tech::METAL1, v.grow_xy(r.v1_c, r.v1_c1));
+            v.grow_xy(r.v1_c, r.v1_c1)
+        };
+        for (metal, net) in &down {
+            let y = find(&bottom, net).expect("every down net has a track");
+            let pad = via(&mut cell, metal.centre().x, y);
+            cell.draw(&tech::METAL1, metal.extend_to_y(pad.y0));
+        }
+        for (x, net, y_from) in &stubs {
+            let y = find(&top, net).expect("every gate net has a track");
+            let pad = via(&mut cell, *x, y);
+            cell.draw(&tech::METAL1, Rect::new(x - r.m1_a / 2, *y_from - r.m1_a, x + r.m1_a / 2, pad.y1));
+        }
+        for (i, net) in risers.iter().enumerate() {
+            let x = riser_x(i);
+            let lo = via(&mut cell, x, find(&bottom, net).unwrap());
+            let hi = via(&mut cell, x, find(&top, net).unwrap());
+            cell.draw(&tech::METAL1, lo.union(&hi));
+        }
+
+        // Body tap under the tracks; body columns and dummies run down into it.
+        let lowest = bottom.last().map_or(low - 400, |t| t.y0);
+        let tap_y1 = lowest - 400;
+        let tap = Rect::new(row_x0, tap_y1 - TAP_H, row_x1, tap_y1);
+        let (tap_kind, tap_net) = match self.kind {
+            MosKind::N => (MosKind::N, self.body.clone()),
+            MosKind::P => (MosKind::P, self.body.clone()),
+        };
+        draw_tap(&mut cell, tech, tap_kind, tap);
+        for metal in &to_tap {
+            cell.draw(&tech::METAL1, metal.extend_to_y(tap.centre().y));
+        }
+
+        let mut substrate_tap = None;
+        if self.kind == MosKind::P {
+            let psd = Rect::bbox(&psd_boxes).unwrap();
+            cell.draw(&tech::PSD, psd);
+            let mut well = Rect::bbox(&nwell_boxes).unwrap().union(&tap.grow(r.nw_e));
+            well = well.union(&Rect::new(row_x0 - r.nw_e, well.y0, row_x1 + r.nw_e, well.y1));
+            cell.draw(&tech::NWELL, well);
+            if let Some(sub) = &self.substrate {
+                // p+ tie outside the well, two well-edge spaces (NW.d 0.31 um) below it.
+                let y1 = well.y0 - 2 * r.nw_c;
+                let st = Rect::new(row_x0, y1 - TAP_H, row_x1, y1);
+                draw_tap(&mut cell, tech, MosKind::N, st);
+                substrate_tap = Some((sub.clone(), st));
+            }
+        }
+
+        // Ports: each labelled on its track, or on its tap.
+        for p in ports {
+            let rect = if let Some(t) = top.iter().chain(&bottom).find(|t| &t.net == p) {
+                Some((tech::METAL2, track_rect(t)))
+            } else if *p == tap_net {
+                Some((tech::METAL1, tap))
+            } else {
+                substrate_tap.as_ref().filter(|(n, _)| n == p).map(|(_, st)| (tech::METAL1, *st))
+            };
+            match rect {
+                Some((layer, rect)) => cell.pin(p, &layer, rect),
+                None => return Err(RowError::PortNotDrawn(p.clone())),
+            }
+        }
+
+        cell.netlist = Netlist {
+            ports: ports.to_vec(),
+            devices: self
+                .slots
+                .iter()
+                .map(|s| Device {
+                    name: format!("X{}", s.name),
+                    model: s.mos.kind.model(tech).to_string(),
+                    nets: vec![s.drain.clone(), s.gate.clone(), s.source.clone(), self.body.clone()],
+                    params: s.mos.spice_params(),
+                    role: s.role.clone(),
+                })
+                .collect(),
+        };
+        Ok(cell)
+    }
+}
+
+/// A tap strip: Activ with a row of contacts under Metal1 of the same outline. `for_kind` N gives
+/// a p+ substrate tie (pSD around it), P gives an n+ well tie (the caller draws the well).
+pub fn draw_tap(cell: &mut Cell, tech: &Tech, for_kind: MosKind, rect: Rect) {
+    let r = &tech.rules;
+    cell.draw(&tech::ACTIV, rect);
+    cell.draw(&tech::METAL1, rect);
+    if for_kind == MosKind::N {
+        cell.draw(&tech::PSD, rect.grow(r.psd_c1));
+    }
+    let pitch = r.cnt_a + r.cnt_b;
+    let n = (rect.width() - 2 * r.cnt_c + r.cnt_b) / pitch;
+    let used = n * r.cnt_a + (n - 1) * r.cnt_b;
+    let x0 = tech.grid_floor(rect.x0 + (rect.width() - used) / 2);
+    let y0 = rect.y0 + (rect.height() - r.cnt_a) / 2;
+    for i in 0..n {
+        let cx = x0 + i * pitch;
+        cell.draw(&tech::CONT, Rect::new(cx, y0, cx + r.cnt_a, y0 + r.cnt_a));
+    }
+}

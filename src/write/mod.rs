@@ -1,0 +1,5 @@
+//! Writers: GDS (gds21), SPICE, LEF (lef21).
+
+pub mod gds;
+pub mod lef;
+pub mod spice;
