@@ -15,6 +15,7 @@ fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
         write::gds::write(&cell, &tech, &out.join("gds").join(format!("{}.gds", cell.name)))?;
         std::fs::write(out.join("spice").join(format!("{}.spice", cell.name)), write::spice::subckt(&cell))?;
         std::fs::write(out.join("lef").join(format!("{}.lef", cell.name)), write::lef::text(&cell)?)?;
+        std::fs::write(out.join("gds").join(format!("{}.json", cell.name)), write::manifest::json(&cell))?;
         println!("built {}", cell.name);
     }
     Ok(())

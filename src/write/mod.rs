@@ -2,4 +2,5 @@
 
 pub mod gds;
 pub mod lef;
+pub mod manifest;
 pub mod spice;

@@ -1,0 +1,42 @@
+# merloom
+
+A Rust library of typed layout primitives for IHP SG13G2 that writes SPICE, GDS (gds21) and LEF
+(lef21), and the block built from it: an interpolating ring VCO whose control path is linearised by
+an unbalanced weak-inversion translinear cell, the column quantizer of an image sensor.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
+| `make test` | cargo test, pytest, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on SIGNOFF FAIL or ERROR |
+
+Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
+.spiceinit loads no OSDI model.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners, faults. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on signoff/pending |
+| cargo (rustup in /root/.rustup) | the crate and its binary `merloom build --out build` |
+| KLayout, Magic, netgen, ngspice | run by signoff; KLayout's Python module also by pytest |
+| the IHP SG13G2 kit under $PDK_ROOT | layers, rules, models |
+
+## Layout of the repository
+
+    Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
+    tests/py/                                 pytest (KLayout read-back of the written GDS)
+    tests/faults/                             deliberate test bugs, planted by signoff's fault check
+    signoff/                                  configurations, the locked limits, the open-items list
+    docs/review.md                            the project's review table
+    .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
+
+`merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
+and build/gds/CELL.json (a summary of the GDS for the read-back test) for every gallery cell.
+Nothing under build/ is committed.
+
+## State
+
+What is not built or not met yet is listed, one row each, in signoff/pending; CI prints it.
+The gallery cells and their figures: docs/primitives.md.

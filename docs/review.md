@@ -1,0 +1,48 @@
+# Review table
+
+Each finding of the plan's design review ("Design review of the merloom plan", the table and the
+lesser findings), of later reviews, and of the project's own work: its failing case, the test or
+run that covers it, and its state. A finding is open until the test or run that covers it exists
+and passes; "partly" names what exists.
+
+## Findings of the plan's design review
+
+| # | finding | failing case | test or run that covers it | state |
+|---|---|---|---|---|
+| DR-1 | the tuning rows had zero margin | v = 0.25 to 0.75 gives exactly +-10.00 % at lambda = 2/3; one lambda step gives 9.96 % | sizing report: tune at both LAM end codes (merloom:sizing:equations); tune rows at 7 corners (vco:spec:tune_up, tune_down) | open: not built yet |
+| DR-2 | Fig. 3 in bulk MOS does not cancel n | diodes driven at their sources, Q5 at its gates: x/(1-x) = lambda (v/(1-v))^(1/n), 3 to 6 points off | the quad is drawn gate-coupled, PMOS in one n-well: cargo test `quad_devices_share_one_body_and_are_gate_coupled`; LVS of cell quad (signoff/primitives.toml). The transfer figure needs the quad bench (primitives:spec:quad_transfer) | partly: topology drawn and LVS-clean; transfer bench open |
+| DR-3 | the control gain followed the constant-gm bias | I' R_D moves 1.86 times from -40 C to 125 C; lin_err 0.91 % at -40 C | cal bench at ss_hot and ss_cold; sizing report prints the v span at every corner | open: not built yet |
+| DR-4 | the FC trim could not hold +-1 % | a 2 % step leaves 1.00 % residual; binary segments give 2.35 % at code 0 | centre row at 7 corners; a [[goal]] keeps the FC code off the end codes; sizing report | open: not built yet |
+| DR-5 | the Verilog-A model had no code inputs | FC one code away moves f by about 1.7 % | va_model row | open: not built yet |
+| DR-6 | the jitter bench could not read gm on the extracted netlist | devices are renumbered after extraction | jitter stretch row; a hand calculation for one stage | open: not built yet |
+| DR-7 | start-up was never tested | a beta multiplier stuck at zero passes every row started from an initial condition | startup row; fault startup_removed | open: not built yet |
+| DR-8 | the calibration had no behaviour at a trim-range end | lambda = 1: curvature -1.01 % at all 16 codes, no sign change | pytest of cal at both range ends and a missing measure; lambda_one fails spec:linearity | open: not built yet |
+| DR-9 | CI missed 60 minutes on 2 cores | 62 calibrations of 25 windows: 78 to 129 min on 2 cores | benchmark of cal CPU-s per sample; whole-CI benchmark pinned to 2 cores | open: not built yet |
+| DR-10 | 0.05 % frequency accuracy was too loose | one lambda code moves curvature by 0.074 % | second-method frequency check to 0.01 % on the extracted netlist | open: not built yet |
+| DR-11 | Fig. 3 had no headroom at 1.08 V | Q3 from the rail leaves Q5 -0.08 to +0.10 V across drain and source | quad bench headroom figures at every corner, held by [[goal]]s | open: not built yet (comes with the quad bench) |
+
+## Lesser findings of the plan's design review
+
+| finding | test or run that covers it | state |
+|---|---|---|
+| the least-squares figure was misstated (0.62 %, not 0.49 %) | the sizing tests' hand calculations | open: not built yet |
+| a search on the curvature's sign alone can stop one code off | cal pytest | open: not built yet |
+| LVS and extraction on IHP are Magic and netgen inside signoff | every gallery cell passes signoff's lvs and pex (run 1 below) | closed |
+| a lone MOS fails LU.b: the gallery MOS carries a tie, the XOR compares the bare Mos cell | gallery cells mos_n, mos_p, mos_n_min, mos_p_min pass drc with their tie (run 1); `Mos` draws the bare device, `TiedMos` adds tie and gate contact; the XOR check comes with merloom:primitive:mos_xor | partly: tie drawn; XOR open |
+| the machine's default PDK is sky130A | the Makefile and .ci/run export PDK=ihp-sg13g2 | closed |
+| cal_worst was a thin catch; replaced by cal_fc_sense | fault cal_fc_sense | open: not built yet |
+| the area budget summed to exactly 0.015 mm2 | area row | open: not built yet |
+| power estimate 100 to 250 uA | supply_current row | open: not built yet |
+
+## Findings of the project's own work
+
+| # | finding | failing case | test or run that covers it | state |
+|---|---|---|---|---|
+| P-1 | the quad's substrate tie is invisible to LVS | the quad is PMOS only, so VSS carries no device on either side; a quad drawn without its p+ tie matches in LVS | fault quad_substrate_tie_removed fails drc only through Pin.e (the VSS pin left with no Metal1 under it). A generator that dropped the tie and its pin together would fail the build (a port with no pin), not a check | open: a weak catch, listed |
+| P-2 | a missing well tie must fail | quad drawn without its n+ well tie | fault quad_well_tie_removed fails lvs:quad (the PMOS bodies on a net of their own) and drc (LU.a) | closed |
+
+## Runs named above
+
+| run | command | result |
+|---|---|---|
+| run 1 | `signoff run signoff/primitives.toml` on this commit's views | see docs/primitives.md |
