@@ -34,6 +34,15 @@ and passes; "partly" names what exists.
 | the area budget summed to exactly 0.015 mm2 | area row | open: not built yet |
 | power estimate 100 to 250 uA | supply_current row | open: not built yet |
 
+## Cases of the second review of the plan
+
+Cases filed from a second reading of the plan and the specification. Each was run as the shortest
+simulation that shows it.
+
+| # | case | failing case | test or run that covers it | state |
+|---|---|---|---|---|
+| R2-1 | a plain degenerated pair cannot give Q3 gm R_D >= 10 and the tuning span together | at v = 0.5 +- 0.32 over +-0.15 V: gm R_D 4.49, gms R_D 5.10, odd end-line error 0.26 % of centre at tt 27 C; 0.21 to 0.34 % over ss -40 C and 125 C. lambda trims curvature, not this odd error. A boosted follower gives 0.013 to 0.028 % at tt and ss 125 C, but the simple form runs out of headroom at ss -40 C, 1.08 V (1.21 %) | study runs P1 to P5 and B1 to B4 (docs/study/q3_degenerated_pair.md, decks benches/study/); the rule is in the description of merloom:vco:schematic in signoff/pending; the cal bench's linearity row at 7 corners will cover the built Q3 | the case holds; not built yet, listed |
+
 ## Findings of the project's own work
 
 | # | finding | failing case | test or run that covers it | state |
