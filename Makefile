@@ -13,9 +13,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views rust test cargo-test pytest signoff clean
+.PHONY: all deps tools venv views rust size test test-sizing cargo-test pytest signoff clean
 
-all: deps views
+all: deps views size
 
 deps: tools venv
 
@@ -27,7 +27,9 @@ tools:
 
 venv: $(PY)
 
-$(PY): python/requirements.txt
+# Made once; `make clean` remakes it after python/requirements.txt changes. No timestamp rule, so a
+# copy of the project (signoff's faults) keeps its venv.
+$(PY):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
 	touch $(PY)
@@ -38,11 +40,20 @@ rust:
 views: rust
 	$(MERLOOM) build --out build
 
+# The sizing report (use case 1): eqns. 2, 8, 9 and 11, the trim tables, the FC range.
+size: rust
+	$(MERLOOM) size
+
 cargo-test:
 	cargo test --quiet
 
-pytest: venv views
+pytest: venv views rust
 	PYTHONPATH=python $(PY) -m pytest -q tests/py
+
+# The sizing equations alone: the command of the lambda_swap fault.
+test-sizing: venv rust
+	cargo test --quiet sizing
+	PYTHONPATH=python $(PY) -m pytest -q tests/py/test_sizing_sympy.py
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all that fails is pending) exits 0.
 signoff: views

@@ -1,10 +1,14 @@
-//! merloom's command line: `merloom build --out DIR [--kit NAME]`.
+//! merloom's command line.
+//!
+//!     merloom build --out DIR [--kit ihp-sg13g2]     every gallery view into DIR
+//!     merloom size [--json] [--t-min NS --t-int NS] [--span V]   the sizing report
 
-use merloom::{gallery, tech::Tech, write};
+use merloom::{gallery, sizing, tech::Tech, write};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: merloom build --out DIR [--kit ihp-sg13g2]";
+const USAGE: &str = "usage: merloom build --out DIR [--kit ihp-sg13g2]
+       merloom size [--json] [--t-min NS --t-int NS] [--span HALF_SPAN_OF_V]";
 
 fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
     let tech = Tech::for_kit(kit)?;
@@ -21,39 +25,57 @@ fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
     Ok(())
 }
 
+fn number(flag: &str, value: Option<&String>) -> Result<f64, String> {
+    let v = value.ok_or_else(|| format!("{flag} needs a number"))?;
+    v.parse::<f64>().map_err(|_| format!("{flag}: '{v}' is not a number"))
+}
+
+fn run(args: &[String]) -> Result<(), Box<dyn std::error::Error>> {
+    let Some(cmd) = args.first() else { return Err(USAGE.into()) };
+    let mut it = args[1..].iter();
+    match cmd.as_str() {
+        "build" => {
+            let (mut out, mut kit) = (None, merloom::tech::KIT_NAME.to_string());
+            while let Some(a) = it.next() {
+                match a.as_str() {
+                    "--out" => out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
+                    "--kit" => kit = it.next().ok_or("--kit needs a name")?.clone(),
+                    other => return Err(format!("unknown argument '{other}'\n{USAGE}").into()),
+                }
+            }
+            build(&out.ok_or(USAGE)?, &kit)
+        }
+        "size" => {
+            let mut inputs = sizing::SizingInputs::design();
+            let (mut json, mut t_min, mut t_int) = (false, None, None);
+            while let Some(a) = it.next() {
+                match a.as_str() {
+                    "--json" => json = true,
+                    "--t-min" => t_min = Some(number(a, it.next())?),
+                    "--t-int" => t_int = Some(number(a, it.next())?),
+                    "--span" => inputs.half_span = number(a, it.next())?,
+                    other => return Err(format!("unknown argument '{other}'\n{USAGE}").into()),
+                }
+            }
+            match (t_min, t_int) {
+                (Some(m), Some(i)) => (inputs.t_min_ns, inputs.t_int_ns) = (m, i),
+                (None, None) => {}
+                _ => return Err("--t-min and --t-int go together".into()),
+            }
+            let r = sizing::report(&inputs)?;
+            print!("{}", if json { r.json() } else { r.text() });
+            Ok(())
+        }
+        other => Err(format!("unknown command '{other}'\n{USAGE}").into()),
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let mut out = None;
-    let mut kit = merloom::tech::KIT_NAME.to_string();
-    let mut cmd = None;
-    let mut it = args.iter();
-    while let Some(a) = it.next() {
-        match a.as_str() {
-            "--out" => out = it.next().map(PathBuf::from),
-            "--kit" => match it.next() {
-                Some(k) => kit = k.clone(),
-                None => {
-                    eprintln!("merloom: --kit needs a name\n{USAGE}");
-                    return ExitCode::from(2);
-                }
-            },
-            "build" if cmd.is_none() => cmd = Some("build"),
-            other => {
-                eprintln!("merloom: unknown argument '{other}'\n{USAGE}");
-                return ExitCode::from(2);
-            }
-        }
-    }
-    match (cmd, out) {
-        (Some("build"), Some(out)) => match build(&out, &kit) {
-            Ok(()) => ExitCode::SUCCESS,
-            Err(e) => {
-                eprintln!("merloom: {e}");
-                ExitCode::from(2)
-            }
-        },
-        _ => {
-            eprintln!("{USAGE}");
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("merloom: {e}");
             ExitCode::from(2)
         }
     }

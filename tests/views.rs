@@ -192,7 +192,6 @@ fn zero_or_negative_sizes_are_clear_errors() {
 
 #[test]
 fn validation_refuses_off_grid_shapes_and_unpinned_ports() {
-    let tech = Tech::sg13g2();
     let mut c = Cell::new("c");
     c.draw(&tech::METAL1, Rect::new(0, 0, 200, 5));
     assert!(c.validate(5).is_ok(), "on grid");

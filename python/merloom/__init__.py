@@ -1,0 +1,1 @@
+"""merloom's own checks and figure arithmetic (the crate draws; this package measures)."""

@@ -1,0 +1,512 @@
+//! Sizing of the interpolating ring VCO from "Interpolating ring VCO with V-to-f linearity
+//! compensation" (J.A. McNeill): eqns. 2, 8, 9 and 11, the two trim tables, and the sizing report.
+//!
+//! Every function refuses inputs outside its domain with an error, never a silent value: a NaN or
+//! an out-of-range v would otherwise flow into a trim table unseen.
+
+use std::fmt;
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum SizingError {
+    NotFinite(&'static str, f64),
+    /// t_min <= 0: the ring has no minimum delay.
+    TMinNotPositive(f64),
+    /// t_int < 0: the interpolation cannot shorten the delay below t_min.
+    TIntNegative(f64),
+    /// v and x are fractions of a current: 0 to 1.
+    FractionOutOfRange(&'static str, f64),
+    LambdaNotPositive(f64),
+    CodeOutOfRange(u32),
+    /// A sweep needs at least three points for an end line with an inner point.
+    TooFewPoints(usize),
+}
+
+impl fmt::Display for SizingError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            SizingError::NotFinite(what, v) => write!(f, "{what} = {v} is not a finite number"),
+            SizingError::TMinNotPositive(v) => write!(f, "t_min = {v} must be positive"),
+            SizingError::TIntNegative(v) => write!(f, "t_int = {v} must not be negative"),
+            SizingError::FractionOutOfRange(what, v) => write!(f, "{what} = {v} is outside 0..1"),
+            SizingError::LambdaNotPositive(v) => write!(f, "lambda = {v} must be positive"),
+            SizingError::CodeOutOfRange(c) => write!(f, "trim code {c} is outside 0..15"),
+            SizingError::TooFewPoints(n) => write!(f, "{n} points are too few for an end-line figure"),
+        }
+    }
+}
+
+impl std::error::Error for SizingError {}
+
+type Result<T> = std::result::Result<T, SizingError>;
+
+fn finite(what: &'static str, v: f64) -> Result<f64> {
+    if v.is_finite() { Ok(v) } else { Err(SizingError::NotFinite(what, v)) }
+}
+
+fn delays(t_min: f64, t_int: f64) -> Result<()> {
+    finite("t_min", t_min)?;
+    finite("t_int", t_int)?;
+    if t_min <= 0.0 {
+        return Err(SizingError::TMinNotPositive(t_min));
+    }
+    if t_int < 0.0 {
+        return Err(SizingError::TIntNegative(t_int));
+    }
+    Ok(())
+}
+
+fn fraction(what: &'static str, v: f64) -> Result<f64> {
+    finite(what, v)?;
+    if !(0.0..=1.0).contains(&v) {
+        return Err(SizingError::FractionOutOfRange(what, v));
+    }
+    Ok(v)
+}
+
+fn positive_lambda(lambda: f64) -> Result<f64> {
+    finite("lambda", lambda)?;
+    if lambda <= 0.0 {
+        return Err(SizingError::LambdaNotPositive(lambda));
+    }
+    Ok(lambda)
+}
+
+/// Eqn. 2: f = 1 / (2 (t_min + x t_int)).
+pub fn f_of_x(t_min: f64, t_int: f64, x: f64) -> Result<f64> {
+    delays(t_min, t_int)?;
+    let x = fraction("x", x)?;
+    Ok(1.0 / (2.0 * (t_min + x * t_int)))
+}
+
+/// Eqn. 8: x = lambda v / (1 + (lambda - 1) v), the translinear cell's output fraction.
+pub fn x_of_v(lambda: f64, v: f64) -> Result<f64> {
+    let lambda = positive_lambda(lambda)?;
+    let v = fraction("v", v)?;
+    Ok(lambda * v / (1.0 + (lambda - 1.0) * v))
+}
+
+/// Eqn. 11: the lambda that makes f linear in v.
+pub fn lambda_opt(t_min: f64, t_int: f64) -> Result<f64> {
+    delays(t_min, t_int)?;
+    Ok(t_min / (t_min + t_int))
+}
+
+/// Eqn. 9: f(v) = (1 + (lambda - 1) v) / (2 (t_min + [(lambda - 1) t_min + lambda t_int] v)).
+/// Written as the paper writes it, not as eqn. 8 put into eqn. 2, so that the sympy test that
+/// builds it from eqns. 2 and 8 checks this line.
+pub fn f_of_v(t_min: f64, t_int: f64, lambda: f64, v: f64) -> Result<f64> {
+    delays(t_min, t_int)?;
+    let lambda = positive_lambda(lambda)?;
+    let v = fraction("v", v)?;
+    let bracket = (lambda - 1.0) * t_min + lambda * t_int;
+    Ok((1.0 + (lambda - 1.0) * v) / (2.0 * (t_min + bracket * v)))
+}
+
+/// The specification's figures of one sweep (signoff/vco.limits.toml, header): the end line joins
+/// the first and last points; f_centre is the middle point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SweepFigures {
+    pub f_centre: f64,
+    pub lin_err_pct: f64,
+    pub tune_up_pct: f64,
+    pub tune_down_pct: f64,
+}
+
+/// Figures of f at evenly spaced control points (an odd count, so the centre is a point).
+pub fn sweep_figures(f: &[f64]) -> Result<SweepFigures> {
+    let n = f.len();
+    if n < 3 || n % 2 == 0 {
+        return Err(SizingError::TooFewPoints(n));
+    }
+    for &v in f {
+        finite("f", v)?;
+    }
+    let (first, last) = (f[0], f[n - 1]);
+    let centre = f[n / 2];
+    let mut worst: f64 = 0.0;
+    for (i, &fi) in f.iter().enumerate() {
+        let line = first + (last - first) * i as f64 / (n - 1) as f64;
+        worst = worst.max((fi - line).abs());
+    }
+    Ok(SweepFigures {
+        f_centre: centre,
+        lin_err_pct: 100.0 * worst / centre,
+        tune_up_pct: 100.0 * (first.max(last) - centre) / centre,
+        tune_down_pct: 100.0 * (centre - first.min(last)) / centre,
+    })
+}
+
+/// Nine points of v over 0.5 +- half_span (the control window mapped onto v), and their figures.
+pub fn window_figures(t_min: f64, t_int: f64, lambda: f64, half_span: f64) -> Result<SweepFigures> {
+    let half_span = fraction("v half span", half_span)?;
+    if half_span > 0.5 {
+        return Err(SizingError::FractionOutOfRange("v half span", half_span));
+    }
+    let f: Result<Vec<f64>> = (0..9)
+        .map(|i| f_of_v(t_min, t_int, lambda, 0.5 - half_span + 2.0 * half_span * i as f64 / 8.0))
+        .collect();
+    sweep_figures(&f?)
+}
+
+/// The lambda trim: the output pair's A side has fixed units plus binary-weighted switched segments
+/// of unit devices (1, 2, 4, 8 units); the B side is fixed. An off segment still carries
+/// `off_leak` of an on unit's current, and that counts in lambda.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LambdaTrim {
+    pub fixed_a: u32,
+    pub b: u32,
+    pub segments: [u32; 4],
+    pub off_leak: f64,
+}
+
+impl LambdaTrim {
+    /// 26 fixed A units and 50 B units: one unit is a lambda step of 0.02 (architecture, section 2),
+    /// and the 16 codes span 0.52 to 0.82 around the 2/3 of eqn. 11. The leak is the plan's 1.4 %
+    /// for a PMOS segment off by gate to source, an upper estimate until the schematic measures it
+    /// with the gate on the rail.
+    pub fn design() -> LambdaTrim {
+        LambdaTrim { fixed_a: 26, b: 50, segments: [1, 2, 4, 8], off_leak: 0.014 }
+    }
+
+    pub fn lambda(&self, code: u32) -> Result<f64> {
+        if code > 15 {
+            return Err(SizingError::CodeOutOfRange(code));
+        }
+        let (mut on, mut off) = (0u32, 0u32);
+        for (bit, units) in self.segments.iter().enumerate() {
+            if code >> bit & 1 == 1 { on += units } else { off += units }
+        }
+        positive_lambda((self.fixed_a as f64 + on as f64 + self.off_leak * off as f64) / self.b as f64)
+    }
+
+    /// The code whose lambda lies nearest the target.
+    pub fn nearest_code(&self, target: f64) -> Result<u32> {
+        let mut best = (0, f64::INFINITY);
+        for code in 0..16 {
+            let d = (self.lambda(code)? - target).abs();
+            if d < best.1 {
+                best = (code, d);
+            }
+        }
+        Ok(best.0)
+    }
+}
+
+/// The centre trim: 16 codes in equal-percent steps of the stage current (DR-4).
+#[derive(Debug, Clone, PartialEq)]
+pub struct CentreTrim {
+    /// Frequency ratio of one code to the next, 1.017 for a 1.7 % step.
+    pub step_ratio: f64,
+}
+
+impl CentreTrim {
+    pub fn design() -> CentreTrim {
+        CentreTrim { step_ratio: 1.017 }
+    }
+
+    /// f(code) / f(0).
+    pub fn ratio(&self, code: u32) -> Result<f64> {
+        if code > 15 {
+            return Err(SizingError::CodeOutOfRange(code));
+        }
+        Ok(finite("FC step ratio", self.step_ratio)?.powi(code as i32))
+    }
+
+    pub fn range(&self) -> Result<f64> {
+        self.ratio(15)
+    }
+}
+
+/// The spread of f over the seven corners that the FC range must cover, rppd alone: 286 ohm/sq
+/// (+2.0 % by TC) at ss_hot to 234 ohm/sq (-1.0 %) at ff_cold (architecture, section 2).
+/// An estimate until the schematic step measures the spread.
+pub fn rppd_corner_spread() -> f64 {
+    (286.0 * 1.02) / (234.0 * 0.99)
+}
+
+/// Design inputs of the report.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SizingInputs {
+    pub t_min_ns: f64,
+    pub t_int_ns: f64,
+    /// Half the v span over the control window: 0.32 targets +-12.5 % at tt (DR-1).
+    pub half_span: f64,
+}
+
+impl SizingInputs {
+    /// t_min = 2 t_int (the paper's design, lambda = 2/3), with f(v = 0.5) = 155 MHz by eqn. 12.
+    pub fn design() -> SizingInputs {
+        let ratio = 0.5; // t_int / t_min
+        let f_centre = 155e6;
+        let t_min = (1.0 - 0.5 * ratio / (1.0 + ratio)) / (2.0 * f_centre);
+        SizingInputs { t_min_ns: t_min * 1e9, t_int_ns: ratio * t_min * 1e9, half_span: 0.32 }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct LamRow {
+    pub code: u32,
+    pub lambda: f64,
+    pub figures: SweepFigures,
+}
+
+#[derive(Debug, Clone)]
+pub struct SizingReport {
+    pub inputs: SizingInputs,
+    pub lambda_opt: f64,
+    pub f_centre_mhz: f64,
+    pub lam_rows: Vec<LamRow>,
+    pub lam_nominal: u32,
+    /// End-line error at lambda_opt + 0.01, over the design span and over v = 0.25..0.75.
+    pub lin_err_per_0p01: f64,
+    pub lin_err_per_0p01_quarter: f64,
+    pub fc_ratios: Vec<f64>,
+    pub fc_step_pct: f64,
+    pub fc_range: f64,
+    pub spread_estimate: f64,
+}
+
+pub fn report(inputs: &SizingInputs) -> Result<SizingReport> {
+    let (tm, ti) = (inputs.t_min_ns * 1e-9, inputs.t_int_ns * 1e-9);
+    let lopt = lambda_opt(tm, ti)?;
+    let lam = LambdaTrim::design();
+    let mut lam_rows = Vec::new();
+    for code in 0..16 {
+        let l = lam.lambda(code)?;
+        lam_rows.push(LamRow { code, lambda: l, figures: window_figures(tm, ti, l, inputs.half_span)? });
+    }
+    let fc = CentreTrim::design();
+    let fc_ratios: Result<Vec<f64>> = (0..16).map(|c| fc.ratio(c)).collect();
+    Ok(SizingReport {
+        inputs: inputs.clone(),
+        lambda_opt: lopt,
+        f_centre_mhz: f_of_v(tm, ti, lopt, 0.5)? / 1e6,
+        lam_nominal: lam.nearest_code(lopt)?,
+        lam_rows,
+        lin_err_per_0p01: window_figures(tm, ti, lopt + 0.01, inputs.half_span)?.lin_err_pct,
+        lin_err_per_0p01_quarter: window_figures(tm, ti, lopt + 0.01, 0.25)?.lin_err_pct,
+        fc_ratios: fc_ratios?,
+        fc_step_pct: 100.0 * (fc.step_ratio - 1.0),
+        fc_range: fc.range()?,
+        spread_estimate: rppd_corner_spread(),
+    })
+}
+
+impl SizingReport {
+    pub fn text(&self) -> String {
+        let i = &self.inputs;
+        let mut s = String::new();
+        s.push_str("merloom sizing report: eqns. 2, 8, 9 and 11 of \"Interpolating ring VCO with V-to-f linearity compensation\"\n");
+        s.push_str(&format!("t_min {:.4} ns, t_int {:.4} ns: lambda (eqn. 11) {:.4}\n", i.t_min_ns, i.t_int_ns, self.lambda_opt));
+        s.push_str(&format!("f at v = 0.5 and lambda {:.4}: {:.2} MHz\n", self.lambda_opt, self.f_centre_mhz));
+        s.push_str(&format!("v over the control window: 0.5 +- {:.2} (9 points)\n\n", i.half_span));
+        s.push_str("| LAM code | lambda | tune_up % | tune_down % | lin_err % of centre |\n|---|---|---|---|---|\n");
+        for r in &self.lam_rows {
+            let mark = if r.code == self.lam_nominal { " (nominal)" } else { "" };
+            s.push_str(&format!(
+                "| {}{} | {:.4} | {:.2} | {:.2} | {:.3} |\n",
+                r.code, mark, r.lambda, r.figures.tune_up_pct, r.figures.tune_down_pct, r.figures.lin_err_pct
+            ));
+        }
+        s.push_str(&format!(
+            "\nend-line error for 0.01 of lambda error: {:.3} % of centre over 0.5 +- {:.2}; {:.3} % over v = 0.25..0.75\n",
+            self.lin_err_per_0p01, i.half_span, self.lin_err_per_0p01_quarter
+        ));
+        s.push_str(&format!(
+            "FC trim: 16 codes, step {:.1} %, range {:.3}; seven-corner spread of f from rppd alone {:.3} (an estimate until the schematic step measures it); range over spread {:.3}\n",
+            self.fc_step_pct, self.fc_range, self.spread_estimate, self.fc_range / self.spread_estimate
+        ));
+        s
+    }
+
+    pub fn json(&self) -> String {
+        let i = &self.inputs;
+        let lam: Vec<String> = self
+            .lam_rows
+            .iter()
+            .map(|r| {
+                format!(
+                    "{{\"code\": {}, \"lambda\": {:e}, \"tune_up_pct\": {:e}, \"tune_down_pct\": {:e}, \"lin_err_pct\": {:e}}}",
+                    r.code, r.lambda, r.figures.tune_up_pct, r.figures.tune_down_pct, r.figures.lin_err_pct
+                )
+            })
+            .collect();
+        let fc: Vec<String> = self.fc_ratios.iter().map(|r| format!("{r:e}")).collect();
+        format!(
+            "{{\"t_min_ns\": {:e}, \"t_int_ns\": {:e}, \"v_half_span\": {:e}, \"lambda_opt\": {:e}, \"f_centre_mhz\": {:e}, \
+\"lam_codes\": [{}], \"lam_nominal_code\": {}, \"lin_err_pct_per_0p01_lambda\": {:e}, \"fc_ratios\": [{}], \
+\"fc_step_pct\": {:e}, \"fc_range\": {:e}, \"corner_spread_estimate\": {:e}, \"grid\": [{}]}}\n",
+            i.t_min_ns, i.t_int_ns, i.half_span, self.lambda_opt, self.f_centre_mhz, lam.join(", "), self.lam_nominal,
+            self.lin_err_per_0p01, fc.join(", "), self.fc_step_pct, self.fc_range, self.spread_estimate,
+            grid().join(", ")
+        )
+    }
+}
+
+/// A fixed grid of (t_min, t_int, lambda, v) with eqn. 8's x and eqn. 9's f, for the sympy test.
+fn grid() -> Vec<String> {
+    let mut out = Vec::new();
+    for (tm, ti) in [(2.0, 1.0), (1.0, 2.0), (3.0, 0.5), (1.0, 0.0)] {
+        let lo = lambda_opt(tm, ti).expect("grid delays are legal");
+        for lambda in [lo, lo + 1e-3, lo - 1e-3, 1.0, 0.63] {
+            for k in 0..=20 {
+                let v = k as f64 / 20.0;
+                let x = x_of_v(lambda, v).expect("grid lambda and v are legal");
+                let f = f_of_v(tm, ti, lambda, v).expect("grid point is legal");
+                out.push(format!(
+                    "{{\"t_min\": {tm:e}, \"t_int\": {ti:e}, \"lambda\": {lambda:e}, \"v\": {v:e}, \"x\": {x:e}, \"f\": {f:e}}}"
+                ));
+            }
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn eqn11_lambda_two_thirds_and_x_at_half() {
+        let l = lambda_opt(2.0, 1.0).unwrap();
+        assert!((l - 2.0 / 3.0).abs() < 1e-15, "eqn. 11 lambda = t_min / (t_min + t_int): got {l}");
+        let x = x_of_v(l, 0.5).unwrap();
+        assert!((x - 0.4).abs() < 1e-15, "eqn. 8 at v = 0.5: got {x}");
+    }
+
+    #[test]
+    fn eqn11_lambda_in_both_orders() {
+        // Hand calculation: t_min = 2, t_int = 1 gives 2/3; swapped, 1/3.
+        let a = lambda_opt(2.0, 1.0).unwrap();
+        let b = lambda_opt(1.0, 2.0).unwrap();
+        assert!((a - 2.0 / 3.0).abs() < 1e-15, "eqn. 11 lambda with t_min 2, t_int 1: got {a}");
+        assert!((b - 1.0 / 3.0).abs() < 1e-15, "eqn. 11 lambda with t_min 1, t_int 2: got {b}");
+    }
+
+    #[test]
+    fn f_is_linear_in_v_at_lambda_opt() {
+        let (tm, ti) = (2.0, 1.0);
+        let l = lambda_opt(tm, ti).unwrap();
+        let f: Vec<f64> = (0..=100).map(|k| f_of_v(tm, ti, l, k as f64 / 100.0).unwrap()).collect();
+        let scale = f.iter().cloned().fold(0.0, f64::max);
+        for k in 1..100 {
+            let d2 = f[k + 1] - 2.0 * f[k] + f[k - 1];
+            assert!(d2.abs() <= 1e-12 * scale, "eqn. 11 lambda: second difference {d2} at point {k}");
+        }
+        // One step away the curvature is plain: the same test must see it.
+        let g: Vec<f64> = (0..=100).map(|k| f_of_v(tm, ti, l + 0.02, k as f64 / 100.0).unwrap()).collect();
+        assert!((g[51] - 2.0 * g[50] + g[49]).abs() > 1e-8 * scale);
+    }
+
+    #[test]
+    fn eqn9_equals_eqn8_in_eqn2() {
+        for &l in &[0.5, 2.0 / 3.0, 1.0, 1.3] {
+            for k in 0..=10 {
+                let v = k as f64 / 10.0;
+                let a = f_of_v(2.0, 1.0, l, v).unwrap();
+                let b = f_of_x(2.0, 1.0, x_of_v(l, v).unwrap()).unwrap();
+                assert!((a - b).abs() < 1e-14 * a);
+            }
+        }
+    }
+
+    #[test]
+    fn hand_calculation_lambda_one_is_1_01_pct() {
+        // lambda = 1 (x = v), v = 0.25..0.75, t_min = 2 t_int: 1.0101 % of centre (architecture,
+        // section 1). At v = 0.5 the end line is (1/4.5 + 1/5.5)/4 against 1/5: 1/99 of centre.
+        let fig = window_figures(2.0, 1.0, 1.0, 0.25).unwrap();
+        assert!((fig.lin_err_pct - 100.0 / 99.0).abs() < 1e-9, "got {}", fig.lin_err_pct);
+    }
+
+    #[test]
+    fn hand_calculation_lambda_error_of_0_01_is_0_037_pct() {
+        let l = lambda_opt(2.0, 1.0).unwrap();
+        let fig = window_figures(2.0, 1.0, l + 0.01, 0.25).unwrap();
+        assert!((fig.lin_err_pct - 0.037).abs() < 0.0005, "got {}", fig.lin_err_pct);
+        let fig = window_figures(2.0, 1.0, l - 0.01, 0.25).unwrap();
+        assert!((fig.lin_err_pct - 0.038).abs() < 0.0005, "got {}", fig.lin_err_pct);
+    }
+
+    #[test]
+    fn tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span() {
+        let l = lambda_opt(2.0, 1.0).unwrap();
+        let a = window_figures(2.0, 1.0, l, 0.25).unwrap();
+        assert!((a.tune_up_pct - 10.0).abs() < 1e-9 && (a.tune_down_pct - 10.0).abs() < 1e-9);
+        let b = window_figures(2.0, 1.0, l, 0.32).unwrap();
+        assert!((b.tune_up_pct - 12.8).abs() < 1e-9 && (b.tune_down_pct - 12.8).abs() < 1e-9);
+    }
+
+    #[test]
+    fn domain_errors() {
+        assert_eq!(lambda_opt(0.0, 1.0), Err(SizingError::TMinNotPositive(0.0)));
+        assert_eq!(lambda_opt(-1.0, 1.0), Err(SizingError::TMinNotPositive(-1.0)));
+        assert_eq!(lambda_opt(1.0, -0.1), Err(SizingError::TIntNegative(-0.1)));
+        assert!(lambda_opt(1.0, 0.0).is_ok(), "t_int = 0 is legal: no interpolation");
+        assert!(matches!(lambda_opt(f64::NAN, 1.0), Err(SizingError::NotFinite(..))));
+        assert_eq!(x_of_v(0.0, 0.5), Err(SizingError::LambdaNotPositive(0.0)));
+        assert_eq!(x_of_v(-0.5, 0.5), Err(SizingError::LambdaNotPositive(-0.5)));
+        assert_eq!(x_of_v(0.5, 1.0 + 1e-9), Err(SizingError::FractionOutOfRange("v", 1.0 + 1e-9)));
+        assert_eq!(x_of_v(0.5, -1e-9), Err(SizingError::FractionOutOfRange("v", -1e-9)));
+        assert!(x_of_v(0.5, 1.0).is_ok() && x_of_v(0.5, 0.0).is_ok());
+        assert!(matches!(x_of_v(0.5, f64::NAN), Err(SizingError::NotFinite(..))));
+        assert!(matches!(f_of_v(2.0, 1.0, f64::NAN, 0.5), Err(SizingError::NotFinite(..))));
+        assert!(matches!(f_of_x(2.0, 1.0, 1.5), Err(SizingError::FractionOutOfRange(..))));
+        assert!(matches!(sweep_figures(&[1.0, 2.0]), Err(SizingError::TooFewPoints(2))));
+        assert!(matches!(sweep_figures(&[1.0, f64::NAN, 2.0]), Err(SizingError::NotFinite(..))));
+    }
+
+    #[test]
+    fn sweep_worst_point_first_or_last_and_tune_in_both_senses() {
+        let base = [100.0, 101.0, 102.0, 103.0, 104.0, 105.0, 106.0, 107.0, 108.0];
+        let mut early = base;
+        early[1] += 0.3;
+        let mut late = base;
+        late[7] -= 0.3;
+        let e = sweep_figures(&early).unwrap();
+        let l = sweep_figures(&late).unwrap();
+        assert!((e.lin_err_pct - 0.3 / 104.0 * 100.0).abs() < 1e-12);
+        assert!((l.lin_err_pct - 0.3 / 104.0 * 100.0).abs() < 1e-12);
+        let mut falling = base;
+        falling.reverse();
+        let (up, down) = (sweep_figures(&base).unwrap(), sweep_figures(&falling).unwrap());
+        assert_eq!(up.tune_up_pct, down.tune_up_pct);
+        assert_eq!(up.tune_down_pct, down.tune_down_pct);
+        assert!((up.tune_up_pct - 400.0 / 104.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn lambda_trim_table() {
+        let t = LambdaTrim::design();
+        // Code 0: 26 units plus 15 units at 1.4 % leak, over 50.
+        assert!((t.lambda(0).unwrap() - (26.0 + 0.21) / 50.0).abs() < 1e-12);
+        assert!((t.lambda(15).unwrap() - 41.0 / 50.0).abs() < 1e-12);
+        for c in 1..16 {
+            let step = t.lambda(c).unwrap() - t.lambda(c - 1).unwrap();
+            assert!(step > 0.0 && step <= 0.0201, "code {c}: step {step}");
+        }
+        assert_eq!(t.lambda(16), Err(SizingError::CodeOutOfRange(16)));
+        assert_eq!(t.nearest_code(2.0 / 3.0).unwrap(), 7);
+    }
+
+    #[test]
+    fn centre_trim_table() {
+        let t = CentreTrim::design();
+        assert!((t.range().unwrap() - 1.017f64.powi(15)).abs() < 1e-12);
+        assert!((t.range().unwrap() - 1.288).abs() < 0.001, "architecture: 1.017^15 = 1.288");
+        for c in 1..16 {
+            let step = t.ratio(c).unwrap() / t.ratio(c - 1).unwrap();
+            assert!((step - 1.017).abs() < 1e-12, "equal-percent steps of at most 1.7 % (DR-4)");
+        }
+        assert_eq!(t.ratio(16), Err(SizingError::CodeOutOfRange(16)));
+        assert!((rppd_corner_spread() - 1.259).abs() < 0.001, "architecture: rppd alone spans 1.259");
+    }
+
+    #[test]
+    fn design_report_centres_on_155_mhz() {
+        let r = report(&SizingInputs::design()).unwrap();
+        assert!((r.f_centre_mhz - 155.0).abs() < 1e-9);
+        assert!((r.lambda_opt - 2.0 / 3.0).abs() < 1e-12, "eqn. 11 lambda = t_min / (t_min + t_int)");
+        assert_eq!(r.lam_rows.len(), 16);
+        assert!(r.text().contains("(nominal)"));
+    }
+}

@@ -9,6 +9,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 | command | what it does |
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
+| `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
 | `make test` | cargo test, pytest, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
@@ -26,7 +27,8 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
-    tests/py/                                 pytest (KLayout read-back of the written GDS)
+    python/merloom/                           figure arithmetic of the specification (figures.py)
+    tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
     docs/review.md                            the project's review table

@@ -9,10 +9,10 @@ and passes; "partly" names what exists.
 
 | # | finding | failing case | test or run that covers it | state |
 |---|---|---|---|---|
-| DR-1 | the tuning rows had zero margin | v = 0.25 to 0.75 gives exactly +-10.00 % at lambda = 2/3; one lambda step gives 9.96 % | sizing report: tune at both LAM end codes (merloom:sizing:equations); tune rows at 7 corners (vco:spec:tune_up, tune_down) | open: not built yet |
+| DR-1 | the tuning rows had zero margin | v = 0.25 to 0.75 gives exactly +-10.00 % at lambda = 2/3; one lambda step gives 9.96 % | cargo test `tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span` (10.00 % and 12.80 %); run 2: at v = 0.5 +- 0.32 the sizing report gives tune_up / tune_down 11.45 / 13.34 % at LAM code 0 (lambda 0.524), 12.76 / 12.82 % at the nominal code 7 (0.662), 13.84 / 12.13 % at code 15 (0.820). The tune rows at 7 corners (vco:spec:tune_up, tune_down) are open | partly: sizing done; corner rows open |
 | DR-2 | Fig. 3 in bulk MOS does not cancel n | diodes driven at their sources, Q5 at its gates: x/(1-x) = lambda (v/(1-v))^(1/n), 3 to 6 points off | the quad is drawn gate-coupled, PMOS in one n-well: cargo test `quad_devices_share_one_body_and_are_gate_coupled`; LVS of cell quad (signoff/primitives.toml). The transfer figure needs the quad bench (primitives:spec:quad_transfer) | partly: topology drawn and LVS-clean; transfer bench open |
 | DR-3 | the control gain followed the constant-gm bias | I' R_D moves 1.86 times from -40 C to 125 C; lin_err 0.91 % at -40 C | cal bench at ss_hot and ss_cold; sizing report prints the v span at every corner | open: not built yet |
-| DR-4 | the FC trim could not hold +-1 % | a 2 % step leaves 1.00 % residual; binary segments give 2.35 % at code 0 | centre row at 7 corners; a [[goal]] keeps the FC code off the end codes; sizing report | open: not built yet |
+| DR-4 | the FC trim could not hold +-1 % | a 2 % step leaves 1.00 % residual; binary segments give 2.35 % at code 0 | cargo test `centre_trim_table` (16 codes in 1.7 % equal-percent steps, range 1.288); run 2 prints the range against the rppd-alone spread 1.259, an estimate until the schematic measures the seven-corner spread. The centre row at 7 corners and the FC-code [[goal]] are open | partly: trim table done; corner rows open |
 | DR-5 | the Verilog-A model had no code inputs | FC one code away moves f by about 1.7 % | va_model row | open: not built yet |
 | DR-6 | the jitter bench could not read gm on the extracted netlist | devices are renumbered after extraction | jitter stretch row; a hand calculation for one stage | open: not built yet |
 | DR-7 | start-up was never tested | a beta multiplier stuck at zero passes every row started from an initial condition | startup row; fault startup_removed | open: not built yet |
@@ -25,7 +25,7 @@ and passes; "partly" names what exists.
 
 | finding | test or run that covers it | state |
 |---|---|---|
-| the least-squares figure was misstated (0.62 %, not 0.49 %) | the sizing tests' hand calculations | open: not built yet |
+| the least-squares figure was misstated (0.62 %, not 0.49 %) | pytest `test_least_squares_reading_is_0_62_pct_against_1_01_end_line` (0.617 % against 1.010 %) | closed |
 | a search on the curvature's sign alone can stop one code off | cal pytest | open: not built yet |
 | LVS and extraction on IHP are Magic and netgen inside signoff | every gallery cell passes signoff's lvs and pex (run 1 below) | closed |
 | a lone MOS fails LU.b: the gallery MOS carries a tie, the XOR compares the bare Mos cell | gallery cells mos_n, mos_p, mos_n_min, mos_p_min pass drc with their tie (run 1); `Mos` draws the bare device, `TiedMos` adds tie and gate contact; the XOR check comes with merloom:primitive:mos_xor | partly: tie drawn; XOR open |
@@ -55,3 +55,4 @@ simulation that shows it.
 | run | command | result |
 |---|---|---|
 | run 1 | `signoff run signoff/primitives.toml` on this commit's views | see docs/primitives.md |
+| run 2 | `merloom size` (`make size`), design inputs t_min 2.6882 ns, t_int 1.3441 ns, v = 0.5 +- 0.32 | lambda 0.6667 (eqn. 11); 155.00 MHz at v = 0.5; nominal LAM code 7 (lambda 0.662, 0.027 % of centre); 0.01 of lambda error: 0.061 % over the design span, 0.037 % over v = 0.25..0.75 |
