@@ -13,9 +13,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views rust size test test-sizing cargo-test pytest signoff clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard signoff clean
 
-all: deps views size
+all: deps views bare size
 
 deps: tools venv
 
@@ -40,6 +40,10 @@ rust:
 views: rust
 	$(MERLOOM) build --out build
 
+# merloom's bare Mos cells of the XOR case list; the kit's PCell is made only inside the check.
+bare: rust
+	$(MERLOOM) bare --cases tests/cases/mos_xor.csv --out build/bare
+
 # The sizing report (use case 1): eqns. 2, 8, 9 and 11, the trim tables, the FC range.
 size: rust
 	$(MERLOOM) size
@@ -47,7 +51,7 @@ size: rust
 cargo-test:
 	cargo test --quiet
 
-pytest: venv views rust
+pytest: venv views bare rust
 	PYTHONPATH=python $(PY) -m pytest -q tests/py
 
 # The sizing equations alone: the command of the lambda_swap fault.
@@ -55,12 +59,22 @@ test-sizing: venv rust
 	cargo test --quiet sizing
 	PYTHONPATH=python $(PY) -m pytest -q tests/py/test_sizing_sympy.py
 
+# The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, and the tap rings of
+# every cell in signoff/guarded.txt. Each exits non-zero on a difference or on anything it cannot read.
+check: check-xor check-guard
+
+check-xor: venv bare
+	PYTHONPATH=python $(PY) -m merloom.xor --cases tests/cases/mos_xor.csv --gds build/bare
+
+check-guard: venv views
+	PYTHONPATH=python $(PY) -m merloom.guard --list signoff/guarded.txt --gds build/gds
+
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all that fails is pending) exits 0.
 signoff: views
 	signoff run signoff/primitives.toml
 	signoff run signoff/vco.toml
 
-test: deps views cargo-test pytest signoff
+test: deps views cargo-test pytest check signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 //! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
 
 use crate::cell::Cell;
-use crate::prim::{Mos, MosKind, Quad, TiedMos, UnitArray};
+use crate::prim::{GuardedPair, Mos, MosKind, Quad, TiedMos, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -34,5 +34,72 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         TiedMos { mos: mos(MosKind::P, 150, 130, 1)? }.build("mos_p_min", tech)?,
         gallery_array().build("array_n", tech)?,
         gallery_quad().build("quad", tech)?,
+        GuardedPair { unit: mos(MosKind::N, 2000, 500, 2)? }.build("guard_p", tech)?,
+        GuardedPair { unit: mos(MosKind::P, 2000, 500, 2)? }.build("guard_n", tech)?,
     ])
+}
+
+/// One line of the XOR case list (tests/cases/mos_xor.csv): name,kind,w,l,ng with lengths in the
+/// PCell's string form.
+pub fn xor_cases(text: &str) -> Result<Vec<(String, Mos)>, String> {
+    use crate::prim::mos::parse_um;
+    let mut out = Vec::new();
+    for (i, line) in text.lines().enumerate() {
+        let line = line.split('#').next().unwrap().trim();
+        if line.is_empty() {
+            continue;
+        }
+        let f: Vec<&str> = line.split(',').map(|s| s.trim()).collect();
+        let [name, kind, w, l, ng] = f[..] else {
+            return Err(format!("line {}: expected name,kind,w,l,ng, got '{line}'", i + 1));
+        };
+        let kind = match kind {
+            "N" => MosKind::N,
+            "P" => MosKind::P,
+            other => return Err(format!("line {}: kind '{other}' is not N or P", i + 1)),
+        };
+        let ng: i64 = ng.parse().map_err(|_| format!("line {}: ng '{ng}' is not a whole number", i + 1))?;
+        let w = parse_um(w).map_err(|e| format!("line {}: {e}", i + 1))?;
+        let l = parse_um(l).map_err(|e| format!("line {}: {e}", i + 1))?;
+        let mos = Mos::new(kind, w, l, ng).map_err(|e| format!("line {}: {e}", i + 1))?;
+        if !crate::cell::valid_name(name) {
+            return Err(format!("line {}: '{name}' is not a valid cell name", i + 1));
+        }
+        out.push((name.to_string(), mos));
+    }
+    if out.is_empty() {
+        return Err("the case list is empty".to_string());
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn xor_case_list_parses_the_pcell_strings() {
+        let cases = xor_cases("# comment\nn_min,N,0.15u,0.13u,1\np_ng2, P, 2u, 0.5u, 2 # trailing\n").unwrap();
+        assert_eq!(cases.len(), 2);
+        assert_eq!(cases[0].0, "n_min");
+        assert_eq!((cases[0].1.w, cases[0].1.l, cases[0].1.ng), (150, 130, 1));
+        assert_eq!((cases[1].1.kind, cases[1].1.w, cases[1].1.ng), (MosKind::P, 2000, 2));
+    }
+
+    #[test]
+    fn garbled_xor_case_lists_fail_with_their_line() {
+        for (text, message) in [
+            ("", "empty"),
+            ("# only a comment\n", "empty"),
+            ("n,N,1u,0.5u\n", "line 1: expected name,kind,w,l,ng"),
+            ("ok,N,1u,0.5u,1\nn,X,1u,0.5u,1\n", "line 2: kind 'X'"),
+            ("n,N,1u,0.5u,two\n", "ng 'two'"),
+            ("n,N,1,0.5u,1\n", "no 'u'"),
+            ("n,N,1u,0.5u,0\n", "line 1"),
+            ("bad name,N,1u,0.5u,1\n", "not a valid cell name"),
+        ] {
+            let err = xor_cases(text).unwrap_err();
+            assert!(err.contains(message), "{text:?}: {err}");
+        }
+    }
 }

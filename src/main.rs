@@ -1,6 +1,7 @@
 //! merloom's command line.
 //!
 //!     merloom build --out DIR [--kit ihp-sg13g2]     every gallery view into DIR
+//!     merloom bare --cases CSV --out DIR            bare Mos cells of the XOR case list
 //!     merloom size [--json] [--t-min NS --t-int NS] [--span V]   the sizing report
 
 use merloom::{gallery, sizing, tech::Tech, write};
@@ -8,6 +9,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: merloom build --out DIR [--kit ihp-sg13g2]
+       merloom bare --cases CSV --out DIR
        merloom size [--json] [--t-min NS --t-int NS] [--span HALF_SPAN_OF_V]";
 
 fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
@@ -44,6 +46,24 @@ fn run(args: &[String]) -> Result<(), Box<dyn std::error::Error>> {
                 }
             }
             build(&out.ok_or(USAGE)?, &kit)
+        }
+        "bare" => {
+            let (mut cases, mut out) = (None, None);
+            while let Some(a) = it.next() {
+                match a.as_str() {
+                    "--cases" => cases = Some(PathBuf::from(it.next().ok_or("--cases needs a file")?)),
+                    "--out" => out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
+                    other => return Err(format!("unknown argument '{other}'\n{USAGE}").into()),
+                }
+            }
+            let (cases, out) = (cases.ok_or(USAGE)?, out.ok_or(USAGE)?);
+            let text = std::fs::read_to_string(&cases).map_err(|e| format!("{}: {e}", cases.display()))?;
+            let tech = Tech::sg13g2();
+            std::fs::create_dir_all(&out)?;
+            for (name, mos) in gallery::xor_cases(&text).map_err(|e| format!("{}: {e}", cases.display()))? {
+                write::gds::write(&mos.bare_cell(&name, &tech), &tech, &out.join(format!("{name}.gds")))?;
+            }
+            Ok(())
         }
         "size" => {
             let mut inputs = sizing::SizingInputs::design();

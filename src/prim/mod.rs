@@ -1,11 +1,15 @@
 //! Typed layout primitives. Each returns a Cell whose layout and netlist come from the same fields.
 
+pub mod guard_ring;
+pub mod guarded_pair;
 pub mod mos;
 pub mod quad;
 pub mod row;
 pub mod tied_mos;
 pub mod unit_array;
 
+pub use guard_ring::{GuardRing, TapKind};
+pub use guarded_pair::GuardedPair;
 pub use mos::{Mos, MosKind};
 pub use quad::Quad;
 pub use row::{DeviceRow, RowSlot};

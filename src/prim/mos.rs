@@ -4,6 +4,7 @@
 //! The bare device has no gate contact and no tie, as the PCell has none: the row that places it
 //! adds both (DeviceRow), because a lone device fails LU.b and its gate must reach a wire.
 
+use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::tech::{self, Tech};
 use std::fmt;
@@ -213,6 +214,17 @@ impl Mos {
     }
 }
 
+impl Mos {
+    /// The bare device as a cell of its own: what the XOR check holds to the kit's PCell.
+    pub fn bare_cell(&self, name: &str, tech: &Tech) -> Cell {
+        let mut cell = Cell::new(name);
+        for (layer, rect) in self.draw(tech).shapes {
+            cell.add(layer, rect);
+        }
+        cell
+    }
+}
+
 /// The y of each contact of one S/D column over a head of height `h`, spread as the kit's
 /// contactArray spreads them: first and last at the Activ enclosure, the rest evenly between,
 /// each floored to the grid.
@@ -236,6 +248,21 @@ fn contact_column_ys(tech: &Tech, h: i64) -> Vec<i64> {
         .collect()
 }
 
+/// The kit PCell's length form to nm: "0.15u" -> 150, "2u" -> 2000, "2" -> 2000 (um without a
+/// suffix). A length that is no whole nm, or not a number, is an error.
+pub fn parse_um(text: &str) -> Result<i64, String> {
+    let t = text.trim();
+    // The PCell reads a bare "2" as 2 m, so a length without its 'u' would draw two different
+    // devices on the two sides of the XOR; it is refused instead.
+    let body = t.strip_suffix('u').ok_or_else(|| format!("'{text}' has no 'u': write lengths as the PCell takes them, such as 0.15u"))?;
+    let value: f64 = body.parse().map_err(|_| format!("'{text}' is not a length in um"))?;
+    let nm = value * 1000.0;
+    if !nm.is_finite() || (nm - nm.round()).abs() > 1e-6 {
+        return Err(format!("'{text}' is not a whole number of nm"));
+    }
+    Ok(nm.round() as i64)
+}
+
 /// nm to the kit's SPICE length form: 2000 -> "2u", 150 -> "0.15u".
 pub fn um(nm: i64) -> String {
     let whole = nm / 1000;
@@ -251,6 +278,18 @@ pub fn um(nm: i64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn pcell_lengths() {
+        assert_eq!(parse_um("0.15u"), Ok(150));
+        assert_eq!(parse_um("2u"), Ok(2000));
+        assert_eq!(parse_um("1.01u"), Ok(1010));
+        assert!(parse_um("2x").is_err());
+        assert!(parse_um("0.0001u").is_err());
+        assert!(parse_um("2").unwrap_err().contains("no 'u'"));
+        assert!(parse_um("2uu").is_err());
+        assert!(parse_um("").is_err());
+    }
 
     #[test]
     fn spice_lengths() {

@@ -153,7 +153,7 @@ impl Quad {
             *k += 1;
         }
         slots.push(RowSlot::dummy("DUM_R", self.unit, "NW"));
-        Ok(DeviceRow { kind: MosKind::P, slots, body: "NW".to_string(), substrate: Some("VSS".to_string()) })
+        Ok(DeviceRow { kind: MosKind::P, slots, body: "NW".to_string(), substrate: Some("VSS".to_string()), guard: true })
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, QuadError> {

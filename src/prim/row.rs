@@ -8,6 +8,7 @@
 
 use crate::cell::{Cell, Device, Netlist};
 use crate::geom::{Rect, Transform};
+use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::mos::{Mos, MosKind};
 use crate::tech::{self, Tech};
 use std::fmt;
@@ -20,6 +21,9 @@ pub const TRACK_W: i64 = 300;
 pub const TRACK_SPACE: i64 = 300;
 /// Height of a tap strip: one contact with the Activ enclosure on both sides.
 pub const TAP_H: i64 = 300;
+/// Space from the row's outermost Activ to a guard ring's inner edge: more than Act.b, and clear
+/// of a PMOS row's pSD (180 nm past its Activ) by more than the n+ tap's pSD space.
+pub const RING_CLEARANCE: i64 = 600;
 
 /// One device of the row.
 #[derive(Clone, Debug)]
@@ -61,8 +65,11 @@ pub struct DeviceRow {
     pub slots: Vec<RowSlot>,
     /// Net of the body tie: the substrate net of an NMOS row, the well net of a PMOS row.
     pub body: String,
-    /// A PMOS row's substrate net, tied by a p+ strip outside the well.
+    /// A PMOS row's substrate net, tied by a p+ strip (or ring) outside the well.
     pub substrate: Option<String>,
+    /// Tie the body with a closed guard ring instead of a strip; a PMOS row's substrate tie
+    /// becomes a p+ ring around the well.
+    pub guard: bool,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -285,32 +292,43 @@ impl DeviceRow {
             cell.draw(&tech::METAL1, lo.union(&hi));
         }
 
-        // Body tap under the tracks; body columns and dummies run down into it.
+        // Body tie under the tracks: a strip, or with `guard` a ring whose bottom side is that strip.
+        // Body columns and dummies run down into it.
         let lowest = bottom.last().map_or(low - 400, |t| t.y0);
         let tap_y1 = lowest - 400;
-        let tap = Rect::new(row_x0, tap_y1 - TAP_H, row_x1, tap_y1);
-        let (tap_kind, tap_net) = match self.kind {
-            MosKind::N => (MosKind::N, self.body.clone()),
-            MosKind::P => (MosKind::P, self.body.clone()),
+        let body_kind = match self.kind {
+            MosKind::N => TapKind::P,
+            MosKind::P => TapKind::N,
         };
-        draw_tap(&mut cell, tech, tap_kind, tap);
+        let body_tie = if self.guard {
+            let top_edge = top.last().map_or(gate_pad.1, |t| t.y0 + TRACK_W) + 400;
+            let around = Rect::new(row_x0 - RING_CLEARANCE, tap_y1, row_x1 + RING_CLEARANCE, top_edge);
+            Tie::Ring(GuardRing { tap: body_kind, around, width: TAP_H })
+        } else {
+            Tie::Strip(body_kind, Rect::new(row_x0, tap_y1 - TAP_H, row_x1, tap_y1))
+        };
+        body_tie.draw(&mut cell, tech);
         for metal in &to_tap {
-            cell.draw(&tech::METAL1, metal.extend_to_y(tap.centre().y));
+            cell.draw(&tech::METAL1, metal.extend_to_y(body_tie.label().centre().y));
         }
 
-        let mut substrate_tap = None;
+        let mut substrate_tie = None;
         if self.kind == MosKind::P {
             let psd = Rect::bbox(&psd_boxes).unwrap();
             cell.draw(&tech::PSD, psd);
-            let mut well = Rect::bbox(&nwell_boxes).unwrap().union(&tap.grow(r.nw_e));
+            let mut well = Rect::bbox(&nwell_boxes).unwrap().union(&body_tie.outer().grow(r.nw_e));
             well = well.union(&Rect::new(row_x0 - r.nw_e, well.y0, row_x1 + r.nw_e, well.y1));
             cell.draw(&tech::NWELL, well);
             if let Some(sub) = &self.substrate {
-                // p+ tie outside the well, two well-edge spaces (NW.d 0.31 um) below it.
-                let y1 = well.y0 - 2 * r.nw_c;
-                let st = Rect::new(row_x0, y1 - TAP_H, row_x1, y1);
-                draw_tap(&mut cell, tech, MosKind::N, st);
-                substrate_tap = Some((sub.clone(), st));
+                // p+ tie outside the well, two well-edge spaces (NW.d 0.31 um) away from it.
+                let tie = if self.guard {
+                    Tie::Ring(GuardRing { tap: TapKind::P, around: well.grow(2 * r.nw_c), width: TAP_H })
+                } else {
+                    let y1 = well.y0 - 2 * r.nw_c;
+                    Tie::Strip(TapKind::P, Rect::new(row_x0, y1 - TAP_H, row_x1, y1))
+                };
+                tie.draw(&mut cell, tech);
+                substrate_tie = Some((sub.clone(), tie.label()));
             }
         }
 
@@ -318,10 +336,10 @@ impl DeviceRow {
         for p in ports {
             let rect = if let Some(t) = top.iter().chain(&bottom).find(|t| &t.net == p) {
                 Some((tech::METAL2, track_rect(t)))
-            } else if *p == tap_net {
-                Some((tech::METAL1, tap))
+            } else if *p == self.body {
+                Some((tech::METAL1, body_tie.label()))
             } else {
-                substrate_tap.as_ref().filter(|(n, _)| n == p).map(|(_, st)| (tech::METAL1, *st))
+                substrate_tie.as_ref().filter(|(n, _)| n == p).map(|(_, st)| (tech::METAL1, *st))
             };
             match rect {
                 Some((layer, rect)) => cell.pin(p, &layer, rect),
@@ -347,13 +365,45 @@ impl DeviceRow {
     }
 }
 
-/// A tap strip: Activ with a row of contacts under Metal1 of the same outline. `for_kind` N gives
-/// a p+ substrate tie (pSD around it), P gives an n+ well tie (the caller draws the well).
-pub fn draw_tap(cell: &mut Cell, tech: &Tech, for_kind: MosKind, rect: Rect) {
+/// A body or substrate tie: a strip, or a guard ring.
+enum Tie {
+    Strip(TapKind, Rect),
+    Ring(GuardRing),
+}
+
+impl Tie {
+    fn draw(&self, cell: &mut Cell, tech: &Tech) {
+        match self {
+            Tie::Strip(kind, rect) => draw_tap(cell, tech, *kind, *rect),
+            Tie::Ring(ring) => {
+                ring.draw(cell, tech);
+            }
+        }
+    }
+
+    /// Where the tie's port is labelled: the strip, or the ring's bottom side.
+    fn label(&self) -> Rect {
+        match self {
+            Tie::Strip(_, rect) => *rect,
+            Tie::Ring(ring) => ring.sides().bottom,
+        }
+    }
+
+    fn outer(&self) -> Rect {
+        match self {
+            Tie::Strip(_, rect) => *rect,
+            Tie::Ring(ring) => ring.sides().outer,
+        }
+    }
+}
+
+/// A tap strip: Activ with a row of contacts under Metal1 of the same outline. A P tap is a p+
+/// substrate tie (pSD around it); an N tap is an n+ well tie (the caller draws the well).
+pub fn draw_tap(cell: &mut Cell, tech: &Tech, kind: TapKind, rect: Rect) {
     let r = &tech.rules;
     cell.draw(&tech::ACTIV, rect);
     cell.draw(&tech::METAL1, rect);
-    if for_kind == MosKind::N {
+    if kind == TapKind::P {
         cell.draw(&tech::PSD, rect.grow(r.psd_c1));
     }
     let pitch = r.cnt_a + r.cnt_b;

@@ -29,6 +29,7 @@ impl TiedMos {
             slots: vec![RowSlot::new("M1", self.mos, "S", "D", "G", "the device")],
             body: self.body().to_string(),
             substrate: None,
+            guard: false,
         };
         row.build(name, &self.ports(), tech)
     }

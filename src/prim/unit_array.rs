@@ -57,7 +57,7 @@ impl UnitArray {
             ));
         }
         slots.push(RowSlot::dummy("DUM_R", self.unit, body));
-        DeviceRow { kind: self.unit.kind, slots, body: body.to_string(), substrate: None }
+        DeviceRow { kind: self.unit.kind, slots, body: body.to_string(), substrate: None, guard: false }
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, RowError> {

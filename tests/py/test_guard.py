@@ -1,0 +1,164 @@
+"""The guard-ring check of python/merloom/guard.py on small layouts drawn here.
+
+The base layout: a 6 um x 6 um ring of Activ 0.3 um wide, Cont 0.16 um squares on its centre line
+at a 0.34 um pitch, Metal1 over the ring, around one transistor (Activ 1.0 um x 0.6 um, GatPoly
+0.13 um crossing it). ptap: pSD 0.03 um past the ring, no NWell. ntap: NWell over everything,
+pSD over the PMOS only.
+"""
+import pathlib
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+import merloom
+from merloom.guard import GuardError, check_cell, main, read_list
+
+OUTER, WIDTH, PITCH = 6000, 300, 340  # nm
+
+
+def box_region(*boxes):
+    return db.Region([db.Box(*b) for b in boxes])
+
+
+def cont_centres(skip=()):
+    """Contact centres on the ring's centre line, every side, corners included."""
+    mid, far = WIDTH // 2, OUTER - WIDTH // 2
+    stops = list(range(mid, far + 1, PITCH)) + [far]
+    points = {p for t in stops for p in ((mid, t), (far, t), (t, mid), (t, far))}
+    return sorted(p for p in points if p not in skip)
+
+
+def draw(path, name, kind="ptap", cut=None, psd=True, conts=True, skip=(), metal_hole=None,
+         device_dx=0):
+    ring = box_region((0, 0, OUTER, OUTER)) - box_region((WIDTH, WIDTH, OUTER - WIDTH, OUTER - WIDTH))
+    metal = ring.dup()
+    if metal_hole:
+        metal -= box_region(metal_hole)
+    if cut:
+        ring -= box_region(cut)
+    device = box_region((2500 + device_dx, 2700, 3500 + device_dx, 3300))
+    layers = {
+        (1, 0): ring + device,
+        (5, 0): box_region((2935 + device_dx, 2520, 3065 + device_dx, 3480)),
+        (6, 0): box_region(*((x - 80, y - 80, x + 80, y + 80) for x, y in cont_centres(skip))) if conts else db.Region(),
+        (8, 0): metal,
+    }
+    if kind == "ptap":
+        layers[(14, 0)] = ring.sized(30) if psd else db.Region()
+    else:
+        layers[(31, 0)] = box_region((-1000, -1000, OUTER + 1000, OUTER + 1000))
+        layers[(14, 0)] = device.sized(180)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for (number, datatype), region in layers.items():
+        cell.shapes(layout.layer(number, datatype)).insert(region)
+    layout.write(str(path / f"{name}.gds"))
+
+
+def reasons(tmp_path, kind="ptap", **options):
+    draw(tmp_path, "c", kind=kind, **options)
+    [(_, found)] = check_cell(tmp_path, "c", [kind])
+    return found
+
+
+def test_closed_ptap_ring_passes(tmp_path):
+    assert reasons(tmp_path) == []
+
+
+def test_ntap_ring_in_nwell_passes(tmp_path):
+    assert reasons(tmp_path, kind="ntap") == []
+
+
+def test_ntap_cell_has_no_ptap_ring(tmp_path):
+    # The PMOS diffusion is under pSD inside NWell: it is not a ptap.
+    draw(tmp_path, "c", kind="ntap")
+    [(_, found)] = check_cell(tmp_path, "c", ["ptap"])
+    assert found == ["no ring of that kind"]
+
+
+def test_5nm_gap_opens_the_ring(tmp_path):
+    assert reasons(tmp_path, cut=(OUTER - WIDTH, 3000, OUTER, 3005)) == ["ring open (no hole)"]
+
+
+def test_missing_side_opens_the_ring(tmp_path):
+    assert reasons(tmp_path, cut=(OUTER - WIDTH, 0, OUTER, OUTER)) == ["ring open (no hole)"]
+
+
+def test_gate_outside_the_ring_fails(tmp_path):
+    assert reasons(tmp_path, device_dx=5000) == ["gate at (8.000, 3.000) um outside the ring"]
+
+
+def test_ring_without_cont_fails_on_every_side(tmp_path):
+    found = reasons(tmp_path, conts=False)
+    assert found == [f"no Cont along the {side} side" for side in ("left", "bottom", "right", "top")]
+
+
+def test_one_missing_cont_is_a_coarse_step(tmp_path):
+    # Two pitches of 0.34 um = 0.68 um: room for the contact that is left out.
+    found = reasons(tmp_path, skip={(150, 150 + 8 * PITCH)})
+    assert found == ["Cont step of 0.680 um along the left side (bound: below 0.68 um)"]
+
+
+def test_metal1_missing_over_the_left_side(tmp_path):
+    assert reasons(tmp_path, metal_hole=(0, 0, WIDTH, OUTER)) == ["Metal1 missing over 1.8000 um2 of the ring"]
+
+
+def test_ring_without_psd_is_no_ptap(tmp_path):
+    assert reasons(tmp_path, psd=False) == ["no ring of that kind"]
+
+
+def test_missing_cell_file_fails(tmp_path):
+    [(_, found)] = check_cell(tmp_path, "absent", ["ptap"])
+    assert found[0].startswith("no GDS at")
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "bad.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03garbage that is no GDS stream")
+    [(_, found)] = check_cell(tmp_path, "bad", ["ptap"])
+    assert "not a readable GDS" in found[0]
+    (tmp_path / "text.gds").write_text("quad ptap\n")
+    [(_, found)] = check_cell(tmp_path, "text", ["ptap"])
+    assert "not a GDS stream" in found[0]
+
+
+def test_gds_without_top_cell_fails(tmp_path):
+    db.Layout().write(str(tmp_path / "empty.gds"))
+    [(_, found)] = check_cell(tmp_path, "empty", ["ptap"])
+    assert found[0].endswith("no top cell")
+
+
+@pytest.mark.parametrize("text", ["quad\n", "quad ptap nwell\n", "quad ptap ptap\n", "a ptap\na ntap\n", "# none\n"])
+def test_bad_list_lines_fail(text):
+    with pytest.raises(GuardError):
+        read_list(text)
+
+
+def test_list_with_comments_parses():
+    assert read_list("# cells\nquad ntap ptap  # both\n\nguard_p ptap\n") == [
+        ("quad", ["ntap", "ptap"]),
+        ("guard_p", ["ptap"]),
+    ]
+
+
+def test_command_line_reports_each_ring_and_exits_nonzero(tmp_path, capsys):
+    draw(tmp_path, "good")
+    draw(tmp_path, "open", cut=(OUTER - WIDTH, 3000, OUTER, 3005))
+    (tmp_path / "list.txt").write_text("good ptap\nopen ptap\n")
+    assert main(["--list", str(tmp_path / "list.txt"), "--gds", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "good ptap PASS",
+        "open ptap FAIL: ring open (no hole)",
+        "guard: 2 rings, 1 fail",
+    ]
+
+
+def test_module_runs_and_a_missing_list_is_an_error(tmp_path):
+    run = subprocess.run(
+        [sys.executable, "-m", "merloom.guard", "--list", str(tmp_path / "none.txt"), "--gds", str(tmp_path)],
+        capture_output=True, text=True, env={"PYTHONPATH": str(pathlib.Path(merloom.__file__).parents[1])},
+    )
+    assert run.returncode == 2
+    assert "no list at" in run.stderr

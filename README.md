@@ -10,7 +10,8 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
 | `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
-| `make test` | cargo test, pytest, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on SIGNOFF FAIL or ERROR |
+| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), and the guard rings of the cells in signoff/guarded.txt (`check-guard`) |
+| `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
 .spiceinit loads no OSDI model.
@@ -27,8 +28,9 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
-    python/merloom/                           figure arithmetic of the specification (figures.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
+    tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
     docs/review.md                            the project's review table
@@ -36,6 +38,8 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
 and build/gds/CELL.json (a summary of the GDS for the read-back test) for every gallery cell.
+`merloom bare --cases tests/cases/mos_xor.csv --out build/bare` (`make bare`) writes the bare Mos
+cell of each XOR case.
 Nothing under build/ is committed.
 
 ## State

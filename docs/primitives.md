@@ -3,29 +3,33 @@
 The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`),
 DRC- and LVS-clean alone.
 
-Run 1: `signoff run signoff/primitives.toml` from `make test` in `.ci/run`, on a fresh clone of commit
-603349a (2026-12-24). Verdict: SIGNOFF OPEN; lock, drc, lvs, pex and faults pass; the one open item is
-primitives:spec:quad_transfer (no quad bench yet).
+Run 3: `signoff run signoff/primitives.toml` on the views of the issue-4 commit (2026-12-24, 56 s wall on
+8 cores). Verdict: SIGNOFF OPEN; lock, drc, lvs, pex (8 of 8 cells) and faults (5 of 5) pass; the one open
+item is primitives:spec:quad_transfer (no quad bench yet). Run 1 (commit 603349a) gave the same verdict on
+the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties became rings.
 
-| cell | generator | devices | ports | area (um2, run 1) | drc | lvs | pex |
+| cell | generator | devices | ports | area (um2, run 3) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
 | mos_p | TiedMos | sg13_lv_pmos w 4 um, l 0.5 um, ng 4 | D G S NW | 20.024 | pass | pass | pass |
 | mos_n_min | TiedMos | sg13_lv_nmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S VSS | 3.241 | pass | pass | pass |
 | mos_p_min | TiedMos | sg13_lv_pmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S NW | 5.5056 | pass | pass | pass |
 | array_n | UnitArray | 8 units sg13_lv_nmos w 1 um, l 0.5 um + 2 dummies; gates and sources strapped | G S D0..D7 VSS | 134.47 | pass | pass | pass |
-| quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies | G4A G4B S4 S5 D5A D5B NW VSS | 228.64 | pass | pass | pass |
+| quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
+| guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
+| guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
 
 ## How a row is drawn
 
 | part | how | why |
 |---|---|---|
-| device | `Mos`: the layers of the kit's SG13_dev PCell for the same (w, l, ng) | the XOR check (merloom:primitive:mos_xor, pending) holds the two equal |
+| device | `Mos`: the layers of the kit's SG13_dev PCell for the same (w, l, ng) | the XOR check (`make check-xor`) holds the two equal on 14 cases |
 | gate | fingers joined by a poly bar above the Activ, one contact a finger, one Metal1 bar | the bare PCell has no gate contact |
 | wiring | each source/drain column runs down on Metal1 to a Metal2 track of its net; each gate runs up to a Metal2 track | one builder (`DeviceRow`) for every row; ports are labelled on their tracks |
 | dummies | every terminal on the body net, joined above the device and run down into the tap | an off device at each row end; netgen drops it as shorted |
-| body tie | a tap strip under the tracks (p+ for NMOS, n+ in the well for PMOS) | LU.a and LU.b: no device farther than 20 um from a tie |
-| quad substrate | a p+ strip under the n-well, labelled VSS | the n-well's junction has a defined substrate |
+| body tie | unguarded row (array_n): a tap strip under the tracks; guarded row (quad, guard_p, guard_n): a closed `GuardRing` of the body's tap around the devices | LU.a and LU.b: no device farther than 20 um from a tie; a ring also collects carriers on every side |
+| quad substrate | a closed p+ ring outside the n-well, 0.6 um clear of it, labelled VSS | the n-well's junction has a defined substrate on every side |
+| ring corners | four sides that overlap at the corners; the side contact rows stop a contact space short of the top and bottom rows | one Activ and one Metal1 loop, DRC-clean at each corner (drc, run 3) |
 
 ## Quad placement
 
@@ -36,10 +40,36 @@ of the unit counts (cargo test `quad_netlist_has_its_unit_counts`).
 
 ## Faults
 
-| fault | patch | must fail | run 1 |
+| fault | patch | must fail | run 3 |
 |---|---|---|---|
 | quad_substrate_tie_removed | the quad's p+ substrate tie not drawn; its VSS pin left in place | drc:quad (Pin.e) | caught |
 | quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught |
+| guard_removed | the quad drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
+| guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
+| xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
 
 The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
-LVS cannot see a missing p+ tie (docs/review.md, P-1).
+LVS cannot see a missing p+ tie (docs/review.md, P-1). The guard check is a second catch: without its p+
+ring the quad prints "quad ptap FAIL" (fault guard_removed, which takes both rings away).
+
+## Drawing checks (use case 2)
+
+Run 4: `make check` on the views of the issue-4 commit (2026-12-24). Both checks are KLayout Python and
+read the kit's files at check time only.
+
+| check | what it holds | cases | run 4 |
+|---|---|---|---|
+| xor (python/merloom/xor.py) | the bare `Mos` cell equals the kit's SG13_dev nmos or pmos PCell, made with the same w, l, ng strings, on Activ, GatPoly, Cont, Metal1, pSD and NWell | 14 (tests/cases/mos_xor.csv): N and P; minimum w and l; ng 2 and 4; l 5 um; w 1 um over 3 fingers and 1.01 um over 2; the quad and array units | 14 of 14 zero on every layer |
+| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap) | 4 of 4 rings pass |
+
+The PCell of the XOR is made in memory and never written to a view. Its parameters are refused before it
+is made when a name is unknown, a value is not a number with at most one of the kit's scale letters
+(the kit's reader drops the rest, so "2q" would read as 2 m), ng is not a whole number of at least 1, or a
+finger falls below the PCell's Wmin or Lmin.
+
+| test (tests/py) | what it shows |
+|---|---|
+| test_xor.py: a contact row moved one grid step | non-zero area on Cont only; for n_min 0.0032 um2 = 2 contacts x 2 x 0.005 um x 0.16 um, the hand calculation |
+| test_xor.py: two hand-made rectangles | the XOR area equals its hand calculation |
+| test_xor.py: empty, missing and garbled GDS; unknown or garbled PCell parameters | each fails with its message |
+| test_guard.py: rings built in klayout.db | a closed ring passes; a 5 nm gap, a missing side, a gate outside, no Cont each fail; a missing cell and a garbled GDS fail |

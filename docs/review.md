@@ -27,8 +27,8 @@ and passes; "partly" names what exists.
 |---|---|---|
 | the least-squares figure was misstated (0.62 %, not 0.49 %) | pytest `test_least_squares_reading_is_0_62_pct_against_1_01_end_line` (0.617 % against 1.010 %) | closed |
 | a search on the curvature's sign alone can stop one code off | cal pytest | open: not built yet |
-| LVS and extraction on IHP are Magic and netgen inside signoff | every gallery cell passes signoff's lvs and pex (run 1 below) | closed |
-| a lone MOS fails LU.b: the gallery MOS carries a tie, the XOR compares the bare Mos cell | gallery cells mos_n, mos_p, mos_n_min, mos_p_min pass drc with their tie (run 1); `Mos` draws the bare device, `TiedMos` adds tie and gate contact; the XOR check comes with merloom:primitive:mos_xor | partly: tie drawn; XOR open |
+| LVS and extraction on IHP are Magic and netgen inside signoff | every gallery cell passes signoff's lvs and pex (run 1 below; run 3 on all 8 cells) | closed |
+| a lone MOS fails LU.b: the gallery MOS carries a tie, the XOR compares the bare Mos cell | gallery cells mos_n, mos_p, mos_n_min, mos_p_min pass drc with their tie (run 3); `Mos` draws the bare device, `TiedMos` adds tie and gate contact; `make check-xor` compares the bare cell with the kit's PCell on 14 cases, zero on every layer (run 4); fault xor_shift caught (run 3) | closed |
 | the machine's default PDK is sky130A | the Makefile and .ci/run export PDK=ihp-sg13g2 | closed |
 | cal_worst was a thin catch; replaced by cal_fc_sense | fault cal_fc_sense | open: not built yet |
 | the area budget summed to exactly 0.015 mm2 | area row | open: not built yet |
@@ -47,12 +47,15 @@ simulation that shows it.
 
 | # | finding | failing case | test or run that covers it | state |
 |---|---|---|---|---|
-| P-1 | the quad's substrate tie is invisible to LVS | the quad is PMOS only, so VSS carries no device on either side; a quad drawn without its p+ tie matches in LVS | fault quad_substrate_tie_removed fails drc only through Pin.e (the VSS pin left with no Metal1 under it). A generator that dropped the tie and its pin together would fail the build (a port with no pin), not a check | open: a weak catch, listed |
+| P-1 | the quad's substrate tie is invisible to LVS | the quad is PMOS only, so VSS carries no device on either side; a quad drawn without its p+ tie matches in LVS | fault quad_substrate_tie_removed fails drc only through Pin.e (the VSS pin left with no Metal1 under it). Since the tie became a ring, the guard check prints "quad ptap FAIL" without it (fault guard_removed, run 3). No fault removes the p+ ring alone and keeps the n+ ring | partly: two catches, neither planted for the p+ ring alone |
+| P-3 | the kit's number reader drops text after the scale letter | PCell w "2q" reads as 2 m, "2uu" as 2 um | xor refuses both before the PCell is made (pytest test_bad_pcell_parameters_fail) | closed |
 | P-2 | a missing well tie must fail | quad drawn without its n+ well tie | fault quad_well_tie_removed fails lvs:quad (the PMOS bodies on a net of their own) and drc (LU.a) | closed |
 
 ## Runs named above
 
 | run | command | result |
 |---|---|---|
-| run 1 | `signoff run signoff/primitives.toml` on this commit's views | see docs/primitives.md |
+| run 1 | `signoff run signoff/primitives.toml` on commit 603349a's views | see docs/primitives.md |
+| run 3 | `signoff run signoff/primitives.toml` on the issue-4 commit's views | SIGNOFF OPEN: lock, drc, lvs, pex 8 of 8, faults 5 of 5; open: quad_transfer (docs/primitives.md) |
+| run 4 | `make check` on the issue-4 commit's views | xor 14 of 14 cases zero; guard 4 of 4 rings pass (docs/primitives.md) |
 | run 2 | `merloom size` (`make size`), design inputs t_min 2.6882 ns, t_int 1.3441 ns, v = 0.5 +- 0.32 | lambda 0.6667 (eqn. 11); 155.00 MHz at v = 0.5; nominal LAM code 7 (lambda 0.662, 0.027 % of centre); 0.01 of lambda error: 0.061 % over the design span, 0.037 % over v = 0.25..0.75 |
