@@ -73,3 +73,56 @@ finger falls below the PCell's Wmin or Lmin.
 | test_xor.py: two hand-made rectangles | the XOR area equals its hand calculation |
 | test_xor.py: empty, missing and garbled GDS; unknown or garbled PCell parameters | each fails with its message |
 | test_guard.py: rings built in klayout.db | a closed ring passes; a 5 nm gap, a missing side, a gate outside, no Cont each fail; a missing cell and a garbled GDS fail |
+
+## Quad transfer bench (row quad_transfer, DR-2 and DR-11)
+
+Bench quad: benches/quad.sp, with its arithmetic in python/merloom/quad_transfer.py (the bench's post script).
+DC operating points on the extracted quad at the seven corners of the specification.
+
+| item | value | why |
+|---|---|---|
+| diode currents | v I and (1 - v) I, I = 500 nA nominal, from ideal sinks at G4A and G4B | v = 0.25, 0.50, 0.75 as the row defines |
+| tail | I_T = 1.25 I, ideal, from VDD into S5 through a 0 V ammeter | equal current a unit in Q4 and Q5 at v = 0.5, so S5 sits by S4 |
+| current levels | nominal x 1/sqrt(1.288), 1, sqrt(1.288) | the centre trim's range is 1.288 (DR-4); the plan checks headroom at both FC end codes |
+| S4 | held 0.30 V below VDD by an ideal source | the plan lifts the diodes' source off the rail (DR-11); the cell that lifts it comes with the VCO schematic |
+| drain loads | a diode-connected sg13_lv_nmos w 2 um, l 1 um at each Q5 drain | stands for the mirror input of a stage tail, not designed yet |
+| x | Q5A's drain current over the tail current | current lost to the well counts as error |
+| lambda | a / b from the Q5A and Q5B units in build/spice/quad.spice: 2 / 3 | the row takes lambda from the cell's unit counts |
+| figures | x_err_pts, q5_vsd_min_v, tail_v_min_v: worst over the 9 points | one figure a row, at each corner |
+
+Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted views of this
+commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only); spec 4 of 4 and goals 2 of 2 pass.
+
+| corner | quad_transfer (points, limit at most 1.0) | q5_headroom (V, at least 0.1) | tail_headroom (V, at least 0.2) |
+|---|---|---|---|
+| tt | 0.121 | 0.649 | 0.298 |
+| ss_hot | 0.192 | 0.559 | 0.297 |
+| ss_cold | 0.309 | 0.439 | 0.298 |
+| ff_hot | 0.266 | 0.886 | 0.298 |
+| ff_cold | 0.243 | 0.767 | 0.299 |
+| sf | 0.122 | 0.626 | 0.298 |
+| fs | 0.121 | 0.671 | 0.298 |
+
+Hand check: at tt, v = 0.5 and the nominal current, the bench reads x = 0.40021; eqn. 8 gives 0.4 at
+lambda = 2/3. pytest `test_x_read_one_point_off_gives_1_0_point` holds the arithmetic: x read as 0.41 or 0.39 at
+v = 0.5 gives 1.0 point.
+
+The bench's nominal current was picked on the schematic (`signoff sim signoff/primitives.toml quad --schematic`
+at the seven corners), worst corner in brackets:
+
+| I (nominal) | worst x_err_pts |
+|---|---|
+| 200 nA | 0.70 (ff_hot: 1.2 to 1.6 % of the tail leaks into the drains at 125 C) |
+| 300 nA | 0.44 (ff_hot) |
+| 400 nA | 0.33 (ff_hot) |
+| 500 nA | 0.31 (ss_cold) |
+| 1 uA | 0.56 (ss_cold: the units leave weak inversion) |
+| 2 uA | 0.93 (ss_cold) |
+
+Below about 400 nA, junction leakage at 125 C sets the error; above about 500 nA, moderate inversion at -40 C does.
+The VCO's translinear cell must keep its quad currents in this window at every FC code, or use larger units.
+
+What this bench does not show:
+- The tail headroom follows the bench's 0.30 V lift: the figure shows that S5 tracks S4 within 5 mV at every
+  corner, not that the VCO's lift circuit keeps 0.2 V. That needs the VCO schematic (DR-11 stays partly open).
+- Mismatch was not simulated (the locked limits give the row no samples).

@@ -10,7 +10,7 @@ and passes; "partly" names what exists.
 | # | finding | failing case | test or run that covers it | state |
 |---|---|---|---|---|
 | DR-1 | the tuning rows had zero margin | v = 0.25 to 0.75 gives exactly +-10.00 % at lambda = 2/3; one lambda step gives 9.96 % | cargo test `tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span` (10.00 % and 12.80 %); run 2: at v = 0.5 +- 0.32 the sizing report gives tune_up / tune_down 11.45 / 13.34 % at LAM code 0 (lambda 0.524), 12.76 / 12.82 % at the nominal code 7 (0.662), 13.84 / 12.13 % at code 15 (0.820). The tune rows at 7 corners (vco:spec:tune_up, tune_down) are open | partly: sizing done; corner rows open |
-| DR-2 | Fig. 3 in bulk MOS does not cancel n | diodes driven at their sources, Q5 at its gates: x/(1-x) = lambda (v/(1-v))^(1/n), 3 to 6 points off | the quad is drawn gate-coupled, PMOS in one n-well: cargo test `quad_devices_share_one_body_and_are_gate_coupled`; LVS of cell quad (signoff/primitives.toml). The transfer figure needs the quad bench (primitives:spec:quad_transfer) | partly: topology drawn and LVS-clean; transfer bench open |
+| DR-2 | Fig. 3 in bulk MOS does not cancel n | diodes driven at their sources, Q5 at its gates: x/(1-x) = lambda (v/(1-v))^(1/n), 3 to 6 points off | the quad is drawn gate-coupled, PMOS in one n-well: cargo test `quad_devices_share_one_body_and_are_gate_coupled`; LVS of cell quad; bench quad on the extracted quad (run 5): x_err_pts 0.12 to 0.31 points at the 7 corners, limit 1.0, worst at ss_cold | closed |
 | DR-3 | the control gain followed the constant-gm bias | I' R_D moves 1.86 times from -40 C to 125 C; lin_err 0.91 % at -40 C | cal bench at ss_hot and ss_cold; sizing report prints the v span at every corner | open: not built yet |
 | DR-4 | the FC trim could not hold +-1 % | a 2 % step leaves 1.00 % residual; binary segments give 2.35 % at code 0 | cargo test `centre_trim_table` (16 codes in 1.7 % equal-percent steps, range 1.288); run 2 prints the range against the rppd-alone spread 1.259, an estimate until the schematic measures the seven-corner spread. The centre row at 7 corners and the FC-code [[goal]] are open | partly: trim table done; corner rows open |
 | DR-5 | the Verilog-A model had no code inputs | FC one code away moves f by about 1.7 % | va_model row | open: not built yet |
@@ -19,7 +19,7 @@ and passes; "partly" names what exists.
 | DR-8 | the calibration had no behaviour at a trim-range end | lambda = 1: curvature -1.01 % at all 16 codes, no sign change | pytest of cal at both range ends and a missing measure; lambda_one fails spec:linearity | open: not built yet |
 | DR-9 | CI missed 60 minutes on 2 cores | 62 calibrations of 25 windows: 78 to 129 min on 2 cores | benchmark of cal CPU-s per sample; whole-CI benchmark pinned to 2 cores | open: not built yet |
 | DR-10 | 0.05 % frequency accuracy was too loose | one lambda code moves curvature by 0.074 % | second-method frequency check to 0.01 % on the extracted netlist | open: not built yet |
-| DR-11 | Fig. 3 had no headroom at 1.08 V | Q3 from the rail leaves Q5 -0.08 to +0.10 V across drain and source | quad bench headroom figures at every corner, held by [[goal]]s | open: not built yet (comes with the quad bench) |
+| DR-11 | Fig. 3 had no headroom at 1.08 V | Q3 from the rail leaves Q5 -0.08 to +0.10 V across drain and source | bench quad at every corner and at both ends of the FC current range (run 5): Q5 source-drain at least 0.439 V (ss_cold, limit 0.1 V), tail at least 0.297 V (ss_hot, limit 0.2 V), rows q5_headroom and tail_headroom with their [[goal]]s. The bench holds S4 0.30 V below VDD with an ideal source; the lift circuit and the real drain loads come with the VCO schematic | partly: the quad's headroom is shown with an ideal lift; the VCO's lift open (merloom:vco:schematic) |
 
 ## Lesser findings of the plan's design review
 
@@ -58,4 +58,5 @@ simulation that shows it.
 | run 1 | `signoff run signoff/primitives.toml` on commit 603349a's views | see docs/primitives.md |
 | run 3 | `signoff run signoff/primitives.toml` on the issue-4 commit's views | SIGNOFF OPEN: lock, drc, lvs, pex 8 of 8, faults 5 of 5; open: quad_transfer (docs/primitives.md) |
 | run 4 | `make check` on the issue-4 commit's views | xor 14 of 14 cases zero; guard 4 of 4 rings pass (docs/primitives.md) |
+| run 5 | `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock`, extracted quad, 7 corners | quad_transfer 0.309 points worst (ss_cold); q5_headroom 0.439 V; tail_headroom 0.297 V (docs/primitives.md) |
 | run 2 | `merloom size` (`make size`), design inputs t_min 2.6882 ns, t_int 1.3441 ns, v = 0.5 +- 0.32 | lambda 0.6667 (eqn. 11); 155.00 MHz at v = 0.5; nominal LAM code 7 (lambda 0.662, 0.027 % of centre); 0.01 of lambda error: 0.061 % over the design span, 0.037 % over v = 0.25..0.75 |
