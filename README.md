@@ -28,12 +28,14 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
+    benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
     docs/review.md                            the project's review table
+    doc/design_review.rst                     the cases of the plan's second review that held, in brief
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
