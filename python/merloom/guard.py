@@ -23,6 +23,8 @@ import sys
 
 import klayout.db as db
 
+from merloom.gds_file import read_one_top_cell
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -32,8 +34,6 @@ LAYERS = {
     "NWell": (31, 0),
 }
 KINDS = ("ptap", "ntap")
-# A GDS stream opens with a HEADER record: length 6, record type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Cnt.a (contact size) 0.16 um + Cnt.b (contact space) 0.18 um = 0.34 um, the densest pitch.
 # A step of 2 x 0.34 = 0.68 um or more between contact centres leaves room for one more contact
@@ -76,24 +76,7 @@ def read_list(text):
 
 def load_cell(path, name):
     """Read a GDS and return (layout, its one top cell), which must be named `name`."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise GuardError(f"no GDS at {path}")
-    # KLayout reads many formats by their content; the list names GDS, so the file must be one.
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise GuardError(f"{path}: not a GDS stream (no HEADER record at its start)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise GuardError(f"{path}: not a readable GDS: {err}") from None
-    tops = [c.name for c in layout.top_cells()]
-    if not tops:
-        raise GuardError(f"{path}: no top cell")
-    if tops != [name]:
-        raise GuardError(f"{path}: top cells {tops}, expected one named {name!r}")
-    return layout, layout.cell(name)
+    return read_one_top_cell(path, name, GuardError)
 
 
 def flat_region(layout, cell, layer_name):

@@ -31,6 +31,8 @@ import tempfile
 
 import klayout.db as db
 
+from merloom.gds_file import read_one_top_cell
+
 KIT_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 PCELL_OF_KIND = {"N": "nmos", "P": "pmos"}
@@ -251,22 +253,10 @@ def kit_cell(kind, parameters):
 
 def merloom_cell(path, name):
     """merloom's GDS at `path` with its single top cell `name`: (layout, cell)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise XorError(f"{path}: no such GDS; write it with `merloom bare --cases CSV --out DIR`")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise XorError(f"{path}: not a readable GDS: {err}") from None
+    layout, cell = read_one_top_cell(path, name, XorError,
+                                     "; write it with `merloom bare --cases CSV --out DIR`")
     if abs(layout.dbu - DBU_UM) > 1e-12:
         raise XorError(f"{path}: database unit {layout.dbu} um; merloom writes {DBU_UM} um")
-    tops = [c.name for c in layout.top_cells()]
-    if not tops:
-        raise XorError(f"{path}: no top cell (an empty GDS)")
-    if tops != [name]:
-        raise XorError(f"{path}: top cells {tops}; expected the one top cell {name!r}")
-    cell = layout.cell(name)
     if cell.bbox().empty():
         raise XorError(f"{path}: top cell {name!r} holds no shape")
     return layout, cell

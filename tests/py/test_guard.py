@@ -112,7 +112,7 @@ def test_ring_without_psd_is_no_ptap(tmp_path):
 
 def test_missing_cell_file_fails(tmp_path):
     [(_, found)] = check_cell(tmp_path, "absent", ["ptap"])
-    assert found[0].startswith("no GDS at")
+    assert "no such GDS" in found[0]
 
 
 def test_garbled_gds_fails(tmp_path):
@@ -127,7 +127,7 @@ def test_garbled_gds_fails(tmp_path):
 def test_gds_without_top_cell_fails(tmp_path):
     db.Layout().write(str(tmp_path / "empty.gds"))
     [(_, found)] = check_cell(tmp_path, "empty", ["ptap"])
-    assert found[0].endswith("no top cell")
+    assert "no top cell" in found[0]
 
 
 @pytest.mark.parametrize("text", ["quad\n", "quad ptap nwell\n", "quad ptap ptap\n", "a ptap\na ntap\n", "# none\n"])

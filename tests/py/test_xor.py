@@ -187,3 +187,9 @@ def test_layer_region_matches_by_number(tmp_path):
     cell.shapes(layout.layer(db.LayerInfo(6, 0, "Cont.drawing"))).insert(db.Box(0, 0, 160, 160))
     cell.shapes(layout.layer(6, 1)).insert(db.Box(0, 0, 1000, 1000))
     assert layer_region(layout, cell, 6, 0).area() == 160 * 160
+
+
+def test_text_file_named_gds_fails(tmp_path):
+    (tmp_path / "n_min.gds").write_text("n_min,N,0.15u,0.13u,1\n")
+    with pytest.raises(XorError, match="not a GDS stream"):
+        compare_case(Case("n_min", "N", "0.15u", "0.13u", "1"), tmp_path)
