@@ -1,7 +1,7 @@
 //! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
 
 use crate::cell::Cell;
-use crate::prim::{GuardedPair, Mos, MosKind, Quad, TiedMos, UnitArray};
+use crate::prim::{GuardedPair, Mirror, Mos, MosKind, Quad, TiedMos, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -13,6 +13,17 @@ pub fn quad_unit() -> Mos {
 /// The gallery quad: a : b = 2 : 3 (lambda = 2/3, eqn. 11 at t_min = 2 t_int), diodes of 2 units.
 pub fn gallery_quad() -> Quad {
     Quad { unit: quad_unit(), a: 2, b: 3, diode_units: 2 }
+}
+
+/// Unit device of the gallery mirror: PMOS, 2 um by 1 um in two fingers. The long gate keeps the
+/// output conductance and the threshold mismatch of the unit low, as a bias mirror wants.
+pub fn mirror_unit() -> Mos {
+    Mos::new(MosKind::P, 2000, 1000, 2).expect("the mirror unit is a legal size")
+}
+
+/// The gallery mirror: 1 : 4, plain (no cascode); the order is B B A B B.
+pub fn gallery_mirror() -> Mirror {
+    Mirror { unit: mirror_unit(), m: 1, n: 4, cascode: false }
 }
 
 pub fn gallery_array() -> UnitArray {
@@ -36,6 +47,7 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         gallery_quad().build("quad", tech)?,
         GuardedPair { unit: mos(MosKind::N, 2000, 500, 2)? }.build("guard_p", tech)?,
         GuardedPair { unit: mos(MosKind::P, 2000, 500, 2)? }.build("guard_n", tech)?,
+        gallery_mirror().build("mirror_p", tech)?,
     ])
 }
 

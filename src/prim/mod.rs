@@ -2,6 +2,7 @@
 
 pub mod guard_ring;
 pub mod guarded_pair;
+pub mod mirror;
 pub mod mos;
 pub mod quad;
 pub mod row;
@@ -10,6 +11,7 @@ pub mod unit_array;
 
 pub use guard_ring::{GuardRing, TapKind};
 pub use guarded_pair::GuardedPair;
+pub use mirror::Mirror;
 pub use mos::{Mos, MosKind};
 pub use quad::Quad;
 pub use row::{DeviceRow, RowSlot};

@@ -8,6 +8,12 @@ Run 3: `signoff run signoff/primitives.toml` on the views of the issue-4 commit 
 item is primitives:spec:quad_transfer (no quad bench yet). Run 1 (commit 603349a) gave the same verdict on
 the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties became rings.
 
+Run M1 (branch issue5-mirror): `make test` on the views of the mirror commit (2026-12-24, 35 s wall for the
+whole target; signoff's check lines sum to 24 s). The primitives run: SIGNOFF OPEN; lock, drc, lvs, pex
+(9 of 9 cells, mirror_p among them) and faults (5 of 5) pass; the one open item is still
+primitives:spec:quad_transfer. mirror_p's row is from run M1; the other rows' areas are run 3's, and run M1
+gave the same figures for them.
+
 | cell | generator | devices | ports | area (um2, run 3) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
@@ -18,6 +24,7 @@ the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties b
 | quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
+| mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 (run M1) | pass | pass | pass |
 
 ## How a row is drawn
 
@@ -37,6 +44,68 @@ Left to right: DUM Q4A Q5A Q5B Q4B Q5B Q4B Q5B Q5A Q4A DUM. The order is a palin
 centroid is the row's centre; Q5B's odd unit takes the centre (`common_centroid_row`, cargo test
 `centroid_row_is_a_palindrome_with_the_odd_count_in_the_centre`). lambda = a / b = 2/3 is a property
 of the unit counts (cargo test `quad_netlist_has_its_unit_counts`).
+
+## Mirror
+
+`Mirror { unit, m, n, cascode }` (src/prim/mirror.rs) is one guarded `DeviceRow`, as the quad is.
+
+| part | nets | why |
+|---|---|---|
+| reference (A) | m units, gate and drain on IN, source on S | the diode: a slot whose gate net is its drain net; DeviceRow runs its drain columns up into the gate bar, unchanged |
+| output (B) | n units, gate on IN, drain on OUT, source on S | I(OUT) / I(IN) = n / m (`Mirror::ratio`) |
+| dummies | DUM_L, DUM_R, every terminal on the body | an off device at each row end |
+| body | NW (PMOS) or VSS (NMOS), a closed ring of the body's tap | as the quad |
+| substrate | VSS, a p+ ring outside a PMOS row's well | as the quad |
+| ports | IN OUT S [VCASC] NW VSS (PMOS); IN OUT S [VCASC] VSS (NMOS) | S is not tied to the body inside the cell |
+
+Order (`mirror_order`). Each half of the row holds m / 2 A and n / 2 B units; the smaller count is spread
+evenly among the larger (its unit k at index floor((2k + 1) t / 2c) of a half of t units). The second half
+is the first reversed. The odd units go in the centre: one odd count puts its unit there, two put A B there.
+
+| m : n | order (left to right, dummies not shown) | centroids |
+|---|---|---|
+| 1 : 4 (mirror_p) | B B A B B | equal |
+| 2 : 4 | B A B B A B | equal |
+| 1 : 2 | B A B | equal |
+| 4 : 4 | B A B A A B A B | equal |
+| 2 : 8 | B B A B B B B A B B | equal |
+| 4 : 1 | A A B A A | equal |
+| 1 : 1 | A B | (m + n) / 2mn = 1 slot pitch apart |
+| 1 : 3 | B A B B | 2/3 pitch apart |
+
+Cargo tests in src/prim/mirror.rs: `patterns_are_the_documented_ones` (the table),
+`centroids_are_equal_when_the_counts_allow` (8 ratios, with and without cascode),
+`two_odd_counts_are_off_by_the_least_that_one_row_allows` (8 ratios of two odd counts; a search of every
+order of up to 10 units finds none closer than (m + n) / 2mn), `a_side_of_zero_units_is_an_error`,
+`netlist_has_the_units_with_the_unit_size` (m + n units, or 2 (m + n) with cascode, plus 2 dummies, each
+w 2u, l 1u, ng 2), `the_diode_has_gate_and_drain_on_one_net_and_outputs_follow_its_gate`.
+
+Cascode (`cascode: true`): each main unit is followed in the row by a cascode unit of the same size, so the
+reference has m cascode units and the output n, and both run at one current density. The main units'
+drains are IN_MID and OUT_MID; the cascodes' gates are on the port VCASC; the reference's main gates stay
+on IN, the cascode's drain (the wide-swing cascode mirror). VCASC is a port, not self-biased: its best value
+puts the main units just above saturation, which depends on the current and supply of the user; a
+self-biased gate needs a bias branch or a resistor that the row does not hold. The cascode needed no change
+to DeviceRow: IN gets a gate track and a drain track, which the row's riser joins. It is not in the gallery.
+A scratch run (2026-12-24, not committed: mirror_p_casc, 1 : 4 PMOS, and mirror_n_casc, 2 : 3 NMOS, added
+to the cell list for one `signoff run signoff/primitives.toml --only drc,lvs,pex -j 2`) gave drc pass, lvs
+pass ("12 devices and 6 ports match", "12 devices and 5 ports match"), pex pass, areas 455.57 um2 and
+329.93 um2; the guard check passed their rings. No cascode bench was run.
+
+Hand check (study deck benches/study/mirror_p_ratio.sp, not a signoff bench): DC operating point of the
+schematic netlist build/spice/mirror_p.spice at tt, 27 C, in ngspice 45 with the kit's .spiceinit; S and NW
+on 1.2 V, an ideal 5 uA source out of IN, OUT held at 0.6 V.
+
+| figure | value |
+|---|---|
+| I(IN) | 5.000 uA |
+| I(OUT) | 20.028 uA |
+| I(OUT) / I(IN) | 4.0055 (target 4; +0.14 %) |
+| diode VSG = VSD | 0.579 V |
+| output VSD | 0.600 V |
+
+The output sits 21 mV further from its source than the diode; that VDS difference is the sense and the
+size expected of channel-length modulation (about 0.066 /V at l 1 um). The deck was run once, at tt only.
 
 ## Faults
 
@@ -60,7 +129,7 @@ read the kit's files at check time only.
 | check | what it holds | cases | run 4 |
 |---|---|---|---|
 | xor (python/merloom/xor.py) | the bare `Mos` cell equals the kit's SG13_dev nmos or pmos PCell, made with the same w, l, ng strings, on Activ, GatPoly, Cont, Metal1, pSD and NWell | 14 (tests/cases/mos_xor.csv): N and P; minimum w and l; ng 2 and 4; l 5 um; w 1 um over 3 fingers and 1.01 um over 2; the quad and array units | 14 of 14 zero on every layer |
-| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap) | 4 of 4 rings pass |
+| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); mirror_p (ntap, ptap) since run M1 | 4 of 4 rings pass (run 4); 6 of 6 (run M1) |
 
 The PCell of the XOR is made in memory and never written to a view. Its parameters are refused before it
 is made when a name is unknown, a value is not a number with at most one of the kit's scale letters
