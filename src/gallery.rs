@@ -1,7 +1,7 @@
 //! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
 
 use crate::cell::Cell;
-use crate::prim::{GuardedPair, Mos, MosKind, Quad, TiedMos, UnitArray};
+use crate::prim::{CcPair, CcPattern, GuardedPair, Mos, MosKind, PairDevice, Quad, TiedMos, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -24,6 +24,13 @@ pub fn gallery_array() -> UnitArray {
     }
 }
 
+/// The gallery's common-centroid pair: two NMOS devices of 2 units each, unit w 2 um, l 0.5 um, ng 2,
+/// in a p+ guard ring.
+pub fn gallery_ccpair(pattern: CcPattern) -> CcPair {
+    let device = PairDevice { unit: Mos::new(MosKind::N, 2000, 500, 2).expect("legal size"), units: 2 };
+    CcPair { a: device, b: device, pattern }
+}
+
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
     let mos = |k, w, l, ng| Mos::new(k, w, l, ng);
@@ -36,6 +43,8 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         gallery_quad().build("quad", tech)?,
         GuardedPair { unit: mos(MosKind::N, 2000, 500, 2)? }.build("guard_p", tech)?,
         GuardedPair { unit: mos(MosKind::P, 2000, 500, 2)? }.build("guard_n", tech)?,
+        gallery_ccpair(CcPattern::Abba).build("ccpair_n", tech)?,
+        gallery_ccpair(CcPattern::Cross).build("ccpair_n_cross", tech)?,
     ])
 }
 

@@ -45,6 +45,8 @@ pub const METAL1: Layer = routing("Metal1", 8);
 pub const METAL2: Layer = routing("Metal2", 10);
 pub const PSD: Layer = plain("pSD", 14);
 pub const VIA1: Layer = plain("Via1", 19);
+pub const VIA2: Layer = plain("Via2", 29);
+pub const METAL3: Layer = routing("Metal3", 30);
 pub const NWELL: Layer = plain("NWell", 31);
 pub const SUBSTRATE: Layer = plain("Substrate", 40);
 pub const HEATTRANS: Layer = plain("HeatTrans", 51);
@@ -55,7 +57,7 @@ pub const POLYRES: Layer = plain("PolyRes", 128);
 /// Every layer merloom draws; the layer-map test walks this list.
 pub const ALL_LAYERS: &[Layer] = &[
     ACTIV, GATPOLY, CONT, NSD, METAL1, METAL2, PSD, VIA1, NWELL, SUBSTRATE, HEATTRANS, TEXT, EXTBLOCK,
-    POLYRES,
+    POLYRES, VIA2, METAL3,
 ];
 
 /// Rule values in nm, named after the kit's rules (Cnt.a is `cnt_a`).
@@ -91,6 +93,9 @@ pub struct Rules {
     /// Metal1 enclosure of Via1, all sides / two opposite sides.
     pub v1_c: i64,
     pub v1_c1: i64,
+    /// Via2 to Via4 (Vn.a, Vn.b): one size, one space.
+    pub vn_a: i64,
+    pub vn_b: i64,
     /// Metal2 enclosure of Via1, all sides / two opposite sides.
     pub mn_c: i64,
     pub mn_c1: i64,
@@ -132,6 +137,8 @@ impl Rules {
             v1_b: 220,
             v1_c: 10,
             v1_c1: 50,
+            vn_a: 190,
+            vn_b: 220,
             mn_c: 5,
             mn_c1: 50,
             psd_c: 180,

@@ -165,7 +165,7 @@ fn tech_layers_match_kit() {
             checked += 1;
         }
     }
-    assert_eq!(checked, tech::ALL_LAYERS.len() + 4, "drawing of every layer, pin and text of two metals");
+    assert_eq!(checked, tech::ALL_LAYERS.len() + 6, "drawing of every layer, pin and text of three metals");
 }
 
 #[test]

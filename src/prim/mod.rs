@@ -1,5 +1,6 @@
 //! Typed layout primitives. Each returns a Cell whose layout and netlist come from the same fields.
 
+pub mod cc_pair;
 pub mod guard_ring;
 pub mod guarded_pair;
 pub mod mos;
@@ -8,6 +9,7 @@ pub mod row;
 pub mod tied_mos;
 pub mod unit_array;
 
+pub use cc_pair::{CcPair, CcPattern, PairDevice};
 pub use guard_ring::{GuardRing, TapKind};
 pub use guarded_pair::GuardedPair;
 pub use mos::{Mos, MosKind};

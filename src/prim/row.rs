@@ -129,6 +129,18 @@ fn port_order(nets: Vec<String>, ports: &[String]) -> Vec<String> {
 
 impl DeviceRow {
     pub fn build(&self, name: &str, ports: &[String], tech: &Tech) -> Result<Cell, RowError> {
+        self.build_row(name, ports, tech, true)
+    }
+
+    /// The row without its body tie, for a caller that draws one guard ring around several rows
+    /// (CcPair's cross). Only the tie's Metal1 is drawn, where a strip would be: the body columns and
+    /// dummies run down to it and the body port is labelled on it, so the caller's ring side must
+    /// land on it. `guard` and `substrate` are not drawn; the caller ties the body and substrate.
+    pub fn build_untied(&self, name: &str, ports: &[String], tech: &Tech) -> Result<Cell, RowError> {
+        self.build_row(name, ports, tech, false)
+    }
+
+    fn build_row(&self, name: &str, ports: &[String], tech: &Tech, tied: bool) -> Result<Cell, RowError> {
         let r = &tech.rules;
         if self.slots.is_empty() {
             return Err(RowError::Empty);
@@ -300,7 +312,9 @@ impl DeviceRow {
             MosKind::N => TapKind::P,
             MosKind::P => TapKind::N,
         };
-        let body_tie = if self.guard {
+        let body_tie = if !tied {
+            Tie::Untied(Rect::new(row_x0, tap_y1 - TAP_H, row_x1, tap_y1))
+        } else if self.guard {
             let top_edge = top.last().map_or(gate_pad.1, |t| t.y0 + TRACK_W) + 400;
             let around = Rect::new(row_x0 - RING_CLEARANCE, tap_y1, row_x1 + RING_CLEARANCE, top_edge);
             Tie::Ring(GuardRing { tap: body_kind, around, width: TAP_H })
@@ -319,7 +333,7 @@ impl DeviceRow {
             let mut well = Rect::bbox(&nwell_boxes).unwrap().union(&body_tie.outer().grow(r.nw_e));
             well = well.union(&Rect::new(row_x0 - r.nw_e, well.y0, row_x1 + r.nw_e, well.y1));
             cell.draw(&tech::NWELL, well);
-            if let Some(sub) = &self.substrate {
+            if let Some(sub) = self.substrate.as_ref().filter(|_| tied) {
                 // p+ tie outside the well, two well-edge spaces (NW.d 0.31 um) away from it.
                 let tie = if self.guard {
                     Tie::Ring(GuardRing { tap: TapKind::P, around: well.grow(2 * r.nw_c), width: TAP_H })
@@ -369,6 +383,8 @@ impl DeviceRow {
 enum Tie {
     Strip(TapKind, Rect),
     Ring(GuardRing),
+    /// No tie: Metal1 only, where a strip would be, for an outer ring to land on.
+    Untied(Rect),
 }
 
 impl Tie {
@@ -378,20 +394,21 @@ impl Tie {
             Tie::Ring(ring) => {
                 ring.draw(cell, tech);
             }
+            Tie::Untied(rect) => cell.draw(&tech::METAL1, *rect),
         }
     }
 
     /// Where the tie's port is labelled: the strip, or the ring's bottom side.
     fn label(&self) -> Rect {
         match self {
-            Tie::Strip(_, rect) => *rect,
+            Tie::Strip(_, rect) | Tie::Untied(rect) => *rect,
             Tie::Ring(ring) => ring.sides().bottom,
         }
     }
 
     fn outer(&self) -> Rect {
         match self {
-            Tie::Strip(_, rect) => *rect,
+            Tie::Strip(_, rect) | Tie::Untied(rect) => *rect,
             Tie::Ring(ring) => ring.sides().outer,
         }
     }

@@ -8,6 +8,11 @@ Run 3: `signoff run signoff/primitives.toml` on the views of the issue-4 commit 
 item is primitives:spec:quad_transfer (no quad bench yet). Run 1 (commit 603349a) gave the same verdict on
 the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties became rings.
 
+Run 5: `signoff run signoff/primitives.toml -j 2 -v` on the views of the issue-5 ccpair commit (branch
+issue5-ccpair, 2026-12-24, 73 s wall on 8 shared cores). Verdict: SIGNOFF OPEN; lock, drc, lvs, pex (10 of 10 cells)
+and faults (5 of 5) pass; the open item is still primitives:spec:quad_transfer. The first eight cells' areas are
+those of run 3; the ccpair rows below are from run 5.
+
 | cell | generator | devices | ports | area (um2, run 3) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
@@ -18,6 +23,8 @@ the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties b
 | quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
+| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 102.3 (run 5) | pass | pass | pass |
+| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 129.05 (run 5) | pass | pass | pass |
 
 ## How a row is drawn
 
@@ -37,6 +44,51 @@ Left to right: DUM Q4A Q5A Q5B Q4B Q5B Q4B Q5B Q5A Q4A DUM. The order is a palin
 centroid is the row's centre; Q5B's odd unit takes the centre (`common_centroid_row`, cargo test
 `centroid_row_is_a_palindrome_with_the_odd_count_in_the_centre`). lambda = a / b = 2/3 is a property
 of the unit counts (cargo test `quad_netlist_has_its_unit_counts`).
+
+## Common-centroid pair (CcPair)
+
+`CcPair { a, b, pattern }` (src/prim/cc_pair.rs). Each of `a` and `b` is a `PairDevice { unit, units }`: a
+device given whole, as its unit Mos and its unit count. The struct then reads as the designer writes the pair
+("A = 2 x unit"), and matching is a checked property: a and b must be equal.
+
+| input | result | cargo test |
+|---|---|---|
+| a unit count of 0 on either side | error "needs at least one unit" | `bad_pairs_are_clear_errors` |
+| a and b differ in unit count, w, l, ng or kind | error naming both devices ("A is 2 x nmos w 2u l 0.5u ng 2, B is 4 x nmos ...") | `bad_pairs_are_clear_errors` |
+| an odd unit count | error "a common centroid needs an even count" | `bad_pairs_are_clear_errors` |
+
+| pattern | placement (units a device = n) | rows |
+|---|---|---|
+| Abba | DUM A B B A DUM; n = 4: DUM A B A B B A B A DUM (the palindrome of `common_centroid_row`) | one `DeviceRow` with `guard`: the row's own ring |
+| Cross | top row DUM A B DUM over bottom row DUM B A DUM; n = 4: A B A B over B A B A | two `DeviceRow`s drawn untied, one ring around both |
+
+Nets: joined source S, drains DA and DB, gates GA and GB, the body (VSS for NMOS, NW for PMOS). A PMOS pair
+also has VSS, a p+ ring outside the n-well, as the quad has.
+
+How the cross is drawn:
+
+| part | how | why |
+|---|---|---|
+| rows | the bottom row as `DeviceRow` draws it; the top row mirrored in y above it, so the gate tracks of both rows face each other 0.3 um apart | the rows' outer edges are where each row's tie would be, so one ring's bottom and top sides take those places |
+| ring | one `GuardRing` of the body's tap, 0.6 um clear of the rows' Activ at the sides, its bottom and top sides on the rows' untied tie Metal1 | dummies of both rows run into it; guard check (`make check`) passes it |
+| joins | one Metal3 vertical a net with a Via2 on each of its two Metal2 tracks, left to right DA GA S GB DB, centred on the array | each A net mirrors its B net about S, as the cross mirrors A onto B |
+| ports | on the bottom row's Metal2 tracks; the body on the ring's bottom side | every port labelled on metal in the top cell |
+
+`DeviceRow::build_untied` (src/prim/row.rs) draws a row without its body tie: only the tie's Metal1 where a
+strip would be, with the body port labelled on it. It ignores `guard` and `substrate`. `build` is unchanged.
+
+| test | what it shows |
+|---|---|
+| cargo `both_centroids_coincide_in_each_pattern` | from the drawn cell (each unit's channel centre, Activ under GatPoly), A's and B's centroids are equal in x and y, exactly in nm; NMOS and PMOS, Abba and Cross, n = 2 and 4 |
+| cargo `patterns_are_abba_and_the_cross` | the unit orders of the table above |
+| cargo `netlist_carries_the_unit_and_its_counts` | n lines XA_, n lines XB_, 2 (Abba) or 4 (Cross) XDUM_; every device w 2u, l 0.5u, ng 2, m 1; A on DA GA S, B on DB GB S, dummies all on the body |
+| cargo `cross_is_one_ring_around_both_rows` | pSD only on the ring's four sides (no row strip); 5 Metal3 joins and 10 Via2 |
+
+Run 6, a scratch run not kept in the gallery: `signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` with
+three more cells added for the run (ccpair_p: Abba in PMOS; ccpair_p_cross: Cross in PMOS; ccpair_n_cross4: Cross
+in NMOS with 4 units a device). drc, lvs and pex passed on all three (lvs: 6, 8 and 12 devices; areas 160.23,
+187.14 and 185.55 um2), and the guard check passed their rings (ntap and ptap for the PMOS cells). They are not
+in signoff/primitives.toml, so no committed run holds them.
 
 ## Faults
 
@@ -60,7 +112,7 @@ read the kit's files at check time only.
 | check | what it holds | cases | run 4 |
 |---|---|---|---|
 | xor (python/merloom/xor.py) | the bare `Mos` cell equals the kit's SG13_dev nmos or pmos PCell, made with the same w, l, ng strings, on Activ, GatPoly, Cont, Metal1, pSD and NWell | 14 (tests/cases/mos_xor.csv): N and P; minimum w and l; ng 2 and 4; l 5 um; w 1 um over 3 fingers and 1.01 um over 2; the quad and array units | 14 of 14 zero on every layer |
-| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap) | 4 of 4 rings pass |
+| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); from issue 5 also ccpair_n (ptap), ccpair_n_cross (ptap) | 4 of 4 rings pass; `make check` in the ccpair branch's `make test`: 6 of 6 |
 
 The PCell of the XOR is made in memory and never written to a view. Its parameters are refused before it
 is made when a name is unknown, a value is not a number with at most one of the kit's scale letters
