@@ -1,7 +1,7 @@
 //! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
 
 use crate::cell::Cell;
-use crate::prim::{GuardedPair, Mos, MosKind, Quad, TiedMos, UnitArray};
+use crate::prim::{GuardedPair, Mos, MosKind, Quad, RppdString, TiedMos, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -24,6 +24,12 @@ pub fn gallery_array() -> UnitArray {
     }
 }
 
+/// The gallery resistor string: 8 segments of w 1 um, l 5 um, each about 1.36 kohm at tt
+/// (260 ohm/sq, cornerRES.lib res_typ), so the string is about 10.9 kohm from A to B.
+pub fn gallery_rppd_string() -> RppdString {
+    RppdString::new(8, 1000, 5000).expect("the gallery string is a legal size")
+}
+
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
     let mos = |k, w, l, ng| Mos::new(k, w, l, ng);
@@ -36,6 +42,7 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         gallery_quad().build("quad", tech)?,
         GuardedPair { unit: mos(MosKind::N, 2000, 500, 2)? }.build("guard_p", tech)?,
         GuardedPair { unit: mos(MosKind::P, 2000, 500, 2)? }.build("guard_n", tech)?,
+        gallery_rppd_string().build("rppd_string", tech)?,
     ])
 }
 

@@ -45,9 +45,11 @@ pub const METAL1: Layer = routing("Metal1", 8);
 pub const METAL2: Layer = routing("Metal2", 10);
 pub const PSD: Layer = plain("pSD", 14);
 pub const VIA1: Layer = plain("Via1", 19);
+pub const SALBLOCK: Layer = plain("SalBlock", 28);
 pub const NWELL: Layer = plain("NWell", 31);
 pub const SUBSTRATE: Layer = plain("Substrate", 40);
 pub const HEATTRANS: Layer = plain("HeatTrans", 51);
+pub const HEATRES: Layer = plain("HeatRes", 52);
 pub const TEXT: Layer = plain("TEXT", 63);
 pub const EXTBLOCK: Layer = plain("EXTBlock", 111);
 pub const POLYRES: Layer = plain("PolyRes", 128);
@@ -55,7 +57,7 @@ pub const POLYRES: Layer = plain("PolyRes", 128);
 /// Every layer merloom draws; the layer-map test walks this list.
 pub const ALL_LAYERS: &[Layer] = &[
     ACTIV, GATPOLY, CONT, NSD, METAL1, METAL2, PSD, VIA1, NWELL, SUBSTRATE, HEATTRANS, TEXT, EXTBLOCK,
-    POLYRES,
+    POLYRES, SALBLOCK, HEATRES,
 ];
 
 /// Rule values in nm, named after the kit's rules (Cnt.a is `cnt_a`).
@@ -144,6 +146,48 @@ impl Rules {
         }
     }
 }
+
+/// Rule values of the kit's rppd (unsalicided p+ poly resistor), in nm: the DRC deck's Rppd.*,
+/// Sal.* and EXTB.* rules and the rppd PCell's parameters (sg13g2_tech.json).
+#[derive(Clone, Debug)]
+pub struct RppdRules {
+    /// rppd_minW and Rppd.a: narrowest body.
+    pub min_w: i64,
+    /// rppd_minL and Rppd.e: shortest body (the SalBlock length).
+    pub min_l: i64,
+    /// Rppd.c: SalBlock to the head's Cont, both least and most.
+    pub sal_to_cont: i64,
+    /// Sal.c: SalBlock past the body's sides.
+    pub sal_over: i64,
+    /// Rppd.b (pSD.n) and Rppd.d: pSD and EXTBlock around the resistor's poly.
+    pub psd_over: i64,
+    pub extb_over: i64,
+    /// EXTB.c: EXTBlock to an unrelated pSD (a tap's).
+    pub extb_to_psd: i64,
+    /// rppd_met_over_cont: Metal1 past the head's contacts along the body.
+    pub met_over_cont: i64,
+    /// rppd_minPS: least poly space between bodies.
+    pub min_space: i64,
+}
+
+impl RppdRules {
+    pub fn sg13g2() -> RppdRules {
+        RppdRules {
+            min_w: 500,
+            min_l: 500,
+            sal_to_cont: 200,
+            sal_over: 200,
+            psd_over: 180,
+            extb_over: 180,
+            extb_to_psd: 310,
+            met_over_cont: 70,
+            min_space: 180,
+        }
+    }
+}
+
+/// The kit's rppd subcircuit (resistors_mod.lib: `.subckt rppd 1 2 bn` with w, l, b, m).
+pub const RPPD_MODEL: &str = "rppd";
 
 /// The process kit a build is for. merloom knows one: ihp-sg13g2.
 #[derive(Clone, Debug)]

@@ -5,6 +5,7 @@ pub mod guarded_pair;
 pub mod mos;
 pub mod quad;
 pub mod row;
+pub mod rppd_string;
 pub mod tied_mos;
 pub mod unit_array;
 
@@ -13,5 +14,6 @@ pub use guarded_pair::GuardedPair;
 pub use mos::{Mos, MosKind};
 pub use quad::Quad;
 pub use row::{DeviceRow, RowSlot};
+pub use rppd_string::RppdString;
 pub use tied_mos::TiedMos;
 pub use unit_array::UnitArray;

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
-GALLERY = ["mos_n", "mos_p", "mos_n_min", "mos_p_min", "array_n", "quad", "guard_p", "guard_n"]
+GALLERY = ["mos_n", "mos_p", "mos_n_min", "mos_p_min", "array_n", "quad", "guard_p", "guard_n", "rppd_string"]
 
 
 def klayout_summary(path):

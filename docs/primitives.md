@@ -8,6 +8,14 @@ Run 3: `signoff run signoff/primitives.toml` on the views of the issue-4 commit 
 item is primitives:spec:quad_transfer (no quad bench yet). Run 1 (commit 603349a) gave the same verdict on
 the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties became rings.
 
+Run rppd-1: `make test` on branch issue5-rppd (2026-12-24, 44 s wall for the whole target, pinned to
+2 cores with `taskset -c 0,1`). cargo test, pytest (73 passed) and `make check` pass; `signoff run
+signoff/primitives.toml` gives SIGNOFF OPEN with lock, drc, lvs, pex (9 of 9 cells) and faults (5 of 5)
+passing and primitives:spec:quad_transfer open; `signoff run signoff/vco.toml` gives SIGNOFF OPEN.
+The other eight cells' areas are those of run 3. Run rppd-2: `signoff run signoff/primitives.toml
+--only drc,lvs` (and `--only lvs`) on views altered by hand for a probe, each restored by `make views`
+afterwards (section "Resistor string" below); none of it is a sign-off.
+
 | cell | generator | devices | ports | area (um2, run 3) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
@@ -18,6 +26,7 @@ the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties b
 | quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
+| rppd_string | RppdString | 8 x rppd w 1 um, l 5 um in series, taps at every junction, a dummy bar at each end, in a p+ ring | A T1..T7 B VSS | 128.15 (run rppd-1) | pass | pass | pass |
 
 ## How a row is drawn
 
@@ -30,6 +39,86 @@ the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties b
 | body tie | unguarded row (array_n): a tap strip under the tracks; guarded row (quad, guard_p, guard_n): a closed `GuardRing` of the body's tap around the devices | LU.a and LU.b: no device farther than 20 um from a tie; a ring also collects carriers on every side |
 | quad substrate | a closed p+ ring outside the n-well, 0.6 um clear of it, labelled VSS | the n-well's junction has a defined substrate on every side |
 | ring corners | four sides that overlap at the corners; the side contact rows stop a contact space short of the top and bottom rows | one Activ and one Metal1 loop, DRC-clean at each corner (drc, run 3) |
+
+## Resistor string (RppdString)
+
+`RppdString { segments, w, l }` (src/prim/rppd_string.rs): `segments` rppd bars of body w by l in series,
+joined by Metal1 at alternating ends, a tap port at every junction (A, T1 .. T(n-1), B), a dummy bar at
+each end with both heads on VSS, and a closed p+ ring (VSS) around the array. The gallery cell
+rppd_string has 8 segments of w 1 um, l 5 um (`gallery_rppd_string`).
+
+| part | how | why |
+|---|---|---|
+| body | PolyRes (128/0) w by l; HeatRes (52/0) over it | the layers of the kit's rppd PCell (rppd_code.py), read, not copied |
+| head | GatPoly 0.43 um past each body end; one row of 0.16 um square Cont 0.20 um from the SalBlock edge; Metal1 0.07 um past the row | Rppd.c asks exactly 0.20 um from SalBlock to Cont; square contacts instead of a contact bar (below) |
+| markers | one SalBlock over all bodies (0.2 um past their sides, ends on the body ends); one pSD and one EXTBlock rectangle over bodies and heads, 0.2 um past the sides and 0.18 um past the heads | Sal.c, Rppd.b, Rppd.d; one rectangle leaves no notch between bars |
+| meander | straight bars 0.4 um apart; A on the first bar's top head, then straps at the bottom, top, bottom ... | no bent resistor, so LVS takes each bar's l as drawn |
+| dummies | a bar of the same size at each end, both heads run sideways on Metal1 into the ring | each active bar sees the same neighbour on both sides; the dummy sits on a defined net |
+| ports | A on the first bar's free head, each Tn on its strap, B on the last bar's free head, VSS on the ring's bottom side; all on Metal1 | inside the ring a user reaches them through Via1 and Metal2 |
+| substrate | closed p+ ring 0.6 um outside the pSD and EXTBlock, labelled VSS; every bar's third terminal is VSS | EXTB.c (0.31 um to an unrelated pSD); the bodies sit over the p substrate, as the PCell's default (PWB No) draws them |
+
+SPICE, one line a bar, in the kit's form (xschem symbol rppd.sym, ngspice `.subckt rppd 1 2 bn`):
+`XR1 A T1 VSS rppd w=1u l=5u b=0 m=1`, then XR2 on T1 T2 through XR8 on T7 B; XDUM_L and XDUM_R on
+VSS VSS VSS. Magic extracts `rppd l=5u w=1u` for each bar; netgen drops the two shorted dummies and
+matches the 8 segments node by node (run rppd-1: "10 devices and 10 ports match").
+
+Growth: segments map to bars in one function (`RppdString::bars`). An unequal string, such as the
+centre trim's taps in equal ratio steps (architecture, section 2, 'Centre trim FC[3:0]'), can give each
+segment its own count of equal bars there; the array stays a row of equal bars and only the straps move.
+
+### EXTBlock and 'bar 0'
+
+signoff's help (`signoff help drawn`) says that on IHP Magic writes rppd and rhigh without EXTBlock
+(111/0), and that its resistors need 'bar 0' (CntB.h1). What that means for a GDS that merloom writes:
+
+| question | finding | where seen |
+|---|---|---|
+| does merloom's GDS need EXTBlock? | yes, 111/0 over bodies and heads. Magic reads a body as rppd only where PolyRes or GatPoly lies under EXTBlock, SalBlock and pSD, without nSD (layer pres); the deck's Rppd.d asks 0.18 um of EXTBlock around the resistor's poly | ihp-sg13g2-cifin.tech (layer pres); sg13g2_maximal.drc (Rppd.d) |
+| what if it is missing? | drc passes, lvs fails: "the resistor at (0.5,2.5) has no EXTBlock (111/0), so it is no device ... rppd: 0 in the layout, 8 in the schematic" | run rppd-2 below: the gallery GDS with 111/0 deleted, `signoff run --only drc,lvs` |
+| why does the help speak of Magic? | the note is for layouts drawn in Magic (.mag): Magic's GDS output leaves EXTBlock out. merloom writes the GDS itself, so it draws EXTBlock as the kit's PCell does | signoff help drawn |
+| what is 'bar 0'? | a parameter of Magic's resistor generator: square contacts instead of a contact bar (ContBar). A bar needs 0.05 um of Metal1 on every side (CntB.h1), which that generator's bar lacks. merloom draws square contacts only, which need Metal1 0.05 um past two opposite sides (M1.c1) | sg13g2_tech_default.json (CntB_h1 0.05); feol/5_15_contbar.drc |
+
+### Sheet resistance and hand check
+
+| quantity | value | source |
+|---|---|---|
+| R_sheet at tt | 260 ohm/sq | cornerRES.lib, section res_typ (rsh_rppd); the PCell's rppdG2_rspec |
+| R_sheet at the corners | 234 (bcs) to 286 (wcs) ohm/sq | cornerRES.lib |
+| end resistance | 35 ohm um / w a head, 70 ohm a bar at w 1 um | resistors_mod.lib (rzspec 35e-6 ohm m) |
+| width offset | the subcircuit passes weff = w + 6 nm and r3_cmc adds its own xw 6 nm | resistors_mod.lib; the DC op below |
+
+Hand check: A to B of the gallery string at tt, 1 V across, T1..T7 open (ngspice 45, one thread, the
+kit's .spiceinit, `.lib cornerRES.lib res_typ`, 27 C).
+
+The deck (not committed; X1 instantiates the netlist named in the table):
+
+    .lib cornerRES.lib res_typ
+    .include build/extracted/rppd_string.spice
+    .temp 27
+    .options tnom=27
+    X1 A T1 T2 T3 T4 T5 T6 T7 B 0 rppd_string
+    VA A 0 1
+    VB B 0 0
+    .control
+    set num_threads=1
+    op
+    print 1/(-i(VA)) v(T4)
+    .endc
+
+| netlist | R(A, B) | against |
+|---|---|---|
+| segments R_sheet l / w = 8 x 260 x 5 / 1 | 10 400 ohm | the bare sheet figure |
+| the xschem symbol's expression: 8 x (260 x 5 / 1.006 + 70) | 10 898 ohm | what `segment_ohms_typ` returns (1362.2 ohm a segment) |
+| ngspice DC op on the extracted netlist (`signoff extract signoff/primitives.toml rppd_string`) | 10 836.7 ohm | 8 x (260 x 5 / 1.012 + 70) = 10 836.7 ohm |
+| ngspice DC op on the schematic netlist (build/spice/rppd_string.spice) | 10 836.7 ohm | the same; V(T4) = 0.500 V |
+
+The simulated string is 0.56 % below the symbol's figure and 4.2 % above the bare sheet figure. The
+0.56 % is the width offset counted twice (a single rppd of w 2 um and 0.5 um gave 681.15 and 2679.2 ohm
+against 681.12 and 2679.1 ohm by w + 12 nm). A segment is 1354.6 ohm in simulation.
+
+LVS probes (run rppd-2, views restored by `make views` after each): the schematic with T1 and T2
+exchanged in XR1 .. XR3 fails lvs ("devices wired differently"); XR1 at l 6 um fails lvs ("XR1 is rppd
+W=1 L=6 in the schematic and W=1 L=5 in the layout"). So lvs holds the tap order and each bar's size.
 
 ## Quad placement
 
