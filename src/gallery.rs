@@ -1,7 +1,7 @@
 //! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
 
 use crate::cell::Cell;
-use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, TiedMos, UnitArray};
+use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, RppdString, TiedMos, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -42,6 +42,12 @@ pub fn gallery_ccpair(pattern: CcPattern) -> CcPair {
     CcPair { a: device, b: device, pattern }
 }
 
+/// The gallery resistor string: 8 segments of w 1 um, l 5 um, each about 1.36 kohm at tt
+/// (260 ohm/sq, cornerRES.lib res_typ), so the string is about 10.9 kohm from A to B.
+pub fn gallery_rppd_string() -> RppdString {
+    RppdString::new(8, 1000, 5000).expect("the gallery string is a legal size")
+}
+
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
 pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
     let mos = |k, w, l, ng| Mos::new(k, w, l, ng);
@@ -57,6 +63,7 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         gallery_mirror().build("mirror_p", tech)?,
         gallery_ccpair(CcPattern::Abba).build("ccpair_n", tech)?,
         gallery_ccpair(CcPattern::Cross).build("ccpair_n_cross", tech)?,
+        gallery_rppd_string().build("rppd_string", tech)?,
     ])
 }
 

@@ -7,6 +7,7 @@ pub mod mirror;
 pub mod mos;
 pub mod quad;
 pub mod row;
+pub mod rppd_string;
 pub mod tied_mos;
 pub mod unit_array;
 
@@ -17,5 +18,6 @@ pub use mirror::Mirror;
 pub use mos::{Mos, MosKind};
 pub use quad::Quad;
 pub use row::{DeviceRow, RowSlot};
+pub use rppd_string::RppdString;
 pub use tied_mos::TiedMos;
 pub use unit_array::UnitArray;
