@@ -3,29 +3,22 @@
 The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`),
 DRC- and LVS-clean alone.
 
-Run 3: `signoff run signoff/primitives.toml` on the views of the issue-4 commit (2026-12-24, 56 s wall on
-8 cores). Verdict: SIGNOFF OPEN; lock, drc, lvs, pex (8 of 8 cells) and faults (5 of 5) pass; the one open
-item is primitives:spec:quad_transfer (no quad bench yet). Run 1 (commit 603349a) gave the same verdict on
-the first six cells; the quad grew from 228.64 um2 to 317.09 um2 when its ties became rings.
+Run 6: `signoff run signoff/primitives.toml` on the merged views of issue 5 (all twelve cells, 2026-12-24,
+76 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of 12 cells), spec (4 of 4 rows, the quad
+bench at 7 corners on the extracted quad), goals (2 of 2) and faults (6 of 6) pass. Every area below is run 6's.
 
-Run M1 (branch issue5-mirror): `make test` on the views of the mirror commit (2026-12-24, 35 s wall for the
-whole target; signoff's check lines sum to 24 s). The primitives run: SIGNOFF OPEN; lock, drc, lvs, pex
-(9 of 9 cells, mirror_p among them) and faults (5 of 5) pass; the one open item is still
-primitives:spec:quad_transfer. mirror_p's row is from run M1; the other rows' areas are run 3's, and run M1
-gave the same figures for them.
-Run C1: `signoff run signoff/primitives.toml -j 2 -v` on the views of the issue-5 ccpair commit (branch
-issue5-ccpair, 2026-12-24, 73 s wall on 8 shared cores). Verdict: SIGNOFF OPEN; lock, drc, lvs, pex (10 of 10 cells)
-and faults (5 of 5) pass; the open item is still primitives:spec:quad_transfer. The first eight cells' areas are
-those of run 3; the ccpair rows below are from run C1.
-Run rppd-1: `make test` on branch issue5-rppd (2026-12-24, 44 s wall for the whole target, pinned to
-2 cores with `taskset -c 0,1`). cargo test, pytest (73 passed) and `make check` pass; `signoff run
-signoff/primitives.toml` gives SIGNOFF OPEN with lock, drc, lvs, pex (9 of 9 cells) and faults (5 of 5)
-passing and primitives:spec:quad_transfer open; `signoff run signoff/vco.toml` gives SIGNOFF OPEN.
-The other eight cells' areas are those of run 3. Run rppd-2: `signoff run signoff/primitives.toml
---only drc,lvs` (and `--only lvs`) on views altered by hand for a probe, each restored by `make views`
-afterwards (section "Resistor string" below); none of it is a sign-off.
+Earlier runs, named where their figures first appeared:
 
-| cell | generator | devices | ports | area (um2, run 3) | drc | lvs | pex |
+| run | command and views | verdict |
+|---|---|---|
+| run 1 | `signoff run signoff/primitives.toml`, commit 603349a, first six cells | OPEN (quad_transfer had no bench); the quad was 228.64 um2 before its ties became rings |
+| run 3 | the same, issue-4 commit, eight cells | OPEN (quad_transfer), faults 5 of 5 |
+| run M1 | `make test` on branch issue5-mirror, nine cells | OPEN (quad_transfer) |
+| run C1 | `signoff run signoff/primitives.toml -j 2 -v` on branch issue5-ccpair, ten cells | OPEN (quad_transfer) |
+| run rppd-1 | `make test` on branch issue5-rppd, nine cells, pinned to 2 cores | OPEN (quad_transfer) |
+| run rppd-2 | `--only drc,lvs` and `--only lvs` on views altered by hand for a probe, each restored by `make views` (section "Resistor string") | no sign-off |
+
+| cell | generator | devices | ports | area (um2, run 6) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
 | mos_p | TiedMos | sg13_lv_pmos w 4 um, l 0.5 um, ng 4 | D G S NW | 20.024 | pass | pass | pass |
@@ -35,10 +28,10 @@ afterwards (section "Resistor string" below); none of it is a sign-off.
 | quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
-| mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 (run M1) | pass | pass | pass |
-| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 102.3 (run C1) | pass | pass | pass |
-| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 129.05 (run C1) | pass | pass | pass |
-| rppd_string | RppdString | 8 x rppd w 1 um, l 5 um in series, taps at every junction, a dummy bar at each end, in a p+ ring | A T1..T7 B VSS | 128.15 (run rppd-1) | pass | pass | pass |
+| mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 | pass | pass | pass |
+| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 102.3 | pass | pass | pass |
+| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 129.05 | pass | pass | pass |
+| rppd_string | RppdString | 8 x rppd w 1 um, l 5 um in series, taps at every junction, a dummy bar at each end, in a p+ ring | A T1..T7 B VSS | 128.15 | pass | pass | pass |
 
 ## How a row is drawn
 
@@ -247,13 +240,14 @@ in signoff/primitives.toml, so no committed run holds them.
 
 ## Faults
 
-| fault | patch | must fail | run 3 |
+| fault | patch | must fail | run 6 |
 |---|---|---|---|
 | quad_substrate_tie_removed | the quad's p+ substrate tie not drawn; its VSS pin left in place | drc:quad (Pin.e) | caught |
 | quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught |
 | guard_removed | the quad drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
 | guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
 | xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
+| rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
 
 The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
 LVS cannot see a missing p+ tie (docs/review.md, P-1). The guard check is a second catch: without its p+
@@ -298,8 +292,9 @@ DC operating points on the extracted quad at the seven corners of the specificat
 | lambda | a / b from the Q5A and Q5B units in build/spice/quad.spice: 2 / 3 | the row takes lambda from the cell's unit counts |
 | figures | x_err_pts, q5_vsd_min_v, tail_v_min_v: worst over the 9 points | one figure a row, at each corner |
 
-Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted views of this
+Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted quad of the bench's
 commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only); spec 4 of 4 and goals 2 of 2 pass.
+Run 6 (the full run above) gave the same figures to 6 digits.
 
 | corner | quad_transfer (points, limit at most 1.0) | q5_headroom (V, at least 0.1) | tail_headroom (V, at least 0.2) |
 |---|---|---|---|
