@@ -271,7 +271,7 @@ mod tests {
         assert!(RppdString::new(1, 500, 500).is_ok(), "the kit minimum is legal");
         let msg = RppdString::new(4, 400, 5000).unwrap_err().to_string();
         assert!(msg.contains("w 400 nm is below the kit's minimum 500 nm"), "{msg}");
-        // A struct built by hand is checked again when it is drawn.
+        // A struct literal that skips new() is checked again when it is drawn.
         let bad = RppdString { segments: 0, w: 1000, l: 5000 };
         assert_eq!(bad.build("r", &Tech::sg13g2()).unwrap_err(), RppdError::NoSegments);
     }

@@ -16,7 +16,7 @@ Earlier runs, named where their figures first appeared:
 | run M1 | `make test` on branch issue5-mirror, nine cells | OPEN (quad_transfer) |
 | run C1 | `signoff run signoff/primitives.toml -j 2 -v` on branch issue5-ccpair, ten cells | OPEN (quad_transfer) |
 | run rppd-1 | `make test` on branch issue5-rppd, nine cells, pinned to 2 cores | OPEN (quad_transfer) |
-| run rppd-2 | `--only drc,lvs` and `--only lvs` on views altered by hand for a probe, each restored by `make views` (section "Resistor string") | no sign-off |
+| run rppd-2 | `--only drc,lvs` and `--only lvs` on views edited for a probe (EXTBlock deleted from the GDS; schematic taps exchanged; one segment at l 6 um), each restored by `make views` (section "Resistor string") | no sign-off |
 
 | cell | generator | devices | ports | area (um2, run 6) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
