@@ -3,7 +3,7 @@ Design review: cases that held for the plan
 
 The second review of the plan ("Cases from a second review of the plan") asked for each case that
 held to be entered here, briefly. The project's full review table, with every finding, its failing
-case, the test or run that covers it and its state, is docs/review.md; the case below is its row R2-1.
+case, the test or run that covers it and its state, is doc/review.md; the case below is its row R2-1.
 
 Case 1: a plain degenerated pair cannot serve as Q3
 ---------------------------------------------------
@@ -20,4 +20,4 @@ Case 1: a plain degenerated pair cannot serve as Q3
 - Verdict: the case holds. Q3 is not built yet. The rule (local feedback to an effective gms R_D of at
   least 10 at every corner, with its headroom budgeted at 1.08 V and -40 C first) stands in the
   description of the open item merloom:vco:schematic.
-- The study, its decks and commands: docs/study/q3_degenerated_pair.md.
+- The study, its decks and commands: doc/study/q3_degenerated_pair.md.

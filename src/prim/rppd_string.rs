@@ -130,7 +130,7 @@ impl RppdString {
     /// One segment's resistance at tt as the kit's xschem symbol states it at b = 0:
     /// R_sheet l / (w + 6 nm) plus two heads of rzspec / w each. ngspice's r3_cmc adds its own
     /// xw (6 nm) on top of the subcircuit's weff, so a DC op gives R_sheet l / (w + 12 nm) plus
-    /// the heads: 0.56 % less at w = 1 um, l = 5 um (docs/primitives.md, hand check).
+    /// the heads: 0.56 % less at w = 1 um, l = 5 um (doc/primitives.md, hand check).
     pub fn segment_ohms_typ(&self) -> f64 {
         let (w, l) = (self.w as f64 * 1e-9, self.l as f64 * 1e-9);
         R_SHEET_TYP * l / (w + W_OFFSET_M) + 2.0 * R_END_OHM_M / w

@@ -34,7 +34,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
-    docs/review.md                            the project's review table
+    doc/review.md                            the project's review table
     doc/design_review.rst                     the cases of the plan's second review that held, in brief
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
@@ -47,4 +47,4 @@ Nothing under build/ is committed.
 ## State
 
 What is not built or not met yet is listed, one row each, in signoff/pending; CI prints it.
-The gallery cells and their figures: docs/primitives.md.
+The gallery cells and their figures: doc/primitives.md.

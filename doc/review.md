@@ -41,7 +41,7 @@ simulation that shows it.
 
 | # | case | failing case | test or run that covers it | state |
 |---|---|---|---|---|
-| R2-1 | a plain degenerated pair cannot give Q3 gm R_D >= 10 and the tuning span together | at v = 0.5 +- 0.32 over +-0.15 V: gm R_D 4.49, gms R_D 5.10, odd end-line error 0.26 % of centre at tt 27 C; 0.21 to 0.34 % over ss -40 C and 125 C. lambda trims curvature, not this odd error. A boosted follower gives 0.013 to 0.028 % at tt and ss 125 C, but the simple form runs out of headroom at ss -40 C, 1.08 V (1.21 %) | study runs P1 to P5 and B1 to B4 (docs/study/q3_degenerated_pair.md, decks benches/study/); the rule is in the description of merloom:vco:schematic in signoff/pending; the cal bench's linearity row at 7 corners will cover the built Q3 | the case holds; not built yet, listed |
+| R2-1 | a plain degenerated pair cannot give Q3 gm R_D >= 10 and the tuning span together | at v = 0.5 +- 0.32 over +-0.15 V: gm R_D 4.49, gms R_D 5.10, odd end-line error 0.26 % of centre at tt 27 C; 0.21 to 0.34 % over ss -40 C and 125 C. lambda trims curvature, not this odd error. A boosted follower gives 0.013 to 0.028 % at tt and ss 125 C, but the simple form runs out of headroom at ss -40 C, 1.08 V (1.21 %) | study runs P1 to P5 and B1 to B4 (doc/study/q3_degenerated_pair.md, decks benches/study/); the rule is in the description of merloom:vco:schematic in signoff/pending; the cal bench's linearity row at 7 corners will cover the built Q3 | the case holds; not built yet, listed |
 
 ## Findings of the project's own work
 
@@ -53,15 +53,15 @@ simulation that shows it.
 | P-4 | a resistor string without EXTBlock passes the kit's DRC deck | rppd_string with 111/0 left out: drc clean; Magic sees no rppd ("rppd: 0 in the layout, 8 in the schematic") | fault rppd_extblock_removed fails lvs:rppd_string (run 6) | closed |
 | P-5 | the cross pair's ring is not planted out by any fault | ccpair_n_cross is drawn by `build_untied` and an outer ring, so quad_well_tie_removed leaves its ring in place | the guard check holds its ptap ring (signoff/guarded.txt, run of `make check`: 8 rings pass); no fault removes it | partly: checked, not planted; listed |
 | P-6 | two odd unit counts have no common centroid in one row | mirror 1 : 3 or 1 : 1 | cargo test `two_odd_counts_are_off_by_the_least_that_one_row_allows` (offset (m + n) / 2mn slot pitches, the least of every order up to 10 units); the CcPair refuses odd counts | closed: by design, documented |
-| P-7 | the kit's rppd model comes out 0.56 % below its symbol's formula | 8 x w 1 um, l 5 um: 10 836.7 ohm simulated against 10 898 ohm from the formula at 260 ohm/sq | hand check in docs/primitives.md, "Resistor string": the model adds its 6 nm width offset twice; w + 12 nm in the formula gives the simulated value | observed; the kit is left as it is |
+| P-7 | the kit's rppd model comes out 0.56 % below its symbol's formula | 8 x w 1 um, l 5 um: 10 836.7 ohm simulated against 10 898 ohm from the formula at 260 ohm/sq | hand check in doc/primitives.md, "Resistor string": the model adds its 6 nm width offset twice; w + 12 nm in the formula gives the simulated value | observed; the kit is left as it is |
 
 ## Runs named above
 
 | run | command | result |
 |---|---|---|
-| run 1 | `signoff run signoff/primitives.toml` on commit 603349a's views | see docs/primitives.md |
-| run 3 | `signoff run signoff/primitives.toml` on the issue-4 commit's views | SIGNOFF OPEN: lock, drc, lvs, pex 8 of 8, faults 5 of 5; open: quad_transfer (docs/primitives.md) |
-| run 4 | `make check` on the issue-4 commit's views | xor 14 of 14 cases zero; guard 4 of 4 rings pass (docs/primitives.md) |
-| run 5 | `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock`, extracted quad, 7 corners | quad_transfer 0.309 points worst (ss_cold); q5_headroom 0.439 V; tail_headroom 0.297 V (docs/primitives.md) |
-| run 6 | `signoff run signoff/primitives.toml`, merged issue-5 views, 12 cells | SIGNOFF PASS: drc, lvs, pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 6 of 6 (docs/primitives.md) |
+| run 1 | `signoff run signoff/primitives.toml` on commit 603349a's views | see doc/primitives.md |
+| run 3 | `signoff run signoff/primitives.toml` on the issue-4 commit's views | SIGNOFF OPEN: lock, drc, lvs, pex 8 of 8, faults 5 of 5; open: quad_transfer (doc/primitives.md) |
+| run 4 | `make check` on the issue-4 commit's views | xor 14 of 14 cases zero; guard 4 of 4 rings pass (doc/primitives.md) |
+| run 5 | `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock`, extracted quad, 7 corners | quad_transfer 0.309 points worst (ss_cold); q5_headroom 0.439 V; tail_headroom 0.297 V (doc/primitives.md) |
+| run 6 | `signoff run signoff/primitives.toml`, merged issue-5 views, 12 cells | SIGNOFF PASS: drc, lvs, pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 6 of 6 (doc/primitives.md) |
 | run 2 | `merloom size` (`make size`), design inputs t_min 2.6882 ns, t_int 1.3441 ns, v = 0.5 +- 0.32 | lambda 0.6667 (eqn. 11); 155.00 MHz at v = 0.5; nominal LAM code 7 (lambda 0.662, 0.027 % of centre); 0.01 of lambda error: 0.061 % over the design span, 0.037 % over v = 0.25..0.75 |
