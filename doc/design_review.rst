@@ -1,23 +1,496 @@
-Design review: cases that held for the plan
-===========================================
+Design review
+=============
 
-The second review of the plan ("Cases from a second review of the plan") asked for each case that
-held to be entered here, briefly. The project's full review table, with every finding, its failing
-case, the test or run that covers it and its state, is doc/review.md; the case below is its row R2-1.
+This is the project's one review table. It holds every finding of the reviews of the merloom plan and of
+the project's own work, each with its failing case, its severity, the fix or the reason for none, the test
+or run that covers it, and its state.
 
-Case 1: a plain degenerated pair cannot serve as Q3
----------------------------------------------------
+A finding stays open until the test or run that covers it exists and passes. A state of "partly" names
+the part that exists.
 
-- The plan: Q3, a source-degenerated input pair, turns VCTL - VREF (+-0.15 V) into the fraction
-  v = 0.5 +- 0.32 ("merloom: architecture", section 2, the v span).
+.. list-table:: Severity
+   :header-rows: 1
+   :widths: 12 88
+
+   * - severity
+     - meaning
+   * - high
+     - A row of the specification fails, the CI misses its 60 minutes, or a check passes what it should
+       fail.
+   * - medium
+     - A figure's margin or a check's catch is weak, or a bench or tool cannot work as planned.
+   * - low
+     - Documentation, cost or cosmetic.
+
+The plan's design review
+------------------------
+
+These are the findings of "Design review of the merloom plan", made before any work. Their failing cases
+come from the plan's equations in Python and from small ngspice runs of single devices and quads on the
+kit models. No ring, extraction or CI run was made for them. The plan was changed as each fix says, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 26 12
+
+   * - no.
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - DR-1
+     - The tuning rows had zero margin. v = 0.25 to 0.75 gives exactly +-10.00 % at lambda = 2/3, and one
+       lambda step away (0.66) tune_up is 9.96 %. The paper's 0.63 gives 9.80 %.
+     - high
+     - The design targets +-12.5 % at tt, and v = 0.5 +- 0.32 gives +-12.8 %. The lambda = 1 error grows to
+       about 1.7 % with it.
+     - cargo test ``tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span`` (10.00 % and
+       12.80 %). Run 2 at v = 0.5 +- 0.32 gives tune_up and tune_down of 11.45 and 13.34 % at LAM code 0
+       (lambda 0.524), 12.76 and 12.82 % at the nominal code 7 (0.662), and 13.84 and 12.13 % at code 15
+       (0.820). The tune rows at 7 corners (vco:spec:tune_up, vco:spec:tune_down) are open.
+     - partly: the sizing is done, the corner rows are open
+   * - DR-2
+     - Fig. 3 in bulk MOS does not cancel n. With the diodes driven at their sources, Q5 at its gates and
+       one body, x/(1 - x) = lambda (v/(1 - v))^(1/n), which is 3 to 6 points off at n = 1.2 to 1.4
+       (limit 1.0).
+     - high
+     - The gate-coupled form: joined diode sources, Q5's gates on the Q4 gates, one body. PMOS in one
+       n-well gave 0.66 to 0.83 points in the review's runs.
+     - The quad is drawn gate-coupled with its PMOS in one n-well (cargo test
+       ``quad_devices_share_one_body_and_are_gate_coupled``) and passes LVS. Bench quad on the extracted
+       quad (run 5) gives x_err_pts of 0.12 to 0.31 points at the 7 corners against the limit of 1.0,
+       worst at ss_cold.
+     - closed
+   * - DR-3
+     - The control gain followed the constant-gm bias. I' R_D moves 1.86 times from -40 C to 125 C. Sized
+       at 125 C, lin_err is 0.91 % at -40 C, of odd order and so untrimmable. Sized at -40 C, tune is 5.5 %
+       at 125 C.
+     - high
+     - Q3's tail comes from k VREF / R_x with R_x matched to R_D, so the v span is a resistor ratio. FC
+       stays off this tail.
+     - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner.
+     - open: comes with the bias's I0 generator and the control path, not built yet
+   * - DR-4
+     - The FC trim could not hold +-1 %. A 2 % step leaves 1.00 % of residual, and binary segments on a
+       base give 2.35 % at code 0. rppd alone spans 1.259 in f.
+     - high
+     - Equal-percent steps of at most 1.7 % (range 1.288), thermometer-decoded or from resistor taps. The
+       load's conductance tracks the bias gm, and gate capacitance narrows the spread.
+     - cargo test ``centre_trim_table`` (16 codes in 1.7 % equal-percent steps, range 1.288). Run 2 prints
+       the range against the spread of rppd alone (1.259), an estimate until the schematic measures the
+       seven-corner spread. The centre row at 7 corners and the [[goal]] that keeps the picked FC code off
+       both end codes are open.
+     - partly: the trim table is done, the corner rows are open
+   * - DR-5
+     - The Verilog-A model had no code inputs. A build that picks FC one code away moves f by about 1.7 %,
+       so max_err exceeds 0.5 % even with a correct model.
+     - high
+     - The model takes LAM and FC and is fitted over a code grid on the extracted tt netlist. The bench
+       applies the codes that its own run picked.
+     - va_model row
+     - open: comes with the Verilog-A view and its vamodel bench after the extracted VCO, not built yet
+   * - DR-6
+     - The jitter bench could not read gm on the extracted netlist. Devices are renumbered there
+       (``@m[gm]`` needs ``--schematic``), and the DC point of an oscillator is its metastable state.
+     - medium
+     - Noise sources between preserved net names, sized from the schematic's gm averaged over one
+       noiseless period.
+     - jitter row (stretch), and a hand calculation for one stage
+     - open: comes with the jitter bench after the calibrated VCO, not built yet
+   * - DR-7
+     - Start-up was never tested. The calibration started from an initial condition, so a beta
+       multiplier stuck at zero current passed every row.
+     - high
+     - A startup row (1 us VDD ramp, no .ic, FC 0 and 15, at tt, ss_cold and ff_hot). The calibration
+       forces no bias node.
+     - startup row, and fault startup_removed, which must fail it
+     - open: comes with the bias, its start-up circuit and the power-up bench, not built yet
+   * - DR-8
+     - The calibration had no behaviour at a trim-range end. With lambda = 1 the curvature is -1.01 % at
+       all 16 codes, so its sign never changes. A crash would be no catch, and a silent code would hide a
+       real out-of-range corner.
+     - high
+     - Keep the end code with the least absolute curvature (or the least distance of f from 155 MHz),
+       print every figure and exit 0. Exit non-zero only when a simulation or measure fails.
+     - pytest of cal with the curvature all negative and all positive, f(mid) below and above the FC
+       range, and a missing measure, which must fail. Fault lambda_one fails spec:linearity on its figure.
+     - open: comes with the calibration routine and the cal bench, not built yet
+   * - DR-9
+     - CI missed 60 minutes on 2 cores. 62 calibrations of 25 windows at 4 to 8 CPU-s each take 6,200 to
+       12,400 CPU-s, which is 78 to 129 min on 2 cores.
+     - high
+     - cal at most 80 CPU-s a sample (16 windows, interpolated curvature, a computed FC code, one PWL
+       transient to try). Faults of the calibration logic are command faults. The CI budget is 60 min on
+       2 cores. DR-12 found that this cal budget does not close.
+     - benchmark of cal CPU-s per sample, and a benchmark of the whole CI pinned to 2 cores
+     - open: comes with the calibration routine and its benchmark, not built yet
+   * - DR-10
+     - 0.05 % frequency accuracy was too loose. One lambda code moves the curvature by 0.074 %, so 0.05 %
+       a point puts the search 1 to 2 codes off and the bench's own error near the 0.2 % stretch.
+     - medium
+     - An error budget of 0.01 % (reltol at most 1e-4, step T/200, crossing interpolation). lambda is
+       picked from the interpolated zero of the curvature.
+     - second-method frequency check to 0.01 % on the extracted netlist
+     - open: comes with the frequency measurement of the cal bench, not built yet
+   * - DR-11
+     - Fig. 3 had no headroom at 1.08 V. Q3 driving the diodes from the rail leaves Q5 -0.08 to +0.10 V
+       across drain and source, and a PMOS Q3 needs 1.27 V.
+     - high
+     - Q3 is folded through mirrors and the diodes' joined source is lifted off the rail. Q5's tail keeps
+       at least 0.2 V and Q5 at least 0.1 V at ss_cold.
+     - Bench quad at every corner and at both ends of the FC current range (run 5), with rows q5_headroom
+       and tail_headroom and their [[goal]]s. Q5's source-drain voltage is at least 0.439 V (ss_cold,
+       limit 0.1 V) and the tail's at least 0.297 V (ss_hot, limit 0.2 V). The bench holds S4 0.30 V below
+       VDD with an ideal source. The lift circuit and the real drain loads come with the VCO schematic.
+     - partly: the quad's headroom is shown with an ideal lift, the VCO's lift is open
+       (merloom:vco:schematic)
+
+Lesser findings of the plan's design review
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 24 26 12
+
+   * - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - The least-squares figure was misstated. Over v = 0.25 to 0.75 at lambda = 1 it is 0.62 %, not
+       0.49 %.
+     - low
+     - The plan gives 0.62 % against the end line's 1.01 %. The 0.49 % holds over the narrower span that
+       gives exactly +-10 %.
+     - pytest ``test_least_squares_reading_is_0_62_pct_against_1_01_end_line`` (0.617 % against 1.010 %)
+     - closed
+   * - A search on the curvature's sign alone can stop one code off.
+     - medium
+     - Keep the better of the two codes beside the sign change. The interpolated zero of DR-10 later
+       replaced this.
+     - cal pytest
+     - open: comes with the calibration routine, not built yet
+   * - LVS and extraction on IHP are Magic and netgen inside signoff, not the kit's KLayout LVS deck.
+     - low
+     - The plan names Magic and netgen inside signoff.
+     - Every gallery cell passes signoff's lvs and pex (run 1, run 3 on all 8 cells, run 6 on 12).
+     - closed
+   * - A lone MOS fails LU.b.
+     - medium
+     - The gallery MOS carries a tie, and the XOR compares the bare Mos cell.
+     - ``Mos`` draws the bare device and ``TiedMos`` adds the tie and a gate contact. Gallery cells mos_n,
+       mos_p, mos_n_min and mos_p_min pass drc with their tie (run 3). ``make check-xor`` compares the bare
+       cell with the kit's PCell on 14 cases, zero on every layer (run 4), and fault xor_shift is caught
+       (run 3).
+     - closed
+   * - The machine's default PDK is sky130A. With it the kit's .spiceinit loads no OSDI model and every
+       IHP deck fails.
+     - medium
+     - Every make target and .ci/run export PDK=ihp-sg13g2.
+     - the Makefile and .ci/run, which export PDK=ihp-sg13g2
+     - closed
+   * - The planned cal_worst fault was a thin catch (0.51 to 0.61 % against 0.5 %).
+     - medium
+     - Replaced by cal_fc_sense, a command fault on recorded f(V) tables.
+     - fault cal_fc_sense
+     - open: comes with the calibration routine, not built yet
+   * - The area budget summed to exactly 0.015 mm2.
+     - medium
+     - 3,000 um2 is held in reserve.
+     - area row
+     - open: comes with the VCO layout, not built yet
+   * - Power was estimated at 100 to 250 uA (4 stages of 8 + 16 uA at 20 fF and 0.4 V swing, the
+       translinear cell, bias and buffer, 4.5 uA into cout).
+     - low
+     - None needed. The estimate sits under the row's 400 uA.
+     - supply_current row
+     - open: comes with the VCO schematic and the cal bench, not built yet
+
+The second turn
+---------------
+
+The control path was redesigned after the second review's case (R2-1) and the project's study of it.
+DR-12 to R3-5 are the findings of "Design review of the merloom plan", section "Review of the revised
+control path (second turn)". DR-12 to DR-15 come from four short DC decks of single devices and one
+numpy check, with no converter, quad or ring simulated. R3-1 to R3-5 come from the landed primitives and
+the quad bench as built, with kit Monte Carlo runs on one quad and extraction of the pairs. R3-6 and
+R3-7 are findings of the project's own work in the same round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 26 12
+
+   * - no.
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - DR-12
+     - The calibration's CPU budget did not close. 16 windows of 13 periods at T/200 already cost 83 CPU-s.
+       The converter's loop settles with C_M / gm_OTA = 17 to 67 ns, and 0.01 % in f needs 6 to 8 time
+       constants after each of about 15 steps. That is 190 to 490 CPU-s a sample, and 10,000 to 27,000
+       CPU-s for the 55 calibrations in CI.
+     - high
+     - Each point starts from its own DC operating point in one session, one ring node is kicked, and only
+       the ring's settling is waited for. The budget is set from a measured pilot before the cal bench,
+       and the CI sum is redone from it.
+     - the pilot run, recorded in the docs; a benchmark of cal CPU-s per sample; a benchmark of the whole
+       CI pinned to 2 cores
+     - open: comes with the pilot on the schematic and then the calibration routine, not built yet
+   * - DR-13
+     - A diode cannot hold the lift. A PMOS diode at 0.30 V at tt gives 0.395 V at ss_cold, where the
+       diode nodes fall to about 0.24 V and the copies leave saturation. It gives 0.154 V at ff_hot, where
+       Q5's tail has 0.15 V, below 0.2 V.
+     - high
+     - The lift is an rppd R_L matched to R_x and carries the fixed sum 2 I0, so it is
+       2 k VREF R_L / R_x at every corner.
+     - The quad and ctl benches print the lift, the least V(G4A, G4B) and the tail headroom at every
+       corner.
+     - open: comes with the control path and its ctl bench, not built yet
+   * - DR-14
+     - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
+       of tt, so code 15 gives 150.9 MHz, and ss with bcs at 125 C gives 1.146. The spread of 1.336
+       exceeds the 1.314 that the trim and the window can take.
+     - high
+     - The ring's node capacitance is made neutral to the corners (gate against junction about 2 : 1, no
+       MIM in the ring), so the spread is rppd's 1.259. The sizing report prints the corner and crossing
+       spread against the range.
+     - ring bench at the corners and at the crossings (outside CI), and the centre row
+     - open: comes with the ring, its ring bench and the crossing runs (merloom:corners:crossings), not
+       built yet
+   * - DR-15
+     - The stage tails follow x. The pairs' common sources differ by n U_T ln((1 - x)/x), +65 to -38 mV. A
+       tail at l 1 um turns x/(1 - x) into (x/(1 - x))^p with p from 0.96 (tt) to 0.90 (ss_hot). That
+       leaves 0.05 to 0.13 % of centre after the best lambda, up to 2.6 times the odd budget.
+     - medium
+     - Long or cascoded tails, with the term counted in the odd budget. The ctl bench loads its mirrors
+       with replica stage pairs.
+     - ctl bench at every corner
+     - open: comes with the stage tails of the ring and the ctl bench, not built yet
+   * - R3-1
+     - The quad's units were too small for mismatch. With the kit's PMOS mismatch and 2 um2 units,
+       sigma(lambda)/lambda is 6.5 % at tt and 8.4 % at ss_cold over 100 samples. 48 % (tt) and 62 %
+       (ss_cold) of the quads miss 1.0 point, the worst by 4.6 and 5.8. 3 sigma of lambda (0.169) exceeds
+       the lower side of the LAM range (0.138).
+     - high
+     - Units sized for sigma(lambda)/lambda of at most 3 %, about 8 times the gate area. Large fixed units
+       carry the matching, and smaller switched segments set the LAM step.
+     - a samples row on lambda at v = 0.5 (statistic sigma/mean) on one quad
+     - open: comes with the translinear cell and its LAM segments in the control path, not built yet
+   * - R3-2
+     - The quad bench could not see mismatch or fail on headroom. Nine quads sit in one deck, so a
+       sample's figure is the worst of nine (30 of 30 samples fail, median 2.26 points). tail_headroom
+       follows the ideal 0.30 V source (0.297 to 0.299 V at every corner). G4A and G4B are not printed,
+       and they sit at 0.317 V at ss_cold.
+     - high
+     - One quad stepped by alter, v over 0.18 to 0.82, the least V(G4A, G4B) printed, and the headroom
+       measured across the real lift.
+     - the quad bench's rows
+     - open: comes with the quad bench's next version and the control path's lift, not built yet
+   * - R3-3
+     - The 1.08 V chain had no margin as planned. A one-diode lift leaves G4A at 0.155 V at ss_cold, and
+       the boosted follower needs its gate at 1.06 V.
+     - high
+     - The flipped converter ("merloom: architecture", section 2), the rppd lift, and the ss_cold voltage
+       budget written before the schematic. The n-well on S4 gives 49 mV more.
+     - the ctl bench's margins at every corner, and the budget table in the control path's design note
+     - open: comes with the control path, its design note and its ctl bench, not built yet
+   * - R3-4
+     - The common-centroid pair's routing is asymmetric. Extracted ccpair_n has DA 5.45 fF against DB
+       3.92 fF, and DA-S 2.61 fF against DB-S 0.39 fF. The tracks are stacked in port order, and every
+       gate stub sits on the right-hand middle contact.
+     - medium
+     - Symmetric track order and mirrored gate stubs (being built).
+     - An own check of the extracted ``|C(DA) - C(DB)| / max(C(DA), C(DB))``, at most 5 %, on ccpair_n and
+       ccpair_n_cross.
+     - open: repair in progress
+   * - R3-5
+     - The mirror's ratio was characterised at one point. It is 4.081 at OUT 0.2 V, 3.940 at 0.8 V and
+       3.704 at 1.0 V, against 4.006 at 0.6 V. The kit's mismatch gives a sigma of about 1.5 %, against
+       the 0.14 % reported from the one point (doc/primitives.md, "Mirror").
+     - medium
+     - The mirror study swept over OUT at tt, ss_cold and ff_hot, with 40 fixed-seed samples (being
+       built).
+     - the mirror study, rerun
+     - open: repair in progress
+   * - R3-6
+     - Generation cost. The time to draw a UnitArray grows about as the square of its unit count. From
+       512 to 4096 units, 8 times the units take 33 times as long. Linear searches over net names in
+       the row builder, in ``Cell::validate`` and in the LEF writer cause it.
+     - low
+     - Look-ups that keep the drawing time linear in the unit count, and a benchmark that prints 64, 512
+       and 4096 units.
+     - the benchmark at 64, 512 and 4096 units
+     - open: repair in progress
+   * - R3-7
+     - The project's own measure of two kit rules was missing. "merloom: architecture", section 4 (rules),
+       asks for LU.b and the wide-metal space to be measured on every drawn cell beside the kit's deck,
+       and none was built (merloom:rules:own_measure in signoff/pending).
+     - medium
+     - python/merloom/rules.py, run by ``make check``.
+     - ``make check`` on every drawn cell, with the short tests that section 4 asks of each own check
+     - open: in progress
+
+The second review's case
+------------------------
+
+"Cases from a second review of the plan" filed cases against the plan and the specification, each run
+as the shortest simulation that shows it. One case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 26 12
+
+   * - no.
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - R2-1
+     - A plain degenerated pair cannot give Q3 gm R_D of at least 10 and the tuning span together. At
+       v = 0.5 +- 0.32 over +-0.15 V it gives gm R_D 4.49, gms R_D 5.10 and an odd end-line error of
+       0.26 % of centre at tt 27 C, and 0.21 to 0.34 % over ss at -40 C and 125 C. lambda trims
+       curvature, not this odd error. A boosted follower gives 0.013 to 0.028 % at tt and ss 125 C, but
+       its simple form runs out of headroom at ss -40 C and 1.08 V (1.21 %).
+     - high
+     - Local feedback to an effective gms R_D of at least 10 at every corner, with its headroom budgeted
+       at 1.08 V and -40 C first. The rule stands in merloom:vco:schematic in signoff/pending. The plan's
+       form is now the flipped converter ("merloom: architecture", section 2).
+     - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
+       benches/study/). The ctl bench's odd error at every corner and the cal bench's linearity row at 7
+       corners will cover the built converter.
+     - open: the case holds, and the converter comes with the control path and its ctl bench, not built
+       yet
+
+R2-1: a plain degenerated pair cannot serve as Q3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the plan as it then stood, Q3 was a source-degenerated input pair that turns VCTL - VREF (+-0.15 V)
+into the fraction v = 0.5 +- 0.32 ("merloom: architecture", section 2, the v span).
+
 - The span fixes I' R_D near 0.3 V, and a pair device in weak inversion has at most I'/(2 n U_T) of gm.
-  So gm R_D stays near 4.5, far from the 10 that the plan asks for.
-- The result is an odd (S-shaped) error. The lambda trim sets curvature, an even error, so it cannot take it out.
-- Runs P1 to P5 (DC, kit models, ideal tails and R_D): gm R_D 4.49, odd end-line error 0.26 % of centre
-  at tt 27 C, and 0.21 to 0.34 % at ss 125 C and ss -40 C.
-- A boosted source follower (runs B1 to B3) brings the error to 0.013 to 0.028 %. In its simple form it
-  has no headroom at ss -40 C and 1.08 V: the Q3 gate must rise to 0.020 V below VDD, and the error grows to 1.21 % (run B4).
-- Verdict: the case holds. Q3 is not built yet. The rule (local feedback to an effective gms R_D of at
-  least 10 at every corner, with its headroom budgeted at 1.08 V and -40 C first) stands in the
-  description of the open item merloom:vco:schematic.
-- The study, its decks and commands: doc/study/q3_degenerated_pair.md.
+  gm R_D therefore stays near 4.5, far from the 10 that the plan asks for.
+- The result is an odd (S-shaped) error. The lambda trim sets curvature, which is an even error, so it
+  cannot take this one out.
+- Runs P1 to P5 (DC, kit models, ideal tails and R_D) give gm R_D 4.49 and an odd end-line error of
+  0.26 % of centre at tt 27 C, and 0.21 to 0.34 % at ss 125 C and ss -40 C.
+- A boosted source follower brings the error to 0.013 to 0.028 % (runs B1 to B3). In its simple form it
+  has no headroom at ss -40 C and 1.08 V. The Q3 gate must rise to 0.020 V below VDD, and the error grows
+  to 1.21 % (run B4).
+
+The case holds. Q3 is not built yet, and the rule (local feedback to an effective gms R_D of at least 10
+at every corner, with the headroom at 1.08 V and -40 C budgeted first) stands in the description of the
+open item merloom:vco:schematic. The study, its decks and its commands are in
+doc/study/q3_degenerated_pair.md.
+
+The project's own findings
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 26 12
+
+   * - no.
+     - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - P-1
+     - The quad's substrate tie is invisible to LVS. The quad is PMOS only, so VSS carries no device on
+       either side, and a quad drawn without its p+ tie matches in LVS.
+     - medium
+     - None in LVS, which has no device on VSS to compare. The tie is now a closed p+ ring that the guard
+       check holds.
+     - Fault quad_substrate_tie_removed fails drc only through Pin.e (the VSS pin left with no Metal1
+       under it). Since the tie became a ring, the guard check prints "quad ptap FAIL" without it (fault
+       guard_removed, run 3). No fault removes the p+ ring alone and keeps the n+ ring.
+     - partly: two catches, neither planted for the p+ ring alone
+   * - P-2
+     - A missing well tie must fail. The case is the quad drawn without its n+ well tie.
+     - medium
+     - None needed. LVS and DRC both see it.
+     - Fault quad_well_tie_removed fails lvs:quad (the PMOS bodies on a net of their own) and drc (LU.a).
+     - closed
+   * - P-3
+     - The kit's number reader drops the text after the scale letter. A PCell w of "2q" reads as 2 m, and
+       "2uu" as 2 um.
+     - medium
+     - The xor check refuses both before the PCell is made.
+     - pytest ``test_bad_pcell_parameters_fail``
+     - closed
+   * - P-4
+     - A resistor string without EXTBlock passes the kit's DRC deck. rppd_string with 111/0 left out is
+       drc-clean, and Magic sees no rppd ("rppd: 0 in the layout, 8 in the schematic").
+     - high
+     - RppdString draws EXTBlock, and a fault plants its absence.
+     - Fault rppd_extblock_removed fails lvs:rppd_string (run 6).
+     - closed
+   * - P-5
+     - The cross pair's ring is not planted out by any fault. ccpair_n_cross is drawn by
+       ``build_untied`` and an outer ring, so quad_well_tie_removed leaves its ring in place.
+     - medium
+     - No fault is planted. The guard check holds the ring.
+     - The guard check holds its ptap ring (signoff/guarded.txt, run of ``make check``: 8 rings pass). No
+       fault removes it.
+     - partly: checked, not planted, and listed here
+   * - P-6
+     - Two odd unit counts have no common centroid in one row (mirror 1 : 3 or 1 : 1).
+     - low
+     - None is possible in one row. The mirror places such a pair as close as one row allows, and the
+       CcPair refuses odd counts.
+     - cargo test ``two_odd_counts_are_off_by_the_least_that_one_row_allows`` (an offset of (m + n) / 2mn
+       slot pitches, the least of every order of up to 10 units)
+     - closed: by design, documented
+   * - P-7
+     - The kit's rppd model comes out 0.56 % below its symbol's formula. For 8 bars of w 1 um and l 5 um,
+       10 836.7 ohm is simulated against 10 898 ohm from the formula at 260 ohm/sq.
+     - low
+     - None. The model adds its 6 nm width offset twice, and w + 12 nm in the formula gives the simulated
+       value. The kit is left as it is.
+     - hand check in doc/primitives.md, "Resistor string"
+     - observed, the kit is left as it is
+
+Runs named in the table
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - run
+     - command and views
+     - result
+   * - run 1
+     - ``signoff run signoff/primitives.toml`` on the views of commit 603349a, first six cells
+     - OPEN (quad_transfer had no bench), see doc/primitives.md
+   * - run 2
+     - ``merloom size`` (``make size``) with the design inputs t_min 2.6882 ns, t_int 1.3441 ns and
+       v = 0.5 +- 0.32
+     - lambda 0.6667 (eqn. 11) and 155.00 MHz at v = 0.5. The nominal LAM code is 7 (lambda 0.662,
+       0.027 % of centre). 0.01 of lambda error costs 0.061 % over the design span and 0.037 % over
+       v = 0.25 to 0.75.
+   * - run 3
+     - ``signoff run signoff/primitives.toml`` on the views of the issue-4 commit, eight cells
+     - SIGNOFF OPEN. lock, drc, lvs, pex (8 of 8) and faults (5 of 5) pass, and quad_transfer is open
+       (doc/primitives.md).
+   * - run 4
+     - ``make check`` on the views of the issue-4 commit
+     - xor 14 of 14 cases zero, guard 4 of 4 rings pass (doc/primitives.md)
+   * - run 5
+     - ``signoff run signoff/primitives.toml -j 4 --only spec,goals,lock`` on the extracted quad, 7
+       corners
+     - quad_transfer 0.309 points at worst (ss_cold), q5_headroom 0.439 V, tail_headroom 0.297 V
+       (doc/primitives.md)
+   * - run 6
+     - ``signoff run signoff/primitives.toml`` on the merged views of issue 5, 12 cells
+     - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 6 of 6
+       (doc/primitives.md)
+   * - runs P1 to P5, B1 to B4
+     - ``ngspice -b`` on benches/study/q3_degenerated_pair.sp (P1 to P5) and
+       benches/study/q3_boosted_follower.sp (B1 to B4), DC with the kit's models, ideal tails and R_D
+     - the figures of R2-1 (doc/study/q3_degenerated_pair.md)
