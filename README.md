@@ -34,8 +34,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
-    doc/review.md                            the project's review table
-    doc/design_review.rst                     the cases of the plan's second review that held, in brief
+    doc/                                      design notes, studies and the one review table (doc/design_review.rst)
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef

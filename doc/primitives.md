@@ -250,7 +250,7 @@ in signoff/primitives.toml, so no committed run holds them.
 | rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
 
 The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
-LVS cannot see a missing p+ tie (doc/review.md, P-1). The guard check is a second catch: without its p+
+LVS cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
 ring the quad prints "quad ptap FAIL" (fault guard_removed, which takes both rings away).
 
 ## Drawing checks (use case 2)
