@@ -15,8 +15,11 @@ pub fn gallery_quad() -> Quad {
     Quad { unit: quad_unit(), a: 2, b: 3, diode_units: 2 }
 }
 
-/// Unit device of the gallery mirror: PMOS, 2 um by 1 um in two fingers. The long gate keeps the
-/// output conductance and the threshold mismatch of the unit low, as a bias mirror wants.
+/// Unit device of the gallery mirror: PMOS, w 2 um, l 1 um, two fingers. It is not sized for matching.
+/// At 5 uA a unit the 1 : 4 ratio has a mismatch sigma of 1.56 % at tt (40 samples,
+/// benches/study/mirror_p_samples.sp); a sigma of 0.5 % needs about 16 um2 of gate, not 2 um2, by
+/// Pelgrom's law. The ratio is 4 only where OUT's VSD equals the diode's VSG and moves by about 7 %
+/// per volt of OUT, within 1 % for OUT 0.45 to 0.70 V at tt (benches/study/mirror_p_sweep.sp).
 pub fn mirror_unit() -> Mos {
     Mos::new(MosKind::P, 2000, 1000, 2).expect("the mirror unit is a legal size")
 }

@@ -179,20 +179,49 @@ to the cell list for one `signoff run signoff/primitives.toml --only drc,lvs,pex
 pass ("12 devices and 6 ports match", "12 devices and 5 ports match"), pex pass, areas 455.57 um2 and
 329.93 um2; the guard check passed their rings. No cascode bench was run.
 
-Hand check (study deck benches/study/mirror_p_ratio.sp, not a signoff bench): DC operating point of the
-schematic netlist build/spice/mirror_p.spice at tt, 27 C, in ngspice 45 with the kit's .spiceinit; S and NW
-on 1.2 V, an ideal 5 uA source out of IN, OUT held at 0.6 V.
+Ratio and mismatch. Two study decks, not signoff benches, run the schematic netlist
+build/spice/mirror_p.spice with an ideal 5 uA out of IN, S and NW on VDD. The sweep deck steps OUT from 0 V
+to VDD in 50 mV at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The samples deck
+draws 40 mismatch samples (seeds 1 to 40) at tt, OUT 0.6 V. How the kit draws mismatch, the window
+definitions and the Pelgrom estimate are in "Study: the mirror_p ratio against OUT and mismatch".
 
-| figure | value |
+| OUT (V), sweep deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.0 | 4.1064 | 4.0886 | 4.1264 |
+| 0.2 | 4.0807 | 4.0552 | 4.1067 |
+| 0.4 | 4.0486 | 4.0121 | 4.0828 |
+| 0.6 | 4.0055 | 3.9508 | 4.0520 |
+| 0.8 | 3.9376 | 3.8363 | 4.0075 |
+| 1.0 | 3.7038 (past the compliance edge) | | 3.9146 |
+| compliance edge (OUT = VDD - vdss) | 0.980 V | 0.891 V | 1.060 V |
+| ratio 4 at OUT | 0.620 V | 0.446 V | 0.824 V |
+| within 1 % of 4 | OUT 0.45 to 0.70 V | 0.30 to 0.55 V | 0.70 to 0.90 V |
+
+| samples deck (tt, OUT 0.6 V, 40 seeds) | value |
 |---|---|
-| I(IN) | 5.000 uA |
-| I(OUT) | 20.028 uA |
-| I(OUT) / I(IN) | 4.0055 (target 4; +0.14 %) |
-| diode VSG = VSD | 0.579 V |
-| output VSD | 0.600 V |
+| mean | 4.0103 |
+| sigma | 0.0626 |
+| sigma / mean | 1.56 % (95 % interval 1.28 to 2.01 %) |
+| min, max | 3.8897, 4.1353 |
+| Pelgrom estimate (A_VT 2.2 mV um, A_beta 0.33 % um, 2 um2, gm/Id 8.00 /V) | 1.42 % |
 
-The output sits 21 mV further from its source than the diode; that VDS difference is the sense and the
-size expected of channel-length modulation (about 0.066 /V at l 1 um). The deck was run once, at tt only.
+The ratio is 4 where the output's VSD equals the diode's VSG, and moves by about 7 % per volt of OUT from
+there, so no OUT keeps it within 1 % at all three corners. The 0.14 % at OUT 0.6 V of the earlier check is
+this systematic error at one point. The unit does not reach a mismatch sigma of 0.5 %. By the Pelgrom
+estimate that needs about 16 um2 of gate a unit, 8 times the present 2 um2.
+
+Commands (from the repository root, after `make views`; 0.9 s and 1.7 s):
+
+```
+REPO=$PWD
+mkdir -p /tmp/mirror_study && cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/mirror_study/
+cd /tmp/mirror_study
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+  ngspice -b $REPO/benches/study/mirror_p_sweep.sp > mirror_p_sweep.log 2>&1
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+  ngspice -b $REPO/benches/study/mirror_p_samples.sp > mirror_p_samples.log 2>&1
+```
+
 ## Common-centroid pair (CcPair)
 
 `CcPair { a, b, pattern }` (src/prim/cc_pair.rs). Each of `a` and `b` is a `PairDevice { unit, units }`: a
