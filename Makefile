@@ -13,7 +13,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard signoff clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-pairs extract signoff clean
 
 all: deps views bare size
 
@@ -61,13 +61,20 @@ test-sizing: venv rust
 
 # The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, and the tap rings of
 # every cell in signoff/guarded.txt. Each exits non-zero on a difference or on anything it cannot read.
-check: check-xor check-guard
+check: check-xor check-guard check-pairs
 
 check-xor: venv bare
 	PYTHONPATH=python $(PY) -m merloom.xor --cases tests/cases/mos_xor.csv --gds build/bare
 
 check-guard: venv views
 	PYTHONPATH=python $(PY) -m merloom.guard --list signoff/guarded.txt --gds build/gds
+
+# Wire capacitance of matched nets, from the netlists that signoff's extraction writes.
+extract: views
+	signoff run signoff/primitives.toml --only pex
+
+check-pairs: venv extract
+	PYTHONPATH=python $(PY) -m merloom.pair_symmetry --list signoff/matched_pairs.txt --netlists build/signoff/primitives/netlists
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all that fails is pending) exits 0.
 signoff: views

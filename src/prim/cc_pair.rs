@@ -16,7 +16,7 @@ use crate::geom::{Point, Rect};
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::mos::{um, Mos, MosKind};
 use crate::prim::quad::common_centroid_row;
-use crate::prim::row::{DeviceRow, RowError, RowSlot, RING_CLEARANCE, TAP_H, TRACK_SPACE, TRACK_W};
+use crate::prim::row::{DeviceRow, RowError, RowSlot, TrackPlan, RING_CLEARANCE, TAP_H, TRACK_SPACE, TRACK_W};
 use crate::tech::{self, Tech};
 use std::fmt;
 
@@ -201,10 +201,21 @@ impl CcPair {
         Ok(rows)
     }
 
+    /// Tracks of a row: each drain between the source and the other drain, a source shield on the
+    /// far side, so DA and DB see the same neighbours and cross the same tracks. `swapped` gives the
+    /// A-for-B image, used by the cross's top row so the cell is its own mirror image with A and B exchanged.
+    pub fn track_plan(swapped: bool) -> TrackPlan {
+        let (a, b) = if swapped { ("B", "A") } else { ("A", "B") };
+        let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect();
+        TrackPlan { top: names(&[&format!("G{a}"), &format!("G{b}")]), bottom: names(&["S", &format!("D{a}"), &format!("D{b}"), "S"]) }
+    }
+
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, CcPairError> {
         let rows = self.rows()?;
         match self.pattern {
-            CcPattern::Abba => rows[0].build(name, &self.ports(), tech).map_err(CcPairError::Row),
+            CcPattern::Abba => {
+                rows[0].build_planned(name, &self.ports(), &Self::track_plan(false), tech).map_err(CcPairError::Row)
+            }
             CcPattern::Cross => self.build_cross(name, &rows[0], &rows[1], tech),
         }
     }
@@ -216,8 +227,8 @@ impl CcPair {
         let r = &tech.rules;
         let body = self.body();
         let row_ports: Vec<String> = self.ports().into_iter().filter(|p| p != "VSS" || body == "VSS").collect();
-        let low = bottom.build_untied("row", &row_ports, tech).map_err(CcPairError::Row)?;
-        let high = top.build_untied("row", &row_ports, tech).map_err(CcPairError::Row)?;
+        let low = bottom.build_untied("row", &row_ports, Some(&Self::track_plan(false)), tech).map_err(CcPairError::Row)?;
+        let high = top.build_untied("row", &row_ports, Some(&Self::track_plan(true)), tech).map_err(CcPairError::Row)?;
         let pin = |c: &Cell, net: &str| {
             c.pins.iter().find(|p| p.net == net).map(|p| p.rect).expect("the row pins every port")
         };
@@ -422,6 +433,82 @@ mod tests {
             assert_eq!(e, CcPairError::OddUnits(3));
             assert!(e.to_string().contains("even count"), "{e}");
         }
+    }
+
+    /// The drawn rectangles of some layers, sorted, after `map`.
+    fn drawn(cell: &Cell, keep: impl Fn(&tech::GdsLayer) -> bool, map: impl Fn(&Rect) -> Rect) -> Vec<(i16, i16, [i64; 4])> {
+        let mut v: Vec<_> = cell
+            .shapes
+            .iter()
+            .filter(|s| keep(&s.layer))
+            .map(|s| {
+                let r = map(&s.rect);
+                (s.layer.number, s.layer.datatype, [r.x0, r.y0, r.x1, r.y1])
+            })
+            .collect();
+        v.sort();
+        v
+    }
+
+    #[test]
+    fn abba_is_its_own_mirror_image() {
+        let tech = Tech::sg13g2();
+        for kind in [MosKind::N, MosKind::P] {
+            for units in [2, 4] {
+                let cell = pair(kind, units, CcPattern::Abba).build("cc", &tech).unwrap();
+                let b = cell.bbox().unwrap();
+                let flip = |r: &Rect| Rect::new(b.x0 + b.x1 - r.x1, r.y0, b.x0 + b.x1 - r.x0, r.y1);
+                let mirrored = drawn(&cell, |_| true, flip);
+                let asymmetric: Vec<_> = drawn(&cell, |_| true, |r| *r).into_iter().filter(|s| !mirrored.contains(s)).collect();
+                assert!(asymmetric.is_empty(), "{kind:?} x {units}: {} shapes without a mirror image, e.g. {:?}", asymmetric.len(), asymmetric.first());
+            }
+        }
+    }
+
+    #[test]
+    fn cross_mirrors_a_onto_b_about_its_middle() {
+        // The Metal3 joins are left out: each runs from one row's track of its net to the other's.
+        let tech = Tech::sg13g2();
+        for kind in [MosKind::N, MosKind::P] {
+            for units in [2, 4] {
+                let p = pair(kind, units, CcPattern::Cross);
+                let cell = p.build("cc", &tech).unwrap();
+                let rows = channel_centres_x2(&cell);
+                let axis_x2 = (rows[0][0].y + rows[1][0].y) / 2;
+                let flip = |r: &Rect| Rect::new(r.x0, axis_x2 - r.y1, r.x1, axis_x2 - r.y0);
+                let keep = |l: &tech::GdsLayer| *l != tech::METAL3.drawing && *l != tech::VIA2.drawing;
+                assert_eq!(drawn(&cell, keep, flip), drawn(&cell, keep, |r| *r), "{kind:?} x {units}");
+
+                // the image of each A unit is a B unit
+                let placement = p.placement().unwrap();
+                assert_eq!(placement[0].iter().map(Side::other).collect::<Vec<_>>(), placement[1]);
+            }
+        }
+    }
+
+    #[test]
+    fn drain_tracks_sit_between_the_source_and_a_source_shield() {
+        let plan = CcPair::track_plan(false);
+        assert_eq!(plan.bottom, ["S", "DA", "DB", "S"]);
+        assert_eq!(plan.top, ["GA", "GB"]);
+        let swapped = CcPair::track_plan(true);
+        assert_eq!(swapped.bottom, ["S", "DB", "DA", "S"]);
+        assert_eq!(swapped.top, ["GB", "GA"]);
+    }
+
+    #[test]
+    fn a_plan_that_misses_or_adds_a_net_is_refused() {
+        let tech = Tech::sg13g2();
+        let p = pair(MosKind::N, 2, CcPattern::Abba);
+        let row = p.rows().unwrap().remove(0);
+        let mut plan = CcPair::track_plan(false);
+        plan.bottom.retain(|n| n != "DB");
+        let e = row.build_planned("cc", &p.ports(), &plan, &tech).unwrap_err();
+        assert_eq!(e.to_string(), "track plan: drain or source net 'DB' has no track");
+        let mut plan = CcPair::track_plan(false);
+        plan.top.push("GC".to_string());
+        let e = row.build_planned("cc", &p.ports(), &plan, &tech).unwrap_err();
+        assert_eq!(e.to_string(), "track plan: 'GC' is no gate net of the row");
     }
 
     #[test]

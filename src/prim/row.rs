@@ -79,6 +79,8 @@ pub enum RowError {
     GateOnBody(String),
     PortNotDrawn(String),
     SubstrateOnNmosRow(String),
+    /// A net of the row has no track in the plan, or the plan names a net the row does not route there.
+    TrackPlan(String),
 }
 
 impl fmt::Display for RowError {
@@ -90,6 +92,7 @@ impl fmt::Display for RowError {
                 write!(f, "slot '{s}' has its gate on the body but is not a dummy; the row cannot wire that")
             }
             RowError::PortNotDrawn(p) => write!(f, "port '{p}' is on no track or tap of the row"),
+            RowError::TrackPlan(m) => write!(f, "track plan: {m}"),
             RowError::SubstrateOnNmosRow(s) => {
                 write!(f, "an NMOS row's substrate is its body; a separate substrate net '{s}' cannot be tied")
             }
@@ -98,6 +101,16 @@ impl fmt::Display for RowError {
 }
 
 impl std::error::Error for RowError {}
+
+/// The Metal2 tracks of a row in a fixed order, device side first, instead of port order. A net may
+/// stand more than once, as a shield between or beside the others, and every source, drain and gate
+/// column then runs across the whole stack, with a via on each track of its own net. Each net's wiring
+/// then crosses the same tracks as its partner's, which a matched pair needs at speed.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct TrackPlan {
+    pub top: Vec<String>,
+    pub bottom: Vec<String>,
+}
 
 /// Where a terminal column goes.
 enum Route {
@@ -127,20 +140,43 @@ fn port_order(nets: Vec<String>, ports: &[String]) -> Vec<String> {
     out
 }
 
+/// The plan's order, checked against the nets the row routes to that side.
+fn checked_order(plan: &[String], nets: &[String], side: &str) -> Result<Vec<String>, RowError> {
+    if let Some(n) = nets.iter().find(|n| !plan.contains(n)) {
+        return Err(RowError::TrackPlan(format!("{side} net '{n}' has no track")));
+    }
+    if let Some(n) = plan.iter().find(|n| !nets.contains(n)) {
+        return Err(RowError::TrackPlan(format!("'{n}' is no {side} net of the row")));
+    }
+    Ok(plan.to_vec())
+}
+
 impl DeviceRow {
     pub fn build(&self, name: &str, ports: &[String], tech: &Tech) -> Result<Cell, RowError> {
-        self.build_row(name, ports, tech, true)
+        self.build_row(name, ports, tech, true, None)
+    }
+
+    /// The row with its tracks in the plan's order rather than in port order.
+    pub fn build_planned(&self, name: &str, ports: &[String], plan: &TrackPlan, tech: &Tech) -> Result<Cell, RowError> {
+        self.build_row(name, ports, tech, true, Some(plan))
     }
 
     /// The row without its body tie, for a caller that draws one guard ring around several rows
     /// (CcPair's cross). Only the tie's Metal1 is drawn, where a strip would be: the body columns and
     /// dummies run down to it and the body port is labelled on it, so the caller's ring side must
     /// land on it. `guard` and `substrate` are not drawn; the caller ties the body and substrate.
-    pub fn build_untied(&self, name: &str, ports: &[String], tech: &Tech) -> Result<Cell, RowError> {
-        self.build_row(name, ports, tech, false)
+    pub fn build_untied(&self, name: &str, ports: &[String], plan: Option<&TrackPlan>, tech: &Tech) -> Result<Cell, RowError> {
+        self.build_row(name, ports, tech, false, plan)
     }
 
-    fn build_row(&self, name: &str, ports: &[String], tech: &Tech, tied: bool) -> Result<Cell, RowError> {
+    fn build_row(
+        &self,
+        name: &str,
+        ports: &[String],
+        tech: &Tech,
+        tied: bool,
+        plan: Option<&TrackPlan>,
+    ) -> Result<Cell, RowError> {
         let r = &tech.rules;
         if self.slots.is_empty() {
             return Err(RowError::Empty);
@@ -194,6 +230,9 @@ impl DeviceRow {
 
         for ((slot, lay), t) in self.slots.iter().zip(&layouts).zip(&placed) {
             let dummy = slot.is_dummy(&self.body);
+            let extent = t.apply(&lay.extent);
+            // a dummy runs down to the tap from its outer column, left or right of the centre
+            let outer_column = if extent.x0 + extent.x1 < slots_x1 { 0 } else { lay.columns.len() - 1 };
             for (layer, rect) in &lay.shapes {
                 let rect = t.apply(rect);
                 if *layer == tech::PSD.drawing {
@@ -237,7 +276,7 @@ impl DeviceRow {
                     Route::Up => {
                         cell.draw(&tech::METAL1, metal.extend_to_y(gate_pad.1));
                         m1_bar = m1_bar.union(&Rect::new(metal.x0, gate_pad.0, metal.x1, gate_pad.1));
-                        if dummy && col.index == 0 {
+                        if dummy && col.index == outer_column {
                             to_tap.push(metal);
                         }
                     }
@@ -251,15 +290,31 @@ impl DeviceRow {
             cell.draw(&tech::METAL1, m1_bar);
             if !dummy {
                 push_unique(&mut top_nets, &slot.gate);
-                let mid = &conts[conts.len() / 2];
-                stubs.push((mid.centre().x, slot.gate.clone(), m1_bar.y1));
+                stubs.push((conts, slot.gate.clone(), m1_bar.y1));
             }
         }
 
-        let top_nets = port_order(top_nets, ports);
-        let bottom_nets = port_order(bottom_nets, ports);
+        // Gate stubs mirrored about the row's centre: left of it on the left-hand middle contact,
+        // right of it on the right-hand one, so a symmetric pattern has symmetric gate wiring.
+        let stubs: Vec<(i64, String, i64)> = stubs
+            .into_iter()
+            .map(|(conts, net, y)| {
+                let centre_x2 = conts[0].x0 + conts.last().unwrap().x1;
+                let mid = if centre_x2 < slots_x1 { &conts[(conts.len() - 1) / 2] } else { &conts[conts.len() / 2] };
+                (mid.centre().x, net, y)
+            })
+            .collect();
+
+        let (top_nets, bottom_nets) = match plan {
+            None => (port_order(top_nets, ports), port_order(bottom_nets, ports)),
+            Some(plan) => (checked_order(&plan.top, &top_nets, "gate")?, checked_order(&plan.bottom, &bottom_nets, "drain or source")?),
+        };
+        let through = plan.is_some();
         // Nets with both a gate track and a drain track are joined by a riser past the last slot.
-        let risers: Vec<String> = top_nets.iter().filter(|n| bottom_nets.contains(n)).cloned().collect();
+        let mut risers: Vec<String> = Vec::new();
+        for n in top_nets.iter().filter(|n| bottom_nets.contains(n)) {
+            push_unique(&mut risers, n);
+        }
         let pitch = TRACK_W + TRACK_SPACE;
         let riser_x = |i: usize| slots_x1 + SLOT_GAP + i as i64 * pitch + r.v1_a / 2 + r.v1_c;
         let row_x0 = 0;
@@ -279,6 +334,9 @@ impl DeviceRow {
             cell.draw(&tech::METAL2, track_rect(t));
         }
         let find = |tracks: &[Track], net: &str| tracks.iter().find(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2);
+        let all = |tracks: &[Track], net: &str| -> Vec<i64> {
+            tracks.iter().filter(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2).collect()
+        };
 
         // A Via1 with its Metal1 pad (end caps along the strip) at (x, y).
         let via = |cell: &mut Cell, x: i64, y: i64| {
@@ -287,15 +345,27 @@ impl DeviceRow {
             cell.draw(&tech::METAL1, v.grow_xy(r.v1_c, r.v1_c1));
             v.grow_xy(r.v1_c, r.v1_c1)
         };
+        // With a plan, every column runs to the far track of the stack, so it crosses all of them.
+        let pad_half = r.v1_a / 2 + r.v1_c1;
         for (metal, net) in &down {
-            let y = find(&bottom, net).expect("every down net has a track");
-            let pad = via(&mut cell, metal.centre().x, y);
-            cell.draw(&tech::METAL1, metal.extend_to_y(pad.y0));
+            let mut end = find(&bottom, net).expect("every down net has a track") - pad_half;
+            for y in all(&bottom, net) {
+                via(&mut cell, metal.centre().x, y);
+            }
+            if through {
+                end = end.min(bottom.last().unwrap().y0 + TRACK_W / 2 - pad_half);
+            }
+            cell.draw(&tech::METAL1, metal.extend_to_y(end));
         }
         for (x, net, y_from) in &stubs {
-            let y = find(&top, net).expect("every gate net has a track");
-            let pad = via(&mut cell, *x, y);
-            cell.draw(&tech::METAL1, Rect::new(x - r.m1_a / 2, *y_from - r.m1_a, x + r.m1_a / 2, pad.y1));
+            let mut end = find(&top, net).expect("every gate net has a track") + pad_half;
+            for y in all(&top, net) {
+                via(&mut cell, *x, y);
+            }
+            if through {
+                end = end.max(top.last().unwrap().y0 + TRACK_W / 2 + pad_half);
+            }
+            cell.draw(&tech::METAL1, Rect::new(x - r.m1_a / 2, *y_from - r.m1_a, x + r.m1_a / 2, end));
         }
         for (i, net) in risers.iter().enumerate() {
             let x = riser_x(i);
