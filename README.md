@@ -10,7 +10,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
 | `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
-| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), and the guard rings of the cells in signoff/guarded.txt (`check-guard`) |
+| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
@@ -28,7 +28,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks; the quad bench's arithmetic (quad_transfer.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)

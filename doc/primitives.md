@@ -40,7 +40,9 @@ Earlier runs, named where their figures first appeared:
 | device | `Mos`: the layers of the kit's SG13_dev PCell for the same (w, l, ng) | the XOR check (`make check-xor`) holds the two equal on 14 cases |
 | gate | fingers joined by a poly bar above the Activ, one contact a finger, one Metal1 bar | the bare PCell has no gate contact |
 | wiring | each source/drain column runs down on Metal1 to a Metal2 track of its net; each gate runs up to a Metal2 track | one builder (`DeviceRow`) for every row; ports are labelled on their tracks |
-| dummies | every terminal on the body net, joined above the device and run down into the tap | an off device at each row end; netgen drops it as shorted |
+| dummies | every terminal on the body net, joined above the device and run down into the tap from the outer column | an off device at each row end; netgen drops it as shorted |
+| gate stubs | a slot left of the row's centre takes its stub from the left-hand middle contact, one right of it from the right-hand one | a row placed as a palindrome (ABBA, the quad, the mirror) has mirror-image gate wiring |
+| track plan | `DeviceRow::build_planned` takes the track order from a `TrackPlan` (device side first, a net may repeat as a shield) and runs every column and stub across the whole stack, with a via on each track of its own net | two matched nets then cross the same tracks and see the same neighbours (CcPair) |
 | body tie | unguarded row (array_n): a tap strip under the tracks; guarded row (quad, guard_p, guard_n): a closed `GuardRing` of the body's tap around the devices | LU.a and LU.b: no device farther than 20 um from a tie; a ring also collects carriers on every side |
 | quad substrate | a closed p+ ring outside the n-well, 0.6 um clear of it, labelled VSS | the n-well's junction has a defined substrate on every side |
 | ring corners | four sides that overlap at the corners; the side contact rows stop a contact space short of the top and bottom rows | one Activ and one Metal1 loop, DRC-clean at each corner (drc, run 3) |
@@ -222,6 +224,43 @@ How the cross is drawn:
 | joins | one Metal3 vertical a net with a Via2 on each of its two Metal2 tracks, left to right DA GA S GB DB, centred on the array | each A net mirrors its B net about S, as the cross mirrors A onto B |
 | ports | on the bottom row's Metal2 tracks; the body on the ring's bottom side | every port labelled on metal in the top cell |
 
+### Routing symmetry
+
+Both patterns route the drains on four Metal2 tracks below the devices, in the order S, DA, DB, S from
+the devices outwards, and the gates on GA, GB above them. Every source and drain column runs down across
+all four tracks and every gate stub up across both, so each drain crosses the source twice and the other
+drain once, and sits between the source and the other drain. The cross draws its top row with the tracks
+of the A-for-B image (S, DB, DA, S and GB, GA), so the cell mirrored about the middle between its rows
+is the same cell with A and B exchanged. Only the Metal3 joins break that image, and each of them
+crosses the same tracks as its partner.
+
+The earlier drawing stacked the tracks in port order (S, DA, DB) and put every gate stub on the
+right-hand middle contact. DB's columns then crossed DA's track, DA sat beside S while DB did not, and
+the extracted drains differed by 28 %, too much for the ring's stage pairs at 155 MHz.
+
+Extracted wire capacitance (Magic, capacitance only, as signoff's pex writes it), summed over every
+capacitor on the net. Mismatch is |C1 - C2| over the larger of the two.
+
+| cell | net pair | port order (run 6b) | symmetric (run 7) |
+|---|---|---|---|
+| ccpair_n | DA, DB | 5.454 and 3.924 fF, 28.04 % | 5.915 and 5.926 fF, 0.18 % |
+| ccpair_n | GA, GB | 4.292 and 4.488 fF, 4.37 % | 4.441 and 4.529 fF, 1.94 % |
+| ccpair_n_cross | DA, DB | 8.156 and 6.100 fF, 25.20 % | 8.598 and 8.597 fF, 0.01 % |
+| ccpair_n_cross | GA, GB | 6.175 and 5.229 fF, 15.32 % | 7.263 and 7.263 fF, 0.00 % |
+
+Run 6b is `make test` on commit 5a058b6, whose gallery views are run 6's. Run 7 is `signoff run
+signoff/primitives.toml -j 3` on branch i9-ccpair, SIGNOFF PASS with faults 7 of 7. The symmetric
+drains carry about 0.5 fF more each, mostly as source coupling (DA-S and DB-S 3.07 fF each in run 7,
+against 2.61 and 0.39 fF before).
+
+The gates of ccpair_n keep 1.94 %. GA lies nearer the devices' gate bars and GB nearer the ring's top
+side, and no net of the pair is free to shield them. This is inside the 5 % of the check.
+
+Hand check of the figure: the port-order netlist of run 6b lists DA against DB 2.27227 fF, against GA
+0.17838 fF, against GB 0.00299 fF, against S 2.60569 fF and against VSS 0.39438 fF, 5.45371 fF in all.
+The check prints 5.454 fF. DB's five capacitors sum to 3.92439 fF, so the mismatch is 1.52932 / 5.45371 =
+28.04 %, against 38.97 % if it were taken over the smaller value.
+
 `DeviceRow::build_untied` (src/prim/row.rs) draws a row without its body tie: only the tie's Metal1 where a
 strip would be, with the body port labelled on it. It ignores `guard` and `substrate`. `build` is unchanged.
 
@@ -231,6 +270,9 @@ strip would be, with the body port labelled on it. It ignores `guard` and `subst
 | cargo `patterns_are_abba_and_the_cross` | the unit orders of the table above |
 | cargo `netlist_carries_the_unit_and_its_counts` | n lines XA_, n lines XB_, 2 (Abba) or 4 (Cross) XDUM_; every device w 2u, l 0.5u, ng 2, m 1; A on DA GA S, B on DB GB S, dummies all on the body |
 | cargo `cross_is_one_ring_around_both_rows` | pSD only on the ring's four sides (no row strip); 5 Metal3 joins and 10 Via2 |
+| cargo `abba_is_its_own_mirror_image` | every drawn rectangle of an ABBA pair has its mirror image about the cell's centre line; NMOS and PMOS, n = 2 and 4 |
+| cargo `cross_mirrors_a_onto_b_about_its_middle` | the cross mirrored about the middle between its rows is the same set of rectangles, Metal3 and Via2 left out, and the image of each A unit's place is a B unit's |
+| cargo `drain_tracks_sit_between_the_source_and_a_source_shield`, `a_plan_that_misses_or_adds_a_net_is_refused` | the track plans, and a plan that leaves out a net or names one the row does not route is an error |
 
 Run 6, a scratch run not kept in the gallery: `signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` with
 three more cells added for the run (ccpair_p: Abba in PMOS; ccpair_p_cross: Cross in PMOS; ccpair_n_cross4: Cross
@@ -248,6 +290,7 @@ in signoff/primitives.toml, so no committed run holds them.
 | guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
 | xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
 | rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
+| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 %) | caught in run 7 |
 
 The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
 LVS cannot see a missing p+ tie (doc/review.md, P-1). The guard check is a second catch: without its p+
@@ -264,6 +307,11 @@ read the kit's files at check time only.
 | guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); mirror_p (ntap, ptap) since run M1 | 4 of 4 rings pass (run 4); 6 of 6 (run M1) |
 | guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); from issue 5 also ccpair_n (ptap), ccpair_n_cross (ptap) | 4 of 4 rings pass; `make check` in the ccpair branch's `make test`: 6 of 6 |
 
+| pairs (python/merloom/pair_symmetry.py) | for each cell and net pair of signoff/matched_pairs.txt, the wire capacitance of each net in the netlist that signoff's pex writes (every capacitor on the net, to any other net or VSS), and \|C1 - C2\| over the larger; fails above 5 % | ccpair_n and ccpair_n_cross, DA:DB and GA:GB | 4 of 4 pairs pass, worst 1.94 % (run 7) |
+
+`make check-pairs` first runs `signoff run signoff/primitives.toml --only pex` so that it reads netlists
+of the views just built.
+
 The PCell of the XOR is made in memory and never written to a view. Its parameters are refused before it
 is made when a name is unknown, a value is not a number with at most one of the kit's scale letters
 (the kit's reader drops the rest, so "2q" would read as 2 m), ng is not a whole number of at least 1, or a
@@ -274,6 +322,7 @@ finger falls below the PCell's Wmin or Lmin.
 | test_xor.py: a contact row moved one grid step | non-zero area on Cont only; for n_min 0.0032 um2 = 2 contacts x 2 x 0.005 um x 0.16 um, the hand calculation |
 | test_xor.py: two hand-made rectangles | the XOR area equals its hand calculation |
 | test_xor.py: empty, missing and garbled GDS; unknown or garbled PCell parameters | each fails with its message |
+| test_pair_symmetry.py: netlists written in Magic's form | a capacitor counts for both its nets; 5.01 % fails and 4.99 % passes; DA or DB the larger fails alike; of two cells the worse is named in either order; '+' continuations and scale letters are read; a garbled value, a resistor line, an unknown line, no .subckt, a missing net, a net with no capacitance, a missing or unreadable netlist and a garbled pair list each fail |
 | test_guard.py: rings built in klayout.db | a closed ring passes; a 5 nm gap, a missing side, a gate outside, no Cont each fail; a missing cell and a garbled GDS fail |
 
 ## Quad transfer bench (row quad_transfer, DR-2 and DR-11)
