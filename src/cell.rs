@@ -2,6 +2,7 @@
 
 use crate::geom::{Point, Rect, Transform};
 use crate::tech::{GdsLayer, Layer};
+use std::collections::HashSet;
 use std::fmt;
 
 /// A rectangle on one GDS layer/datatype.
@@ -135,16 +136,18 @@ impl Cell {
                 return Err(CellError::OffGrid { layer: s.layer, rect: r, grid });
             }
         }
+        let pinned: HashSet<&str> = self.pins.iter().map(|pin| pin.net.as_str()).collect();
         for p in &self.netlist.ports {
             if !valid_name(p) {
                 return Err(CellError::BadName(p.clone()));
             }
-            if !self.pins.iter().any(|pin| &pin.net == p) {
+            if !pinned.contains(p.as_str()) {
                 return Err(CellError::PortWithoutPin(p.clone()));
             }
         }
+        let ports: HashSet<&str> = self.netlist.ports.iter().map(String::as_str).collect();
         for pin in &self.pins {
-            if !self.netlist.ports.contains(&pin.net) {
+            if !ports.contains(pin.net.as_str()) {
                 return Err(CellError::PinWithoutPort(pin.net.clone()));
             }
         }

@@ -11,6 +11,7 @@ use crate::geom::{Rect, Transform};
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::mos::{Mos, MosKind};
 use crate::tech::{self, Tech};
+use std::collections::{HashMap, HashSet};
 use std::fmt;
 
 /// Activ-to-Activ gap between neighbouring slots. Wider than Act.b (210 nm) so that a via pad on a
@@ -112,19 +113,31 @@ struct Track {
     y0: i64,
 }
 
-fn push_unique(list: &mut Vec<String>, net: &str) {
-    if !list.iter().any(|n| n == net) {
+/// `seen` holds the same nets as `list`, so that a long row is not scanned once per column.
+fn push_unique(list: &mut Vec<String>, seen: &mut HashSet<String>, net: &str) {
+    if seen.insert(net.to_string()) {
         list.push(net.to_string());
     }
 }
 
 /// Nets in port order first, then in order of appearance.
 fn port_order(nets: Vec<String>, ports: &[String]) -> Vec<String> {
-    let mut out: Vec<String> = ports.iter().filter(|p| nets.contains(p)).cloned().collect();
-    for n in nets {
-        push_unique(&mut out, &n);
+    let named: HashSet<&String> = nets.iter().collect();
+    let mut out: Vec<String> = ports.iter().filter(|p| named.contains(p)).cloned().collect();
+    let mut seen: HashSet<String> = out.iter().cloned().collect();
+    for n in &nets {
+        push_unique(&mut out, &mut seen, n);
     }
     out
+}
+
+/// The first track of each net.
+fn by_net(tracks: &[Track]) -> HashMap<&str, &Track> {
+    let mut map = HashMap::new();
+    for t in tracks {
+        map.entry(t.net.as_str()).or_insert(t);
+    }
+    map
 }
 
 impl DeviceRow {
@@ -185,6 +198,7 @@ impl DeviceRow {
 
         let mut top_nets = Vec::new();
         let mut bottom_nets = Vec::new();
+        let (mut top_seen, mut bottom_seen) = (HashSet::new(), HashSet::new());
         let mut psd_boxes = Vec::new();
         let mut nwell_boxes = Vec::new();
         // (x centre of a column, route) and gate stubs (x centre, net, bottom y).
@@ -243,14 +257,14 @@ impl DeviceRow {
                     }
                     Route::Tap => to_tap.push(metal),
                     Route::Down(n) => {
-                        push_unique(&mut bottom_nets, &n);
+                        push_unique(&mut bottom_nets, &mut bottom_seen, &n);
                         down.push((metal, n));
                     }
                 }
             }
             cell.draw(&tech::METAL1, m1_bar);
             if !dummy {
-                push_unique(&mut top_nets, &slot.gate);
+                push_unique(&mut top_nets, &mut top_seen, &slot.gate);
                 let mid = &conts[conts.len() / 2];
                 stubs.push((mid.centre().x, slot.gate.clone(), m1_bar.y1));
             }
@@ -259,7 +273,8 @@ impl DeviceRow {
         let top_nets = port_order(top_nets, ports);
         let bottom_nets = port_order(bottom_nets, ports);
         // Nets with both a gate track and a drain track are joined by a riser past the last slot.
-        let risers: Vec<String> = top_nets.iter().filter(|n| bottom_nets.contains(n)).cloned().collect();
+        let on_bottom: HashSet<&String> = bottom_nets.iter().collect();
+        let risers: Vec<String> = top_nets.iter().filter(|n| on_bottom.contains(n)).cloned().collect();
         let pitch = TRACK_W + TRACK_SPACE;
         let riser_x = |i: usize| slots_x1 + SLOT_GAP + i as i64 * pitch + r.v1_a / 2 + r.v1_c;
         let row_x0 = 0;
@@ -278,7 +293,8 @@ impl DeviceRow {
         for t in top.iter().chain(&bottom) {
             cell.draw(&tech::METAL2, track_rect(t));
         }
-        let find = |tracks: &[Track], net: &str| tracks.iter().find(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2);
+        let (top_by_net, bottom_by_net) = (by_net(&top), by_net(&bottom));
+        let find = |tracks: &HashMap<&str, &Track>, net: &str| tracks.get(net).map(|t| t.y0 + TRACK_W / 2);
 
         // A Via1 with its Metal1 pad (end caps along the strip) at (x, y).
         let via = |cell: &mut Cell, x: i64, y: i64| {
@@ -288,19 +304,19 @@ impl DeviceRow {
             v.grow_xy(r.v1_c, r.v1_c1)
         };
         for (metal, net) in &down {
-            let y = find(&bottom, net).expect("every down net has a track");
+            let y = find(&bottom_by_net, net).expect("every down net has a track");
             let pad = via(&mut cell, metal.centre().x, y);
             cell.draw(&tech::METAL1, metal.extend_to_y(pad.y0));
         }
         for (x, net, y_from) in &stubs {
-            let y = find(&top, net).expect("every gate net has a track");
+            let y = find(&top_by_net, net).expect("every gate net has a track");
             let pad = via(&mut cell, *x, y);
             cell.draw(&tech::METAL1, Rect::new(x - r.m1_a / 2, *y_from - r.m1_a, x + r.m1_a / 2, pad.y1));
         }
         for (i, net) in risers.iter().enumerate() {
             let x = riser_x(i);
-            let lo = via(&mut cell, x, find(&bottom, net).unwrap());
-            let hi = via(&mut cell, x, find(&top, net).unwrap());
+            let lo = via(&mut cell, x, find(&bottom_by_net, net).unwrap());
+            let hi = via(&mut cell, x, find(&top_by_net, net).unwrap());
             cell.draw(&tech::METAL1, lo.union(&hi));
         }
 
@@ -348,7 +364,7 @@ impl DeviceRow {
 
         // Ports: each labelled on its track, or on its tap.
         for p in ports {
-            let rect = if let Some(t) = top.iter().chain(&bottom).find(|t| &t.net == p) {
+            let rect = if let Some(t) = top_by_net.get(p.as_str()).or_else(|| bottom_by_net.get(p.as_str())) {
                 Some((tech::METAL2, track_rect(t)))
             } else if *p == self.body {
                 Some((tech::METAL1, body_tie.label()))

@@ -1,11 +1,12 @@
 //! LEF abstract through lef21: CLASS BLOCK, the size of the layout's bounding box, each port on
 //! the metal of its pin shape.
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Pin};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPoint, LefPort, LefShape,
 };
+use std::collections::HashMap;
 
 fn um(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
@@ -17,9 +18,14 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, String> {
     m.class = Some(LefMacroClass::Block { tp: None });
     m.origin = Some(LefPoint::new(um(-bbox.x0), um(-bbox.y0)));
     m.size = Some((um(bbox.width()), um(bbox.height())));
+
+    let mut pins_of: HashMap<&str, Vec<&Pin>> = HashMap::new();
+    for pin in &cell.pins {
+        pins_of.entry(pin.net.as_str()).or_default().push(pin);
+    }
     for port in &cell.netlist.ports {
         let mut layers = Vec::new();
-        for pin in cell.pins.iter().filter(|p| &p.net == port) {
+        for pin in pins_of.get(port.as_str()).into_iter().flatten() {
             let r = pin.rect;
             layers.push(LefLayerGeometries {
                 layer_name: pin.layer.name.to_string(),
