@@ -13,7 +13,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard signoff clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard signoff bench-generation clean
 
 all: deps views bare size
 
@@ -75,6 +75,11 @@ signoff: views
 	signoff run signoff/vco.toml
 
 test: deps views cargo-test pytest check signoff
+
+# Time to build, validate and write UnitArrays of 64, 512 and 4096 units. It prints the times and
+# checks none of them, so it is not part of `make test`.
+bench-generation:
+	cargo run --release --quiet --example generation_cost
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
 | `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
 | `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), and the guard rings of the cells in signoff/guarded.txt (`check-guard`) |
+| `make bench-generation` | builds NMOS UnitArrays of 64, 512 and 4096 units, validates them and writes their views into memory (cargo example generation_cost, release build); prints the times and the 4096-to-512 ratio, and checks no time |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
