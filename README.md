@@ -29,6 +29,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
+    examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
     python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
