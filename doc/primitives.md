@@ -45,6 +45,54 @@ Earlier runs, named where their figures first appeared:
 | quad substrate | a closed p+ ring outside the n-well, 0.6 um clear of it, labelled VSS | the n-well's junction has a defined substrate on every side |
 | ring corners | four sides that overlap at the corners; the side contact rows stop a contact space short of the top and bottom rows | one Activ and one Metal1 loop, DRC-clean at each corner (drc, run 3) |
 
+## Generation cost
+
+A UnitArray is built, validated and written in time linear in its unit count. Every look-up by net
+name goes through a hash set or map. `DeviceRow` keeps a set beside each list of track nets and finds
+a net's track in a map, `Cell::validate` checks ports and pins against sets, and the LEF writer groups
+the pins by net once. Before this, each of them searched a list once for every column, port or pin,
+so the time grew as the square of the units.
+
+The drawing did not change. The tests in tests/row_order.rs hold the order of tracks, vias, pins and
+devices of a plain array, a strapped array and a row with risers, and they pass on the old code and
+the new. `make views` before and after the change gave byte-identical SPICE and LEF for all twelve
+cells, and GDS that differ only in the date fields of BGNLIB and BGNSTR. gds21 writes the time of
+writing there, so two runs of the same code never give identical GDS bytes. The comparison masked
+those fields and nothing else (a scratch script, not committed).
+
+`make bench-generation` runs the cargo example generation_cost in a release build. It builds NMOS
+UnitArrays with the gallery array's unit (w 1 um, l 0.5 um, ng 1) at 64, 512 and 4096 units, once with
+gates and sources strapped and once without straps. Each array is checked by `Cell::validate` and its
+SPICE, GDS and LEF are written into memory. Every line is the fastest of three runs, and nothing is
+asserted on time. A cost linear in the units gives a 4096/512 ratio of 8, a quadratic one 64.
+
+| run | command | code |
+|---|---|---|
+| gen-1 | `cargo run --release --quiet --example generation_cost`, the target's command, in a copy of commit 5a058b6 with the example added | before the change |
+| gen-2 | `make bench-generation` | commit c37378d |
+
+Both runs were made one after the other on this machine (AMD EPYC, 8 cores, `nproc` 8) with
+CARGO_BUILD_JOBS=2, while other builds kept its load average at 13 to 15. Each cell gives gen-1 / gen-2
+in ms.
+
+| straps | units | build | validate | writers | total |
+|---|---|---|---|---|---|
+| G and S | 64 | 0.36 / 0.20 | 0.04 / 0.03 | 1.56 / 0.81 | 1.96 / 1.04 |
+| G and S | 512 | 6.96 / 1.44 | 1.16 / 0.19 | 10.18 / 7.76 | 18.31 / 9.38 |
+| G and S | 4096 | 155.38 / 16.60 | 56.12 / 1.72 | 118.95 / 70.87 | 330.45 / 89.19 |
+| G and S | ratio 4096/512 | 22.3 / 11.5 | 48.2 / 9.3 | 11.7 / 9.1 | 18.1 / 9.5 |
+| none | 64 | 0.52 / 0.27 | 0.15 / 0.05 | 1.15 / 1.05 | 1.82 / 1.37 |
+| none | 512 | 18.94 / 2.18 | 7.64 / 0.32 | 15.68 / 8.43 | 42.26 / 10.94 |
+| none | 4096 | 1307.91 / 30.20 | 461.29 / 3.10 | 602.19 / 102.92 | 2371.39 / 136.22 |
+| none | ratio 4096/512 | 69.1 / 13.8 | 60.4 / 9.6 | 38.4 / 12.2 | 56.1 / 12.4 |
+
+The gen-2 ratios of 9 to 14 are above 8, but the excess is not a square term. A scratch program (not
+committed) timed the unstrapped array at 4096 and 32768 units on commit b746bb5, whose source is the
+same. For 8 times the units, build, validate, SPICE, GDS and LEF took 9.8, 10.0, 7.5, 7.5 and 8.2 times
+as long. A perf profile of the same 4096-unit array, run the same way, showed no function above 12 % of
+the samples, with memmove and gds21's record writer on top. The likely causes of the excess are the working set (the
+unstrapped 4096-unit GDS alone is 9.6 MB) and the load on the machine.
+
 ## Resistor string (RppdString)
 
 `RppdString { segments, w, l }` (src/prim/rppd_string.rs): `segments` rppd bars of body w by l in series,
