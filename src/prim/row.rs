@@ -11,6 +11,7 @@ use crate::geom::{Rect, Transform};
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::mos::{Mos, MosKind};
 use crate::tech::{self, Tech};
+use std::collections::{HashMap, HashSet};
 use std::fmt;
 
 /// Activ-to-Activ gap between neighbouring slots. Wider than Act.b (210 nm) so that a via pad on a
@@ -125,30 +126,44 @@ struct Track {
     y0: i64,
 }
 
-fn push_unique(list: &mut Vec<String>, net: &str) {
-    if !list.iter().any(|n| n == net) {
+/// `seen` holds the same nets as `list`, so that a long row is not scanned once per column.
+fn push_unique(list: &mut Vec<String>, seen: &mut HashSet<String>, net: &str) {
+    if seen.insert(net.to_string()) {
         list.push(net.to_string());
     }
 }
 
 /// Nets in port order first, then in order of appearance.
 fn port_order(nets: Vec<String>, ports: &[String]) -> Vec<String> {
-    let mut out: Vec<String> = ports.iter().filter(|p| nets.contains(p)).cloned().collect();
-    for n in nets {
-        push_unique(&mut out, &n);
+    let named: HashSet<&String> = nets.iter().collect();
+    let mut out: Vec<String> = ports.iter().filter(|p| named.contains(p)).cloned().collect();
+    let mut seen: HashSet<String> = out.iter().cloned().collect();
+    for n in &nets {
+        push_unique(&mut out, &mut seen, n);
     }
     out
 }
 
 /// The plan's order, checked against the nets the row routes to that side.
 fn checked_order(plan: &[String], nets: &[String], side: &str) -> Result<Vec<String>, RowError> {
-    if let Some(n) = nets.iter().find(|n| !plan.contains(n)) {
+    let in_plan: HashSet<&String> = plan.iter().collect();
+    let routed: HashSet<&String> = nets.iter().collect();
+    if let Some(n) = nets.iter().find(|n| !in_plan.contains(n)) {
         return Err(RowError::TrackPlan(format!("{side} net '{n}' has no track")));
     }
-    if let Some(n) = plan.iter().find(|n| !nets.contains(n)) {
+    if let Some(n) = plan.iter().find(|n| !routed.contains(n)) {
         return Err(RowError::TrackPlan(format!("'{n}' is no {side} net of the row")));
     }
     Ok(plan.to_vec())
+}
+
+/// The centre line of every track of each net, device side first.
+fn by_net(tracks: &[Track]) -> HashMap<&str, Vec<i64>> {
+    let mut map: HashMap<&str, Vec<i64>> = HashMap::new();
+    for t in tracks {
+        map.entry(t.net.as_str()).or_default().push(t.y0 + TRACK_W / 2);
+    }
+    map
 }
 
 impl DeviceRow {
@@ -221,6 +236,7 @@ impl DeviceRow {
 
         let mut top_nets = Vec::new();
         let mut bottom_nets = Vec::new();
+        let (mut top_seen, mut bottom_seen) = (HashSet::new(), HashSet::new());
         let mut psd_boxes = Vec::new();
         let mut nwell_boxes = Vec::new();
         // (x centre of a column, route) and gate stubs (x centre, net, bottom y).
@@ -282,14 +298,14 @@ impl DeviceRow {
                     }
                     Route::Tap => to_tap.push(metal),
                     Route::Down(n) => {
-                        push_unique(&mut bottom_nets, &n);
+                        push_unique(&mut bottom_nets, &mut bottom_seen, &n);
                         down.push((metal, n));
                     }
                 }
             }
             cell.draw(&tech::METAL1, m1_bar);
             if !dummy {
-                push_unique(&mut top_nets, &slot.gate);
+                push_unique(&mut top_nets, &mut top_seen, &slot.gate);
                 stubs.push((conts, slot.gate.clone(), m1_bar.y1));
             }
         }
@@ -311,9 +327,11 @@ impl DeviceRow {
         };
         let through = plan.is_some();
         // Nets with both a gate track and a drain track are joined by a riser past the last slot.
+        let on_bottom: HashSet<&String> = bottom_nets.iter().collect();
         let mut risers: Vec<String> = Vec::new();
-        for n in top_nets.iter().filter(|n| bottom_nets.contains(n)) {
-            push_unique(&mut risers, n);
+        let mut riser_seen = HashSet::new();
+        for n in top_nets.iter().filter(|n| on_bottom.contains(n)) {
+            push_unique(&mut risers, &mut riser_seen, n);
         }
         let pitch = TRACK_W + TRACK_SPACE;
         let riser_x = |i: usize| slots_x1 + SLOT_GAP + i as i64 * pitch + r.v1_a / 2 + r.v1_c;
@@ -333,10 +351,8 @@ impl DeviceRow {
         for t in top.iter().chain(&bottom) {
             cell.draw(&tech::METAL2, track_rect(t));
         }
-        let find = |tracks: &[Track], net: &str| tracks.iter().find(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2);
-        let all = |tracks: &[Track], net: &str| -> Vec<i64> {
-            tracks.iter().filter(|t| t.net == net).map(|t| t.y0 + TRACK_W / 2).collect()
-        };
+        let (top_by_net, bottom_by_net) = (by_net(&top), by_net(&bottom));
+        let find = |tracks: &HashMap<&str, Vec<i64>>, net: &str| tracks.get(net).map(|ys| ys[0]);
 
         // A Via1 with its Metal1 pad (end caps along the strip) at (x, y).
         let via = |cell: &mut Cell, x: i64, y: i64| {
@@ -348,9 +364,9 @@ impl DeviceRow {
         // With a plan, every column runs to the far track of the stack, so it crosses all of them.
         let pad_half = r.v1_a / 2 + r.v1_c1;
         for (metal, net) in &down {
-            let mut end = find(&bottom, net).expect("every down net has a track") - pad_half;
-            for y in all(&bottom, net) {
-                via(&mut cell, metal.centre().x, y);
+            let mut end = find(&bottom_by_net, net).expect("every down net has a track") - pad_half;
+            for y in &bottom_by_net[net.as_str()] {
+                via(&mut cell, metal.centre().x, *y);
             }
             if through {
                 end = end.min(bottom.last().unwrap().y0 + TRACK_W / 2 - pad_half);
@@ -358,9 +374,9 @@ impl DeviceRow {
             cell.draw(&tech::METAL1, metal.extend_to_y(end));
         }
         for (x, net, y_from) in &stubs {
-            let mut end = find(&top, net).expect("every gate net has a track") + pad_half;
-            for y in all(&top, net) {
-                via(&mut cell, *x, y);
+            let mut end = find(&top_by_net, net).expect("every gate net has a track") + pad_half;
+            for y in &top_by_net[net.as_str()] {
+                via(&mut cell, *x, *y);
             }
             if through {
                 end = end.max(top.last().unwrap().y0 + TRACK_W / 2 + pad_half);
@@ -369,8 +385,8 @@ impl DeviceRow {
         }
         for (i, net) in risers.iter().enumerate() {
             let x = riser_x(i);
-            let lo = via(&mut cell, x, find(&bottom, net).unwrap());
-            let hi = via(&mut cell, x, find(&top, net).unwrap());
+            let lo = via(&mut cell, x, find(&bottom_by_net, net).unwrap());
+            let hi = via(&mut cell, x, find(&top_by_net, net).unwrap());
             cell.draw(&tech::METAL1, lo.union(&hi));
         }
 
@@ -418,8 +434,8 @@ impl DeviceRow {
 
         // Ports: each labelled on its track, or on its tap.
         for p in ports {
-            let rect = if let Some(t) = top.iter().chain(&bottom).find(|t| &t.net == p) {
-                Some((tech::METAL2, track_rect(t)))
+            let rect = if let Some(ys) = top_by_net.get(p.as_str()).or_else(|| bottom_by_net.get(p.as_str())) {
+                Some((tech::METAL2, Rect::new(row_x0, ys[0] - TRACK_W / 2, row_x1, ys[0] + TRACK_W / 2)))
             } else if *p == self.body {
                 Some((tech::METAL1, body_tie.label()))
             } else {
