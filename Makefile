@@ -13,7 +13,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard signoff clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-rules signoff clean
 
 all: deps views bare size
 
@@ -59,15 +59,21 @@ test-sizing: venv rust
 	cargo test --quiet sizing
 	PYTHONPATH=python $(PY) -m pytest -q tests/py/test_sizing_sympy.py
 
-# The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, and the tap rings of
-# every cell in signoff/guarded.txt. Each exits non-zero on a difference or on anything it cannot read.
-check: check-xor check-guard
+# The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, the tap rings of every
+# cell in signoff/guarded.txt, and LU.b and the wide-metal space of every gallery cell. Each exits
+# non-zero on a difference or violation, or on anything it cannot read.
+check: check-xor check-guard check-rules
 
 check-xor: venv bare
 	PYTHONPATH=python $(PY) -m merloom.xor --cases tests/cases/mos_xor.csv --gds build/bare
 
 check-guard: venv views
 	PYTHONPATH=python $(PY) -m merloom.guard --list signoff/guarded.txt --gds build/gds
+
+# Layer numbers come from the kit's .lyp, because its .map names only the metal stack.
+check-rules: venv views
+	PYTHONPATH=python $(PY) -m merloom.rules --list signoff/primitives.toml --gds build/gds \
+	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all that fails is pending) exits 0.
 signoff: views

@@ -10,7 +10,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
 | `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
-| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), and the guard rings of the cells in signoff/guarded.txt (`check-guard`) |
+| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), and LU.b and the wide-metal space of every gallery cell (`check-rules`) |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
@@ -28,13 +28,14 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 ## Layout of the repository
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py) and guard ring (guard.py) checks; the quad bench's arithmetic (quad_transfer.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py) and LU.b and wide-metal (rules.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
     doc/review.md                            the project's review table
+    doc/rules.md                              how rules.py measures LU.b and the wide-metal space; the gallery's figures
     doc/design_review.rst                     the cases of the plan's second review that held, in brief
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
