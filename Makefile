@@ -13,7 +13,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-pairs extract signoff bench-generation clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-rules check-pairs extract signoff bench-generation clean
 
 all: deps views bare size
 
@@ -59,15 +59,22 @@ test-sizing: venv rust
 	cargo test --quiet sizing
 	PYTHONPATH=python $(PY) -m pytest -q tests/py/test_sizing_sympy.py
 
-# The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, and the tap rings of
-# every cell in signoff/guarded.txt. Each exits non-zero on a difference or on anything it cannot read.
-check: check-xor check-guard check-pairs
+# The drawing's own checks: the bare Mos XORed with the kit's SG13_dev PCell, the tap rings of every
+# cell in signoff/guarded.txt, LU.b and the wide-metal space of every gallery cell, and the extracted
+# wire capacitance of matched nets. Each exits non-zero on a difference or violation, or on anything it
+# cannot read.
+check: check-xor check-guard check-rules check-pairs
 
 check-xor: venv bare
 	PYTHONPATH=python $(PY) -m merloom.xor --cases tests/cases/mos_xor.csv --gds build/bare
 
 check-guard: venv views
 	PYTHONPATH=python $(PY) -m merloom.guard --list signoff/guarded.txt --gds build/gds
+
+# Layer numbers come from the kit's .lyp, because its .map names only the metal stack.
+check-rules: venv views
+	PYTHONPATH=python $(PY) -m merloom.rules --list signoff/primitives.toml --gds build/gds \
+	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # Wire capacitance of matched nets, from the netlists that signoff's extraction writes.
 extract: views

@@ -10,7 +10,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
 | `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
-| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
+| `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), LU.b and the wide-metal space of every gallery cell (`check-rules`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
 | `make bench-generation` | builds NMOS UnitArrays of 64, 512 and 4096 units, validates them and writes their views into memory (cargo example generation_cost, release build); prints the times and the 4096-to-512 ratio, and checks no time |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
@@ -30,13 +30,13 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
-    doc/                                      design notes, studies and the one review table (doc/design_review.rst)
+    doc/                                      design notes, studies, the rule measure's note (rules.md) and the one review table (design_review.rst)
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
