@@ -115,8 +115,10 @@ because merloom draws no inductor.
 
 ## Gallery figures
 
-Run rules-1: `make check-rules` on branch i9-rules at commit 6bd6107, with the views that `make views`
-built from that tree (0.7 s wall). Verdict: 12 cells, 0 fail.
+Run rules-2: `make check` on main at commit 6645eb2, after the common-centroid pair was redrawn with four
+drain tracks (doc/primitives.md, routing symmetry). Verdict: 12 cells, 0 fail. Run rules-1 (`make
+check-rules` on branch i9-rules at commit 6bd6107, before the redraw) gave the same figures but for
+ccpair_n (2.785 um at (2.500, 0.305)) and ccpair_n_cross (3.480 um at (3.720, 1.000)).
 
 | cell | worst LU.b (um) | at (um) | wide-metal space |
 |---|---|---|---|
@@ -129,8 +131,8 @@ built from that tree (0.7 s wall). Verdict: 12 cells, 0 fail.
 | guard_p | 2.660 | (2.060, 0.305) | no wide line |
 | guard_n | no N+ area | | no wide line |
 | mirror_p | no N+ area | | no wide line |
-| ccpair_n | 2.785 | (2.500, 0.305) | no wide line |
-| ccpair_n_cross | 3.480 | (3.720, 1.000) | no wide line |
+| ccpair_n | 3.085 | (2.500, 0.005) | no wide line |
+| ccpair_n_cross | 4.080 | (4.019, 1.000) | no wide line |
 | rppd_string | no N+ area | | no wide line |
 
 No gallery cell has a Metal1 line wider than 0.3 um or a Metal2 or Metal3 line wider than 0.39 um, and
@@ -140,7 +142,7 @@ threshold and limit.
 
 ## Hand calculation: guard_p
 
-The drawn coordinates of build/gds/guard_p.gds (run rules-1's views), in um:
+The drawn coordinates of build/gds/guard_p.gds (the views of runs rules-1 and rules-2), in um:
 
 | shape | x | y |
 |---|---|---|
@@ -159,7 +161,7 @@ y = 0.18 to 0.43 um, at 2.66 um, and the right device mirrors it at x = 2.50 um.
 | source | LU.b (um) | place (um) |
 |---|---|---|
 | hand calculation | 2.660 | x = 2.06, y = 0.18 to 0.43 |
-| run rules-1 | 2.660 | (2.060, 0.305), the midpoint of that segment |
+| runs rules-1 and rules-2 | 2.660 | (2.060, 0.305), the midpoint of that segment |
 
 The farthest point is not a corner of the N+ area. Over the corners alone the worst is 2.48 um at
 (2.06, 0), where the bottom side is nearest, and measured to the ring's outside edge (x = -0.90) the
@@ -168,6 +170,5 @@ line to this figure.
 
 ## What was run
 
-`make check` (check-xor, check-guard and check-rules) and `PYTHONPATH=python build/venv/bin/python -m
-pytest -q tests/py` pass on this branch. signoff was not run for this note, and the kit's DRC deck was
-not run on the drawn cases of the tests.
+`make check` (run rules-2) and `PYTHONPATH=python build/venv/bin/python -m pytest -q tests/py` pass on
+main. The kit's DRC deck was not run on the drawn cases of the tests.
