@@ -216,7 +216,7 @@ DR-12 to R3-5 are the findings of "Design review of the merloom plan", section "
 control path (second turn)". DR-12 to DR-15 come from four short DC decks of single devices and one
 numpy check, with no converter, quad or ring simulated. R3-1 to R3-5 come from the landed primitives and
 the quad bench as built, with kit Monte Carlo runs on one quad and extraction of the pairs. R3-6 and
-R3-7 are findings of the project's own work in the same round.
+R3-8 are findings of the project's own work in the same round.
 
 .. list-table::
    :header-rows: 1
@@ -303,36 +303,59 @@ R3-7 are findings of the project's own work in the same round.
        3.92 fF, and DA-S 2.61 fF against DB-S 0.39 fF. The tracks are stacked in port order, and every
        gate stub sits on the right-hand middle contact.
      - medium
-     - Symmetric track order and mirrored gate stubs (being built).
-     - An own check of the extracted ``|C(DA) - C(DB)| / max(C(DA), C(DB))``, at most 5 %, on ccpair_n and
-       ccpair_n_cross.
-     - open: repair in progress
+     - Both patterns route the drains on tracks S, DA, DB, S from the devices outwards, every column and
+       gate stub runs across the whole stack, and gate stubs and dummy ties are mirrored about the row's
+       centre. The cross draws its top row with the A-for-B image of those tracks, so it is its own mirror
+       image with A and B exchanged (doc/primitives.md, "Routing symmetry").
+     - ``make check-pairs`` (python/merloom/pair_symmetry.py, at most 5 % of the larger). Run 8: ccpair_n
+       DA:DB 0.18 %, GA:GB 1.94 %; ccpair_n_cross 0.01 % and 0.00 %, against 28.04 %, 4.37 %, 25.20 % and
+       15.32 % in run 6b. Fault ccpair_port_order (port order again) prints "FAIL ccpair_n DA:DB" (28.08 %).
+       Cargo tests ``abba_is_its_own_mirror_image`` and ``cross_mirrors_a_onto_b_about_its_middle``.
+     - closed
    * - R3-5
      - The mirror's ratio was characterised at one point. It is 4.081 at OUT 0.2 V, 3.940 at 0.8 V and
        3.704 at 1.0 V, against 4.006 at 0.6 V. The kit's mismatch gives a sigma of about 1.5 %, against
-       the 0.14 % reported from the one point (doc/primitives.md, "Mirror").
+       the 0.14 % reported from the one point.
      - medium
-     - The mirror study swept over OUT at tt, ss_cold and ff_hot, with 40 fixed-seed samples (being
-       built).
-     - the mirror study, rerun
-     - open: repair in progress
+     - The study sweeps OUT over the compliance range at tt, ss_cold and ff_hot, and draws 40 fixed-seed
+       mismatch samples at tt. The gallery comment now states only what the runs show. The unit is left
+       as it is. It does not reach a sigma of 0.5 %, which would need about 16 um2 of gate a unit.
+     - Study decks benches/study/mirror_p_sweep.sp and mirror_p_samples.sp (doc/study/mirror_p_ratio.md).
+       The ratio is within 1 % of 4 only for OUT 0.45 to 0.70 V at tt, 0.30 to 0.55 V at ss_cold and 0.70
+       to 0.90 V at ff_hot. Sigma/mean 1.56 % at tt (40 samples), against 1.45 % from Pelgrom's law with
+       the kit's coefficients.
+     - closed: characterised, the unit's limits written down
    * - R3-6
      - Generation cost. The time to draw a UnitArray grows about as the square of its unit count. From
        512 to 4096 units, 8 times the units take 33 times as long. Linear searches over net names in
        the row builder, in ``Cell::validate`` and in the LEF writer cause it.
      - low
-     - Look-ups that keep the drawing time linear in the unit count, and a benchmark that prints 64, 512
-       and 4096 units.
-     - the benchmark at 64, 512 and 4096 units
-     - open: repair in progress
+     - Every look-up by net name goes through a hash set or map. The drawn views did not change
+       (tests/row_order.rs holds the order of tracks, vias, pins and devices).
+     - ``make bench-generation`` (doc/primitives.md, "Generation cost"). Run gen-1 (before) and gen-2
+       (after), 4096 units without straps: 2371 ms and 136 ms, a 4096/512 ratio of 56.1 and 12.4. The
+       ratio stays above 8, a scratch profile found no function above 12 %, and this is not traced further.
+     - closed
    * - R3-7
      - The project's own measure of two kit rules was missing. "merloom: architecture", section 4 (rules),
-       asks for LU.b and the wide-metal space to be measured on every drawn cell beside the kit's deck,
-       and none was built (merloom:rules:own_measure in signoff/pending).
+       asks for LU.b and the wide-metal space to be measured on every drawn cell beside the kit's deck.
      - medium
-     - python/merloom/rules.py, run by ``make check``.
-     - ``make check`` on every drawn cell, with the short tests that section 4 asks of each own check
-     - open: in progress
+     - python/merloom/rules.py, run by ``make check`` on every cell of signoff/primitives.toml, with layer
+       numbers read from the kit's layer properties (doc/rules.md).
+     - Run rules-2: 12 cells, 0 fail, worst LU.b 7.080 um (array_n), no cell with a wide line. The drawn
+       cases of tests/py/test_rules.py carry the wide-metal rules. Hand calculation of guard_p's 2.660 um in
+       doc/rules.md.
+     - closed
+   * - R3-8
+     - The kit's LU.b deck, read as text (not run), flags an N+ polygon only when no part of it lies within
+       the grown ties, and it counts a tie without a contact. An N+ strip whose near edge is 18.01 um from
+       the tie and whose far edge is 20.01 um away passes it as a whole.
+     - medium
+     - None in the kit, which is left as it is. The project's own measure takes the farthest point of the
+       N+ area and counts only contacted ties.
+     - pytest ``test_tie_just_inside_and_just_past_20_um`` (20.01 um fails in rules.py); the kit's deck
+       was not run on that case
+     - observed, the kit is left as it is
 
 The second review's case
 ------------------------
@@ -490,6 +513,23 @@ Runs named in the table
      - ``signoff run signoff/primitives.toml`` on the merged views of issue 5, 12 cells
      - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 6 of 6
        (doc/primitives.md)
+   * - run 6b
+     - ``make test`` on commit 5a058b6, whose gallery views are run 6's
+     - SIGNOFF PASS as run 6. Its extracted ccpair_n and ccpair_n_cross give the port-order figures of R3-4.
+   * - run 7
+     - ``signoff run signoff/primitives.toml -j 3`` on branch i9-ccpair (the redrawn pair)
+     - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 7 of 7
+   * - run 8
+     - ``make test`` on main at commit b251089, after the four branches of this round were merged
+     - cargo test 48 + 3 + 9, pytest 202, ``make check`` (xor 14, guard 8, rules 12 cells, pairs 4), SIGNOFF
+       PASS on primitives (faults 7 of 7; quad_transfer 0.309 points worst, ss_cold), SIGNOFF OPEN on vco,
+       91 s
+   * - rules-1, rules-2
+     - ``make check-rules`` on branch i9-rules (rules-1), ``make check`` on main after the merge (rules-2)
+     - 12 cells, 0 fail (doc/rules.md)
+   * - gen-1, gen-2
+     - the cargo example generation_cost before (gen-1) and after (gen-2) the look-up change
+     - doc/primitives.md, "Generation cost"
    * - runs P1 to P5, B1 to B4
      - ``ngspice -b`` on benches/study/q3_degenerated_pair.sp (P1 to P5) and
        benches/study/q3_boosted_follower.sp (B1 to B4), DC with the kit's models, ideal tails and R_D

@@ -1,5 +1,3 @@
-//! Cell: the layout and the netlist of one generator's output, built from the same fields.
-
 use crate::geom::{Point, Rect, Transform};
 use crate::tech::{GdsLayer, Layer};
 use std::collections::HashSet;

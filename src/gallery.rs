@@ -1,5 +1,3 @@
-//! The primitive gallery: the cells that signoff/primitives.toml judges, each DRC- and LVS-clean alone.
-
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, RppdString, TiedMos, UnitArray};
 use crate::tech::Tech;

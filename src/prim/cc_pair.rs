@@ -1,16 +1,3 @@
-//! CcPair: the two devices of a differential pair, each split into equal unit devices and placed in
-//! a common-centroid pattern, with a dummy at every row end, inside one guard ring of the body's tap.
-//!
-//! - Abba: one row, DUM A B B A DUM (more units: the palindrome of `common_centroid_row`).
-//! - Cross: two rows, A B over B A (more units: A B A B ... over its complement B A B A ...), a
-//!   dummy at both ends of each row, both rows in one ring.
-//!
-//! Nets: joined source S, drains DA and DB, gates GA and GB, the body (VSS for NMOS, NW for PMOS)
-//! and, for PMOS, the substrate VSS tied by a p+ ring outside the well, as the quad has.
-//!
-//! Each device is given whole, as its unit and its unit count, so that the struct says what the
-//! netlist holds ("A = 2 x unit") and a matched pair is a checked property: a and b must be equal.
-
 use crate::cell::{Cell, Netlist};
 use crate::geom::{Point, Rect};
 use crate::prim::guard_ring::{GuardRing, TapKind};
@@ -46,6 +33,8 @@ pub enum CcPattern {
     Cross,
 }
 
+/// A differential pair, each device split into equal units in a common-centroid pattern with a dummy
+/// at every row end, in one guard ring. Ports GA GB S DA DB and the body (VSS, or NW and VSS for PMOS).
 #[derive(Clone, Debug)]
 pub struct CcPair {
     pub a: PairDevice,

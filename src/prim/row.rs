@@ -1,11 +1,3 @@
-//! DeviceRow: MOS devices side by side in one row, each on its own Activ island, wired as a
-//! fishbone: every source/drain column runs down on Metal1 to a Metal2 track of its net, every gate
-//! runs up from a poly bar to a Metal2 track of its net, and a tap row under the tracks ties the
-//! body. UnitArray and Quad are slot lists for this one builder, so all of them draw alike.
-//!
-//! Dummies have every terminal on the body net; their columns and gate join one Metal1 cap and run
-//! straight down to the tap.
-
 use crate::cell::{Cell, Device, Netlist};
 use crate::geom::{Rect, Transform};
 use crate::prim::guard_ring::{GuardRing, TapKind};
@@ -60,6 +52,9 @@ impl RowSlot {
     }
 }
 
+/// MOS devices side by side, each on its own Activ island, wired as a fishbone: source and drain
+/// columns run down to Metal2 tracks, gates run up from a poly bar to tracks above, and a tap under the
+/// tracks (or a guard ring) ties the body. UnitArray, Quad, Mirror and CcPair are slot lists for it.
 #[derive(Clone, Debug)]
 pub struct DeviceRow {
     pub kind: MosKind,

@@ -1,6 +1,3 @@
-//! LEF abstract through lef21: CLASS BLOCK, the size of the layout's bounding box, each port on
-//! the metal of its pin shape.
-
 use crate::cell::{Cell, Pin};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
