@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, RppdString, TiedMos, UnitArray};
+use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
 
 /// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
@@ -11,6 +11,29 @@ pub fn quad_unit() -> Mos {
 /// The gallery quad: a : b = 2 : 3 (lambda = 2/3, eqn. 11 at t_min = 2 t_int), diodes of 2 units.
 pub fn gallery_quad() -> Quad {
     Quad { unit: quad_unit(), a: 2, b: 3, diode_units: 2 }
+}
+
+/// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
+/// device 48 to 64 um2 of gate for lambda's mismatch, and the 2 um segment is one lambda step of
+/// 1/48: lambda = (25 + LAM) / 48, 0.521 to 0.833, 2/3 at LAM = 7. The lift is 12 rppd bars of
+/// w 0.5 um and l 24 um, about 150 kohm at tt, 0.30 V at the diodes' nominal sum of 2 uA.
+pub fn translinear_cell() -> TranslinearCell {
+    let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
+    let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
+    TranslinearCell {
+        unit: p(16_000, 1000, 2),
+        diode_units: 4,
+        a_units: 3,
+        b_units: 6,
+        segment: p(2000, 1000, 1),
+        fixed_segments: 1,
+        gate_n: n(500, 500, 1),
+        gate_p: p(500, 500, 1),
+        pull_up: p(500, 500, 1),
+        inverter_n: n(500, 130, 1),
+        inverter_p: p(1000, 130, 1),
+        lift: RppdString::new(12, 500, 24_000).expect("the lift is a legal string"),
+    }
 }
 
 /// Unit device of the gallery mirror: PMOS, w 2 um, l 1 um, two fingers. It is not sized for matching.
@@ -58,7 +81,7 @@ pub fn cells(tech: &Tech) -> Result<Vec<Cell>, Box<dyn std::error::Error>> {
         TiedMos { mos: mos(MosKind::N, 150, 130, 1)? }.build("mos_n_min", tech)?,
         TiedMos { mos: mos(MosKind::P, 150, 130, 1)? }.build("mos_p_min", tech)?,
         gallery_array().build("array_n", tech)?,
-        gallery_quad().build("quad", tech)?,
+        translinear_cell().build("quad", tech)?,
         GuardedPair { unit: mos(MosKind::N, 2000, 500, 2)? }.build("guard_p", tech)?,
         GuardedPair { unit: mos(MosKind::P, 2000, 500, 2)? }.build("guard_n", tech)?,
         gallery_mirror().build("mirror_p", tech)?,

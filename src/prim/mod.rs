@@ -9,6 +9,7 @@ pub mod quad;
 pub mod row;
 pub mod rppd_string;
 pub mod tied_mos;
+pub mod translinear;
 pub mod unit_array;
 
 pub use cc_pair::{CcPair, CcPattern, PairDevice};
@@ -20,4 +21,5 @@ pub use quad::Quad;
 pub use row::{DeviceRow, RowSlot};
 pub use rppd_string::RppdString;
 pub use tied_mos::TiedMos;
+pub use translinear::TranslinearCell;
 pub use unit_array::UnitArray;

@@ -85,7 +85,7 @@ impl QuadDevice {
         }
     }
 
-    fn role(&self) -> &'static str {
+    pub fn role(&self) -> &'static str {
         match self {
             QuadDevice::Q4A => "diode Q4A, carries v I",
             QuadDevice::Q4B => "diode Q4B, carries (1 - v) I",
