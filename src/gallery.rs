@@ -21,7 +21,7 @@ pub fn translinear_cell() -> TranslinearCell {
     let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
     let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
     TranslinearCell {
-        unit: p(16_000, 1000, 2),
+        unit: p(16_000, 1000, 1),
         diode_units: 4,
         a_units: 3,
         b_units: 6,

@@ -1,22 +1,3 @@
-"""Guard-ring check: each guarded cell has a closed tap ring of each named kind around all its gates.
-
-Input: a list file of lines `CELL KIND [KIND ...]` ('#' starts a comment) and a folder of CELL.gds,
-each with one top cell named CELL. Kinds and the tap Activ of each:
-
-| kind | tap Activ                    | not to be taken for it                       |
-| ---- | ---------------------------- | -------------------------------------------- |
-| ptap | (Activ AND pSD) NOT NWell    | NMOS diffusion: Activ outside NWell, no pSD  |
-| ntap | (Activ AND NWell) NOT pSD    | PMOS diffusion: Activ under pSD inside NWell |
-
-A ring is one polygon of the merged tap Activ with exactly one hole. A ring passes when:
-- its hole holds every gate (GatPoly AND Activ) of the cell;
-- Metal1 covers all of its Activ;
-- each of its four sides holds Cont, with every step between contacts below MAX_CONT_STEP_UM.
-
-A cell with a ring around its gates may hold other tap shapes of the same kind; one ring that
-passes is enough. Anything that stops the check (a missing or garbled file, no top cell, a line
-that does not parse, an unknown kind) is a failure with its reason, never a pass.
-"""
 import argparse
 import pathlib
 import sys
@@ -88,6 +69,9 @@ def flat_region(layout, cell, layer_name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+# A ring is one polygon of the merged tap Activ with exactly one hole. It passes with Metal1 over all
+# of it and Cont along each side in steps below MAX_CONT_STEP_UM. A cell passes a kind when every
+# gate of that kind lies in the hole of a passing ring; several rings may share the gates.
 def tap_activ(layers, kind):
     if kind == "ptap":
         return (layers["Activ"] & layers["pSD"]) - layers["NWell"]
@@ -141,10 +125,6 @@ def side_reasons(ring, hole_box, conts, dbu):
     return reasons
 
 
-def gates_outside(ring, gates):
-    return gates - gates.inside(hole_of(ring))
-
-
 def ring_reasons(ring, layers, dbu):
     """Reasons one ring that holds every gate fails: contacts and Metal1. Empty: it passes."""
     reasons = side_reasons(ring, hole_of(ring).bbox(), layers["Cont"], dbu)
@@ -154,8 +134,15 @@ def ring_reasons(ring, layers, dbu):
     return reasons
 
 
+def guarded_gates(layers, kind):
+    """The gates a ring of `kind` must hold: an n+ ring guards the PMOS of its well, a p+ ring every
+    device (a PMOS through the well it surrounds)."""
+    gates = layers["GatPoly"] & layers["Activ"]
+    return gates & layers["NWell"] if kind == "ntap" else gates
+
+
 def check_kind(layers, kind, dbu):
-    """Reasons the cell has no passing ring of `kind`; empty when it has one."""
+    """Reasons the gates of `kind` are not all held by passing rings; empty when they are."""
     taps = tap_activ(layers, kind)
     if taps.is_empty():
         return ["no ring of that kind"]
@@ -166,27 +153,31 @@ def check_kind(layers, kind, dbu):
         if most == 0:
             return ["ring open (no hole)"]
         return [f"no tap polygon with exactly one hole (one has {most}: a strip splits the ring)"]
-    gates = layers["GatPoly"] & layers["Activ"]
+    gates = guarded_gates(layers, kind)
     if gates.is_empty():
         # A ring around nothing proves nothing about the cell's devices.
-        return ["no gate in the cell"]
-    outside = {id(r): gates_outside(r, gates) for r in rings}
-    holding = [r for r in rings if outside[id(r)].is_empty()]
-    if not holding:
-        # Name a gate that the ring holding the most gates leaves out.
-        best = min(rings, key=lambda r: outside[id(r)].count())
-        gate = min((p.bbox().center() for p in outside[id(best)].each()), key=lambda c: (c.x, c.y))
-        return [f"gate at ({um(gate.x, dbu):.3f}, {um(gate.y, dbu):.3f}) um outside the ring"]
-    # Innermost first: with nested rings of one kind, one that passes is enough, and the
-    # innermost one's reasons are reported when none does.
-    holding.sort(key=lambda r: hole_of(r).area())
-    first = None
-    for ring in holding:
+        return ["no gate in the cell" if kind == "ptap" else "no PMOS gate in the cell"]
+
+    # Innermost first: with nested rings one that passes is enough, and the innermost one's
+    # reasons are reported when none does.
+    rings.sort(key=lambda r: hole_of(r).area())
+    held, first = db.Region(), None
+    for ring in rings:
+        inside = gates.inside(hole_of(ring))
+        if inside.is_empty():
+            continue
         reasons = ring_reasons(ring, layers, dbu)
-        if not reasons:
-            return []
-        first = first or reasons
-    return first
+        if reasons:
+            first = first or reasons
+            continue
+        held += inside
+    left = gates - held
+    if left.is_empty():
+        return []
+    if first:
+        return first
+    gate = min((p.bbox().center() for p in left.each()), key=lambda c: (c.x, c.y))
+    return [f"gate at ({um(gate.x, dbu):.3f}, {um(gate.y, dbu):.3f}) um outside the ring"]
 
 
 def check_cell(gds_dir, cell_name, kinds):
@@ -220,7 +211,7 @@ def run(list_path, gds_dir, out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m merloom.guard", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m merloom.guard", description="closed tap rings around the gates of each listed cell")
     parser.add_argument("--list", required=True, help="guarded-cell list (signoff/guarded.txt)")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds")
     args = parser.parse_args(argv)

@@ -132,11 +132,12 @@ impl TranslinearCell {
         })
     }
 
-    /// The device of segment group `bit`: `SEGMENT_WEIGHTS[bit]` segments as fingers of one device.
+    /// The device of segment group `bit`: `SEGMENT_WEIGHTS[bit]` segments, in fingers no wider than
+    /// the unit's, so the groups stand no taller than the quad's units.
     pub fn segment_group(&self, bit: usize) -> Mos {
-        let k = SEGMENT_WEIGHTS[bit] as i64;
-        Mos::new(MosKind::P, self.segment.w * k, self.segment.l, self.segment.ng * k)
-            .expect("a multiple of a legal segment is legal")
+        let w = self.segment.w * SEGMENT_WEIGHTS[bit] as i64;
+        let finger = self.unit.w / self.unit.ng;
+        Mos::new(MosKind::P, w, self.segment.l, (w + finger - 1) / finger).expect("a multiple of a legal segment is legal")
     }
 
     /// The quad's row: dummies, the common-centroid units, then the segments.
@@ -183,7 +184,7 @@ impl TranslinearCell {
             slots.push(RowSlot::new(&format!("TGP{bit}"), self.gate_p, "G4A", &sg, &lamb, "transmission gate, PMOS"));
         }
         slots.push(RowSlot::dummy("DUM_PR", self.inverter_p, "VDD"));
-        DeviceRow { kind: MosKind::P, slots, body: "VDD".to_string(), substrate: None, guard: false }
+        DeviceRow { kind: MosKind::P, slots, body: "VDD".to_string(), substrate: Some("VSS".to_string()), guard: true }
     }
 
     /// The switches' NMOS: for each bit the inverter and the transmission gate's NMOS.
@@ -195,7 +196,7 @@ impl TranslinearCell {
             slots.push(RowSlot::new(&format!("TGN{bit}"), self.gate_n, "G4A", &sg, &lam, "transmission gate, NMOS"));
         }
         slots.push(RowSlot::dummy("DUM_NR", self.inverter_n, "VSS"));
-        DeviceRow { kind: MosKind::N, slots, body: "VSS".to_string(), substrate: None, guard: false }
+        DeviceRow { kind: MosKind::N, slots, body: "VSS".to_string(), substrate: None, guard: true }
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, TranslinearError> {
@@ -212,7 +213,7 @@ impl TranslinearCell {
         let mut switch_ports: Vec<String> = lam.iter().chain(&lamb).chain(&sg).cloned().collect();
         switch_ports.push("G4A".to_string());
         let mut p_ports = switch_ports.clone();
-        p_ports.push("VDD".to_string());
+        p_ports.extend(names(&["VDD", "VSS"]));
         let mut n_ports = switch_ports;
         n_ports.push("VSS".to_string());
         let switch_p = self.switch_p_row().build("switch_p", &p_ports, tech).map_err(TranslinearError::Row)?;
@@ -220,8 +221,8 @@ impl TranslinearCell {
         let lift = self.lift.build("lift", tech).map_err(TranslinearError::Lift)?;
 
         // PLACEMENT
-        // The switch rows stand above the core, whose gate tracks face them; the lift stands to the
-        // right with its ring's bottom side level with the core's substrate ring.
+        // The switch rows stand above the core, whose gate tracks face them, and the lift stands to
+        // their right, also above the core.
         let core_box = core.bbox().expect("the core has shapes");
         let p_box = switch_p.bbox().expect("a row has shapes");
         let n_box = switch_n.bbox().expect("a row has shapes");
@@ -229,9 +230,11 @@ impl TranslinearCell {
         let at_p = Transform::shift(core_box.x0 - p_box.x0, core_box.y1 + BLOCK_GAP - p_box.y0);
         let p_top = at_p.apply(&p_box).y1;
         let at_n = Transform::shift(core_box.x0 - n_box.x0, p_top + BLOCK_GAP - n_box.y0);
-        let core_vss = pin_of(&core, "VSS")?.rect;
-        let lift_vss = lowest_pin(&lift, "VSS")?;
-        let at_lift = Transform::shift(core_box.x1 + BLOCK_GAP - lift_box.x0, core_vss.y0 - lift_vss.y0);
+        let switches_x1 = at_p.apply(&p_box).x1.max(at_n.apply(&n_box).x1);
+        let at_lift = Transform::shift(switches_x1 + BLOCK_GAP - lift_box.x0, core_box.y1 + BLOCK_GAP - lift_box.y0);
+        if at_lift.apply(&lift_box).x1 > core_box.x1 {
+            return Err(TranslinearError::Route("the switches and the lift are wider than the core".to_string()));
+        }
 
         let mut cell = Cell::new(name);
         let identity = Transform::shift(0, 0);
@@ -280,28 +283,32 @@ impl TranslinearCell {
             let x = next_x();
             riser(&mut cell, tech, x, &[placed(&switch_p, &at_p, net)?, placed(&switch_n, &at_n, net)?])?;
         }
+        // Power routes start on the rings' labelled bottom sides and cross the core on Metal3, so
+        // they rest on the ports the rows report, not on shapes looked up afterwards.
+        let core_vss = pin_of(&core, "VSS")?.rect;
         let vss_x = next_x();
-        riser(&mut cell, tech, vss_x, &[(tech::METAL1, core_vss), placed(&switch_n, &at_n, "VSS")?])?;
+        let vss_stops = [(tech::METAL1, core_vss), placed(&switch_p, &at_p, "VSS")?, placed(&switch_n, &at_n, "VSS")?];
+        riser(&mut cell, tech, vss_x, &vss_stops)?;
         let routed_x1 = vss_x + pitch;
 
-        // VSS: the lift's ring joins the core's substrate ring on Metal1
-        let lift_ring = at_lift.apply(&lift_vss);
-        cell.draw(&tech::METAL1, Rect::new(core_vss.x1 - TRACK_W, core_vss.y0, lift_ring.x0 + TRACK_W, core_vss.y1));
+        // VSS: the lift's ring down to the core's substrate ring
+        let lift_ring = at_lift.apply(&lowest_pin(&lift, "VSS")?);
+        riser(&mut cell, tech, lift_ring.x0 + TRACK_W, &[(tech::METAL1, lift_ring), (tech::METAL1, core_vss)])?;
 
-        // VDD: from the PMOS switches' tie over to the lift's upper end
+        // S4: the core's n+ ring up to the lift's lower end
+        let s4_ring = pin_of(&core, "S4")?.rect;
+        let low_end = at_lift.apply(&pin_of(&lift, &lower)?.rect);
+        riser(&mut cell, tech, low_end.centre().x, &[(tech::METAL1, s4_ring), (tech::METAL1, low_end)])?;
+
+        // VDD: from the lift's upper end across above the switches, then down to their tie
         let vdd_tie = placed(&switch_p, &at_p, "VDD")?.1;
-        if vdd_tie.x1 - pitch <= routed_x1 {
-            return Err(TranslinearError::Route("the PMOS switch row is too short for its VDD stop".to_string()));
+        let vdd_x = tech.grid_floor(vdd_tie.x1 - pitch);
+        if vdd_x - pitch <= routed_x1 || vdd_x <= at_n.apply(&n_box).x1 {
+            return Err(TranslinearError::Route("the PMOS switch row leaves no room for its VDD stop".to_string()));
         }
         let top_end = at_lift.apply(&pin_of(&lift, &upper)?.rect);
-        let vdd_x = tech.grid_floor(vdd_tie.x1 - pitch);
-        dogleg(&mut cell, tech, (tech::METAL1, vdd_tie), vdd_x, (tech::METAL1, top_end))?;
-
-        // S4: from the core's n+ ring over to the lift's lower end
-        let s4_ring = placed(&core, &identity, "S4")?.1;
-        let low_end = at_lift.apply(&pin_of(&lift, &lower)?.rect);
-        let s4_x = tech.grid_floor(s4_ring.x1 - pitch);
-        dogleg(&mut cell, tech, (tech::METAL1, s4_ring), s4_x, (tech::METAL1, low_end))?;
+        let vdd_stop = Rect::new(vdd_x - TRACK_W, vdd_tie.y0, vdd_x + TRACK_W, vdd_tie.y1);
+        dogleg(&mut cell, tech, (tech::METAL1, top_end), top_end.centre().x, (tech::METAL1, vdd_stop))?;
 
         // PORTS
         for port in ["G4A", "G4B", "S5", "D5A", "D5B", "S4"] {

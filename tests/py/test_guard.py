@@ -162,3 +162,63 @@ def test_module_runs_and_a_missing_list_is_an_error(tmp_path):
     )
     assert run.returncode == 2
     assert "no list at" in run.stderr
+
+
+def two_rows(path, name, pmos_in_ring=True):
+    """An NMOS in a p+ ring beside a PMOS in an n+ ring inside its own well (the quad's switches)."""
+    def ring(x0, y0):
+        outer = box_region((x0, y0, x0 + OUTER, y0 + OUTER))
+        return outer - box_region((x0 + WIDTH, y0 + WIDTH, x0 + OUTER - WIDTH, y0 + OUTER - WIDTH))
+
+    def conts(x0, y0):
+        return box_region(*((x0 + x - 80, y0 + y - 80, x0 + x + 80, y0 + y + 80) for x, y in cont_centres()))
+
+    nring, pring = ring(0, 0), ring(10000, 0)
+    ndev = box_region((2500, 2700, 3500, 3300))
+    pdev = box_region((12500, 2700, 13500, 3300)) if pmos_in_ring else box_region((20000, 2700, 21000, 3300))
+    layers = {
+        (1, 0): nring + pring + ndev + pdev,
+        (5, 0): box_region((2935, 2520, 3065, 3480), (pdev.bbox().center().x - 65, 2520, pdev.bbox().center().x + 65, 3480)),  # one gate each
+        (6, 0): conts(0, 0) + conts(10000, 0),
+        (8, 0): nring + pring,
+        (14, 0): nring.sized(30) + pdev.sized(180),
+        (31, 0): box_region((9000, -1000, 22000, OUTER + 1000)),
+    }
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for (number, datatype), region in layers.items():
+        cell.shapes(layout.layer(number, datatype)).insert(region)
+    layout.write(str(path / f"{name}.gds"))
+
+
+def test_an_ntap_ring_holds_the_pmos_and_leaves_the_nmos_to_the_ptap(tmp_path):
+    two_rows(tmp_path, "c")
+    assert check_cell(tmp_path, "c", ["ntap"]) == [("ntap", [])]
+
+
+def test_a_pmos_outside_every_ntap_ring_fails(tmp_path):
+    two_rows(tmp_path, "c", pmos_in_ring=False)
+    assert check_cell(tmp_path, "c", ["ntap"]) == [("ntap", ["gate at (20.500, 3.000) um outside the ring"])]
+
+
+def test_ntap_on_a_cell_without_pmos_fails(tmp_path):
+    draw(tmp_path, "c", kind="ptap")
+    [(_, found)] = check_cell(tmp_path, "c", ["ntap"])
+    assert found == ["no ring of that kind"]
+
+
+def test_gates_may_share_two_ptap_rings(tmp_path):
+    # two p+ rings, each around one NMOS: every gate is held, by one ring or the other
+    draw(tmp_path, "a", kind="ptap")
+    left = db.Layout()
+    left.read(str(tmp_path / "a.gds"))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("c")
+    for index in left.layer_indexes():
+        info = left.get_info(index)
+        region = db.Region(left.top_cell().begin_shapes_rec(index))
+        cell.shapes(layout.layer(info.layer, info.datatype)).insert(region + region.moved(10000, 0))
+    layout.write(str(tmp_path / "c.gds"))
+    assert check_cell(tmp_path, "c", ["ptap"]) == [("ptap", [])]
