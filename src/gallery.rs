@@ -1,17 +1,6 @@
 use crate::cell::Cell;
-use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, Quad, RppdString, TiedMos, TranslinearCell, UnitArray};
+use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-
-/// Unit device of the quad: PMOS, 4 um by 0.5 um in two fingers, wide enough to stay in weak
-/// inversion at the quad's microamp currents.
-pub fn quad_unit() -> Mos {
-    Mos::new(MosKind::P, 4000, 500, 2).expect("the quad unit is a legal size")
-}
-
-/// The gallery quad: a : b = 2 : 3 (lambda = 2/3, eqn. 11 at t_min = 2 t_int), diodes of 2 units.
-pub fn gallery_quad() -> Quad {
-    Quad { unit: quad_unit(), a: 2, b: 3, diode_units: 2 }
-}
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch, and the 2 um segment is one lambda step of

@@ -160,12 +160,11 @@ pub struct LambdaTrim {
 }
 
 impl LambdaTrim {
-    /// 26 fixed A units and 50 B units: one unit is a lambda step of 0.02 (architecture, section 2),
-    /// and the 16 codes span 0.52 to 0.82 around the 2/3 of eqn. 11. The leak is the plan's 1.4 %
-    /// for a PMOS segment off by gate to source, an upper estimate until the schematic measures it
-    /// with the gate on the rail.
+    /// The trim that the block's translinear cell draws (gallery `translinear_cell`): 25 segments of
+    /// fixed A side against 48 of B side, so one segment is a lambda step of 1/48 and the 16 codes
+    /// span 0.521 to 0.833 around the 2/3 of eqn. 11.
     pub fn design() -> LambdaTrim {
-        LambdaTrim { fixed_a: 26, b: 50, segments: [1, 2, 4, 8], off_leak: 0.014 }
+        crate::gallery::translinear_cell().lambda_trim().expect("the gallery's translinear cell is legal")
     }
 
     pub fn lambda(&self, code: u32) -> Result<f64> {
@@ -477,15 +476,18 @@ mod tests {
     #[test]
     fn lambda_trim_table() {
         let t = LambdaTrim::design();
-        // Code 0: 26 units plus 15 units at 1.4 % leak, over 50.
-        assert!((t.lambda(0).unwrap() - (26.0 + 0.21) / 50.0).abs() < 1e-12);
-        assert!((t.lambda(15).unwrap() - 41.0 / 50.0).abs() < 1e-12);
+        assert!((t.lambda(0).unwrap() - 25.0 / 48.0).abs() < 1e-12);
+        assert!((t.lambda(15).unwrap() - 40.0 / 48.0).abs() < 1e-12);
         for c in 1..16 {
             let step = t.lambda(c).unwrap() - t.lambda(c - 1).unwrap();
-            assert!(step > 0.0 && step <= 0.0201, "code {c}: step {step}");
+            assert!(step > 0.0 && step <= 0.025, "code {c}: step {step}");
         }
         assert_eq!(t.lambda(16), Err(SizingError::CodeOutOfRange(16)));
         assert_eq!(t.nearest_code(2.0 / 3.0).unwrap(), 7);
+
+        // an off group's leak counts at its weight
+        let leaky = LambdaTrim { off_leak: 0.014, ..t };
+        assert!((leaky.lambda(0).unwrap() - (25.0 + 15.0 * 0.014) / 48.0).abs() < 1e-12);
     }
 
     #[test]

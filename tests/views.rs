@@ -78,6 +78,15 @@ fn garbled_gds_is_an_error() {
     assert!(gds21::GdsLibrary::from_bytes(b"not a gds stream").is_err());
 }
 
+/// A plain quad (no trim, no lift) of 2 um2 PMOS units, a : b = 2 : 3, diodes of 2 units.
+fn quad_unit() -> Mos {
+    Mos::new(MosKind::P, 4000, 500, 2).unwrap()
+}
+
+fn two_to_three_quad() -> Quad {
+    Quad { unit: quad_unit(), a: 2, b: 3, diode_units: 2 }
+}
+
 fn count(netlist: &str, prefix: &str) -> usize {
     netlist.lines().filter(|l| l.starts_with(prefix)).count()
 }
@@ -86,7 +95,7 @@ fn count(netlist: &str, prefix: &str) -> usize {
 fn quad_netlist_has_its_unit_counts() {
     let tech = Tech::sg13g2();
     for (a, b, d) in [(2, 3, 2), (4, 6, 2), (3, 2, 4)] {
-        let q = Quad { unit: gallery::quad_unit(), a, b, diode_units: d };
+        let q = Quad { unit: quad_unit(), a, b, diode_units: d };
         let text = write::spice::subckt(&q.build("quad", &tech).unwrap());
         assert_eq!(count(&text, "XQ5A_"), a);
         assert_eq!(count(&text, "XQ5B_"), b);
@@ -96,13 +105,13 @@ fn quad_netlist_has_its_unit_counts() {
         assert_eq!(count(&text, "X"), a + b + 2 * d + 2);
         assert!((q.lambda() - a as f64 / b as f64).abs() < 1e-15);
     }
-    let gallery = gallery::gallery_quad();
-    assert!((gallery.lambda() - 2.0 / 3.0).abs() < 1e-15, "gallery quad is a : b = 2 : 3");
+    let plain = two_to_three_quad();
+    assert!((plain.lambda() - 2.0 / 3.0).abs() < 1e-15, "a : b = 2 : 3");
 }
 
 #[test]
 fn quad_devices_share_one_body_and_are_gate_coupled() {
-    let q = gallery::gallery_quad().build("quad", &Tech::sg13g2()).unwrap();
+    let q = two_to_three_quad().build("quad", &Tech::sg13g2()).unwrap();
     for d in &q.netlist.devices {
         assert_eq!(d.model, "sg13_lv_pmos");
         assert_eq!(d.nets[3], "NW", "{} body", d.name);
@@ -123,9 +132,9 @@ fn quad_refuses_what_it_cannot_draw() {
     let tech = Tech::sg13g2();
     let n_unit = Mos::new(MosKind::N, 4000, 500, 2).unwrap();
     assert!(Quad { unit: n_unit, a: 2, b: 3, diode_units: 2 }.build("q", &tech).is_err());
-    assert!(Quad { unit: gallery::quad_unit(), a: 0, b: 3, diode_units: 2 }.build("q", &tech).is_err());
+    assert!(Quad { unit: quad_unit(), a: 0, b: 3, diode_units: 2 }.build("q", &tech).is_err());
     // a and b both odd: no one-row common centroid.
-    let e = Quad { unit: gallery::quad_unit(), a: 3, b: 5, diode_units: 2 }.build("q", &tech).unwrap_err();
+    let e = Quad { unit: quad_unit(), a: 3, b: 5, diode_units: 2 }.build("q", &tech).unwrap_err();
     assert!(e.to_string().contains("Q5A, Q5B"), "{e}");
 }
 

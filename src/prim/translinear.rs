@@ -394,3 +394,92 @@ fn dogleg(cell: &mut Cell, tech: &Tech, from: (Layer, Rect), x: i64, to: (Layer,
     cell.draw(&tech::METAL3, Rect::new(target.x - half, y0.min(target.y) - half, target.x + half, y0.max(target.y) + half));
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::gallery::translinear_cell;
+    use crate::prim::mos::parse_um;
+    use crate::sizing::{report, SizingInputs};
+
+    fn width_nm(d: &Device) -> i64 {
+        let w = d.params.iter().find(|(k, _)| k == "w").map(|(_, v)| v.as_str()).expect("a MOS has w");
+        parse_um(w).unwrap()
+    }
+
+    /// lambda of one code from the drawn netlist: Q5A's devices on G4A and on the groups LAM turns
+    /// on, over Q5B's.
+    fn drawn_lambda(cell: &Cell, code: u32) -> f64 {
+        let on = |gate: &str| gate == "G4A" || (0..4).any(|bit| code >> bit & 1 == 1 && gate == format!("SG{bit}"));
+        let side = |drain: &str, gate_on: &dyn Fn(&str) -> bool| -> i64 {
+            cell.netlist.devices.iter().filter(|d| d.nets[0] == drain && gate_on(&d.nets[1])).map(width_nm).sum()
+        };
+        side("D5A", &on) as f64 / side("D5B", &|_| true) as f64
+    }
+
+    #[test]
+    fn sizing_report_lambda_is_the_drawn_lambda() {
+        let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
+        let r = report(&SizingInputs::design()).unwrap();
+        for row in &r.lam_rows {
+            let drawn = drawn_lambda(&cell, row.code);
+            assert!((row.lambda - drawn).abs() < 1e-12, "code {}: report {} drawn {drawn}", row.code, row.lambda);
+        }
+        assert!((drawn_lambda(&cell, 7) - 2.0 / 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn quad_devices_share_the_well_on_s4_and_switches_sit_on_the_rails() {
+        let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
+        let count = |prefix: &str| cell.netlist.devices.iter().filter(|d| d.name.starts_with(prefix)).count();
+        assert_eq!((count("XQ4A_"), count("XQ4B_"), count("XQ5B_")), (4, 4, 6));
+        assert_eq!(count("XQ5A_"), 3 + 1 + 4, "3 units, the fixed segment and four groups");
+        assert_eq!((count("XTGN"), count("XTGP"), count("XPU"), count("XINVN"), count("XINVP")), (4, 4, 4, 4, 4));
+        assert_eq!(count("XLR"), 12, "the lift's bars");
+        for d in cell.netlist.devices.iter().filter(|d| d.nets.len() == 4) {
+            let (drain, gate, source, body) = (&d.nets[0], &d.nets[1], &d.nets[2], &d.nets[3]);
+            match &d.name[..3] {
+                "XQ4" | "XQ5" => assert_eq!(body, "S4", "{}", d.name),
+                "XPU" => assert_eq!((source.as_str(), body.as_str(), &gate[..3]), ("VDD", "VDD", "LAM"), "{}", d.name),
+                "XTG" => assert_eq!((source.as_str(), &drain[..2]), ("G4A", "SG"), "{}", d.name),
+                _ => {}
+            }
+        }
+        assert_eq!(cell.netlist.ports, TRANSLINEAR_PORTS);
+        cell.validate(Tech::sg13g2().rules.grid).unwrap();
+    }
+
+    #[test]
+    fn lift_runs_from_vdd_to_s4() {
+        let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
+        let bars: Vec<&Device> = cell.netlist.devices.iter().filter(|d| d.name.starts_with("XLR")).collect();
+        let ends: Vec<&str> = bars.iter().flat_map(|d| [d.nets[0].as_str(), d.nets[1].as_str()]).collect();
+        assert_eq!(ends.iter().filter(|n| **n == "VDD").count(), 1);
+        assert_eq!(ends.iter().filter(|n| **n == "S4").count(), 1);
+        assert!(bars.iter().all(|d| d.nets[2] == "VSS"));
+    }
+
+    #[test]
+    fn bad_cells_are_clear_errors() {
+        let tech = Tech::sg13g2();
+        let good = translinear_cell();
+        let mut short = good.clone();
+        short.segment = Mos::new(MosKind::P, 2000, 500, 1).unwrap();
+        assert!(short.build("q", &tech).unwrap_err().to_string().contains("l 500 nm differs from the unit's 1000 nm"));
+        let mut odd = good.clone();
+        odd.segment = Mos::new(MosKind::P, 3000, 1000, 1).unwrap();
+        assert!(odd.lambda_trim().unwrap_err().to_string().contains("does not divide"));
+        let mut nmos = good.clone();
+        nmos.unit = Mos::new(MosKind::N, 16_000, 1000, 1).unwrap();
+        assert_eq!(nmos.build("q", &tech).unwrap_err(), TranslinearError::NotPmos("quad unit"));
+        let mut pgate = good.clone();
+        pgate.gate_n = good.gate_p;
+        assert_eq!(pgate.build("q", &tech).unwrap_err(), TranslinearError::NotNmos("transmission gate's NMOS"));
+        let mut none = good.clone();
+        none.b_units = 0;
+        assert_eq!(none.build("q", &tech).unwrap_err(), TranslinearError::ZeroUnits);
+        let mut two_odd = good;
+        two_odd.b_units = 5;
+        assert!(matches!(two_odd.build("q", &tech), Err(TranslinearError::OddCounts(_))));
+    }
+}
