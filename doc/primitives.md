@@ -25,7 +25,7 @@ Earlier runs, named where their figures first appeared:
 | mos_n_min | TiedMos | sg13_lv_nmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S VSS | 3.241 | pass | pass | pass |
 | mos_p_min | TiedMos | sg13_lv_pmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S NW | 5.5056 | pass | pass | pass |
 | array_n | UnitArray | 8 units sg13_lv_nmos w 1 um, l 0.5 um + 2 dummies; gates and sources strapped | G S D0..D7 VSS | 134.47 | pass | pass | pass |
-| quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
+| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and 2 um segments (1 fixed, LAM groups of 1, 2, 4, 8), Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (doc/translinear.md) | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 3071.3 (run i10-r5) | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
 | mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 | pass | pass | pass |
@@ -177,10 +177,11 @@ W=1 L=6 in the schematic and W=1 L=5 in the layout"). So lvs holds the tap order
 
 ## Quad placement
 
-Left to right: DUM Q4A Q5A Q5B Q4B Q5B Q4B Q5B Q5A Q4A DUM. The order is a palindrome, so every device's
-centroid is the row's centre; Q5B's odd unit takes the centre (`common_centroid_row`, cargo test
-`centroid_row_is_a_palindrome_with_the_odd_count_in_the_centre`). lambda = a / b = 2/3 is a property
-of the unit counts (cargo test `quad_netlist_has_its_unit_counts`).
+The gallery's quad is the block's translinear cell (`TranslinearCell`, doc/translinear.md). Its core row
+holds, left to right, a dummy, the quad's 17 units in the palindrome of `common_centroid_row` (Q4A 4, Q5A 3,
+Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), Q5A's fixed segment and the four LAM groups, and a dummy.
+The plain `Quad` primitive (no trim, no lift) stays in the library, and its tests in tests/views.rs keep its
+unit counts and gate coupling.
 
 ## Mirror
 
