@@ -3,8 +3,8 @@ use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevi
 use crate::tech::Tech;
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
-/// device 48 to 64 um2 of gate for lambda's mismatch, and the 2 um segment is one lambda step of
-/// 1/48: lambda = (25 + LAM) / 48, 0.521 to 0.833, 2/3 at LAM = 7. The lift is 12 rppd bars of
+/// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
+/// 1/48 of Q5B: lambda = (24 + LAM) / 48, 0.500 to 0.8125, 2/3 at LAM = 8. The lift is 12 rppd bars of
 /// w 0.5 um and l 24 um, about 150 kohm at tt, 0.30 V at the diodes' nominal sum of 2 uA.
 pub fn translinear_cell() -> TranslinearCell {
     let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
@@ -14,8 +14,8 @@ pub fn translinear_cell() -> TranslinearCell {
         diode_units: 4,
         a_units: 3,
         b_units: 6,
-        segment: p(2000, 1000, 1),
-        fixed_segments: 1,
+        lsb_series: 8,
+        fixed_segments: 0,
         gate_n: n(500, 500, 1),
         gate_p: p(500, 500, 1),
         pull_up: p(500, 500, 1),

@@ -160,9 +160,9 @@ pub struct LambdaTrim {
 }
 
 impl LambdaTrim {
-    /// The trim that the block's translinear cell draws (gallery `translinear_cell`): 25 segments of
-    /// fixed A side against 48 of B side, so one segment is a lambda step of 1/48 and the 16 codes
-    /// span 0.521 to 0.833 around the 2/3 of eqn. 11.
+    /// The trim that the block's translinear cell draws (gallery `translinear_cell`): 24 steps of
+    /// fixed A side against 48 of B side, so one step is 1/48 of lambda and the 16 codes span 0.500 to
+    /// 0.8125 around the 2/3 of eqn. 11.
     pub fn design() -> LambdaTrim {
         crate::gallery::translinear_cell().lambda_trim().expect("the gallery's translinear cell is legal")
     }
@@ -476,18 +476,18 @@ mod tests {
     #[test]
     fn lambda_trim_table() {
         let t = LambdaTrim::design();
-        assert!((t.lambda(0).unwrap() - 25.0 / 48.0).abs() < 1e-12);
-        assert!((t.lambda(15).unwrap() - 40.0 / 48.0).abs() < 1e-12);
+        assert!((t.lambda(0).unwrap() - 24.0 / 48.0).abs() < 1e-12);
+        assert!((t.lambda(15).unwrap() - 39.0 / 48.0).abs() < 1e-12);
         for c in 1..16 {
             let step = t.lambda(c).unwrap() - t.lambda(c - 1).unwrap();
             assert!(step > 0.0 && step <= 0.025, "code {c}: step {step}");
         }
         assert_eq!(t.lambda(16), Err(SizingError::CodeOutOfRange(16)));
-        assert_eq!(t.nearest_code(2.0 / 3.0).unwrap(), 7);
+        assert_eq!(t.nearest_code(2.0 / 3.0).unwrap(), 8);
 
         // an off group's leak counts at its weight
         let leaky = LambdaTrim { off_leak: 0.014, ..t };
-        assert!((leaky.lambda(0).unwrap() - (25.0 + 15.0 * 0.014) / 48.0).abs() < 1e-12);
+        assert!((leaky.lambda(0).unwrap() - (24.0 + 15.0 * 0.014) / 48.0).abs() < 1e-12);
     }
 
     #[test]

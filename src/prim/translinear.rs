@@ -29,6 +29,7 @@ const BLOCK_GAP: i64 = 2000;
 /// |---|---|
 /// | diodes Q4A, Q4B | `diode_units` units each, sources on S4 |
 /// | output Q5A | `a_units` units and `fixed_segments` segments on G4A, and segment groups of 1, 2, 4 and 8 segments whose gates LAM switches between G4A and VDD |
+/// | segment | `lsb_series` devices of one unit finger in series; a group of more segments stacks fewer of them |
 /// | output Q5B | `b_units` units on G4B |
 /// | switches | a transmission gate from G4A and a pull-up to VDD on each group's gate, an inverter for each LAM bit |
 /// | lift | `lift`, from VDD to S4 |
@@ -38,8 +39,10 @@ pub struct TranslinearCell {
     pub diode_units: usize,
     pub a_units: usize,
     pub b_units: usize,
-    /// One step of lambda: a PMOS with the unit's length, whose width divides the unit's.
-    pub segment: Mos,
+    /// Devices of one unit finger in series that make one step of lambda. Every Q5 device then has
+    /// the unit's finger, because a narrower finger carries more current a micron in weak inversion
+    /// (a 2 um finger 17 to 34 % more than a 16 um one) and would move lambda off its drawn ratio.
+    pub lsb_series: usize,
     pub fixed_segments: usize,
     pub gate_n: Mos, // transmission gate, NMOS side
     pub gate_p: Mos, // transmission gate, PMOS side
@@ -54,8 +57,7 @@ pub enum TranslinearError {
     NotPmos(&'static str),
     NotNmos(&'static str),
     ZeroUnits,
-    /// The segment must share the unit's length and divide its width, so that lambda is a ratio of
-    /// whole segments.
+    /// Each group's weight must divide the series count of a step, or the count divide the weight.
     SegmentMismatch(String),
     OddCounts(Vec<String>),
     Row(RowError),
@@ -90,7 +92,7 @@ fn names(list: &[&str]) -> Vec<String> {
 
 impl TranslinearCell {
     fn check(&self) -> Result<(), TranslinearError> {
-        for (what, m) in [("quad unit", &self.unit), ("segment", &self.segment), ("transmission gate's PMOS", &self.gate_p), ("pull-up", &self.pull_up), ("inverter's PMOS", &self.inverter_p)] {
+        for (what, m) in [("quad unit", &self.unit), ("transmission gate's PMOS", &self.gate_p), ("pull-up", &self.pull_up), ("inverter's PMOS", &self.inverter_p)] {
             if m.kind != MosKind::P {
                 return Err(TranslinearError::NotPmos(what));
             }
@@ -103,25 +105,24 @@ impl TranslinearCell {
         if self.diode_units == 0 || self.a_units == 0 || self.b_units == 0 {
             return Err(TranslinearError::ZeroUnits);
         }
-        if self.segment.l != self.unit.l {
-            return Err(TranslinearError::SegmentMismatch(format!(
-                "l {} nm differs from the unit's {} nm",
-                self.segment.l, self.unit.l
-            )));
+        let s = self.lsb_series;
+        if s == 0 {
+            return Err(TranslinearError::SegmentMismatch("a step needs at least one device".to_string()));
         }
-        if self.unit.w % self.segment.w != 0 {
-            return Err(TranslinearError::SegmentMismatch(format!(
-                "w {} nm does not divide the unit's {} nm",
-                self.segment.w, self.unit.w
-            )));
+        for w in SEGMENT_WEIGHTS {
+            if w % s != 0 && s % w != 0 {
+                return Err(TranslinearError::SegmentMismatch(format!(
+                    "a group of {w} steps cannot be drawn from {s} devices in series a step"
+                )));
+            }
         }
         Ok(())
     }
 
-    /// The trim in segment steps, from the drawn widths: lambda(code) = (fixed_a + on) / b.
+    /// The trim in segment steps, from the drawn devices: lambda(code) = (fixed_a + on) / b.
     pub fn lambda_trim(&self) -> Result<LambdaTrim, TranslinearError> {
         self.check()?;
-        let per_unit = (self.unit.w / self.segment.w) as u32;
+        let per_unit = (self.unit.ng as usize * self.lsb_series) as u32;
         Ok(LambdaTrim {
             fixed_a: self.a_units as u32 * per_unit + self.fixed_segments as u32,
             b: self.b_units as u32 * per_unit,
@@ -132,12 +133,29 @@ impl TranslinearCell {
         })
     }
 
-    /// The device of segment group `bit`: `SEGMENT_WEIGHTS[bit]` segments, in fingers no wider than
-    /// the unit's, so the groups stand no taller than the quad's units.
-    pub fn segment_group(&self, bit: usize) -> Mos {
-        let w = self.segment.w * SEGMENT_WEIGHTS[bit] as i64;
-        let finger = self.unit.w / self.unit.ng;
-        Mos::new(MosKind::P, w, self.segment.l, (w + finger - 1) / finger).expect("a multiple of a legal segment is legal")
+    /// One finger of the unit: every segment device.
+    pub fn segment_finger(&self) -> Mos {
+        Mos::new(MosKind::P, self.unit.w / self.unit.ng, self.unit.l, 1).expect("a finger of a legal unit is legal")
+    }
+
+    /// The slots of `steps` segments from S5 to D5A with their gate on `gate`: one finger a device,
+    /// in series where a step needs more than one, side by side where the steps outnumber the series.
+    fn segment_slots(&self, name: &str, steps: usize, gate: &str, role: &str) -> Vec<RowSlot> {
+        let finger = self.segment_finger();
+        let series = (self.lsb_series / steps).max(1);
+        let parallel = (steps / self.lsb_series).max(1);
+        let mut slots = Vec::new();
+        for p in 0..parallel {
+            for k in 0..series {
+                let node = |i: usize| match i {
+                    0 => "S5".to_string(),
+                    i if i == series => "D5A".to_string(),
+                    i => format!("{name}_{p}N{i}"),
+                };
+                slots.push(RowSlot::new(&format!("{name}_{p}_{k}"), finger, &node(k), &node(k + 1), gate, role));
+            }
+        }
+        slots
     }
 
     /// The quad's row: dummies, the common-centroid units, then the segments.
@@ -164,11 +182,11 @@ impl TranslinearCell {
             *k += 1;
         }
         for i in 0..self.fixed_segments {
-            slots.push(RowSlot::new(&format!("Q5A_SEG{i}"), self.segment, "S5", "D5A", "G4A", "Q5A segment, always on"));
+            slots.extend(self.segment_slots(&format!("Q5A_SEG{i}"), 1, "G4A", "Q5A segment, always on"));
         }
-        for bit in 0..SEGMENT_WEIGHTS.len() {
-            let role = format!("Q5A segment group of LAM{bit}, {} segments", SEGMENT_WEIGHTS[bit]);
-            slots.push(RowSlot::new(&format!("Q5A_LAM{bit}"), self.segment_group(bit), "S5", "D5A", &format!("SG{bit}"), &role));
+        for (bit, steps) in SEGMENT_WEIGHTS.iter().enumerate() {
+            let role = format!("Q5A segment group of LAM{bit}, {steps} steps");
+            slots.extend(self.segment_slots(&format!("Q5A_LAM{bit}"), *steps, &format!("SG{bit}"), &role));
         }
         slots.push(RowSlot::dummy("DUM_R", self.unit, "S4"));
         Ok(DeviceRow { kind: MosKind::P, slots, body: "S4".to_string(), substrate: Some("VSS".to_string()), guard: true })
@@ -402,19 +420,39 @@ mod tests {
     use crate::prim::mos::parse_um;
     use crate::sizing::{report, SizingInputs};
 
-    fn width_nm(d: &Device) -> i64 {
-        let w = d.params.iter().find(|(k, _)| k == "w").map(|(_, v)| v.as_str()).expect("a MOS has w");
-        parse_um(w).unwrap()
+    fn width_over_length(d: &Device) -> f64 {
+        let param = |name: &str| {
+            let v = d.params.iter().find(|(k, _)| k == name).map(|(_, v)| v.as_str()).expect("a MOS has w and l");
+            parse_um(v).unwrap() as f64
+        };
+        param("w") / param("l")
     }
 
-    /// lambda of one code from the drawn netlist: Q5A's devices on G4A and on the groups LAM turns
+    /// W/L from S5 to `drain` through the devices whose gates are on: devices in series along
+    /// internal nets add as conductances in series, parallel paths add.
+    fn side_conductance(cell: &Cell, drain: &str, gate_on: &dyn Fn(&str) -> bool) -> f64 {
+        let on: Vec<&Device> = cell.netlist.devices.iter().filter(|d| d.nets.len() == 4 && gate_on(&d.nets[1])).collect();
+        let mut total = 0.0;
+        for first in on.iter().filter(|d| d.nets[2] == "S5") {
+            let mut resistance = 1.0 / width_over_length(first);
+            let mut node = first.nets[0].clone();
+            while node != drain {
+                let Some(next) = on.iter().find(|d| d.nets[2] == node) else { break };
+                resistance += 1.0 / width_over_length(next);
+                node = next.nets[0].clone();
+            }
+            if node == drain {
+                total += 1.0 / resistance;
+            }
+        }
+        total
+    }
+
+    /// lambda of one code from the drawn netlist: Q5A's paths on G4A and on the groups LAM turns
     /// on, over Q5B's.
     fn drawn_lambda(cell: &Cell, code: u32) -> f64 {
         let on = |gate: &str| gate == "G4A" || (0..4).any(|bit| code >> bit & 1 == 1 && gate == format!("SG{bit}"));
-        let side = |drain: &str, gate_on: &dyn Fn(&str) -> bool| -> i64 {
-            cell.netlist.devices.iter().filter(|d| d.nets[0] == drain && gate_on(&d.nets[1])).map(width_nm).sum()
-        };
-        side("D5A", &on) as f64 / side("D5B", &|_| true) as f64
+        side_conductance(cell, "D5A", &on) / side_conductance(cell, "D5B", &|g| g == "G4B")
     }
 
     #[test]
@@ -425,7 +463,7 @@ mod tests {
             let drawn = drawn_lambda(&cell, row.code);
             assert!((row.lambda - drawn).abs() < 1e-12, "code {}: report {} drawn {drawn}", row.code, row.lambda);
         }
-        assert!((drawn_lambda(&cell, 7) - 2.0 / 3.0).abs() < 1e-12);
+        assert!((drawn_lambda(&cell, 8) - 2.0 / 3.0).abs() < 1e-12);
     }
 
     #[test]
@@ -433,7 +471,11 @@ mod tests {
         let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
         let count = |prefix: &str| cell.netlist.devices.iter().filter(|d| d.name.starts_with(prefix)).count();
         assert_eq!((count("XQ4A_"), count("XQ4B_"), count("XQ5B_")), (4, 4, 6));
-        assert_eq!(count("XQ5A_"), 3 + 1 + 4, "3 units, the fixed segment and four groups");
+        assert_eq!(count("XQ5A_"), 3 + 8 + 4 + 2 + 1, "3 units and the groups of 8, 4, 2 and 1 fingers in series");
+        let finger = translinear_cell().segment_finger();
+        for d in cell.netlist.devices.iter().filter(|d| d.name.starts_with("XQ5A_LAM")) {
+            assert_eq!(d.params, finger.spice_params(), "{}: every segment is one unit finger", d.name);
+        }
         assert_eq!((count("XTGN"), count("XTGP"), count("XPU"), count("XINVN"), count("XINVP")), (4, 4, 4, 4, 4));
         assert_eq!(count("XLR"), 12, "the lift's bars");
         for d in cell.netlist.devices.iter().filter(|d| d.nets.len() == 4) {
@@ -463,12 +505,12 @@ mod tests {
     fn bad_cells_are_clear_errors() {
         let tech = Tech::sg13g2();
         let good = translinear_cell();
-        let mut short = good.clone();
-        short.segment = Mos::new(MosKind::P, 2000, 500, 1).unwrap();
-        assert!(short.build("q", &tech).unwrap_err().to_string().contains("l 500 nm differs from the unit's 1000 nm"));
-        let mut odd = good.clone();
-        odd.segment = Mos::new(MosKind::P, 3000, 1000, 1).unwrap();
-        assert!(odd.lambda_trim().unwrap_err().to_string().contains("does not divide"));
+        let mut none = good.clone();
+        none.lsb_series = 0;
+        assert!(none.build("q", &tech).unwrap_err().to_string().contains("at least one device"));
+        let mut three = good.clone();
+        three.lsb_series = 3;
+        assert!(three.lambda_trim().unwrap_err().to_string().contains("cannot be drawn from 3 devices"));
         let mut nmos = good.clone();
         nmos.unit = Mos::new(MosKind::N, 16_000, 1000, 1).unwrap();
         assert_eq!(nmos.build("q", &tech).unwrap_err(), TranslinearError::NotPmos("quad unit"));
