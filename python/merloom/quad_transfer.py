@@ -1,32 +1,28 @@
-"""The quad bench's arithmetic: the drawn quad against the translinear law, and its headroom.
-
-Run by signoff as the post script of bench quad (signoff/primitives.toml) after each run of
-benches/quad.sp. It reads the deck's lines "pt_<point>_<quantity> = value" from run.log in
-$SIGNOFF_DIR, takes lambda from the quad's unit counts in its schematic netlist, and prints:
-
-    x_err_pts    = 100 * max |x - law(v)| over every point (row quad_transfer)
-    q5_vsd_min_v = the least source-drain voltage of Q5A or Q5B over every point (DR-11)
-    tail_v_min_v = the least voltage across Q5's tail, VDD - V(S5), over every point (DR-11)
-
-The law is eqn. 8 of "Interpolating ring VCO with V-to-f linearity compensation":
-x = lambda v / (1 + (lambda - 1) v). x is Q5A's drain current over the tail current, so current
-that the tail loses elsewhere counts as error.
-
-Standard library only: signoff runs it with the machine's python3. Anything missing or garbled is
-an error with a message and exit status 1, never a figure.
-"""
-
 import argparse
+import math
 import os
 import pathlib
 import re
 import sys
 
-# Points of the deck: name -> v. Three v values at three current levels (l, n, h).
-POINTS = {f"p{tag}{level}": v for tag, v in (("25", 0.25), ("50", 0.50), ("75", 0.75)) for level in "lnh"}
-QUANTITIES = ("ia", "ib", "it", "vs5", "vd5a", "vd5b", "vdd")
+# Standard library only: signoff runs this with the machine's python3.
+
+# POINTS OF THE DECK
+COLUMNS = ("code", "level", "v", "i0", "iga", "igb", "ia", "ib", "it",
+           "vsup", "vs4", "vs5", "vg4a", "vg4b", "vd5a", "vd5b")
+SPAN = (0.18, 0.25, 0.34, 0.42, 0.50, 0.58, 0.66, 0.75, 0.82)
+ROW_V = (0.25, 0.50, 0.75)  # the points of the locked row quad_transfer
+LEVELS = (0.9, 1.0, 1.1)
+TRANSFER_CODES = (0, 7, 15)
+NOMINAL_CODE = 7
+GM_LEVELS = (0.99, 1.01)
+CODES = range(16)
+TAIL_GAIN = 2.5  # tail current over I0
+MATCH = 1e-6  # how closely a measured v or level must equal the one the deck names
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^pt_(p\d\d[lnh])_(\w+?) = ({NUMBER})\s*$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpf])?$", re.I)
 
 
 class QuadBenchError(Exception):
@@ -34,98 +30,224 @@ class QuadBenchError(Exception):
 
 
 def law(lam, v):
-    """Eqn. 8: the output fraction x for input fraction v and lambda = a / b."""
+    """Eqn. 8 of "Interpolating ring VCO with V-to-f linearity compensation"."""
     return lam * v / (1 + (lam - 1) * v)
 
 
-def unit_counts(netlist_text, cell="quad"):
-    """(a, b): the units of Q5A and Q5B in the quad's subcircuit, by their terminals.
+def point_key(code, level, v):
+    return (int(round(code)), round(level, 3), round(v, 3))
 
-    A Q5A unit has its drain on D5A and its gate on G4A; a Q5B unit drain D5B, gate G4B. Each
-    line's m multiplies it. The sg13_lv_pmos terminal order is D G S B.
-    """
-    inside = False
-    a = b = 0
-    found = False
+
+def expected_points():
+    points = [point_key(c, s, v) for c in TRANSFER_CODES for s in LEVELS for v in SPAN]
+    points += [point_key(c, 1.0, 0.5) for c in CODES if c not in TRANSFER_CODES]
+    points += [point_key(NOMINAL_CODE, s, 0.5) for s in GM_LEVELS]
+    return points
+
+
+# NETLIST
+def spice_number(text):
+    match = VALUE.match(text.strip())
+    if not match:
+        raise QuadBenchError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def output_devices(netlist_text, cell="quad"):
+    """[(gate, w times m, l)] of the PMOS whose drain is D5A or D5B, by side: {"A": [...], "B": [...]}."""
+    inside = found = False
+    sides = {"A": [], "B": []}
     for raw in netlist_text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside, found = True, True
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
             continue
         if words[0].lower() == ".ends":
             inside = False
             continue
         if not inside or not words[0].upper().startswith("X") or len(words) < 6:
             continue
-        drain, gate = words[1], words[2]
-        m = 1
+        drain, gate, model = words[1], words[2], words[5]
+        side = {"D5A": "A", "D5B": "B"}.get(drain)
+        if side is None:
+            continue
+        if model != "sg13_lv_pmos":
+            raise QuadBenchError(f"{words[0]} on {drain} is {model}, not sg13_lv_pmos")
+        params = {}
         for word in words[6:]:
-            if word.lower().startswith("m="):
-                try:
-                    m = int(word[2:])
-                except ValueError:
-                    raise QuadBenchError(f"unreadable multiplier in line: {line}") from None
-        if (drain, gate) == ("D5A", "G4A"):
-            a += m
-        elif (drain, gate) == ("D5B", "G4B"):
-            b += m
+            name, sep, value = word.partition("=")
+            if not sep:
+                raise QuadBenchError(f"unreadable parameter {word!r} in line: {line}")
+            params[name.lower()] = value
+        for name in ("w", "l"):
+            if name not in params:
+                raise QuadBenchError(f"{words[0]} has no {name}")
+        m = spice_number(params.get("m", "1"))
+        sides[side].append((gate, spice_number(params["w"]) * m, spice_number(params["l"])))
     if not found:
         raise QuadBenchError(f"no .subckt {cell} in the schematic netlist")
-    if a == 0 or b == 0:
-        raise QuadBenchError(f"the quad's netlist has {a} Q5A and {b} Q5B units; both must be at least 1")
-    return a, b
+    if not sides["A"] or not sides["B"]:
+        raise QuadBenchError(f"the quad has {len(sides['A'])} devices on D5A and {len(sides['B'])} on D5B")
+    return sides
 
 
-def read_points(log_text):
-    """{point: {quantity: value}} from the deck's output; every point and quantity must be there once."""
-    points = {}
-    for raw in log_text.splitlines():
-        line = raw.strip()
-        if not line.startswith("pt_"):
+def drawn_lambda(netlist_text, cell="quad"):
+    """{code: lambda} from the drawn widths: Q5A's devices on G4A and the LAM groups that are on, over Q5B."""
+    sides = output_devices(netlist_text, cell)
+    lengths = {l for side in sides.values() for _, _, l in side}
+    if len(lengths) != 1:
+        raise QuadBenchError(f"Q5's devices differ in l ({', '.join(f'{l:g}' for l in sorted(lengths))}), so widths are no ratio")
+    fixed = sum(w for gate, w, _ in sides["A"] if gate == "G4A")
+    groups = {}
+    for gate, w, _ in sides["A"]:
+        if gate == "G4A":
             continue
-        match = LINE.match(line)
+        match = re.fullmatch(r"SG([0-3])", gate)
         if not match:
-            raise QuadBenchError(f"unparsed bench line: {line!r}")
-        point, quantity, value = match.group(1), match.group(2), float(match.group(3))
-        if point not in POINTS or quantity not in QUANTITIES:
-            raise QuadBenchError(f"unknown point or quantity in line: {line!r}")
-        if quantity in points.setdefault(point, {}):
-            raise QuadBenchError(f"{point} {quantity} printed twice")
-        points[point][quantity] = value
-    missing = [f"{p} {q}" for p in POINTS for q in QUANTITIES if q not in points.get(p, {})]
+            raise QuadBenchError(f"a Q5A device has its gate on {gate}, neither G4A nor a LAM group")
+        groups[int(match.group(1))] = groups.get(int(match.group(1)), 0.0) + w
+    missing = [f"SG{bit}" for bit in range(4) if bit not in groups]
     if missing:
-        raise QuadBenchError(f"the bench printed no value for {', '.join(missing[:6])}"
-                             f"{' and more' if len(missing) > 6 else ''}")
+        raise QuadBenchError(f"no LAM group on {', '.join(missing)}")
+    b_side = [w for gate, w, _ in sides["B"] if gate == "G4B"]
+    if len(b_side) != len(sides["B"]):
+        raise QuadBenchError("a Q5B device has its gate off G4B")
+    b = sum(b_side)
+    return {code: (fixed + sum(groups[bit] for bit in range(4) if code >> bit & 1)) / b for code in CODES}
+
+
+# DECK OUTPUT
+def read_points(log_text):
+    """{(code, level, v): {column: value}} from the deck's table; every expected point exactly once."""
+    lines = log_text.splitlines()
+    header = [i for i, line in enumerate(lines) if line.split()[:1] == ["Index"]]
+    if len(header) != 1:
+        raise QuadBenchError(f"the log holds {len(header)} point tables, not 1")
+    names = lines[header[0]].split()[1:]
+    if tuple(names) != COLUMNS:
+        raise QuadBenchError(f"the table's columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
+    points = {}
+    index = 0
+    for line in lines[header[0] + 1:]:
+        words = line.split()
+        if not words or set(line.strip()) == {"-"}:
+            continue
+        if not re.fullmatch(r"\d+", words[0]):
+            break
+        if int(words[0]) != index:
+            raise QuadBenchError(f"table row {words[0]} where row {index} was due")
+        if len(words) != len(COLUMNS) + 1:
+            raise QuadBenchError(f"table row {index} has {len(words) - 1} values, not {len(COLUMNS)}")
+        values = {}
+        for name, word in zip(COLUMNS, words[1:]):
+            if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
+                raise QuadBenchError(f"table row {index}: {name} reads {word!r}")
+            values[name] = float(word)
+        key = point_key(values["code"], values["level"], values["v"])
+        if key in points:
+            raise QuadBenchError(f"point code {key[0]} level {key[1]} v {key[2]} printed twice")
+        points[key] = values
+        index += 1
+    missing = [key for key in expected_points() if key not in points]
+    if missing:
+        shown = ", ".join(f"code {c} level {s} v {v}" for c, s, v in missing[:4])
+        raise QuadBenchError(f"the table has no point {shown}{' and more' if len(missing) > 4 else ''}")
+    extra = [key for key in points if key not in set(expected_points())]
+    if extra:
+        raise QuadBenchError(f"the table has an unexpected point code {extra[0][0]} level {extra[0][1]} v {extra[0][2]}")
+    for key, p in points.items():
+        check_point(key, p)
     return points
 
 
-def figures(points, lam):
-    """The three figures, and the worst point of each, from the measured points."""
-    x_err = None
-    vsd = None
-    tail = None
-    for name, v in POINTS.items():
-        p = points[name]
-        if not p["it"] > 0:
-            raise QuadBenchError(f"{name}: tail current {p['it']:g} A is not positive")
-        x = p["ia"] / p["it"]
-        err = 100 * abs(x - law(lam, v))
-        q5 = min(p["vs5"] - p["vd5a"], p["vs5"] - p["vd5b"])
-        t = p["vdd"] - p["vs5"]
-        if x_err is None or err > x_err[0]:
-            x_err = (err, name)
-        if vsd is None or q5 < vsd[0]:
-            vsd = (q5, name)
-        if tail is None or t < tail[0]:
-            tail = (t, name)
-    return {"x_err_pts": x_err, "q5_vsd_min_v": vsd, "tail_v_min_v": tail}
+def check_point(key, p):
+    """The sources must carry what the point names, so that a failed alter cannot pass as a result."""
+    where = f"code {key[0]} level {key[1]} v {key[2]}"
+    if not p["i0"] > 0 or not p["it"] > 0:
+        raise QuadBenchError(f"{where}: I0 {p['i0']:g} A or tail {p['it']:g} A is not positive")
+    sinks = p["iga"] + p["igb"]
+    for name, measured, named in (("v", p["iga"] / sinks, p["v"]),
+                                  ("level", sinks / (2 * p["i0"]), p["level"]),
+                                  ("tail level", p["it"] / (TAIL_GAIN * p["i0"]), p["level"])):
+        if abs(measured - named) > MATCH:
+            raise QuadBenchError(f"{where}: the sources give {name} {measured:.6g}, not {named:g}")
+
+
+def x_of(p):
+    return p["ia"] / p["it"]
+
+
+def measured_v(p):
+    return p["iga"] / (p["iga"] + p["igb"])
+
+
+def least(points, quantity):
+    """(value, key) of the least quantity(p) over the points; the first key wins a tie."""
+    return min(((quantity(p), key) for key, p in points.items()), key=lambda pair: pair[0])
+
+
+def greatest(points, quantity):
+    return max(((quantity(p), key) for key, p in points.items()), key=lambda pair: pair[0])
+
+
+def figures(points, lambdas):
+    """{name: (value, where)}; where is a point key or None."""
+    result = {}
+    lam = lambdas[NOMINAL_CODE]
+    nominal = {key: p for key, p in points.items() if key[0] == NOMINAL_CODE and key[1] in LEVELS}
+
+    def error(p):
+        return 100 * abs(x_of(p) - law(lam, measured_v(p)))
+
+    result["x_err_pts"] = greatest({k: p for k, p in nominal.items() if k[2] in ROW_V}, error)
+    result["x_err_span_pts"] = greatest(nominal, error)
+    for code in CODES:
+        key = point_key(code, 1.0, 0.5)
+        x = x_of(points[key])
+        if not 0 < x < 1:
+            raise QuadBenchError(f"code {code}: x = {x:g} at v = 0.5 lies outside 0 to 1")
+        result[f"lambda_code{code}"] = (x / (1 - x), key)
+    for code in TRANSFER_CODES:
+        for level in LEVELS:
+            if level != 1.0:
+                key = point_key(code, level, 0.5)
+                x = x_of(points[key])
+                if not 0 < x < 1:
+                    raise QuadBenchError(f"code {code}, level {level:g}: x = {x:g} at v = 0.5 lies outside 0 to 1")
+                result[f"lambda_code{code}_level{round(100 * level):03d}"] = (x / (1 - x), key)
+    result["g4_min_v"] = least(points, lambda p: min(p["vg4a"], p["vg4b"]))
+    result["q5_vsd_min_v"] = least(points, lambda p: min(p["vs5"] - p["vd5a"], p["vs5"] - p["vd5b"]))
+    result["lift_min_v"] = least(points, lambda p: p["vsup"] - p["vs4"])
+    result["lift_max_v"] = greatest(points, lambda p: p["vsup"] - p["vs4"])
+    result["tail_v_min_v"] = least(points, lambda p: p["vsup"] - p["vs5"])
+    result["tail_v_max_v"] = greatest(points, lambda p: p["vsup"] - p["vs5"])
+    result["diode_gm_id"] = (diode_gm_id(points), None)
+    result["i0_ua"] = (1e6 * points[point_key(NOMINAL_CODE, 1.0, 0.5)]["i0"], None)
+    return result
+
+
+def diode_gm_id(points):
+    """gm/Id of the diodes at v = 0.5, from their VSG at 0.99 and 1.01 of the nominal level."""
+    low, high = (points[point_key(NOMINAL_CODE, s, 0.5)] for s in GM_LEVELS)
+    values = []
+    for current, gate in (("iga", "vg4a"), ("igb", "vg4b")):
+        dv = (high["vs4"] - high[gate]) - (low["vs4"] - low[gate])
+        if not dv > 0:
+            raise QuadBenchError(f"the diode on {gate[1:].upper()} gains no VSG with current ({dv:g} V)")
+        values.append(math.log(high[current] / low[current]) / dv)
+    return sum(values) / len(values)
+
+
+def where_text(key):
+    return "" if key is None else f"code {key[0]}, level {key[1]:g}, v {key[2]:g}"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="figures of the quad bench (benches/quad.sp)")
     parser.add_argument("--schematic", required=True, help="the quad's schematic netlist (build/spice/quad.spice)")
     parser.add_argument("--log", help="the deck's output; default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
@@ -140,16 +262,18 @@ def main(argv=None):
         for path in (log, schematic):
             if not path.is_file():
                 raise QuadBenchError(f"no file {path}")
-        a, b = unit_counts(schematic.read_text())
-        lam = a / b
-        result = figures(read_points(log.read_text()), lam)
+        lambdas = drawn_lambda(schematic.read_text())
+        result = figures(read_points(log.read_text()), lambdas)
     except QuadBenchError as err:
-        print(f"quad_transfer: error: {err}", file=sys.stderr)
+        print(f"quad bench: error: {err}", file=sys.stderr)
         return 1
-    print(f"lambda_units = {lam:.6f}")
     for name, (value, where) in result.items():
-        print(f"{name} = {value:.6g}")
-        print(f"* {name} worst at {where}")
+        print(f"{name} = {value:.7g}")
+        if re.fullmatch(r"lambda_code\d+", name):
+            code = int(name[len("lambda_code"):])
+            print(f"* {name} drawn {lambdas[code]:.6f}, measured over drawn {value / lambdas[code]:.5f}")
+        elif where is not None:
+            print(f"* {name} at {where_text(where)}")
     return 0
 
 
