@@ -140,11 +140,12 @@ no limit was eased.
      - high
      - Q3 is folded through mirrors and the diodes' joined source is lifted off the rail. Q5's tail keeps
        at least 0.2 V and Q5 at least 0.1 V at ss_cold.
-     - Bench quad at every corner and at both ends of the FC current range (run 5), with rows q5_headroom
-       and tail_headroom and their [[goal]]s. Q5's source-drain voltage is at least 0.439 V (ss_cold,
-       limit 0.1 V) and the tail's at least 0.297 V (ss_hot, limit 0.2 V). The bench holds S4 0.30 V below
-       VDD with an ideal source. The lift circuit and the real drain loads come with the VCO schematic.
-     - partly: the quad's headroom is shown with an ideal lift, the VCO's lift is open
+     - Bench quad at every corner, with rows q5_headroom and tail_headroom and their [[goal]]s. On the
+       translinear cell with its own rppd lift, at levels 0.9 to 1.1 of its bias and LAM codes 0, 7 and 15
+       (run T1 of the design note "Translinear cell", schematic), Q5's source-drain voltage is at least
+       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.260 V (ss_hot, limit 0.2 V). The converter
+       and the real drain loads come with the VCO schematic.
+     - partly: the quad's headroom holds on its real lift (schematic), the converter's is open
        (merloom:vco:schematic)
 
 Lesser findings of the plan's design review
@@ -248,8 +249,11 @@ R3-8 are findings of the project's own work in the same round.
      - The lift is an rppd R_L matched to R_x and carries the fixed sum 2 I0, so it is
        2 k VREF R_L / R_x at every corner.
      - The quad and ctl benches print the lift, the least V(G4A, G4B) and the tail headroom at every
-       corner.
-     - open: comes with the control path and its ctl bench, not built yet
+       corner. The translinear cell's lift is 12 rppd bars, 148 kohm at tt. Its bench draws I0 from an
+       rppd reference, so the lift is 0.270 to 0.332 V over levels 0.9 to 1.1 at all seven corners, the
+       least V(G4A, G4B) is 0.348 V (ss_cold) and the tail keeps at least 0.260 V (run T1 of the design
+       note "Translinear cell", schematic).
+     - partly: closed for the quad on the schematic, the ctl bench comes with the control path
    * - DR-14
      - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
        of tt, so code 15 gives 150.9 MHz, and ss with bcs at 125 C gives 1.146. The spread of 1.336
@@ -278,8 +282,11 @@ R3-8 are findings of the project's own work in the same round.
      - high
      - Units sized for sigma(lambda)/lambda of at most 3 %, about 8 times the gate area. Large fixed units
        carry the matching, and smaller switched segments set the LAM step.
-     - a samples row on lambda at v = 0.5 (statistic sigma/mean) on one quad
-     - open: comes with the translinear cell and its LAM segments in the control path, not built yet
+     - a samples row on lambda at v = 0.5 (statistic sigma/mean) on one quad: row lambda_mismatch. The
+       translinear cell's units (4 x 16 um2 a diode) give 1.57 % at tt and 2.02 % at ss_cold over 40
+       samples on the schematic, against 1.57 % and 2.03 % from the Pelgrom estimate (runs T2 and T3 of the design note
+       "Translinear cell").
+     - closed on the schematic, the extracted cell comes with its layout
    * - R3-2
      - The quad bench could not see mismatch or fail on headroom. Nine quads sit in one deck, so a
        sample's figure is the worst of nine (30 of 30 samples fail, median 2.26 points). tail_headroom
@@ -288,8 +295,10 @@ R3-8 are findings of the project's own work in the same round.
      - high
      - One quad stepped by alter, v over 0.18 to 0.82, the least V(G4A, G4B) printed, and the headroom
        measured across the real lift.
-     - the quad bench's rows
-     - open: comes with the quad bench's next version and the control path's lift, not built yet
+     - the quad bench's rows. The bench now holds one translinear cell, stepped over 96 operating points,
+       and prints the least V(G4A, G4B) and the lift and tail voltages across the cell's rppd lift
+       (design note "Translinear cell", section Bench).
+     - closed on the schematic, the extracted cell comes with its layout
    * - R3-3
      - The 1.08 V chain had no margin as planned. A one-diode lift leaves G4A at 0.155 V at ss_cold, and
        the boosted follower needs its gate at 1.06 V.

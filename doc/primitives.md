@@ -404,23 +404,17 @@ finger falls below the PCell's Wmin or Lmin.
 
 ## Quad transfer bench (row quad_transfer, DR-2 and DR-11)
 
-Bench quad: benches/quad.sp, with its arithmetic in python/merloom/quad_transfer.py (the bench's post script).
-DC operating points on the extracted quad at the seven corners of the specification.
+The gallery cell quad is now the block's translinear cell, with its LAM segments and its rppd lift. Its
+bench steps one cell by alter over v, current level and LAM code, and the bench, its rows and its
+results are in the design note "Translinear cell" (sections Bench and Results).
 
-| item | value | why |
-|---|---|---|
-| diode currents | v I and (1 - v) I, I = 500 nA nominal, from ideal sinks at G4A and G4B | v = 0.25, 0.50, 0.75 as the row defines |
-| tail | I_T = 1.25 I, ideal, from VDD into S5 through a 0 V ammeter | equal current a unit in Q4 and Q5 at v = 0.5, so S5 sits by S4 |
-| current levels | nominal x 1/sqrt(1.288), 1, sqrt(1.288) | the centre trim's range is 1.288 (DR-4); the plan checks headroom at both FC end codes |
-| S4 | held 0.30 V below VDD by an ideal source | the plan lifts the diodes' source off the rail (DR-11); the cell that lifts it comes with the VCO schematic |
-| drain loads | a diode-connected sg13_lv_nmos w 2 um, l 1 um at each Q5 drain | stands for the mirror input of a stage tail, not designed yet |
-| x | Q5A's drain current over the tail current | current lost to the well counts as error |
-| lambda | a / b from the Q5A and Q5B units in build/spice/quad.spice: 2 / 3 | the row takes lambda from the cell's unit counts |
-| figures | x_err_pts, q5_vsd_min_v, tail_v_min_v: worst over the 9 points | one figure a row, at each corner |
+The figures below belong to the former quad (a : b = 2 : 3, unit sg13_lv_pmos w 4 um, l 0.5 um) and its
+former bench, which held nine quads in one deck with ideal sinks (I = 500 nA), an ideal tail of 1.25 I and
+S4 held 0.30 V below VDD by an ideal source. They are kept as the record of runs 5 and 6.
 
-Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted quad of the bench's
-commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only); spec 4 of 4 and goals 2 of 2 pass.
-Run 6 (the full run above) gave the same figures to 6 digits.
+Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted quad of that
+bench's commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only), with spec 4 of 4
+and goals 2 of 2 passing. Run 6 (the full run above) gave the same figures to 6 digits.
 
 | corner | quad_transfer (points, limit at most 1.0) | q5_headroom (V, at least 0.1) | tail_headroom (V, at least 0.2) |
 |---|---|---|---|
@@ -432,12 +426,8 @@ Run 6 (the full run above) gave the same figures to 6 digits.
 | sf | 0.122 | 0.626 | 0.298 |
 | fs | 0.121 | 0.671 | 0.298 |
 
-Hand check: at tt, v = 0.5 and the nominal current, the bench reads x = 0.40021; eqn. 8 gives 0.4 at
-lambda = 2/3. pytest `test_x_read_one_point_off_gives_1_0_point` holds the arithmetic: x read as 0.41 or 0.39 at
-v = 0.5 gives 1.0 point.
-
-The bench's nominal current was picked on the schematic (`signoff sim signoff/primitives.toml quad --schematic`
-at the seven corners), worst corner in brackets:
+The former bench's nominal current was picked on the schematic (`signoff sim signoff/primitives.toml quad
+--schematic` at the seven corners), worst corner in brackets:
 
 | I (nominal) | worst x_err_pts |
 |---|---|
@@ -448,10 +438,5 @@ at the seven corners), worst corner in brackets:
 | 1 uA | 0.56 (ss_cold: the units leave weak inversion) |
 | 2 uA | 0.93 (ss_cold) |
 
-Below about 400 nA, junction leakage at 125 C sets the error; above about 500 nA, moderate inversion at -40 C does.
-The VCO's translinear cell must keep its quad currents in this window at every FC code, or use larger units.
-
-What this bench does not show:
-- The tail headroom follows the bench's 0.30 V lift: the figure shows that S5 tracks S4 within 5 mV at every
-  corner, not that the VCO's lift circuit keeps 0.2 V. That needs the VCO schematic (DR-11 stays partly open).
-- Mismatch was not simulated (the locked limits give the row no samples).
+Its tail headroom followed the ideal 0.30 V source, and it saw no mismatch, since a sample's figure was
+the worst of nine quads ("Design review of the merloom plan", R3-2).
