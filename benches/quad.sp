@@ -63,14 +63,14 @@ set curplot = new
 set store = $curplot
 
 * POINTS
-* transfer at codes 0, 7 and 15
+* transfer at codes 0, 8 and 15
 * Levels 0.9 and 1.1 stand for VREF's and the converter's copy-ratio tolerance, which R_L / R_x does not cancel.
 let npoint = 96
 let code = vector(npoint) * 0
 let level = vector(npoint) * 0
 let v = vector(npoint) * 0
 let k = 0
-foreach c 0 7 15
+foreach c 0 8 15
   foreach s 0.9 1.0 1.1
     foreach vv 0.18 0.25 0.34 0.42 0.50 0.58 0.66 0.75 0.82
       let code[k] = $c
@@ -82,7 +82,7 @@ foreach c 0 7 15
 end
 
 * the other codes at v = 0.5
-foreach c 1 2 3 4 5 6 8 9 10 11 12 13 14
+foreach c 1 2 3 4 5 6 7 9 10 11 12 13 14
   let code[k] = $c
   let level[k] = 1.0
   let v[k] = 0.5
@@ -91,7 +91,7 @@ end
 
 * 1 % either side of nominal, for the diodes' gm/Id
 foreach s 0.99 1.01
-  let code[k] = 7
+  let code[k] = 8
   let level[k] = $s
   let v[k] = 0.5
   let k = k + 1

@@ -13,8 +13,8 @@ COLUMNS = ("code", "level", "v", "i0", "iga", "igb", "ia", "ib", "it",
 SPAN = (0.18, 0.25, 0.34, 0.42, 0.50, 0.58, 0.66, 0.75, 0.82)
 ROW_V = (0.25, 0.50, 0.75)  # the points of the locked row quad_transfer
 LEVELS = (0.9, 1.0, 1.1)
-TRANSFER_CODES = (0, 7, 15)
-NOMINAL_CODE = 7
+TRANSFER_CODES = (0, 8, 15)
+NOMINAL_CODE = 8
 GM_LEVELS = (0.99, 1.01)
 CODES = range(16)
 TAIL_GAIN = 2.5  # tail current over I0
@@ -53,10 +53,10 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def output_devices(netlist_text, cell="quad"):
-    """[(gate, w times m, l)] of the PMOS whose drain is D5A or D5B, by side: {"A": [...], "B": [...]}."""
+def pmos_devices(netlist_text, cell="quad"):
+    """[(name, drain, gate, source, w times m, l)] of every sg13_lv_pmos of the cell."""
     inside = found = False
-    sides = {"A": [], "B": []}
+    devices = []
     for raw in netlist_text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -71,12 +71,10 @@ def output_devices(netlist_text, cell="quad"):
             continue
         if not inside or not words[0].upper().startswith("X") or len(words) < 6:
             continue
-        drain, gate, model = words[1], words[2], words[5]
-        side = {"D5A": "A", "D5B": "B"}.get(drain)
-        if side is None:
+        if words[5] != "sg13_lv_pmos":
+            if words[1] in ("D5A", "D5B"):
+                raise QuadBenchError(f"{words[0]} on {words[1]} is {words[5]}, not sg13_lv_pmos")
             continue
-        if model != "sg13_lv_pmos":
-            raise QuadBenchError(f"{words[0]} on {drain} is {model}, not sg13_lv_pmos")
         params = {}
         for word in words[6:]:
             name, sep, value = word.partition("=")
@@ -87,34 +85,59 @@ def output_devices(netlist_text, cell="quad"):
             if name not in params:
                 raise QuadBenchError(f"{words[0]} has no {name}")
         m = spice_number(params.get("m", "1"))
-        sides[side].append((gate, spice_number(params["w"]) * m, spice_number(params["l"])))
+        devices.append((words[0], words[1], words[2], words[3], spice_number(params["w"]) * m, spice_number(params["l"])))
     if not found:
         raise QuadBenchError(f"no .subckt {cell} in the schematic netlist")
-    if not sides["A"] or not sides["B"]:
-        raise QuadBenchError(f"the quad has {len(sides['A'])} devices on D5A and {len(sides['B'])} on D5B")
-    return sides
+    return devices
+
+
+def side_paths(devices, drain):
+    """[(gate, W/L)] of every path from S5 to `drain`: a device, or devices in series along nets
+    that nothing else touches, all on one gate."""
+    by_source = {}
+    for d in devices:
+        by_source.setdefault(d[3], []).append(d)
+    paths = []
+    for first in by_source.get("S5", []):
+        gate, resistance, node, chain = first[2], first[5] / first[4], first[1], [first]
+        while node != drain:
+            following = by_source.get(node, [])
+            if len(following) != 1 or following[0][2] != gate:
+                break
+            chain.append(following[0])
+            resistance += following[0][5] / following[0][4]
+            node = following[0][1]
+        if node == drain:
+            paths.append((gate, 1 / resistance, chain))
+        elif node not in ("D5A", "D5B"):
+            raise QuadBenchError(f"{first[0]} starts a series chain from S5 that never reaches D5A or D5B")
+    return paths
 
 
 def drawn_lambda(netlist_text, cell="quad"):
-    """{code: lambda} from the drawn widths: Q5A's devices on G4A and the LAM groups that are on, over Q5B."""
-    sides = output_devices(netlist_text, cell)
-    lengths = {l for side in sides.values() for _, _, l in side}
+    """{code: lambda} from the drawn devices: Q5A's paths on G4A and on the LAM groups that are on,
+    over Q5B's, each path weighed by its W/L (series devices add as resistors)."""
+    devices = pmos_devices(netlist_text, cell)
+    sides = {drain: side_paths(devices, drain) for drain in ("D5A", "D5B")}
+    if not sides["D5A"] or not sides["D5B"]:
+        raise QuadBenchError(f"the quad has {len(sides['D5A'])} paths to D5A and {len(sides['D5B'])} to D5B")
+    lengths = {d[5] for paths in sides.values() for _, _, chain in paths for d in chain}
     if len(lengths) != 1:
-        raise QuadBenchError(f"Q5's devices differ in l ({', '.join(f'{l:g}' for l in sorted(lengths))}), so widths are no ratio")
-    fixed = sum(w for gate, w, _ in sides["A"] if gate == "G4A")
+        raise QuadBenchError(f"Q5's devices differ in l ({', '.join(f'{l:g}' for l in sorted(lengths))}), so W/L is no ratio")
+    fixed = sum(g for gate, g, _ in sides["D5A"] if gate == "G4A")
     groups = {}
-    for gate, w, _ in sides["A"]:
+    for gate, g, _ in sides["D5A"]:
         if gate == "G4A":
             continue
         match = re.fullmatch(r"SG([0-3])", gate)
         if not match:
             raise QuadBenchError(f"a Q5A device has its gate on {gate}, neither G4A nor a LAM group")
-        groups[int(match.group(1))] = groups.get(int(match.group(1)), 0.0) + w
+        groups[int(match.group(1))] = groups.get(int(match.group(1)), 0.0) + g
     missing = [f"SG{bit}" for bit in range(4) if bit not in groups]
     if missing:
         raise QuadBenchError(f"no LAM group on {', '.join(missing)}")
-    b_side = [w for gate, w, _ in sides["B"] if gate == "G4B"]
-    if len(b_side) != len(sides["B"]):
+    b_side = [g for gate, g, _ in sides["D5B"] if gate == "G4B"]
+    if len(b_side) != len(sides["D5B"]):
         raise QuadBenchError("a Q5B device has its gate off G4B")
     b = sum(b_side)
     return {code: (fixed + sum(groups[bit] for bit in range(4) if code >> bit & 1)) / b for code in CODES}

@@ -98,12 +98,25 @@ def test_drawn_lambda_per_code():
     assert lambdas == pytest.approx(LAMBDAS)
 
 
+def test_series_devices_add_as_resistors():
+    # LAM0 as two 2 um / 1 um devices in series: W/L 1 as before; LAM1 as 4 of 8 um / 1 um in series: 2.
+    text = NETLIST.replace("XQ5A_LAM0 D5A SG0 S5 S4 sg13_lv_pmos w=1u l=1u ng=1 m=1",
+                           "XQ5A_LAM0_0 N1 SG0 S5 S4 sg13_lv_pmos w=2u l=1u ng=1 m=1\n"
+                           "XQ5A_LAM0_1 D5A SG0 N1 S4 sg13_lv_pmos w=2u l=1u ng=1 m=1")
+    text = text.replace("XQ5A_LAM1 D5A SG1 S5 S4 sg13_lv_pmos w=2u l=1u ng=2 m=1",
+                        "\n".join(f"XQ5A_LAM1_{k} {'D5A' if k == 3 else f'M{k + 1}'} SG1 {'S5' if k == 0 else f'M{k}'} S4 "
+                                   "sg13_lv_pmos w=8u l=1u ng=1 m=1" for k in range(4)))
+    assert qt.drawn_lambda(text) == pytest.approx(LAMBDAS)
+    # the same chain read as one device per net would give LAM1 8 / 1 + 8 / 1 ... : a factor of 16 off
+    assert qt.drawn_lambda(text)[2] == pytest.approx(11 / 12)
+
+
 def test_drawn_lambda_of_the_gallery_quad():
     netlist = ROOT / "build" / "spice" / "quad.spice"
     if not netlist.is_file():
         raise FileNotFoundError(f"no {netlist}: run `make views` first")
     lambdas = qt.drawn_lambda(netlist.read_text())
-    assert lambdas == pytest.approx({code: (25 + code) / 48 for code in range(16)})
+    assert lambdas == pytest.approx({code: (24 + code) / 48 for code in range(16)})
     assert lambdas[qt.NOMINAL_CODE] == pytest.approx(2 / 3)
 
 
@@ -111,7 +124,9 @@ def test_drawn_lambda_of_the_gallery_quad():
     "text, message",
     [
         ("* nothing\n", "no .subckt quad"),
-        (NETLIST.replace("XQ5B_0 D5B", "XQ5B_0 DX"), "0 on D5B"),
+        (NETLIST.replace("XQ5B_0 D5B", "XQ5B_0 DX"), "never reaches D5A or D5B"),
+        (NETLIST.replace("XQ5B_0 D5B G4B S5", "XQ5B_0 D5B G4B S9"), "0 to D5B"),
+        (NETLIST.replace("XQ5A_LAM0 D5A SG0 S5", "XQ5A_LAM0 N1 SG0 S5"), "never reaches D5A or D5B"),
         (NETLIST.replace("w=8e-6 l=1e-6", "w=8e-6 l=2e-6"), "differ in l"),
         (NETLIST.replace("D5A SG2", "D5A G4A").replace("D5A SG3", "D5A G4A"), "no LAM group on SG2, SG3"),
         (NETLIST.replace("D5A SG1", "D5A LAMB1"), "gate on LAMB1"),
@@ -131,38 +146,38 @@ def test_bad_netlists_fail(text, message):
 # TRANSFER ERROR
 @pytest.mark.parametrize("offset", [0.01, -0.01])
 def test_one_point_off_by_0_01_gives_1_0_point(offset):
-    x = qt.law(LAMBDAS[7], 0.5) + offset
-    worst = run_figures(table({key(7, 1.0, 0.5): {"x": x}}))["x_err_pts"]
-    assert worst == (pytest.approx(1.0, abs=1e-6), key(7, 1.0, 0.5))
+    x = qt.law(LAMBDAS[8], 0.5) + offset
+    worst = run_figures(table({key(8, 1.0, 0.5): {"x": x}}))["x_err_pts"]
+    assert worst == (pytest.approx(1.0, abs=1e-6), key(8, 1.0, 0.5))
 
 
 def test_just_past_the_limit_reads_past_it():
-    x = qt.law(LAMBDAS[7], 0.75) + 0.0101
-    worst = run_figures(table({key(7, 1.1, 0.75): {"x": x}}))["x_err_pts"][0]
+    x = qt.law(LAMBDAS[8], 0.75) + 0.0101
+    worst = run_figures(table({key(8, 1.1, 0.75): {"x": x}}))["x_err_pts"][0]
     assert worst == pytest.approx(1.01, abs=1e-6) and worst > 1.0
 
 
-@pytest.mark.parametrize("first, second", [((7, 0.9, 0.25), (7, 1.1, 0.75)), ((7, 1.1, 0.75), (7, 0.9, 0.25))])
+@pytest.mark.parametrize("first, second", [((8, 0.9, 0.25), (8, 1.1, 0.75)), ((8, 1.1, 0.75), (8, 0.9, 0.25))])
 def test_worst_point_is_the_largest_error_in_either_order(first, second):
-    changes = {key(*first): {"x": qt.law(LAMBDAS[7], first[2]) + 0.003},
-               key(*second): {"x": qt.law(LAMBDAS[7], second[2]) - 0.007}}
+    changes = {key(*first): {"x": qt.law(LAMBDAS[8], first[2]) + 0.003},
+               key(*second): {"x": qt.law(LAMBDAS[8], second[2]) - 0.007}}
     assert run_figures(table(changes))["x_err_pts"] == (pytest.approx(0.7, abs=1e-6), key(*second))
 
 
 def test_the_row_takes_its_three_v_and_the_span_all_nine():
     # An error at v = 0.82 or at another code is no part of the locked row.
-    changes = {key(7, 1.0, 0.82): {"x": qt.law(LAMBDAS[7], 0.82) + 0.02},
+    changes = {key(8, 1.0, 0.82): {"x": qt.law(LAMBDAS[8], 0.82) + 0.02},
                key(15, 1.0, 0.5): {"x": 0.9}}
     result = run_figures(table(changes))
     assert result["x_err_pts"][0] == pytest.approx(0.0, abs=1e-6)
-    assert result["x_err_span_pts"] == (pytest.approx(2.0, abs=1e-6), key(7, 1.0, 0.82))
+    assert result["x_err_span_pts"] == (pytest.approx(2.0, abs=1e-6), key(8, 1.0, 0.82))
 
 
 def test_x_is_over_the_tail_so_lost_current_counts():
-    # Drain currents 1 % under the tail at v = 0.5: the row reads 1 % of x (x = 4/7 at lambda 16/12).
+    # Drain currents 1 % under the tail at v = 0.5: the row reads 1 % of x (x = 17/29 at lambda 17/12).
     it = qt.TAIL_GAIN * I0
-    x = qt.law(LAMBDAS[7], 0.5)
-    result = run_figures(table({key(7, 1.0, 0.5): {"ia": 0.99 * x * it}}))
+    x = qt.law(LAMBDAS[8], 0.5)
+    result = run_figures(table({key(8, 1.0, 0.5): {"ia": 0.99 * x * it}}))
     assert result["x_err_pts"][0] == pytest.approx(100 * 0.01 * x, abs=1e-6)
 
 
@@ -188,7 +203,7 @@ def test_g4_min_takes_either_gate(a_side):
 
 @pytest.mark.parametrize("drains", [(0.5, 0.2), (0.2, 0.5)])
 def test_q5_vsd_takes_the_higher_drain_in_either_order(drains):
-    place = key(7, 1.0, 0.34)
+    place = key(8, 1.0, 0.34)
     vs5 = point(*place)["vs5"]
     result = run_figures(table({place: {"vd5a": drains[0], "vd5b": drains[1]}}))
     assert result["q5_vsd_min_v"] == (pytest.approx(vs5 - 0.5), place)
@@ -223,7 +238,7 @@ def renumbered(text):
         (table().replace("Index   code", "Index   kode"), "columns are"),
         ("Circuit: quad bench\nno table\n", "0 point tables"),
         (table() + table(), "2 point tables"),
-        (renumbered(table(extra=[point(7, 1.0, 0.5)])), "printed twice"),
+        (renumbered(table(extra=[point(8, 1.0, 0.5)])), "printed twice"),
         (renumbered(table(extra=[point(3, 0.9, 0.5)])), "unexpected point code 3"),
         (re.sub(r"(?m)^(80\t.*)\t[^\t]+\t$", r"\1", table()), "row 80 has 15 values"),
     ],
@@ -245,7 +260,7 @@ def test_garbled_bench_output_fails(text, message):
 def test_sources_off_their_point_fail(given, message):
     # A failed alter leaves the sources at the last point's values.
     with pytest.raises(QuadBenchError, match=re.escape(message)):
-        qt.read_points(table({key(7, 1.0, 0.25): given}))
+        qt.read_points(table({key(8, 1.0, 0.25): given}))
 
 
 def test_x_outside_0_to_1_fails():
@@ -269,14 +284,14 @@ def test_the_deck_steps_the_points_that_the_script_expects():
 
 # COMMAND LINE
 def test_command_line(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(table({key(7, 1.0, 0.5): {"x": qt.law(LAMBDAS[7], 0.5) + 0.01}}))
+    (tmp_path / "run.log").write_text(table({key(8, 1.0, 0.5): {"x": qt.law(LAMBDAS[8], 0.5) + 0.01}}))
     (tmp_path / "quad.spice").write_text(NETLIST)
     assert qt.main(["--schematic", str(tmp_path / "quad.spice"), "--log", str(tmp_path / "run.log")]) == 0
     out = capsys.readouterr().out
     assert "x_err_pts = 1\n" in out
     assert "lambda_code0 = 0.75\n" in out
     assert "diode_gm_id = 30\n" in out
-    assert "* x_err_pts at code 7, level 1, v 0.5" in out
+    assert "* x_err_pts at code 8, level 1, v 0.5" in out
 
 
 @pytest.mark.parametrize("missing", ["log", "netlist"])
