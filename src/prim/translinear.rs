@@ -16,6 +16,9 @@ pub const TRANSLINEAR_PORTS: [&str; 12] =
 /// Binary weights of the four switched segment groups, LAM0 first.
 pub const SEGMENT_WEIGHTS: [usize; 4] = [1, 2, 4, 8];
 
+/// The fewest devices in series in any segment chain.
+const MIN_SERIES: usize = 2;
+
 /// Space between the sub-blocks' outer edges. The core's n-well (on S4) and the switches' n-well (on
 /// VDD) are then more than the kit's 1.8 um apart for wells of different nets.
 const BLOCK_GAP: i64 = 2000;
@@ -110,7 +113,7 @@ impl TranslinearCell {
             return Err(TranslinearError::SegmentMismatch("a step needs at least one device".to_string()));
         }
         for w in SEGMENT_WEIGHTS {
-            if w % s != 0 && s % w != 0 {
+            if s % w != 0 && (w * MIN_SERIES) % s != 0 {
                 return Err(TranslinearError::SegmentMismatch(format!(
                     "a group of {w} steps cannot be drawn from {s} devices in series a step"
                 )));
@@ -139,11 +142,14 @@ impl TranslinearCell {
     }
 
     /// The slots of `steps` segments from S5 to D5A with their gate on `gate`: one finger a device,
-    /// in series where a step needs more than one, side by side where the steps outnumber the series.
+    /// in series where a step needs more than one, and in chains side by side where the steps
+    /// outnumber the series. Every chain has at least two devices: a chain loses a little current to
+    /// a single device (1 to 3 % at eight in series), and a lone device in the largest group made the
+    /// step from code 7 to 8 the largest, 0.0254 at ff_cold.
     fn segment_slots(&self, name: &str, steps: usize, gate: &str, role: &str) -> Vec<RowSlot> {
         let finger = self.segment_finger();
-        let series = (self.lsb_series / steps).max(1);
-        let parallel = (steps / self.lsb_series).max(1);
+        let series = (self.lsb_series / steps).max(MIN_SERIES);
+        let parallel = (steps * series / self.lsb_series).max(1);
         let mut slots = Vec::new();
         for p in 0..parallel {
             for k in 0..series {
@@ -471,7 +477,7 @@ mod tests {
         let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
         let count = |prefix: &str| cell.netlist.devices.iter().filter(|d| d.name.starts_with(prefix)).count();
         assert_eq!((count("XQ4A_"), count("XQ4B_"), count("XQ5B_")), (4, 4, 6));
-        assert_eq!(count("XQ5A_"), 3 + 8 + 4 + 2 + 1, "3 units and the groups of 8, 4, 2 and 1 fingers in series");
+        assert_eq!(count("XQ5A_"), 3 + 8 + 4 + 2 + 4, "3 units and the groups of 8, 4, 2 and twice 2 fingers in series");
         let finger = translinear_cell().segment_finger();
         for d in cell.netlist.devices.iter().filter(|d| d.name.starts_with("XQ5A_LAM")) {
             assert_eq!(d.params, finger.spice_params(), "{}: every segment is one unit finger", d.name);
