@@ -239,7 +239,7 @@ impl DeviceRow {
         let mut to_tap = Vec::new();
         let mut stubs = Vec::new();
 
-        for ((slot, lay), t) in self.slots.iter().zip(&layouts).zip(&placed) {
+        for (slot_index, ((slot, lay), t)) in self.slots.iter().zip(&layouts).zip(&placed).enumerate() {
             let dummy = slot.is_dummy(&self.body);
             let extent = t.apply(&lay.extent);
             // a dummy runs down to the tap from its outer column, left or right of the centre
@@ -294,7 +294,8 @@ impl DeviceRow {
                     Route::Tap => to_tap.push(metal),
                     Route::Down(n) => {
                         push_unique(&mut bottom_nets, &mut bottom_seen, &n);
-                        down.push((metal, n));
+                        let side = (col.index == 0, col.index + 1 == lay.columns.len());
+                        down.push((metal, n, slot_index, side));
                     }
                 }
             }
@@ -315,6 +316,25 @@ impl DeviceRow {
                 (mid.centre().x, net, y)
             })
             .collect();
+
+        // A net on just two columns that face each other across the gap between neighbouring slots,
+        // and no port, is joined there on Metal1 and takes no track: the inner nodes of a chain of
+        // devices in series.
+        let port_set: HashSet<&String> = ports.iter().collect();
+        let mut columns_of: HashMap<&str, Vec<usize>> = HashMap::new();
+        for (i, (_, net, _, _)) in down.iter().enumerate() {
+            columns_of.entry(net.as_str()).or_default().push(i);
+        }
+        let bridged: HashSet<String> = columns_of
+            .iter()
+            .filter(|(net, cols)| {
+                let [a, b] = cols[..] else { return false };
+                let (left, right) = (&down[a], &down[b]);
+                !port_set.contains(&net.to_string()) && right.2 == left.2 + 1 && left.3 .1 && right.3 .0
+            })
+            .map(|(net, _)| net.to_string())
+            .collect();
+        bottom_nets.retain(|n| !bridged.contains(n));
 
         let (top_nets, bottom_nets) = match plan {
             None => (port_order(top_nets, ports), port_order(bottom_nets, ports)),
@@ -358,7 +378,16 @@ impl DeviceRow {
         };
         // With a plan, every column runs to the far track of the stack, so it crosses all of them.
         let pad_half = r.v1_a / 2 + r.v1_c1;
-        for (metal, net) in &down {
+        let bridge_y1 = low - 40;
+        let bridge_y0 = bridge_y1 - r.m1_a;
+        for net in &bridged {
+            let cols = &columns_of[net.as_str()];
+            let (left, right) = (down[cols[0]].0, down[cols[1]].0);
+            cell.draw(&tech::METAL1, left.extend_to_y(bridge_y0));
+            cell.draw(&tech::METAL1, right.extend_to_y(bridge_y0));
+            cell.draw(&tech::METAL1, Rect::new(left.x0, bridge_y0, right.x1, bridge_y1));
+        }
+        for (metal, net, _, _) in down.iter().filter(|d| !bridged.contains(&d.1)) {
             let mut end = find(&bottom_by_net, net).expect("every down net has a track") - pad_half;
             for y in &bottom_by_net[net.as_str()] {
                 via(&mut cell, metal.centre().x, *y);

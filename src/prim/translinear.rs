@@ -498,6 +498,19 @@ mod tests {
     }
 
     #[test]
+    fn chain_nodes_take_no_track() {
+        // tracks: G4A, G4B and SG0 to SG3 above, S5, D5A and D5B below; the 13 chain nodes add none
+        let tech = Tech::sg13g2();
+        let cell = translinear_cell();
+        let ports = names(&["G4A", "G4B", "S4", "S5", "D5A", "D5B", "SG0", "SG1", "SG2", "SG3", "VSS"]);
+        let core = cell.core_row().unwrap().build("core", &ports, &tech).unwrap();
+        let widest = core.shapes_on(tech::METAL2.drawing).map(|r| r.width()).max().unwrap();
+        let tracks = core.shapes_on(tech::METAL2.drawing).filter(|r| r.width() == widest).count();
+        assert_eq!(tracks, 9);
+        assert!(core.netlist.devices.iter().any(|d| d.nets[0] == "Q5A_LAM0_0N1"), "the chain's node is in the netlist");
+    }
+
+    #[test]
     fn lift_runs_from_vdd_to_s4() {
         let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
         let bars: Vec<&Device> = cell.netlist.devices.iter().filter(|d| d.name.starts_with("XLR")).collect();
