@@ -32,7 +32,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
     python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
-    benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
+    benches/                                  signoff benches (quad.sp: the translinear cell's transfer, LAM trim table, mismatch and headroom); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list

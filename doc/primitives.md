@@ -3,9 +3,10 @@
 The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`),
 DRC- and LVS-clean alone.
 
-Run 6: `signoff run signoff/primitives.toml` on the merged views of issue 5 (all twelve cells, 2026-12-24,
-76 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of 12 cells), spec (4 of 4 rows, the quad
-bench at 7 corners on the extracted quad), goals (2 of 2) and faults (6 of 6) pass. Every area below is run 6's.
+Run 9: `signoff run signoff/primitives.toml -j 4` on branch i10 at commit 84099e1 (all twelve cells, with
+the translinear cell as quad, 7 min 39 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of
+12 cells), spec (5 of 5 rows, the quad bench at 7 corners and 40 samples at tt on the extracted cell), goals
+(2 of 2) and faults (7 of 7) pass. Every area below is run 9's.
 
 Earlier runs, named where their figures first appeared:
 
@@ -16,21 +17,23 @@ Earlier runs, named where their figures first appeared:
 | run M1 | `make test` on branch issue5-mirror, nine cells | OPEN (quad_transfer) |
 | run C1 | `signoff run signoff/primitives.toml -j 2 -v` on branch issue5-ccpair, ten cells | OPEN (quad_transfer) |
 | run rppd-1 | `make test` on branch issue5-rppd, nine cells, pinned to 2 cores | OPEN (quad_transfer) |
+| run 6 | `signoff run signoff/primitives.toml`, the merged views of issue 5, twelve cells | PASS, faults 6 of 6 |
+| run 7 | `signoff run signoff/primitives.toml -j 3` on branch i9-ccpair | PASS, faults 7 of 7 |
 | run rppd-2 | `--only drc,lvs` and `--only lvs` on views edited for a probe (EXTBlock deleted from the GDS; schematic taps exchanged; one segment at l 6 um), each restored by `make views` (section "Resistor string") | no sign-off |
 
-| cell | generator | devices | ports | area (um2, run 6) | drc | lvs | pex |
+| cell | generator | devices | ports | area (um2, run 9) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
 | mos_p | TiedMos | sg13_lv_pmos w 4 um, l 0.5 um, ng 4 | D G S NW | 20.024 | pass | pass | pass |
 | mos_n_min | TiedMos | sg13_lv_nmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S VSS | 3.241 | pass | pass | pass |
 | mos_p_min | TiedMos | sg13_lv_pmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S NW | 5.5056 | pass | pass | pass |
 | array_n | UnitArray | 8 units sg13_lv_nmos w 1 um, l 0.5 um + 2 dummies; gates and sources strapped | G S D0..D7 VSS | 134.47 | pass | pass | pass |
-| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and 2 um segments (1 fixed, LAM groups of 1, 2, 4, 8), Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (doc/translinear.md) | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 3071.3 (run i10-r5) | pass | pass | pass |
+| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and LAM groups of 1, 2, 4, 8 steps, Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, ng 1; a lambda step is 8 unit fingers in series; in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (doc/translinear.md) | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 4621 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
 | mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 | pass | pass | pass |
-| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 102.3 | pass | pass | pass |
-| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 129.05 | pass | pass | pass |
+| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 112.15 | pass | pass | pass |
+| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 142.75 | pass | pass | pass |
 | rppd_string | RppdString | 8 x rppd w 1 um, l 5 um in series, taps at every junction, a dummy bar at each end, in a p+ ring | A T1..T7 B VSS | 128.15 | pass | pass | pass |
 
 ## How a row is drawn
@@ -179,7 +182,7 @@ W=1 L=6 in the schematic and W=1 L=5 in the layout"). So lvs holds the tap order
 
 The gallery's quad is the block's translinear cell (`TranslinearCell`, doc/translinear.md). Its core row
 holds, left to right, a dummy, the quad's 17 units in the palindrome of `common_centroid_row` (Q4A 4, Q5A 3,
-Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), Q5A's fixed segment and the four LAM groups, and a dummy.
+Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), the four LAM groups as chains of unit fingers, and a dummy.
 The plain `Quad` primitive (no trim, no lift) stays in the library, and its tests in tests/views.rs keep its
 unit counts and gate coupling.
 
@@ -360,19 +363,19 @@ in signoff/primitives.toml, so no committed run holds them.
 
 ## Faults
 
-| fault | patch | must fail | run 6 |
+| fault | patch | must fail | run 9 |
 |---|---|---|---|
-| quad_substrate_tie_removed | the quad's p+ substrate tie not drawn; its VSS pin left in place | drc:quad (Pin.e) | caught |
-| quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught |
-| guard_removed | the quad drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
+| quad_substrate_tie_removed | every row's p+ substrate tie not drawn; the VSS pins left in place | drc:quad | caught (V1.c1: the VSS routes' Via1 stand on Metal1 that is gone) |
+| quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught (the core's and the PMOS switches' bodies on nets of their own) |
+| guard_removed | the translinear cell's core drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
 | guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
 | xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
 | rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
-| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 %) | caught in run 7 |
+| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 % in run 7) | caught |
 
-The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
-LVS cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
-ring the quad prints "quad ptap FAIL" (fault guard_removed, which takes both rings away).
+The substrate-tie fault is caught by DRC alone: the cell's VSS carries only dummies and ring sides, so LVS
+cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
+ring the core prints "quad ptap FAIL" (fault guard_removed, which takes both of the core's rings away).
 
 ## Drawing checks (use case 2)
 
