@@ -141,10 +141,11 @@ no limit was eased.
      - Q3 is folded through mirrors and the diodes' joined source is lifted off the rail. Q5's tail keeps
        at least 0.2 V and Q5 at least 0.1 V at ss_cold.
      - Bench quad at every corner, with rows q5_headroom and tail_headroom and their [[goal]]s. On the
-       translinear cell with its own rppd lift, at levels 0.9 to 1.1 of its bias and LAM codes 0, 7 and 15
-       (run T1 of the design note "Translinear cell", schematic), Q5's source-drain voltage is at least
-       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.260 V (ss_hot, limit 0.2 V). The converter
-       and the real drain loads come with the VCO schematic.
+       translinear cell with its own rppd lift, at levels 0.9 to 1.1 of its bias and LAM codes 0, 8 and 15
+       (run T1b of the design note "Translinear cell", schematic), Q5's source-drain voltage is at least
+       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.2595 V (ss_hot, limit 0.2 V). The
+       extracted figures come with the full run. The converter and the real drain loads come with the VCO
+       schematic.
      - partly: the quad's headroom holds on its real lift (schematic), the converter's is open
        (merloom:vco:schematic)
 
@@ -216,8 +217,9 @@ The control path was redesigned after the second review's case (R2-1) and the pr
 DR-12 to R3-5 are the findings of "Design review of the merloom plan", section "Review of the revised
 control path (second turn)". DR-12 to DR-15 come from four short DC decks of single devices and one
 numpy check, with no converter, quad or ring simulated. R3-1 to R3-5 come from the landed primitives and
-the quad bench as built, with kit Monte Carlo runs on one quad and extraction of the pairs. R3-6 and
-R3-8 are findings of the project's own work in the same round.
+the quad bench as built, with kit Monte Carlo runs on one quad and extraction of the pairs. R3-6 to
+R3-8 are findings of the project's own work in the same round, and R3-9 comes from the translinear
+cell's bench runs and a study of single devices.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +252,9 @@ R3-8 are findings of the project's own work in the same round.
        2 k VREF R_L / R_x at every corner.
      - The quad and ctl benches print the lift, the least V(G4A, G4B) and the tail headroom at every
        corner. The translinear cell's lift is 12 rppd bars, 148 kohm at tt. Its bench draws I0 from an
-       rppd reference, so the lift is 0.270 to 0.332 V over levels 0.9 to 1.1 at all seven corners, the
-       least V(G4A, G4B) is 0.348 V (ss_cold) and the tail keeps at least 0.260 V (run T1 of the design
-       note "Translinear cell", schematic).
+       rppd reference, so the lift is 0.270 to 0.333 V over levels 0.9 to 1.1 at all seven corners, the
+       least V(G4A, G4B) is 0.345 V (ss_cold) and the tail keeps at least 0.2595 V at ss_hot (run T1b of
+       the design note "Translinear cell", schematic).
      - partly: closed for the quad on the schematic, the ctl bench comes with the control path
    * - DR-14
      - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
@@ -281,12 +283,12 @@ R3-8 are findings of the project's own work in the same round.
        the lower side of the LAM range (0.138).
      - high
      - Units sized for sigma(lambda)/lambda of at most 3 %, about 8 times the gate area. Large fixed units
-       carry the matching, and smaller switched segments set the LAM step.
-     - a samples row on lambda at v = 0.5 (statistic sigma/mean) on one quad: row lambda_mismatch. The
-       translinear cell's units (4 x 16 um2 a diode) give 1.57 % at tt and 2.02 % at ss_cold over 40
-       samples on the schematic, against 1.57 % and 2.03 % from the Pelgrom estimate (runs T2 and T3 of the design note
-       "Translinear cell").
-     - closed on the schematic, the extracted cell comes with its layout
+       carry the matching, and the LAM steps are series chains of the same unit (R3-9).
+     - a samples row on lambda at v = 0.5 and the nominal code 8 (statistic sigma/mean) on one quad: row
+       lambda_mismatch. The translinear cell's units (16 um2 each, 4 a diode) give 1.38 % at tt and 1.78 %
+       at ss_cold over 40 samples on the schematic, against 1.57 % and 2.03 % from the Pelgrom estimate
+       with W/L-equivalent areas (runs T2b and T3b of the design note "Translinear cell").
+     - closed on the schematic, the extracted figure comes with the full run
    * - R3-2
      - The quad bench could not see mismatch or fail on headroom. Nine quads sit in one deck, so a
        sample's figure is the worst of nine (30 of 30 samples fail, median 2.26 points). tail_headroom
@@ -295,10 +297,12 @@ R3-8 are findings of the project's own work in the same round.
      - high
      - One quad stepped by alter, v over 0.18 to 0.82, the least V(G4A, G4B) printed, and the headroom
        measured across the real lift.
-     - the quad bench's rows. The bench now holds one translinear cell, stepped over 96 operating points,
-       and prints the least V(G4A, G4B) and the lift and tail voltages across the cell's rppd lift
-       (design note "Translinear cell", section Bench).
-     - closed on the schematic, the extracted cell comes with its layout
+     - the quad bench's rows. The bench holds one translinear cell, stepped over 96 operating points at
+       LAM codes 0, 8 and 15 and the other codes at v = 0.5. It prints the least V(G4A, G4B) and the lift
+       and tail voltages across the cell's rppd lift, and reads the drawn lambda through the series chains
+       (design note "Translinear cell", section Bench). Run T1b: quad_transfer 0.175 to 0.623 points over
+       the seven corners, least V(G4A, G4B) 0.345 V (ss_cold).
+     - closed on the schematic, the extracted figure comes with the full run
    * - R3-3
      - The 1.08 V chain had no margin as planned. A one-diode lift leaves G4A at 0.155 V at ss_cold, and
        the boosted follower needs its gate at 1.06 V.
@@ -365,6 +369,21 @@ R3-8 are findings of the project's own work in the same round.
      - pytest ``test_tie_just_inside_and_just_past_20_um`` (20.01 um fails in rules.py); the kit's deck
        was not run on that case
      - observed, the kit is left as it is
+   * - R3-9
+     - The LAM segments' narrow fingers moved lambda off its drawn ratio. In weak inversion a 2 um finger
+       carries 17 to 34 % more current per um than a 16 um one (study run S0). With segments of 2 um
+       fingers, lambda at the nominal code 7 was 0.682 to 0.699 against the drawn 2/3, and quad_transfer
+       failed at ff_hot (1.068 points) and ff_cold (1.149 points) on the schematic (run T1 of the design
+       note "Translinear cell", earlier version).
+     - high
+     - Every Q5 device is one unit finger (w 16 um, l 1 um). A lambda step is 8 units in series, and the
+       groups are chains of 8, 4 and 2 units and two chains of 2, every chain at least two devices.
+       lambda(code) = (24 + code) / 48, with the nominal code 8 at exactly 2/3.
+     - the quad bench's rows (quad_transfer, lambda_mismatch on quad.lambda_code8) and cargo test
+       ``sizing_report_lambda_is_the_drawn_lambda`` (the sizing report's lambda at every code equals the
+       drawn netlist's W/L ratio). Run T1b: lambda at code 8 is 0.6628 to 0.6771, quad_transfer 0.175 to
+       0.623 points (worst at ff_hot), and every step lies between 0.0198 and 0.0221 (bound 0.025).
+     - closed on the schematic, the extracted figure comes with the full run
 
 The second review's case
 ------------------------
@@ -543,3 +562,30 @@ Runs named in the table
      - ``ngspice -b`` on benches/study/q3_degenerated_pair.sp (P1 to P5) and
        benches/study/q3_boosted_follower.sp (B1 to B4), DC with the kit's models, ideal tails and R_D
      - the figures of R2-1 (doc/study/q3_degenerated_pair.md)
+   * - runs T1 to T4
+     - the quad bench on the earlier translinear cell (2 um segments, nominal code 7), branch i10-bench at
+       commit 358ab3e. ``signoff sim signoff/primitives.toml quad --schematic`` at the seven corners (T1)
+       and with 40 samples at tt and ss_cold (T2, T3), and ngspice on the n-well variant at ss_cold (T4)
+     - lambda at code 7 0.682 to 0.699, quad_transfer 1.068 (ff_hot) and 1.149 points (ff_cold), design
+       note "Translinear cell", section Earlier version
+   * - run T1b
+     - ``signoff sim signoff/primitives.toml quad --schematic --samples 0 -j 3 --out /tmp/i10-doc/corners``
+       on branch i10-doc at commit 84099e1, after ``make views``
+     - quad_transfer 0.175 to 0.623 points (worst ff_hot), lambda at code 8 0.6628 to 0.6771, every LAM
+       step 0.0198 to 0.0221, q5_headroom 0.356 V, tail_headroom 0.2595 V (design note "Translinear
+       cell", section Results)
+   * - runs T2b, T3b
+     - ``signoff sim signoff/primitives.toml quad --schematic --samples 40 --corner tt -j 3`` (T2b) and the
+       same with ``--corner ss_cold`` (T3b), as T1b
+     - sigma/mean of lambda at code 8 is 0.0138 (tt) and 0.0178 (ss_cold). Row lambda_mismatch is met at
+       both.
+   * - run T4b
+     - ``ngspice -b`` on T1b's ss_cold deck with the cell's netlist and with a copy whose quad bodies and
+       dummies are on VDD, the post script on each log
+     - V(G4A) at the nominal point 0.3909 V on S4 against 0.3407 V on VDD, least V(G4A, G4B) 0.3452 V
+       against 0.2905 V
+   * - study run S0
+     - ngspice DC decks of single sg13_lv_pmos devices at VSG 0.3 V and VSD 0.6 V, at tt, ff -40 C,
+       ss -40 C and ff 125 C (scratch decks, not committed)
+     - current per W/L over the 16 um / 1 um unit: 2 um finger 1.17 to 1.34, 16 um / 8 um device 1.37 to
+       1.55, 8 units in series 0.967 to 0.991
