@@ -47,9 +47,10 @@ no limit was eased.
      - The design targets +-12.5 % at tt, and v = 0.5 +- 0.32 gives +-12.8 %. The lambda = 1 error grows to
        about 1.7 % with it.
      - cargo test ``tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span`` (10.00 % and
-       12.80 %). Run 2 at v = 0.5 +- 0.32 gives tune_up and tune_down of 11.45 and 13.34 % at LAM code 0
-       (lambda 0.524), 12.76 and 12.82 % at the nominal code 7 (0.662), and 13.84 and 12.13 % at code 15
-       (0.820). The tune rows at 7 corners (vco:spec:tune_up, vco:spec:tune_down) are open.
+       12.80 %). Run 2b, with the trim that the translinear cell draws, gives tune_up and tune_down of 11.17 and
+       13.42 % at LAM code 0 (lambda 0.500), 12.80 and 12.80 % at the nominal code 8 (0.6667), and 13.80 and
+       12.16 % at code 15 (0.8125). Run 2, with the plan's first trim, gave 11.45 and 13.34 % at code 0
+       (0.524). The tune rows at 7 corners (vco:spec:tune_up, vco:spec:tune_down) are open.
      - partly: the sizing is done, the corner rows are open
    * - DR-2
      - Fig. 3 in bulk MOS does not cancel n. With the diodes driven at their sources, Q5 at its gates and
@@ -143,10 +144,11 @@ no limit was eased.
      - Bench quad at every corner, with rows q5_headroom and tail_headroom and their [[goal]]s. On the
        translinear cell with its own rppd lift, at levels 0.9 to 1.1 of its bias and LAM codes 0, 8 and 15
        (run T1b of the design note "Translinear cell", schematic), Q5's source-drain voltage is at least
-       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.2595 V (ss_hot, limit 0.2 V). The
-       extracted figures come with the full run. The converter and the real drain loads come with the VCO
+       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.2595 V (ss_hot, limit 0.2 V). Run 9
+       gives the same two figures on the extracted cell. The converter and the real drain loads come with the VCO
        schematic.
-     - partly: the quad's headroom holds on its real lift (schematic), the converter's is open
+     - partly: the quad's headroom holds on its real lift (schematic and extracted), the converter's is
+       open
        (merloom:vco:schematic)
 
 Lesser findings of the plan's design review
@@ -287,8 +289,9 @@ cell's bench runs and a study of single devices.
      - a samples row on lambda at v = 0.5 and the nominal code 8 (statistic sigma/mean) on one quad: row
        lambda_mismatch. The translinear cell's units (16 um2 each, 4 a diode) give 1.38 % at tt and 1.78 %
        at ss_cold over 40 samples on the schematic, against 1.57 % and 2.03 % from the Pelgrom estimate
-       with W/L-equivalent areas (runs T2b and T3b of the design note "Translinear cell").
-     - closed on the schematic, the extracted figure comes with the full run
+       with W/L-equivalent areas (runs T2b and T3b of the design note "Translinear cell"). On the
+       extracted cell the row reads 1.53 % at tt (run 9).
+     - closed
    * - R3-2
      - The quad bench could not see mismatch or fail on headroom. Nine quads sit in one deck, so a
        sample's figure is the worst of nine (30 of 30 samples fail, median 2.26 points). tail_headroom
@@ -301,8 +304,9 @@ cell's bench runs and a study of single devices.
        LAM codes 0, 8 and 15 and the other codes at v = 0.5. It prints the least V(G4A, G4B) and the lift
        and tail voltages across the cell's rppd lift, and reads the drawn lambda through the series chains
        (design note "Translinear cell", section Bench). Run T1b: quad_transfer 0.175 to 0.623 points over
-       the seven corners, least V(G4A, G4B) 0.345 V (ss_cold).
-     - closed on the schematic, the extracted figure comes with the full run
+       the seven corners, least V(G4A, G4B) 0.345 V (ss_cold). Run 9, extracted: quad_transfer 0.176 to
+       0.614 points.
+     - closed
    * - R3-3
      - The 1.08 V chain had no margin as planned. A one-diode lift leaves G4A at 0.155 V at ss_cold, and
        the boosted follower needs its gate at 1.06 V.
@@ -382,8 +386,9 @@ cell's bench runs and a study of single devices.
      - the quad bench's rows (quad_transfer, lambda_mismatch on quad.lambda_code8) and cargo test
        ``sizing_report_lambda_is_the_drawn_lambda`` (the sizing report's lambda at every code equals the
        drawn netlist's W/L ratio). Run T1b: lambda at code 8 is 0.6628 to 0.6771, quad_transfer 0.175 to
-       0.623 points (worst at ff_hot), and every step lies between 0.0198 and 0.0221 (bound 0.025).
-     - closed on the schematic, the extracted figure comes with the full run
+       0.623 points (worst at ff_hot), and every step lies between 0.0198 and 0.0221 (bound 0.025). Run 9,
+       extracted: lambda at code 8 0.6627 to 0.6769, steps 0.0198 to 0.0221.
+     - closed
 
 The second review's case
 ------------------------
@@ -525,6 +530,11 @@ Runs named in the table
      - lambda 0.6667 (eqn. 11) and 155.00 MHz at v = 0.5. The nominal LAM code is 7 (lambda 0.662,
        0.027 % of centre). 0.01 of lambda error costs 0.061 % over the design span and 0.037 % over
        v = 0.25 to 0.75.
+   * - run 2b
+     - ``merloom size`` at commit 84099e1, the same inputs, with the lambda trim taken from the
+       translinear cell's drawn devices
+     - the nominal LAM code is 8 (lambda 0.6667 exactly); codes 0 to 15 span 0.500 to 0.8125 in steps of
+       1/48
    * - run 3
      - ``signoff run signoff/primitives.toml`` on the views of the issue-4 commit, eight cells
      - SIGNOFF OPEN. lock, drc, lvs, pex (8 of 8) and faults (5 of 5) pass, and quad_transfer is open
@@ -552,6 +562,12 @@ Runs named in the table
      - cargo test 48 + 3 + 9, pytest 202, ``make check`` (xor 14, guard 8, rules 12 cells, pairs 4), SIGNOFF
        PASS on primitives (faults 7 of 7; quad_transfer 0.309 points worst, ss_cold), SIGNOFF OPEN on vco,
        91 s
+   * - run 9
+     - ``signoff run signoff/primitives.toml -j 4`` on branch i10 at commit 84099e1, with the translinear
+       cell as quad
+     - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 5 of 5 on the extracted cells (quad_transfer 0.614
+       points at worst, ff_hot; lambda_mismatch 1.53 % at tt over 40 samples), goals 2 of 2, faults 7 of 7
+       (doc/translinear.md, doc/primitives.md)
    * - rules-1, rules-2
      - ``make check-rules`` on branch i9-rules (rules-1), ``make check`` on main after the merge (rules-2)
      - 12 cells, 0 fail (doc/rules.md)

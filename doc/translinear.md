@@ -287,8 +287,46 @@ Row quad_transfer is judged at the corners, not on samples. A sample's x_err_pts
 so it counts the sample's own lambda error, which the LAM code that the calibration picks is meant to
 trim.
 
-The figures on the extracted cell are in the table of the full run of `signoff run
-signoff/primitives.toml`.
+### On the extracted cell
+
+Run 9 is `signoff run signoff/primitives.toml -j 4` at commit 84099e1, the same bench on the cell that
+Magic extracts from the layout (capacitance only, so the DC figures follow the drawn devices). Verdict
+SIGNOFF PASS. quad_transfer is 0.614 points at worst (ff_hot), lambda_mismatch 1.53 % at tt over 40
+samples, q5_headroom 0.356 V (ss_cold) and tail_headroom 0.2595 V (ss_hot). Its trim table and bench
+figures, from each corner's post script:
+
+| code | drawn | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.5000 | 0.5005 | 0.5072 | 0.5008 | 0.5094 | 0.5005 | 0.5005 | 0.5005 |
+| 1 | 0.5208 | 0.5209 | 0.5287 | 0.5210 | 0.5308 | 0.5205 | 0.5210 | 0.5209 |
+| 2 | 0.5417 | 0.5415 | 0.5493 | 0.5414 | 0.5513 | 0.5407 | 0.5415 | 0.5414 |
+| 3 | 0.5625 | 0.5619 | 0.5709 | 0.5617 | 0.5728 | 0.5606 | 0.5620 | 0.5618 |
+| 4 | 0.5833 | 0.5828 | 0.5910 | 0.5826 | 0.5931 | 0.5816 | 0.5829 | 0.5827 |
+| 5 | 0.6042 | 0.6032 | 0.6127 | 0.6029 | 0.6146 | 0.6015 | 0.6033 | 0.6031 |
+| 6 | 0.6250 | 0.6238 | 0.6332 | 0.6233 | 0.6351 | 0.6218 | 0.6239 | 0.6237 |
+| 7 | 0.6458 | 0.6442 | 0.6550 | 0.6436 | 0.6567 | 0.6417 | 0.6444 | 0.6441 |
+| 8 | 0.6667 | 0.6652 | 0.6750 | 0.6645 | 0.6769 | 0.6627 | 0.6653 | 0.6651 |
+| 9 | 0.6875 | 0.6856 | 0.6968 | 0.6848 | 0.6986 | 0.6827 | 0.6858 | 0.6855 |
+| 10 | 0.7083 | 0.7062 | 0.7173 | 0.7053 | 0.7190 | 0.7030 | 0.7064 | 0.7061 |
+| 11 | 0.7292 | 0.7267 | 0.7392 | 0.7256 | 0.7408 | 0.7230 | 0.7268 | 0.7265 |
+| 12 | 0.7500 | 0.7476 | 0.7590 | 0.7465 | 0.7608 | 0.7440 | 0.7478 | 0.7474 |
+| 13 | 0.7708 | 0.7681 | 0.7810 | 0.7668 | 0.7827 | 0.7640 | 0.7682 | 0.7679 |
+| 14 | 0.7917 | 0.7887 | 0.8014 | 0.7873 | 0.8031 | 0.7843 | 0.7889 | 0.7885 |
+| 15 | 0.8125 | 0.8091 | 0.8235 | 0.8077 | 0.8250 | 0.8044 | 0.8093 | 0.8089 |
+| least step | 0.0208 | 0.0204 | 0.0198 | 0.0203 | 0.0200 | 0.0199 | 0.0204 | 0.0204 |
+| largest step | 0.0208 | 0.0209 | 0.0221 | 0.0209 | 0.0219 | 0.0210 | 0.0210 | 0.0209 |
+
+| corner | x_err_pts | least V(G4A, G4B) (V) | Q5 least VSD (V) | lift (V) | tail least (V) | diode gm/Id (/V) |
+|---|---|---|---|---|---|---|
+| tt | 0.186 | 0.556 | 0.550 | 0.270 to 0.330 | 0.261 | 29.79 |
+| ss_hot | 0.350 | 0.483 | 0.444 | 0.272 to 0.332 | 0.260 | 22.42 |
+| ss_cold | 0.403 | 0.345 | 0.356 | 0.270 to 0.330 | 0.262 | 38.57 |
+| ff_hot | 0.614 | 0.810 | 0.759 | 0.272 to 0.333 | 0.261 | 22.33 |
+| ff_cold | 0.300 | 0.673 | 0.676 | 0.270 to 0.330 | 0.263 | 37.75 |
+| sf | 0.176 | 0.581 | 0.527 | 0.270 to 0.330 | 0.261 | 29.77 |
+| fs | 0.196 | 0.533 | 0.572 | 0.270 to 0.330 | 0.261 | 29.83 |
+
+The extracted table agrees with the schematic's (run T1b) to within 0.0006 at every code and corner.
 
 ## Layout
 
@@ -328,7 +366,7 @@ The inner nodes of a chain take no track. `DeviceRow` joins a net that lies on j
 of neighbouring slots, and is no port, with a Metal1 bridge just below the devices. The 13 inner nodes of
 the LAM chains are joined this way, and the core keeps nine Metal2 tracks (G4A, G4B and SG0 to SG3 above,
 S5, D5A and D5B below), which the cargo test `chain_nodes_take_no_track` holds. The cell is DRC-, LVS-
-and PEX-clean in signoff, and the full run records those checks with the extracted figures.
+and PEX-clean in run 9.
 
 The cell's bounding box is 82.18 um x 56.23 um, 4621 um2 (build/gds/quad.gds after `make views`). The
 plan gives the translinear cell with its trim 2500 um2 ("merloom: architecture", section 2, area budget),
@@ -378,7 +416,6 @@ variant at ss_cold, all on the cell as drawn now. Study run S0 was made on singl
 decks.
 
 Not run:
-- The extracted cell here. Its figures come with the full `signoff run`.
 - Samples at any corner but tt and ss_cold.
 - The n-well comparison at any corner but ss_cold.
 - The leakage at 125 C apart from the rest, in the trim or in the lift.
