@@ -3,9 +3,10 @@
 The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`),
 DRC- and LVS-clean alone.
 
-Run 6: `signoff run signoff/primitives.toml` on the merged views of issue 5 (all twelve cells, 2026-12-24,
-76 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of 12 cells), spec (4 of 4 rows, the quad
-bench at 7 corners on the extracted quad), goals (2 of 2) and faults (6 of 6) pass. Every area below is run 6's.
+Run 9: `signoff run signoff/primitives.toml -j 4` on branch i10 at commit 84099e1 (all twelve cells, with
+the translinear cell as quad, 7 min 39 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of
+12 cells), spec (5 of 5 rows, the quad bench at 7 corners and 40 samples at tt on the extracted cell), goals
+(2 of 2) and faults (7 of 7) pass. Every area below is run 9's.
 
 Earlier runs, named where their figures first appeared:
 
@@ -16,21 +17,23 @@ Earlier runs, named where their figures first appeared:
 | run M1 | `make test` on branch issue5-mirror, nine cells | OPEN (quad_transfer) |
 | run C1 | `signoff run signoff/primitives.toml -j 2 -v` on branch issue5-ccpair, ten cells | OPEN (quad_transfer) |
 | run rppd-1 | `make test` on branch issue5-rppd, nine cells, pinned to 2 cores | OPEN (quad_transfer) |
+| run 6 | `signoff run signoff/primitives.toml`, the merged views of issue 5, twelve cells | PASS, faults 6 of 6 |
+| run 7 | `signoff run signoff/primitives.toml -j 3` on branch i9-ccpair | PASS, faults 7 of 7 |
 | run rppd-2 | `--only drc,lvs` and `--only lvs` on views edited for a probe (EXTBlock deleted from the GDS; schematic taps exchanged; one segment at l 6 um), each restored by `make views` (section "Resistor string") | no sign-off |
 
-| cell | generator | devices | ports | area (um2, run 6) | drc | lvs | pex |
+| cell | generator | devices | ports | area (um2, run 9) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | mos_n | TiedMos | sg13_lv_nmos w 4 um, l 0.5 um, ng 4 | D G S VSS | 16.684 | pass | pass | pass |
 | mos_p | TiedMos | sg13_lv_pmos w 4 um, l 0.5 um, ng 4 | D G S NW | 20.024 | pass | pass | pass |
 | mos_n_min | TiedMos | sg13_lv_nmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S VSS | 3.241 | pass | pass | pass |
 | mos_p_min | TiedMos | sg13_lv_pmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S NW | 5.5056 | pass | pass | pass |
 | array_n | UnitArray | 8 units sg13_lv_nmos w 1 um, l 0.5 um + 2 dummies; gates and sources strapped | G S D0..D7 VSS | 134.47 | pass | pass | pass |
-| quad | Quad | a : b = 2 : 3, diodes 2 units each, unit sg13_lv_pmos w 4 um, l 0.5 um, ng 2; 2 dummies; n+ ring in the well, p+ ring outside it | G4A G4B S4 S5 D5A D5B NW VSS | 317.09 | pass | pass | pass |
+| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and LAM groups of 1, 2, 4, 8 steps, Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, ng 1; a lambda step is 8 unit fingers in series; in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (doc/translinear.md) | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 4621 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
 | mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 | pass | pass | pass |
-| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 102.3 | pass | pass | pass |
-| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 129.05 | pass | pass | pass |
+| ccpair_n | CcPair, Abba | A and B each 2 units of sg13_lv_nmos w 2 um, l 0.5 um, ng 2; DUM A B B A DUM in one row; p+ ring | GA GB S DA DB VSS | 112.15 | pass | pass | pass |
+| ccpair_n_cross | CcPair, Cross | the same units; A B over B A, a dummy at each row end; both rows in one p+ ring; rows joined on Metal3 | GA GB S DA DB VSS | 142.75 | pass | pass | pass |
 | rppd_string | RppdString | 8 x rppd w 1 um, l 5 um in series, taps at every junction, a dummy bar at each end, in a p+ ring | A T1..T7 B VSS | 128.15 | pass | pass | pass |
 
 ## How a row is drawn
@@ -177,10 +180,11 @@ W=1 L=6 in the schematic and W=1 L=5 in the layout"). So lvs holds the tap order
 
 ## Quad placement
 
-Left to right: DUM Q4A Q5A Q5B Q4B Q5B Q4B Q5B Q5A Q4A DUM. The order is a palindrome, so every device's
-centroid is the row's centre; Q5B's odd unit takes the centre (`common_centroid_row`, cargo test
-`centroid_row_is_a_palindrome_with_the_odd_count_in_the_centre`). lambda = a / b = 2/3 is a property
-of the unit counts (cargo test `quad_netlist_has_its_unit_counts`).
+The gallery's quad is the block's translinear cell (`TranslinearCell`, doc/translinear.md). Its core row
+holds, left to right, a dummy, the quad's 17 units in the palindrome of `common_centroid_row` (Q4A 4, Q5A 3,
+Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), the four LAM groups as chains of unit fingers, and a dummy.
+The plain `Quad` primitive (no trim, no lift) stays in the library, and its tests in tests/views.rs keep its
+unit counts and gate coupling.
 
 ## Mirror
 
@@ -359,19 +363,19 @@ in signoff/primitives.toml, so no committed run holds them.
 
 ## Faults
 
-| fault | patch | must fail | run 6 |
+| fault | patch | must fail | run 9 |
 |---|---|---|---|
-| quad_substrate_tie_removed | the quad's p+ substrate tie not drawn; its VSS pin left in place | drc:quad (Pin.e) | caught |
-| quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught |
-| guard_removed | the quad drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
+| quad_substrate_tie_removed | every row's p+ substrate tie not drawn; the VSS pins left in place | drc:quad | caught (V1.c1: the VSS routes' Via1 stand on Metal1 that is gone) |
+| quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught (the core's and the PMOS switches' bodies on nets of their own) |
+| guard_removed | the translinear cell's core drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
 | guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
 | xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
 | rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
-| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 %) | caught in run 7 |
+| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 % in run 7) | caught |
 
-The substrate-tie fault is caught only through the orphaned pin: the quad's VSS carries no device, so
-LVS cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
-ring the quad prints "quad ptap FAIL" (fault guard_removed, which takes both rings away).
+The substrate-tie fault is caught by DRC alone: the cell's VSS carries only dummies and ring sides, so LVS
+cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
+ring the core prints "quad ptap FAIL" (fault guard_removed, which takes both of the core's rings away).
 
 ## Drawing checks (use case 2)
 
@@ -404,23 +408,17 @@ finger falls below the PCell's Wmin or Lmin.
 
 ## Quad transfer bench (row quad_transfer, DR-2 and DR-11)
 
-Bench quad: benches/quad.sp, with its arithmetic in python/merloom/quad_transfer.py (the bench's post script).
-DC operating points on the extracted quad at the seven corners of the specification.
+The gallery cell quad is now the block's translinear cell, with its LAM segments and its rppd lift. Its
+bench steps one cell by alter over v, current level and LAM code, and the bench, its rows and its
+results are in the design note "Translinear cell" (sections Bench and Results).
 
-| item | value | why |
-|---|---|---|
-| diode currents | v I and (1 - v) I, I = 500 nA nominal, from ideal sinks at G4A and G4B | v = 0.25, 0.50, 0.75 as the row defines |
-| tail | I_T = 1.25 I, ideal, from VDD into S5 through a 0 V ammeter | equal current a unit in Q4 and Q5 at v = 0.5, so S5 sits by S4 |
-| current levels | nominal x 1/sqrt(1.288), 1, sqrt(1.288) | the centre trim's range is 1.288 (DR-4); the plan checks headroom at both FC end codes |
-| S4 | held 0.30 V below VDD by an ideal source | the plan lifts the diodes' source off the rail (DR-11); the cell that lifts it comes with the VCO schematic |
-| drain loads | a diode-connected sg13_lv_nmos w 2 um, l 1 um at each Q5 drain | stands for the mirror input of a stage tail, not designed yet |
-| x | Q5A's drain current over the tail current | current lost to the well counts as error |
-| lambda | a / b from the Q5A and Q5B units in build/spice/quad.spice: 2 / 3 | the row takes lambda from the cell's unit counts |
-| figures | x_err_pts, q5_vsd_min_v, tail_v_min_v: worst over the 9 points | one figure a row, at each corner |
+The figures below belong to the former quad (a : b = 2 : 3, unit sg13_lv_pmos w 4 um, l 0.5 um) and its
+former bench, which held nine quads in one deck with ideal sinks (I = 500 nA), an ideal tail of 1.25 I and
+S4 held 0.30 V below VDD by an ideal source. They are kept as the record of runs 5 and 6.
 
-Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted quad of the bench's
-commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only); spec 4 of 4 and goals 2 of 2 pass.
-Run 6 (the full run above) gave the same figures to 6 digits.
+Run 5: `signoff run signoff/primitives.toml -j 4 --only spec,goals,lock` on the extracted quad of that
+bench's commit (2026-12-24). Verdict PARTIAL (drc, lvs, pex and faults left out by --only), with spec 4 of 4
+and goals 2 of 2 passing. Run 6 (the full run above) gave the same figures to 6 digits.
 
 | corner | quad_transfer (points, limit at most 1.0) | q5_headroom (V, at least 0.1) | tail_headroom (V, at least 0.2) |
 |---|---|---|---|
@@ -432,12 +430,8 @@ Run 6 (the full run above) gave the same figures to 6 digits.
 | sf | 0.122 | 0.626 | 0.298 |
 | fs | 0.121 | 0.671 | 0.298 |
 
-Hand check: at tt, v = 0.5 and the nominal current, the bench reads x = 0.40021; eqn. 8 gives 0.4 at
-lambda = 2/3. pytest `test_x_read_one_point_off_gives_1_0_point` holds the arithmetic: x read as 0.41 or 0.39 at
-v = 0.5 gives 1.0 point.
-
-The bench's nominal current was picked on the schematic (`signoff sim signoff/primitives.toml quad --schematic`
-at the seven corners), worst corner in brackets:
+The former bench's nominal current was picked on the schematic (`signoff sim signoff/primitives.toml quad
+--schematic` at the seven corners), worst corner in brackets:
 
 | I (nominal) | worst x_err_pts |
 |---|---|
@@ -448,10 +442,5 @@ at the seven corners), worst corner in brackets:
 | 1 uA | 0.56 (ss_cold: the units leave weak inversion) |
 | 2 uA | 0.93 (ss_cold) |
 
-Below about 400 nA, junction leakage at 125 C sets the error; above about 500 nA, moderate inversion at -40 C does.
-The VCO's translinear cell must keep its quad currents in this window at every FC code, or use larger units.
-
-What this bench does not show:
-- The tail headroom follows the bench's 0.30 V lift: the figure shows that S5 tracks S4 within 5 mV at every
-  corner, not that the VCO's lift circuit keeps 0.2 V. That needs the VCO schematic (DR-11 stays partly open).
-- Mismatch was not simulated (the locked limits give the row no samples).
+Its tail headroom followed the ideal 0.30 V source, and it saw no mismatch, since a sample's figure was
+the worst of nine quads ("Design review of the merloom plan", R3-2).
