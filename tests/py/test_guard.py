@@ -30,6 +30,15 @@ def cont_centres(skip=()):
     return sorted(p for p in points if p not in skip)
 
 
+def write_layers(path, name, layers):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for (number, datatype), region in layers.items():
+        cell.shapes(layout.layer(number, datatype)).insert(region)
+    layout.write(str(path / f"{name}.gds"))
+
+
 def draw(path, name, kind="ptap", cut=None, psd=True, conts=True, skip=(), metal_hole=None,
          device_dx=0):
     ring = box_region((0, 0, OUTER, OUTER)) - box_region((WIDTH, WIDTH, OUTER - WIDTH, OUTER - WIDTH))
@@ -50,12 +59,7 @@ def draw(path, name, kind="ptap", cut=None, psd=True, conts=True, skip=(), metal
     else:
         layers[(31, 0)] = box_region((-1000, -1000, OUTER + 1000, OUTER + 1000))
         layers[(14, 0)] = device.sized(180)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for (number, datatype), region in layers.items():
-        cell.shapes(layout.layer(number, datatype)).insert(region)
-    layout.write(str(path / f"{name}.gds"))
+    write_layers(path, name, layers)
 
 
 def reasons(tmp_path, kind="ptap", **options):
@@ -184,12 +188,7 @@ def two_rows(path, name, pmos_in_ring=True):
         (14, 0): nring.sized(30) + pdev.sized(180),
         (31, 0): box_region((9000, -1000, 22000, OUTER + 1000)),
     }
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for (number, datatype), region in layers.items():
-        cell.shapes(layout.layer(number, datatype)).insert(region)
-    layout.write(str(path / f"{name}.gds"))
+    write_layers(path, name, layers)
 
 
 def test_an_ntap_ring_holds_the_pmos_and_leaves_the_nmos_to_the_ptap(tmp_path):
