@@ -1,6 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
+use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch, and the 2 um segment is one lambda step of
@@ -59,6 +60,55 @@ pub fn gallery_ccpair(pattern: CcPattern) -> CcPair {
 /// (260 ohm/sq, cornerRES.lib res_typ), so the string is about 10.9 kohm from A to B.
 pub fn gallery_rppd_string() -> RppdString {
     RppdString::new(8, 1000, 5000).expect("the gallery string is a legal size")
+}
+
+/// The control path at its design sizes (doc/ctl.md). The I0 source unit is w 4 um, l 4 um a
+/// finger: two fingers for I0, five for Q5's 2.5 I0. R, R_x and the lift are bars of w 0.5 um,
+/// l 24 um (about 12.5 kohm at tt): 19, 48 and 12 bars, so I0 = 0.6 V / R_x is about 1.0 uA, v spans
+/// 0.5 +- 0.316 and the lift is 0.30 V.
+pub fn control_path() -> ControlPath {
+    let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
+    let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
+    let bar = |count| RppdString::new(count, 500, 24_000).expect("a legal rppd string");
+    let zero = RppdString::new(1, 500, 96_000).expect("a legal rppd bar");
+    let miller = Cmim { w: 26_000, l: 26_000 };
+    ControlPath {
+        bias: BiasChain { diode: n(4000, 2000, 1), p_diode: p(4000, 4000, 1), cascode_diode: n(1000, 8000, 1) },
+        reference: CurrentReference {
+            pair: n(4000, 4000, 1),
+            load: p(2000, 4000, 1),
+            tail: n(2000, 2000, 1),
+            source: p(8000, 4000, 2),
+            r_x: bar(48),
+            miller,
+            zero: zero.clone(),
+        },
+        converter: Converter {
+            amp: LoopAmp {
+                follower: n(2000, 2000, 1),
+                follower_sink: n(2000, 2000, 1),
+                pair: p(8000, 4000, 1),
+                load: n(8000, 4000, 1),
+                tail: p(2000, 4000, 1),
+            },
+            source: p(8000, 4000, 2),
+            sink: n(1500, 4000, 1),
+            cascode: n(10_000, 2000, 1),
+            r: bar(19),
+            miller,
+            zero,
+        },
+        quad: translinear_cell(),
+        q5_tail: p(20_000, 4000, 5),
+        mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4 },
+        replica: ReplicaStage { pair: n(8000, 250, 1), load: p(8000, 500, 2), loads: 4 },
+    }
+}
+
+/// Cells with a netlist and no layout yet: each is one schematic file of its own subcircuits,
+/// leaves first, written to build/spice/NAME.spice only.
+pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn std::error::Error>> {
+    Ok(vec![(crate::vco::control::TOP.to_string(), control_path().cells(tech)?)])
 }
 
 /// Every gallery cell, in the order signoff/primitives.toml lists them.

@@ -7,4 +7,5 @@ pub mod geom;
 pub mod prim;
 pub mod sizing;
 pub mod tech;
+pub mod vco;
 pub mod write;

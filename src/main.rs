@@ -24,6 +24,11 @@ fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
         std::fs::write(out.join("gds").join(format!("{}.json", cell.name)), write::manifest::json(&cell))?;
         println!("built {}", cell.name);
     }
+    for (name, cells) in gallery::schematic_cells(&tech)? {
+        let text = write::spice::hierarchy(&cells).map_err(|e| format!("{name}: {e}"))?;
+        std::fs::write(out.join("spice").join(format!("{name}.spice")), text)?;
+        println!("built {name} (schematic only)");
+    }
     Ok(())
 }
 

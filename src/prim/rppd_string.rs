@@ -136,6 +136,41 @@ impl RppdString {
         R_SHEET_TYP * l / (w + W_OFFSET_M) + 2.0 * R_END_OHM_M / w
     }
 
+    /// The string's devices for a netlist of a larger cell: the dummy bars and one bar a segment,
+    /// named with `prefix`, from net `a` to net `b` through junction nets `prefix`_T1 ...
+    pub fn devices(&self, prefix: &str, a: &str, b: &str, substrate: &str) -> Vec<Device> {
+        let net = |j: String| match j.as_str() {
+            "A" => a.to_string(),
+            "B" => b.to_string(),
+            other => format!("{prefix}_{other}"),
+        };
+        let params = vec![
+            ("w".to_string(), um(self.w)),
+            ("l".to_string(), um(self.l)),
+            ("b".to_string(), "0".to_string()),
+            ("m".to_string(), "1".to_string()),
+        ];
+        let dummy = |side: &str| Device {
+            name: format!("X{prefix}DUM_{side}"),
+            model: RPPD_MODEL.to_string(),
+            nets: vec![substrate.to_string(); 3],
+            params: params.clone(),
+            role: "dummy bar, both heads on the substrate".to_string(),
+        };
+        let mut devices = vec![dummy("L")];
+        for bar in self.bars() {
+            devices.push(Device {
+                name: format!("X{prefix}{}", bar.segment + 1),
+                model: RPPD_MODEL.to_string(),
+                nets: vec![net(bar.from), net(bar.to), substrate.to_string()],
+                params: params.clone(),
+                role: format!("segment {} of {}", bar.segment + 1, self.segments),
+            });
+        }
+        devices.push(dummy("R"));
+        devices
+    }
+
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, RppdError> {
         self.check(tech)?;
         let r = &tech.rules;
