@@ -16,7 +16,8 @@ pub const BIAS: &str = "ctl_bias";
 pub const MIRROR: &str = "ctl_mirror";
 pub const QUAD: &str = "quad";
 pub const TOP: &str = "ctl";
-/// The top with both converter loops brought out for the phase-margin run.
+/// The top with both converter loops brought out for the phase-margin run: the held nodes A and B
+/// and the amplifiers' FB inputs SA and SB are ports of their own.
 pub const TOP_OPEN: &str = "ctl_open";
 
 pub const TOP_PORTS: [&str; 12] = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "LAM0", "LAM1", "LAM2", "LAM3", "CM", "DL", "DE"];
@@ -410,7 +411,7 @@ impl ControlPath {
         let mut ports: Vec<&str> = TOP_PORTS.to_vec();
         let (sense_a, sense_b) = if open { ("SA", "SB") } else { ("A", "B") };
         if open {
-            ports.extend(["SA", "SB"]);
+            ports.extend(["A", "B", "SA", "SB"]);
         }
         let mut s = Schematic::new(name, &ports, tech);
 
@@ -497,7 +498,7 @@ mod tests {
         let (top, open) = (find(&cells, TOP), find(&cells, TOP_OPEN));
         assert_eq!(top.netlist.ports, TOP_PORTS);
         assert_eq!(open.netlist.ports[..12], TOP_PORTS);
-        assert_eq!(open.netlist.ports[12..], ["SA", "SB"]);
+        assert_eq!(open.netlist.ports[12..], ["A", "B", "SA", "SB"]);
         assert_eq!(device(top, "XCONV").nets[10..], ["A", "B", "A", "B"]);
         assert_eq!(device(open, "XCONV").nets[10..], ["A", "B", "SA", "SB"]);
         let rest = |c: &Cell| c.netlist.devices.iter().filter(|d| d.name != "XCONV").cloned().collect::<Vec<_>>();
