@@ -102,6 +102,10 @@ foreach code 0 7 15
   let ie = i(vame)
   let idd = -i(vdd)
   let vc = v(vctl)
+  let lift = v(vdd) - v(xdut.s4)
+  let g4a = v(xdut.g4a)
+  let g4b = v(xdut.g4b)
+  let tail = v(vdd) - v(xdut.s5)
   foreach p 0 1 2 3 4 5 6 7 8
     let val = vc[$p]
     echo pt_c{$code}_p{$p}_vctl = $&val
@@ -111,6 +115,14 @@ foreach code 0 7 15
     echo pt_c{$code}_p{$p}_ie = $&val
     let val = idd[$p]
     echo pt_c{$code}_p{$p}_idd = $&val
+    let val = lift[$p]
+    echo pt_c{$code}_p{$p}_lift = $&val
+    let val = g4a[$p]
+    echo pt_c{$code}_p{$p}_gfoura = $&val
+    let val = g4b[$p]
+    echo pt_c{$code}_p{$p}_gfourb = $&val
+    let val = tail[$p]
+    echo pt_c{$code}_p{$p}_tail = $&val
   end
     foreach dev xconv.xia.nsg13_lv_pmos xconv.xib.nsg13_lv_pmos xconv.xma.nsg13_lv_nmos \
 + xconv.xmb.nsg13_lv_nmos xconv.xmca.nsg13_lv_nmos xconv.xmcb.nsg13_lv_nmos xconv.xka.nsg13_lv_nmos \

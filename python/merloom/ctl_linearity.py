@@ -7,7 +7,7 @@ import sys
 CODES = (0, 7, 15)
 NOMINAL = 7
 POINTS = tuple(range(9))
-QUANTITIES = ("vctl", "il", "ie", "idd")
+QUANTITIES = ("vctl", "il", "ie", "idd", "lift", "gfoura", "gfourb", "tail")
 AC_MODES = ("cm", "dm")
 AC_POINTS = (0, 4, 8)
 AC_QUANTITIES = ("pm", "fu", "t0_db")
@@ -122,6 +122,13 @@ def figures(points, margins, ac):
 
     least = min(((m, c, p, d) for (c, p), devs in margins.items() for d, m in devs.items()), key=lambda t: t[0])
     out["margin_min_v"] = (least[0], f"{least[3]}, code {least[1]}, point {least[2]}")
+    lifts = sorted((points[k]["lift"], k) for k in points)
+    out["lift_min_v"] = (lifts[0][0], f"code {lifts[0][1][0]}, point {lifts[0][1][1]}")
+    out["lift_max_v"] = (lifts[-1][0], f"code {lifts[-1][1][0]}, point {lifts[-1][1][1]}")
+    g4 = min(((min(points[k]["gfoura"], points[k]["gfourb"]), k) for k in points), key=lambda t: t[0])
+    out["g4_min_v"] = (g4[0], f"code {g4[1][0]}, point {g4[1][1]}")
+    tail = min(((points[k]["tail"], k) for k in points), key=lambda t: t[0])
+    out["q5_tail_min_v"] = (tail[0], f"code {tail[1][0]}, point {tail[1][1]}")
     most = max(((points[k]["idd"], k) for k in points), key=lambda t: t[0])
     out["idd_ua"] = (most[0] * 1e6, f"code {most[1][0]}, point {most[1][1]}")
     worst_pm = min(((ac[k]["pm"], k) for k in ac), key=lambda t: t[0])

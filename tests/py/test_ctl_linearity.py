@@ -26,9 +26,10 @@ def f_line(bump=None):
     return [0.92 - 0.02 * i + bump.get(i, 0.0) for i in range(9)]
 
 
-def bench_log(f_by_code=None, margins=None, pm=None, idd=None, drop=None, extra=()):
+def bench_log(f_by_code=None, margins=None, pm=None, idd=None, drop=None, extra=(), nodes=None):
     """Deck output: every code on a straight f line unless f_by_code gives its f; 10 uA of tail."""
     f_by_code = f_by_code or {}
+    nodes = nodes or {}
     margins = margins or {}
     pm = pm or {}
     idd = idd or {}
@@ -37,7 +38,9 @@ def bench_log(f_by_code=None, margins=None, pm=None, idd=None, drop=None, extra=
         f = f_by_code.get(c, f_line())
         for p in cl.POINTS:
             x = x_of_f(f[p])
-            values = {"vctl": 0.45 + 0.0375 * p, "il": x * 10e-6, "ie": (1 - x) * 10e-6, "idd": idd.get((c, p), 50e-6)}
+            values = {"vctl": 0.45 + 0.0375 * p, "il": x * 10e-6, "ie": (1 - x) * 10e-6, "idd": idd.get((c, p), 50e-6),
+                      "lift": 0.3, "gfoura": 0.4, "gfourb": 0.4, "tail": 0.3}
+            values.update(nodes.get((c, p), {}))
             lines += [f"pt_c{c}_p{p}_{q} = {values[q]:.12g}" for q in cl.QUANTITIES]
             for d in DEVICES:
                 lines.append(f"mg_c{c}_p{p}_{d} = {margins.get((c, p, d), 0.1):.9g}")
@@ -133,7 +136,17 @@ def test_greatest_supply_current_in_either_order(early, late):
     assert value == pytest.approx(60)
 
 
-@pytest.mark.parametrize("drop", ["pt_c7_p4_il", "pt_c15_p8_vctl", "mg_c0_p3_", "ac_dm_p8_pm", "mg_"])
+@pytest.mark.parametrize("a_side, b_side", [(0.35, 0.38), (0.38, 0.35)])
+def test_least_diode_node_and_lift_extremes_in_either_order(a_side, b_side):
+    nodes = {(0, 0): {"gfoura": a_side, "gfourb": b_side, "lift": 0.31}, (15, 8): {"lift": 0.29, "tail": 0.25}}
+    r = figures(bench_log(nodes=nodes))
+    assert r["g4_min_v"] == (0.35, "code 0, point 0")
+    assert r["lift_min_v"] == (0.29, "code 15, point 8")
+    assert r["lift_max_v"] == (0.31, "code 0, point 0")
+    assert r["q5_tail_min_v"] == (0.25, "code 15, point 8")
+
+
+@pytest.mark.parametrize("drop", ["pt_c7_p4_il", "pt_c0_p2_gfourb", "pt_c15_p8_vctl", "mg_c0_p3_", "ac_dm_p8_pm", "mg_"])
 def test_a_missing_value_fails(drop):
     with pytest.raises(CtlBenchError, match="printed no value"):
         cl.read_log(bench_log(drop=drop))
