@@ -70,8 +70,11 @@ no limit was eased.
      - high
      - Q3's tail comes from k VREF / R_x with R_x matched to R_D, so the v span is a resistor ratio. FC
        stays off this tail.
-     - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner.
-     - open: comes with the bias's I0 generator and the control path, not built yet
+     - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner. The I0
+       reference (I0 = VREF / R_x, R_x of R's bar) is built in cell ctl, and bench ctl prints the v
+       span: 0.557 to 0.616 at the seven corners (run ctl-1), against 0.632 by the resistor ratio.
+       The spread comes from the converter's loop gain (doc/ctl.md, "Weak points"), not from I0 R.
+     - partly: the I0 reference exists; the cal bench and the sizing report's span are open
    * - DR-4
      - The FC trim could not hold +-1 %. A 2 % step leaves 1.00 % of residual, and binary segments on a
        base give 2.35 % at code 0. rppd alone spans 1.259 in f.
@@ -248,8 +251,9 @@ R3-8 are findings of the project's own work in the same round.
      - The lift is an rppd R_L matched to R_x and carries the fixed sum 2 I0, so it is
        2 k VREF R_L / R_x at every corner.
      - The quad and ctl benches print the lift, the least V(G4A, G4B) and the tail headroom at every
-       corner.
-     - open: comes with the control path and its ctl bench, not built yet
+       corner. Bench ctl (run ctl-1, schematic, R_L of 12 bars against R_x of 48): lift 0.297 to
+       0.303 V, least diode node 0.378 V (ss_cold), Q5's tail at least 0.291 V.
+     - partly: shown by bench ctl on the schematic; the quad bench's rows are open
    * - DR-14
      - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
        of tt, so code 15 gives 150.9 MHz, and ss with bcs at 125 C gives 1.146. The spread of 1.336
@@ -268,8 +272,12 @@ R3-8 are findings of the project's own work in the same round.
      - medium
      - Long or cascoded tails, with the term counted in the odd budget. The ctl bench loads its mirrors
        with replica stage pairs.
-     - ctl bench at every corner
-     - open: comes with the stage tails of the ring and the ctl bench, not built yet
+     - ctl bench at every corner. The tail mirrors are long (unit w 4 um, l 8 um), and bench ctl loads
+       them with replica stage pairs whose common sources move with x. Its odd error, which holds the
+       term, is 0.0003 to 0.032 % of centre at the seven corners (run ctl-1) and at most 0.039 % at
+       the ten crossings (run ctl-x), against 0.05 %.
+     - partly: met on the schematic; row ctl_odd waits for the layout, and the ring's own tails are
+       not designed yet
    * - R3-1
      - The quad's units were too small for mismatch. With the kit's PMOS mismatch and 2 um2 units,
        sigma(lambda)/lambda is 6.5 % at tt and 8.4 % at ss_cold over 100 samples. 48 % (tt) and 62 %
@@ -297,7 +305,12 @@ R3-8 are findings of the project's own work in the same round.
      - The flipped converter ("merloom: architecture", section 2), the rppd lift, and the ss_cold voltage
        budget written before the schematic. The n-well on S4 gives 49 mV more.
      - the ctl bench's margins at every corner, and the budget table in the control path's design note
-     - open: comes with the control path, its design note and its ctl bench, not built yet
+       (doc/ctl.md, "Voltage budget", run ctl-budget). The least drain-source margin over the three
+       codes and nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the
+       seven corners (run ctl-1); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
+       (run ctl-x) with the odd error still 0.0009 %.
+     - partly: the budget and the schematic exist and every device has margin at the seven corners;
+       the layout is open
    * - R3-4
      - The common-centroid pair's routing is asymmetric. Extracted ccpair_n has DA 5.45 fF against DB
        3.92 fF, and DA-S 2.61 fF against DB-S 0.39 fF. The tracks are stacked in port order, and every
@@ -384,10 +397,13 @@ as the shortest simulation that shows it. One case held.
        at 1.08 V and -40 C first. The rule stands in merloom:vco:schematic in signoff/pending. The plan's
        form is now the flipped converter ("merloom: architecture", section 2).
      - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
-       benches/study/). The ctl bench's odd error at every corner and the cal bench's linearity row at 7
-       corners will cover the built converter.
-     - open: the case holds, and the converter comes with the control path and its ctl bench, not built
-       yet
+       benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd error of
+       0.0003 to 0.032 % of centre at the seven corners, phase margin 52.2 to 63.8 degrees with both
+       loops broken (run ctl-1), and 0.010 to 0.0445 % over 40 samples at tt (run ctl-2). The loop's
+       effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
+       row at 7 corners will cover the whole VCO.
+     - partly: met on the schematic (rows ctl_odd, ctl_phase_margin, ctl_odd_samples wait for the
+       layout); the linearity row is open
 
 R2-1: a plain degenerated pair cannot serve as Q3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -405,10 +421,11 @@ into the fraction v = 0.5 +- 0.32 ("merloom: architecture", section 2, the v spa
   has no headroom at ss -40 C and 1.08 V. The Q3 gate must rise to 0.020 V below VDD, and the error grows
   to 1.21 % (run B4).
 
-The case holds. Q3 is not built yet, and the rule (local feedback to an effective gms R_D of at least 10
-at every corner, with the headroom at 1.08 V and -40 C budgeted first) stands in the description of the
-open item merloom:vco:schematic. The study, its decks and its commands are in
-doc/study/q3_degenerated_pair.md.
+The case holds. Q3 is now the flipped converter of "merloom: architecture", section 2, with its
+headroom budgeted at 1.08 V and -40 C first (doc/ctl.md, "Voltage budget"). Its loop's effective gms R
+is about 63 to 80 at tt, and bench ctl gives 0.0003 to 0.032 % of centre of odd error at the seven
+corners on the schematic (run ctl-1), against 0.26 % for the plain pair. The study, its decks and its
+commands are in doc/study/q3_degenerated_pair.md; the converter's design and runs are in doc/ctl.md.
 
 The project's own findings
 --------------------------
@@ -530,6 +547,18 @@ Runs named in the table
    * - gen-1, gen-2
      - the cargo example generation_cost before (gen-1) and after (gen-2) the look-up change
      - doc/primitives.md, "Generation cost"
+   * - ctl-1
+     - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3``, the seven corners
+     - odd error 0.0003 to 0.032 %, phase margin 52.2 to 63.8 degrees (doc/ctl.md)
+   * - ctl-2
+     - ``signoff run signoff/vco.toml``
+     - SIGNOFF OPEN; the three ctl rows met on the schematic, 40 samples 0.010 to 0.0445 %
+   * - ctl-x
+     - ``signoff sim signoff/crossings.toml ctl --schematic``, ten crossings, outside CI
+     - odd error at most 0.039 %, phase margin at least 52.0 degrees (doc/ctl.md)
+   * - ctl-budget, ctl-step
+     - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
+     - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)
    * - runs P1 to P5, B1 to B4
      - ``ngspice -b`` on benches/study/q3_degenerated_pair.sp (P1 to P5) and
        benches/study/q3_boosted_follower.sp (B1 to B4), DC with the kit's models, ideal tails and R_D

@@ -1,0 +1,251 @@
+# Control path
+
+The control path turns VCTL - VREF into the stage tails' x I_EE and (1 - x) I_EE. A flipped
+voltage-to-current converter (the paper's Q3) makes the diode currents v I and (1 - v) I, the
+translinear cell of the quad bench makes x from v and lambda, and two long NMOS mirrors copy Q5's
+drain currents into the tails. The odd part of the error in x cannot be trimmed by lambda, so the
+converter must keep it under 0.05 % of centre at every corner.
+
+## Circuit
+
+Node A is held at VCTL and node B at VREF. Each node is held by a loop amplifier that drives an NMOS
+sink (Mn) through an NMOS cascode. R joins A and B, and a PMOS source puts I0 into each node, so the
+sinks carry I0 - (VCTL - VREF)/R (A) and I0 + (VCTL - VREF)/R (B). A second sink on each Mn's gate,
+with its own cascode on the same gate NC, copies that current out of G4A (B's copy) or G4B (A's
+copy). Mn and its copy then see the same drain-source voltage at every point.
+
+The loop amplifier is a PMOS pair behind two NMOS source followers, with an NMOS mirror load whose
+output is Mn's gate. The followers move the pair's gates one VGS below VCTL, so the pair's tail keeps
+its headroom at 1.08 V with VCTL at 0.75 V. A Miller capacitor (cap_cmim, 26 um by 26 um, about
+1.0 pF) with a 50 kohm rppd bar runs from each node to its Mn gate.
+
+I0 = VREF / R_x. An NMOS-pair amplifier holds X at VREF through a PMOS source whose gate PI0 also
+drives the converter's I0 sources and Q5's tail, with its own Miller capacitor and zero resistor.
+R, R_x and the quad's lift are all bars of rppd w 0.5 um, l 24 um (12.47 kohm at tt): 19, 48 and 12
+bars. With k = 1 this gives:
+
+- I0 = 0.6 V / 598.7 kohm = 1.002 uA at tt, following R_x at every corner
+- I0 R = 0.6 V x 19/48 = 0.2375 V, so v = 0.5 +- 0.316 over +-0.15 V at any corner
+- lift = 2 I0 R_L = 0.6 V x 2 x 12/48 = 0.30 V
+
+The bias gates NB, PB and NC come from IBIAS (1 uA). In the block IBIAS will come from the
+constant-gm reference; in the bench an ideal source stands in for it. NC is the VGS of a narrow
+diode (w 1 um, l 8 um) at 1.3 uA, a few U_T above a cascode's VGS, which puts Mn near 0.2 V.
+
+Q5's tail is 2.5 I0 from PI0 (five fingers of the I0 source's finger). The tail mirrors have one
+unit of w 4 um, l 8 um as the diode and four units for each of four stage tails, so I_EE = 10 uA.
+The replica stages stand in for the ring: for each stage an early and a late pair (two NMOS of w 8
+um, l 0.25 um each) with gates and drains on CM, and diode-connected PMOS loads that hold CM one VSG
+below VDD. Their common sources move with x as the ring's do (DR-15).
+
+Ports of ctl:
+
+| port | |
+|---|---|
+| VDD, VSS | supply |
+| VCTL, VREF | control and reference voltage |
+| IBIAS | bias current in, 1 uA |
+| LAM0 .. LAM3 | lambda code, logic levels |
+| CM | the replicas' common mode |
+| DL, DE | the late and the early pairs' drains |
+
+ctl_open has the same devices with the amplifiers' FB inputs (SA, SB) apart from A and B, which are
+ports too, so that a bench can break both loops. Both tops come from one ControlPath struct
+(src/vco/control.rs) and are written to build/spice/ctl.spice with their subcircuits. No cell holds
+an ideal element, and no own subcircuit takes m=.
+
+Device sizes (w / l in um, fingers):
+
+| part | device | size |
+|---|---|---|
+| converter | I0 source | 8 / 4, 2 |
+| | Mn and its copy | 1.5 / 4 |
+| | cascodes | 10 / 2 |
+| loop amplifier | followers and their sinks | 2 / 2 |
+| | PMOS pair | 8 / 4 |
+| | NMOS load | 8 / 4 |
+| | PMOS tail | 2 / 4 |
+| I0 reference | NMOS pair | 4 / 4 |
+| | PMOS load | 2 / 4 |
+| | source | 8 / 4, 2 |
+| bias | NB diode and PB feed | 4 / 2 |
+| | PMOS diode and NC feed | 4 / 4 |
+| | NC diode | 1 / 8 |
+| Q5's tail | | 20 / 4, 5 |
+| tail mirror | unit | 4 / 8 |
+
+## Voltage budget
+
+The stacks below are those of the built schematic at the two ends of the control window, nominal
+LAM code (run ctl-budget). The stacks that did not fit in the first prototype runs were changed
+before the generators were written:
+
+- The I0 reference first used an NMOS follower into R_x under a PMOS diode. At ss_cold the diode's
+  VSG (0.54 V) left the follower no drain-source voltage and X sat at 0.540 V instead of 0.600 V. It
+  is now a PMOS common-source stage with Miller compensation, which has 0.48 V across it.
+- The I0 sources had a PMOS cascode. With A at 0.75 V, 1.08 V and 125 C the two devices needed
+  0.32 V of the 0.33 V there, and the cascode sat 0.08 V inside triode. The source is now one long
+  PMOS. Its output conductance moves I0A by 0.9 % over the window at tt and 1.5 % at ss_cold
+  (run ctl-budget), which adds an even term.
+- The tail mirrors were wide-swing cascode mirrors. At ff_hot the diode's VGS at the lowest input
+  current (0.13 V) left the input cascode 15 mV, and the early and late inputs did not match. They
+  are now plain long mirrors, which DR-15 allows ("long or cascoded").
+- Mn's gate is the amplifier's output. A wider Mn (w 2 um, and w 3 um and 6 um at l 4 um in later
+  trials) puts the amplifier's output load in triode at ff_hot. At w 1.5 um, l 4 um, with the load
+  at w 8 um, the gate sits at 0.18 V or more there.
+
+Node voltages (V), VCTL = 0.45 / 0.75:
+
+| stack | node or drop | ss_cold, 1.08 V, -40 C | ff_hot, 1.32 V, 125 C |
+|---|---|---|---|
+| I0 into A | VDD - A (I0 source) | 0.623 / 0.327 | 0.841 / 0.549 |
+| | A | 0.457 / 0.753 | 0.479 / 0.771 |
+| | A - MA (cascode) | 0.282 / 0.535 | 0.175 / 0.397 |
+| | MA (Mn) | 0.175 / 0.218 | 0.304 / 0.374 |
+| lift and copy | VDD - S4 (lift) | 0.300 / 0.297 | 0.303 / 0.301 |
+| | G4A | 0.415 / 0.381 | 0.906 / 0.846 |
+| | G4B | 0.378 / 0.419 | 0.845 / 0.908 |
+| | G4A - KB (copy cascode) | 0.205 / 0.208 | 0.529 / 0.529 |
+| | KB (copy) | 0.210 / 0.173 | 0.377 / 0.317 |
+| Q5 | VDD - S5 (Q5's tail) | 0.303 / 0.295 | 0.309 / 0.299 |
+| | S5 - D5A (Q5A) | 0.483 / 0.407 | 0.869 / 0.744 |
+| | D5A (mirror diode) | 0.294 / 0.378 | 0.142 / 0.277 |
+| stage tails | CM | 0.551 | 0.938 |
+| | TL1 (late tail) | 0.196 / 0.157 | 0.758 / 0.703 |
+| | TE1 (early tail) | 0.153 / 0.183 | 0.698 / 0.739 |
+| amplifier of A | VDD - T (PMOS tail) | 0.496 / 0.240 | 0.749 / 0.496 |
+| | T - GA (pair, VCTL side) | 0.156 / 0.497 | 0.257 / 0.648 |
+| | FI (follower sink) | 0.131 / 0.391 | 0.297 / 0.554 |
+| | GA (load output) | 0.428 / 0.343 | 0.314 / 0.176 |
+| I0 reference | X | 0.600 | 0.600 |
+| | VDD - X (source) | 0.480 | 0.720 |
+
+Margins: the least of VDS - VDSAT (the model's vdss) over the three codes and nine points, from the
+bench's own print (run ctl-1). Diode-connected devices, the replica stages and the LAM switches are
+left out. Q5 and the mirror outputs are represented by one unit each.
+
+| device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Mn (A / B) | 0.045 / 0.049 | 0.030 / 0.034 | 0.069 / 0.075 |
+| copies | 0.049 | 0.028 | 0.081 |
+| Mn cascodes (A / B) | 0.119 / 0.221 | 0.191 / 0.303 | 0.022 / 0.109 |
+| copy cascodes | 0.246 | 0.114 | 0.378 |
+| I0 sources (A / B) | 0.304 / 0.449 | 0.211 / 0.358 | 0.370 / 0.513 |
+| follower sinks (A side) | 0.086 | 0.039 | 0.141 |
+| amplifier tails (A / B) | 0.179 / 0.307 | 0.091 / 0.219 | 0.269 / 0.395 |
+| amplifier pair, VCTL side | 0.088 | 0.060 | 0.100 |
+| amplifier load outputs | 0.159 | 0.256 | 0.028 |
+| I0 reference source | 0.458 | 0.365 | 0.542 |
+| Q5's tail | 0.149 | 0.175 | 0.113 |
+| Q5A, Q5B units | 0.457 / 0.443 | 0.317 / 0.305 | 0.593 / 0.575 |
+| late / early tail mirror outputs | 0.230 / 0.220 | 0.019 / 0.011 | 0.472 / 0.459 |
+
+The tightest places are the early tail's mirror output at ss_cold (11 mV, at VCTL 0.45 V, where it
+carries 8.7 uA against CM's 0.551 V), the Mn cascode at ff_hot (22 mV) and the amplifier's output load
+at ff_hot (28 mV). A wider mirror unit (w 6 um) gave 25 mV at ss_cold but raised the odd error at tt
+from 0.024 to 0.032 % and at ff_cold from 0.032 to 0.040 %, so it was not kept.
+
+## Bench
+
+benches/ctl.sp sweeps VCTL over 9 equal points from vctl_lo to vctl_hi with a DC sweep at LAM codes
+0, 7 and 15, and reads x = I(DL) / (I(DL) + I(DE)) from ammeters that return the pairs' drains to CM.
+python/merloom/ctl_linearity.py (the post script) turns each x into f by eqn. 2 at the design point
+(t_int / t_min = 1/2, eqn. 11 at lambda = 2/3), takes the end line through the first and last
+point, and prints in % of f at the middle point:
+
+- odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 7 (row ctl_odd)
+- lin_err_pct: the largest |e| at code 7
+- the same two at codes 0 and 15 (suffix _lam0, _lam15)
+
+It also prints v_span (v from x by eqn. 8 inverted at lambda(7) = 2/3), margin_min_v with the device,
+code and point, the lift's least and greatest value, the least of G4A and G4B, the least voltage across
+Q5's tail, and idd_ua, the path's supply current (replica loads and the bias current included).
+
+The AC part runs on ctl_open at the nominal code at VCTL 0.45, 0.60 and 0.75 V. Each FB input is tied
+to its node through 1e9 H and driven through 1e9 F, both loops at once, in phase (common mode) and in
+opposition (differential). The loop gain is T = -(v(A) +- v(B)) / (v(SA) +- v(SB)). pm_deg is the
+least of 180 + phase(T) at |T| = 1 over the six runs (row ctl_phase_margin), and loop_gain_min_db the
+least |T| at 100 Hz.
+
+## Results
+
+Runs:
+
+| run | command | what |
+|---|---|---|
+| ctl-1 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3` | seven corners |
+| ctl-2 | `signoff run signoff/vco.toml` | SIGNOFF OPEN; 40 samples at tt |
+| ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI |
+| ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
+| ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
+
+Seven corners, schematic (run ctl-1). Errors in % of centre.
+
+| corner | odd, code 7 | total, code 7 | odd, code 0 / 15 | total, code 0 / 15 | v span | least margin (V) | phase margin (deg) | loop gain (dB) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.024 | 0.176 | 0.047 / 0.040 | 0.690 / 0.904 | 0.597 | 0.045 | 57.4 | 29.9 | 56.1 |
+| ss_hot | 0.015 | 0.099 | 0.038 / 0.029 | 0.725 / 0.814 | 0.582 | 0.025 | 56.2 | 26.0 | 50.6 |
+| ss_cold | 0.0003 | 0.142 | 0.029 / 0.014 | 0.806 / 0.938 | 0.616 | 0.011 | 63.8 | 33.0 | 47.3 |
+| ff_hot | 0.002 | 0.120 | 0.018 / 0.015 | 0.653 / 0.778 | 0.557 | 0.022 | 52.2 | 24.8 | 65.0 |
+| ff_cold | 0.032 | 0.259 | 0.051 / 0.048 | 0.630 / 0.973 | 0.601 | 0.036 | 57.1 | 32.5 | 63.7 |
+| sf | 0.018 | 0.169 | 0.041 / 0.033 | 0.704 / 0.900 | 0.597 | 0.026 | 56.7 | 29.0 | 55.8 |
+| fs | 0.028 | 0.179 | 0.049 / 0.043 | 0.682 / 0.904 | 0.597 | 0.044 | 58.1 | 30.2 | 56.4 |
+
+The lift is 0.297 to 0.303 V at every corner, the least diode node 0.378 V (ss_cold), and Q5's tail
+has at least 0.291 V (limit 0.2 V).
+
+At the end codes the figures include the translinear law's own odd part: with an ideal converter,
+eqn. 8 and eqn. 2 over v = 0.5 +- 0.32 give 0.029 % at code 0 and 0.025 % at code 15. The row is
+judged at the nominal code, near which the calibration's pick lies.
+
+Mismatch, 40 fixed seeds at tt (run ctl-2): odd error 0.010 to 0.0445 % of centre, worst at sample
+25, against the row's 0.05 %. The margin is thin, and it comes from the loop gain below.
+
+Crossings (run ctl-x; the same deck at ss and ff transistors with the other passive corner, and at the
+crossed supplies): odd error 0.0009 to 0.039 % (worst ff_wcs_cold_hi), phase margin 52.0 to 62.7
+degrees (worst ss_bcs_hot_hi). Both rows hold. The least margin goes negative at ss_bcs_cold_lo:
+the early tail's mirror output is 13 mV inside triode at VCTL 0.45 V, code 0, where the odd error is
+still 0.0009 %. The ring's common mode will set this margin; the replica's CM is an assumption until
+the ring is designed.
+
+The I0 reference settles after a 10 mV step of VREF with 0.46 mV of overshoot at tt (run ctl-step),
+and node A reaches its final value to 0.1 mV within about 1 us of a 10 mV step of VCTL.
+
+## Hand checks
+
+Odd error at tt against the weak-inversion model of the study of the degenerated pair. With loop
+amplifier gain A (FB to OUT) and Mn in weak inversion, the node errors are (n U_T / A) ln(I_Mn), and
+
+    (VCTL - VREF) / (n U_T / A) = ln(v / (1 - v)) + 2 G (v - 0.5),   G = A gm_Mn R
+
+which is the study's model with the loop's effective gms R = G. From the devices at tt (VCTL = VREF):
+the pair's gm 7.36 uS against the load's and the pair's gds 0.234 + 0.017 uS gives A = 29.4 at the
+output, the follower passes 0.861 of FB, gm_Mn = 13.28 uS at 1.013 uA, and R = 237 kohm, so
+G = 29.4 x 0.861 x 13.28 uS x 237 kohm = 79.7. The model, solved at 9 equal steps over the bench's
+v span (0.210 to 0.807) and converted at 0.4 % of centre per point of v, gives 0.018 % of centre. The
+measured differential loop gain (29.9 dB, 31.3) gives G = 2 T = 62.6 and 0.0225 %. The bench gives
+0.0244 % (run ctl-1). The model is within 30 % of the bench, which is close enough to catch a
+factor of 2; it also says that the odd error falls as 1 / G, so the loop gain is the lever.
+
+Phase margin against gm / C at tt. The common-mode loop's unity-gain frequency is the loop
+amplifier's transconductance into the Miller capacitor, gm a_f / (2 pi C): 7.05 uS x 0.861 /
+(2 pi x 1.014 pF) = 0.95 MHz, against 0.999 MHz in the bench. In differential mode Mn's stage gain
+gm_Mn R / 2 = 1.6 is not large, and the Miller capacitor passes only A2 / (1 + A2) of it: 0.95 x
+1.6 / 2.6 = 0.58 MHz, against 0.50 to 0.57 MHz. The phase at the unity-gain frequency was not worked
+by hand.
+
+## Weak points
+
+- The loop gain is low: 25 to 33 dB in differential mode. The amplifier's NMOS load has a gm / gds of
+  about 40 at l 4 um (l 8 um gave 2 dB more and cost 25 degrees of phase margin), and Mn cannot be
+  wider without putting the load in triode at ff_hot. The low gain shrinks the v span to 0.557 to
+  0.616 against the design's 0.632, which leaves less tuning margin (about +-11.1 % at ff_hot if
+  nothing else moves), and it sets the odd error.
+- At ff_hot the nodes sit 20 to 29 mV above VCTL and VREF (a common offset of the amplifiers, whose
+  load diode sits at 58 mV). It cancels in A - B but shows in the span above.
+- The early tail mirror's output has 11 mV at ss_cold and none at one crossing.
+- IBIAS comes from an ideal source; the constant-gm reference's spread over the corners was not run.
+- The phase margin is measured on ctl_open, a schematic-only top. After extraction the loops cannot
+  be broken this way unless the layout labels SA and SB.
+- Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, and the
+  I0 reference's own loop gain (only its step response).
