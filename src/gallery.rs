@@ -178,6 +178,20 @@ mod tests {
     }
 
     #[test]
+    fn schematic_cells_are_written_whole_and_apart_from_the_gallery() {
+        let tech = Tech::sg13g2();
+        let drawn: Vec<String> = cells(&tech).unwrap().into_iter().map(|c| c.name).collect();
+        let schematic = schematic_cells(&tech).unwrap();
+        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl"]);
+        for (name, parts) in &schematic {
+            assert!(!drawn.contains(name), "{name} is also a drawn gallery cell");
+            let text = crate::write::spice::hierarchy(parts).unwrap();
+            assert!(text.contains(&format!(".subckt {name} ")), "{name}: its top is in its file");
+            assert!(!text.contains(" m=2"), "{name}: no multiplier");
+        }
+    }
+
+    #[test]
     fn garbled_xor_case_lists_fail_with_their_line() {
         for (text, message) in [
             ("", "empty"),

@@ -28,11 +28,11 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
 ## Layout of the repository
 
-    Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, write, gallery
+    Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, vco, write, gallery
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py), the ctl bench's (ctl_linearity.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
-    benches/                                  signoff benches (quad.sp: the quad's transfer and headroom); study decks in benches/study/
+    benches/                                  signoff benches (quad.sp: the quad's transfer and headroom; ctl.sp: the control path); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
@@ -40,7 +40,10 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     .ci/run                                   CI: installs, runs `make test` with an empty HOME, prints signoff/pending
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
-and build/gds/CELL.json (a summary of the GDS for the read-back test) for every gallery cell.
+and build/gds/CELL.json (a summary of the GDS for the read-back test) for every gallery cell. Cells
+that have a netlist and no layout yet (the control path, ctl) go to build/spice/CELL.spice only, one
+file with all their subcircuits; signoff/crossings.toml runs the ctl bench at the corner crossings,
+outside `make test`. The control path's note: doc/ctl.md.
 `merloom bare --cases tests/cases/mos_xor.csv --out build/bare` (`make bare`) writes the bare Mos
 cell of each XOR case.
 Nothing under build/ is committed.
