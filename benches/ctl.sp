@@ -18,8 +18,8 @@ VAML cm dl 0
 VAME cm de 0
 XDUT vdd 0 vctl vref ib lam0 lam1 lam2 lam3 cm dl de ctl
 
-* the same path on a supply of its own, with both loops open at the amplifiers' FB inputs: LA and LB close them at DC,
-* CA and CB drive them at AC
+* the same path on a supply of its own, with both loops open at the amplifiers' FB inputs: LA and LB
+* close them at DC, CA and CB drive them at AC
 VDDO vddo 0 {vdd}
 IBO vddo ibo {ibias}
 VAMLO cmo dlo 0

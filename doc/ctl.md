@@ -246,6 +246,7 @@ by hand.
 - The early tail mirror's output has 11 mV at ss_cold and none at one crossing.
 - IBIAS comes from an ideal source; the constant-gm reference's spread over the corners was not run.
 - The phase margin is measured on ctl_open, a schematic-only top. After extraction the loops cannot
-  be broken this way unless the layout labels SA and SB.
+  be broken this way unless the layout labels SA and SB. The margins are read from the devices'
+  own vds and vdss, which need the schematic's device names; the extracted netlist renumbers them.
 - Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, and the
   I0 reference's own loop gain (only its step response).
