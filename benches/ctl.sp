@@ -1,4 +1,4 @@
-* ctl.sp -- control path bench: x over the control window at LAM codes 0, 7 and 15, margins, loop phase margin
+* ctl.sp -- control path bench: x over the control window at LAM codes 0, 8 and 15, margins, loop phase margin
 
 .param ibias = 1u
 
@@ -84,13 +84,13 @@ set supv = $&sup
 set stpv = $&stp
 
 * DC: 9 points a code; x from the pairs' currents, drain-source margins of the path's devices
-foreach code 0 7 15
+foreach code 0 8 15
   let low3 = 0
   let top = 0
-  if $code > 0
+  if $code = 15
     let low3 = $supv
   end
-  if $code = 15
+  if $code > 0
     let top = $supv
   end
   alter vl0 dc = $&low3

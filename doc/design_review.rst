@@ -73,7 +73,7 @@ no limit was eased.
        stays off this tail.
      - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner. The I0
        reference (I0 = VREF / R_x, R_x of R's bar) is built in cell ctl, and bench ctl prints the v
-       span: 0.557 to 0.616 at the seven corners (run ctl-1), against 0.632 by the resistor ratio.
+       span: 0.555 to 0.616 at the seven corners (run ctl-3), against 0.632 by the resistor ratio.
        The spread comes from the converter's loop gain (doc/ctl.md, "Weak points"), not from I0 R.
      - partly: the I0 reference exists; the cal bench and the sizing report's span are open
    * - DR-4
@@ -259,9 +259,9 @@ cell's bench runs and a study of single devices.
        corner. The translinear cell's lift is 12 rppd bars, 148 kohm at tt. Its bench draws I0 from an
        rppd reference, so the lift is 0.270 to 0.333 V over levels 0.9 to 1.1 at all seven corners, the
        least V(G4A, G4B) is 0.345 V (ss_cold) and the tail keeps at least 0.2595 V at ss_hot (run T1b of
-       the design note "Translinear cell", schematic). Bench ctl (run CTL_RUN, schematic, R_L of 12 bars
-       against R_x of 48): lift CTL_LIFT V, least diode node CTL_G4 V (ss_cold), Q5's tail at least
-       CTL_TAIL V.
+       the design note "Translinear cell", schematic). Bench ctl (run ctl-3 of the design note "Control path", schematic, R_L of 12 bars
+       against R_x of 48): lift 0.297 to 0.304 V, least diode node 0.378 V (ss_cold), Q5's tail at least
+       0.288 V.
      - closed on the schematic for the quad and for the control path; the ctl layout comes later
    * - DR-14
      - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
@@ -283,8 +283,8 @@ cell's bench runs and a study of single devices.
        with replica stage pairs.
      - ctl bench at every corner. The tail mirrors are long (unit w 4 um, l 8 um), and bench ctl loads
        them with replica stage pairs whose common sources move with x. Its odd error, which holds the
-       term, is 0.0003 to 0.032 % of centre at the seven corners (run ctl-1) and at most 0.039 % at
-       the ten crossings (run ctl-x), against 0.05 %.
+       term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.039 % at
+       the ten crossings (run ctl-x, the earlier translinear cell), against 0.05 %.
      - partly: met on the schematic; row ctl_odd waits for the layout, and the ring's own tails are
        not designed yet
    * - R3-1
@@ -325,7 +325,7 @@ cell's bench runs and a study of single devices.
      - the ctl bench's margins at every corner, and the budget table in the control path's design note
        (doc/ctl.md, "Voltage budget", run ctl-budget). The least drain-source margin over the three
        codes and nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the
-       seven corners (run ctl-1); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
+       seven corners (runs ctl-1 and ctl-3); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
        (run ctl-x) with the odd error still 0.0009 %.
      - partly: the budget and the schematic exist and every device has margin at the seven corners;
        the layout is open
@@ -432,8 +432,8 @@ as the shortest simulation that shows it. One case held.
        form is now the flipped converter ("merloom: architecture", section 2).
      - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
        benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd error of
-       0.0003 to 0.032 % of centre at the seven corners, phase margin 52.2 to 63.8 degrees with both
-       loops broken (run ctl-1), and 0.010 to 0.0445 % over 40 samples at tt (run ctl-2). The loop's
+       0.002 to 0.033 % of centre at the seven corners, phase margin 52.1 to 63.7 degrees with both
+       loops broken (run ctl-3), and 0.0061 to 0.0436 % over 40 samples at tt (run ctl-4). The loop's
        effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
        row at 7 corners will cover the whole VCO.
      - partly: met on the schematic (rows ctl_odd, ctl_phase_margin, ctl_odd_samples wait for the
@@ -457,8 +457,8 @@ into the fraction v = 0.5 +- 0.32 ("merloom: architecture", section 2, the v spa
 
 The case holds. Q3 is now the flipped converter of "merloom: architecture", section 2, with its
 headroom budgeted at 1.08 V and -40 C first (doc/ctl.md, "Voltage budget"). Its loop's effective gms R
-is about 63 to 80 at tt, and bench ctl gives 0.0003 to 0.032 % of centre of odd error at the seven
-corners on the schematic (run ctl-1), against 0.26 % for the plain pair. The study, its decks and its
+is about 63 to 80 at tt, and bench ctl gives 0.002 to 0.033 % of centre of odd error at the seven
+corners on the schematic (run ctl-3), against 0.26 % for the plain pair. The study, its decks and its
 commands are in doc/study/q3_degenerated_pair.md; the converter's design and runs are in doc/ctl.md.
 
 The project's own findings
@@ -593,11 +593,19 @@ Runs named in the table
      - the cargo example generation_cost before (gen-1) and after (gen-2) the look-up change
      - doc/primitives.md, "Generation cost"
    * - ctl-1
-     - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3``, the seven corners
+     - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3``, the seven corners, with the
+       earlier translinear cell (2 um segments, nominal code 7)
      - odd error 0.0003 to 0.032 %, phase margin 52.2 to 63.8 degrees (doc/ctl.md)
    * - ctl-2
      - ``signoff run signoff/vco.toml``
      - SIGNOFF OPEN; the three ctl rows met on the schematic, 40 samples 0.010 to 0.0445 %
+   * - ctl-3
+     - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4`` on main with the redrawn
+       translinear cell (nominal code 8)
+     - odd error 0.002 to 0.033 %, phase margin 52.1 to 63.7 degrees (doc/ctl.md)
+   * - ctl-4
+     - ``signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4``, the same tree
+     - odd error 0.0061 to 0.0436 % over 40 samples
    * - ctl-x
      - ``signoff sim signoff/crossings.toml ctl --schematic``, ten crossings, outside CI
      - odd error at most 0.039 %, phase margin at least 52.0 degrees (doc/ctl.md)

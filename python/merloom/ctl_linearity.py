@@ -4,8 +4,8 @@ import pathlib
 import re
 import sys
 
-CODES = (0, 7, 15)
-NOMINAL = 7
+CODES = (0, 8, 15)
+NOMINAL = 8
 POINTS = tuple(range(9))
 QUANTITIES = ("vctl", "il", "ie", "idd", "lift", "gfoura", "gfourb", "tail")
 AC_MODES = ("cm", "dm")
@@ -26,8 +26,8 @@ class CtlBenchError(Exception):
 
 
 def lam(code):
-    """lambda of a LAM code: (25 + code) / 48 (the translinear cell's drawn segments)."""
-    return (25 + code) / 48
+    """lambda of a LAM code: (24 + code) / 48, as the translinear cell draws it."""
+    return (24 + code) / 48
 
 
 def frequency(x):

@@ -1,5 +1,3 @@
-"""The ctl bench's arithmetic (python/merloom/ctl_linearity.py), against hand calculations."""
-
 import pathlib
 import re
 
@@ -7,6 +5,7 @@ import pytest
 
 from merloom import ctl_linearity as cl
 from merloom.ctl_linearity import CtlBenchError
+from merloom.quad_transfer import drawn_lambda
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DEVICES = ("xconv.xma.nsg13_lv_nmos", "xconv.xia.nsg13_lv_pmos")
@@ -69,24 +68,24 @@ def test_a_straight_f_line_has_no_error():
 def test_hand_case_odd_and_even_bumps():
     # A bump of +a at point 1 and -a at point 7 is wholly odd: odd = total = 100 a / f(centre).
     a = 3e-4 * CENTRE
-    r = figures(bench_log({7: f_line({1: a, 7: -a})}))
+    r = figures(bench_log({8: f_line({1: a, 7: -a})}))
     assert r["odd_err_pct"][0] == pytest.approx(0.03, rel=1e-6)
     assert r["lin_err_pct"][0] == pytest.approx(0.03, rel=1e-6)
     assert "VCTL 0.4875 V" in r["odd_err_pct"][1]
     # The same bump at both points is wholly even: odd 0, total 100 a.
-    r = figures(bench_log({7: f_line({1: a, 7: a})}))
+    r = figures(bench_log({8: f_line({1: a, 7: a})}))
     assert r["odd_err_pct"][0] == pytest.approx(0, abs=1e-9)
     assert r["lin_err_pct"][0] == pytest.approx(0.03, rel=1e-6)
     # One bump alone: half of it odd, half even, all of it total.
-    r = figures(bench_log({7: f_line({2: a})}))
+    r = figures(bench_log({8: f_line({2: a})}))
     assert r["odd_err_pct"][0] == pytest.approx(0.015, rel=1e-6)
     assert r["lin_err_pct"][0] == pytest.approx(0.03, rel=1e-6)
 
 
 def test_just_past_and_just_inside_the_row():
     a, b = 5.01e-4 * CENTRE, 4.99e-4 * CENTRE
-    past = figures(bench_log({7: f_line({3: a, 5: -a})}))["odd_err_pct"][0]
-    inside = figures(bench_log({7: f_line({3: b, 5: -b})}))["odd_err_pct"][0]
+    past = figures(bench_log({8: f_line({3: a, 5: -a})}))["odd_err_pct"][0]
+    inside = figures(bench_log({8: f_line({3: b, 5: -b})}))["odd_err_pct"][0]
     assert past > 0.05 > inside
     assert past == pytest.approx(0.0501, rel=1e-6)
 
@@ -94,7 +93,7 @@ def test_just_past_and_just_inside_the_row():
 def test_the_end_line_ignores_a_slope_and_an_end_shift():
     # A line of another slope through other ends leaves no error; only points off the line count.
     f = [0.95 - 0.025 * i for i in range(9)]
-    r = figures(bench_log({7: f}))
+    r = figures(bench_log({8: f}))
     assert r["lin_err_pct"][0] == pytest.approx(0, abs=1e-9)
 
 
@@ -107,20 +106,20 @@ def test_codes_are_kept_apart():
 
 
 def test_v_span_inverts_eqn_8_at_the_nominal_code():
-    lam = cl.lam(7)
+    lam = cl.lam(8)
     v = [0.2 + 0.075 * i for i in range(9)]
     xs = [lam * vi / (1 + (lam - 1) * vi) for vi in v]
-    r = figures(bench_log({7: [1 / (1 + x / 2) for x in xs]}))
+    r = figures(bench_log({8: [1 / (1 + x / 2) for x in xs]}))
     assert r["v_span"][0] == pytest.approx(0.6, rel=1e-6)
-    assert cl.lam(7) == pytest.approx(2 / 3)
+    assert cl.lam(8) == pytest.approx(2 / 3)
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.02), (0.02, 0.03)])
 def test_least_margin_in_either_order(first, second):
-    margins = {(7, 4, DEVICES[0]): first, (0, 8, DEVICES[1]): second}
+    margins = {(8, 4, DEVICES[0]): first, (0, 8, DEVICES[1]): second}
     value, where = figures(bench_log(margins=margins))["margin_min_v"]
     assert value == pytest.approx(0.02)
-    assert where == (f"{DEVICES[1]}, code 0, point 8" if second < first else f"{DEVICES[0]}, code 7, point 4")
+    assert where == (f"{DEVICES[1]}, code 0, point 8" if second < first else f"{DEVICES[0]}, code 8, point 4")
 
 
 @pytest.mark.parametrize("cm, dm", [(50.0, 48.0), (48.0, 50.0)])
@@ -146,17 +145,17 @@ def test_least_diode_node_and_lift_extremes_in_either_order(a_side, b_side):
     assert r["q5_tail_min_v"] == (0.25, "code 15, point 8")
 
 
-@pytest.mark.parametrize("drop", ["pt_c7_p4_il", "pt_c0_p2_gfourb", "pt_c15_p8_vctl", "mg_c0_p3_", "ac_dm_p8_pm", "mg_"])
+@pytest.mark.parametrize("drop", ["pt_c8_p4_il", "pt_c0_p2_gfourb", "pt_c15_p8_vctl", "mg_c0_p3_", "ac_dm_p8_pm", "mg_"])
 def test_a_missing_value_fails(drop):
     with pytest.raises(CtlBenchError, match="printed no value"):
         cl.read_log(bench_log(drop=drop))
 
 
 @pytest.mark.parametrize("line", [
-    "pt_c7_p4_il = 1.2.3",
-    "pt_c7_p4_il = ",
-    "pt_c7_p4_il 1e-6",
-    "mg_c7_p4_xconv.xma = nan",
+    "pt_c8_p4_il = 1.2.3",
+    "pt_c8_p4_il = ",
+    "pt_c8_p4_il 1e-6",
+    "mg_c8_p4_xconv.xma = nan",
     "ac_cm_p4_pm = fast",
 ])
 def test_a_garbled_line_fails(line):
@@ -171,11 +170,11 @@ def test_unknown_and_repeated_lines_fail():
     with pytest.raises(CtlBenchError, match="unknown"):
         cl.read_log(bench_log(extra=["ac_xm_p4_pm = 50"]))
     with pytest.raises(CtlBenchError, match="printed twice"):
-        cl.read_log(bench_log(extra=["pt_c7_p4_il = 1e-6"]))
+        cl.read_log(bench_log(extra=["pt_c8_p4_il = 1e-6"]))
 
 
 def test_bad_sweeps_and_currents_fail():
-    text = bench_log().replace("pt_c7_p5_vctl = 0.6375", "pt_c7_p5_vctl = 0.64")
+    text = bench_log().replace("pt_c8_p5_vctl = 0.6375", "pt_c8_p5_vctl = 0.64")
     with pytest.raises(CtlBenchError, match="9 equal rising steps"):
         figures(text)
     text = re.sub(r"pt_c0_p2_ie = \S+", "pt_c0_p2_ie = 0", bench_log())
@@ -222,3 +221,11 @@ def test_every_margin_device_of_the_bench_is_in_the_schematic():
         model = cells[cell].get(instances[-1])
         assert model is not None, f"{path}: no {instances[-1]} in {cell}"
         assert model_instance == "n" + model, f"{path}: the device is a {model}"
+
+
+def test_lambda_per_code_is_the_drawn_cells():
+    netlist = ROOT / "build" / "spice" / "quad.spice"
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no {netlist}: run `make views` first")
+    drawn = drawn_lambda(netlist.read_text())
+    assert [cl.lam(code) for code in range(16)] == pytest.approx([drawn[code] for code in range(16)])

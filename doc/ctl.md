@@ -153,8 +153,8 @@ python/merloom/ctl_linearity.py (the post script) turns each x into f by eqn. 2 
 (t_int / t_min = 1/2, eqn. 11 at lambda = 2/3), takes the end line through the first and last
 point, and prints in % of f at the middle point:
 
-- odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 7 (row ctl_odd)
-- lin_err_pct: the largest |e| at code 7
+- odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 8 (row ctl_odd)
+- lin_err_pct: the largest |e| at code 8
 - the same two at codes 0 and 15 (suffix _lam0, _lam15)
 
 It also prints v_span (v from x by eqn. 8 inverted at lambda(7) = 2/3), margin_min_v with the device,
@@ -173,35 +173,41 @@ Runs:
 
 | run | command | what |
 |---|---|---|
-| ctl-1 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3` | seven corners |
-| ctl-2 | `signoff run signoff/vco.toml` | SIGNOFF OPEN; 40 samples at tt |
-| ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI |
+| ctl-1 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3` | seven corners, with the earlier translinear cell (2 um segments, nominal code 7) |
+| ctl-2 | `signoff run signoff/vco.toml` | SIGNOFF OPEN; 40 samples at tt, the earlier cell |
+| ctl-3 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4` on main after the merge of the redrawn translinear cell | seven corners, nominal code 8 |
+| ctl-4 | `signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4`, the same tree | 40 samples at tt |
+| ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI, the earlier cell |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
 | ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
 
-Seven corners, schematic (run ctl-1). Errors in % of centre.
+Seven corners, schematic, with the translinear cell as it is drawn now (run ctl-3). Errors in % of
+centre.
 
-| corner | odd, code 7 | total, code 7 | odd, code 0 / 15 | total, code 0 / 15 | v span | least margin (V) | phase margin (deg) | loop gain (dB) | supply (uA) |
+| corner | odd, code 8 | total, code 8 | odd, code 0 / 15 | total, code 0 / 15 | v span | least margin (V) | phase margin (deg) | loop gain (dB) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.024 | 0.176 | 0.047 / 0.040 | 0.690 / 0.904 | 0.597 | 0.045 | 57.4 | 29.9 | 56.1 |
-| ss_hot | 0.015 | 0.099 | 0.038 / 0.029 | 0.725 / 0.814 | 0.582 | 0.025 | 56.2 | 26.0 | 50.6 |
-| ss_cold | 0.0003 | 0.142 | 0.029 / 0.014 | 0.806 / 0.938 | 0.616 | 0.011 | 63.8 | 33.0 | 47.3 |
-| ff_hot | 0.002 | 0.120 | 0.018 / 0.015 | 0.653 / 0.778 | 0.557 | 0.022 | 52.2 | 24.8 | 65.0 |
-| ff_cold | 0.032 | 0.259 | 0.051 / 0.048 | 0.630 / 0.973 | 0.601 | 0.036 | 57.1 | 32.5 | 63.7 |
-| sf | 0.018 | 0.169 | 0.041 / 0.033 | 0.704 / 0.900 | 0.597 | 0.026 | 56.7 | 29.0 | 55.8 |
-| fs | 0.028 | 0.179 | 0.049 / 0.043 | 0.682 / 0.904 | 0.597 | 0.044 | 58.1 | 30.2 | 56.4 |
+| tt | 0.025 | 0.059 | 0.055 / 0.034 | 0.835 / 0.707 | 0.597 | 0.045 | 57.3 | 29.9 | 56.1 |
+| ss_hot | 0.015 | 0.016 | 0.046 / 0.022 | 0.863 / 0.651 | 0.581 | 0.025 | 56.1 | 26.0 | 50.6 |
+| ss_cold | 0.002 | 0.018 | 0.039 / 0.009 | 0.961 / 0.703 | 0.616 | 0.011 | 63.7 | 33.0 | 47.3 |
+| ff_hot | 0.002 | 0.011 | 0.024 / 0.008 | 0.791 / 0.604 | 0.555 | 0.022 | 52.1 | 24.8 | 65.1 |
+| ff_cold | 0.033 | 0.086 | 0.059 / 0.042 | 0.787 / 0.716 | 0.600 | 0.036 | 57.1 | 32.5 | 63.7 |
+| sf | 0.019 | 0.042 | 0.050 / 0.027 | 0.853 / 0.695 | 0.597 | 0.026 | 56.6 | 29.0 | 55.8 |
+| fs | 0.029 | 0.068 | 0.057 / 0.037 | 0.824 / 0.710 | 0.596 | 0.044 | 58.0 | 30.2 | 56.4 |
 
-The lift is 0.297 to 0.303 V at every corner, the least diode node 0.378 V (ss_cold), and Q5's tail
-has at least 0.291 V (limit 0.2 V).
+The lift is 0.297 to 0.304 V at every corner, the least diode node 0.378 V (ss_cold), and Q5's tail
+has at least 0.288 V (limit 0.2 V). The total error at the nominal code fell from 0.10 to 0.26 % (run
+ctl-1) to 0.011 to 0.086 %, because code 8 now gives lambda 2/3 to within 0.6 % where the earlier
+cell's code 7 gave 0.682 to 0.699. The odd error is the converter's and hardly moved.
 
 At the end codes the figures include the translinear law's own odd part: with an ideal converter,
-eqn. 8 and eqn. 2 over v = 0.5 +- 0.32 give 0.029 % at code 0 and 0.025 % at code 15. The row is
+eqn. 8 and eqn. 2 over v = 0.5 +- 0.32 give 0.039 % at code 0 (lambda 0.500) and 0.019 % at code 15
+(0.8125), and none at code 8. The row is
 judged at the nominal code, near which the calibration's pick lies.
 
-Mismatch, 40 fixed seeds at tt (run ctl-2): odd error 0.010 to 0.0445 % of centre, worst at sample
-25, against the row's 0.05 %. The margin is thin, and it comes from the loop gain below.
+Mismatch, 40 fixed seeds at tt (run ctl-4): odd error 0.0061 to 0.0436 % of centre, worst at sample
+25, against the row's 0.05 % (run ctl-2, with the earlier cell: 0.010 to 0.0445 %). The margin is thin, and it comes from the loop gain below.
 
-Crossings (run ctl-x; the same deck at ss and ff transistors with the other passive corner, and at the
+Crossings (run ctl-x, with the earlier cell, not repeated on the redrawn one; the same deck at ss and ff transistors with the other passive corner, and at the
 crossed supplies): odd error 0.0009 to 0.039 % (worst ff_wcs_cold_hi), phase margin 52.0 to 62.7
 degrees (worst ss_bcs_hot_hi). Both rows hold. The least margin goes negative at ss_bcs_cold_lo:
 the early tail's mirror output is 13 mV inside triode at VCTL 0.45 V, code 0, where the odd error is
