@@ -1,9 +1,3 @@
-//! merloom's command line.
-//!
-//!     merloom build --out DIR [--kit ihp-sg13g2]     every gallery view into DIR
-//!     merloom bare --cases CSV --out DIR            bare Mos cells of the XOR case list
-//!     merloom size [--json] [--t-min NS --t-int NS] [--span V]   the sizing report
-
 use merloom::{gallery, sizing, tech::Tech, write};
 use std::path::PathBuf;
 use std::process::ExitCode;

@@ -1,9 +1,3 @@
-//! Sizing of the interpolating ring VCO from "Interpolating ring VCO with V-to-f linearity
-//! compensation" (J.A. McNeill): eqns. 2, 8, 9 and 11, the two trim tables, and the sizing report.
-//!
-//! Every function refuses inputs outside its domain with an error, never a silent value: a NaN or
-//! an out-of-range v would otherwise flow into a trim table unseen.
-
 use std::fmt;
 
 #[derive(Debug, Clone, PartialEq)]

@@ -1,22 +1,13 @@
-//! Quad: the unbalanced translinear quad of "Interpolating ring VCO with V-to-f linearity
-//! compensation" (J.A. McNeill), Fig. 3, in the gate-coupled form of the design review (DR-2):
-//!
-//! - Q4A and Q4B are diodes (gate on drain) with one joined source S4; Q4A's gate-drain node is
-//!   G4A, Q4B's is G4B.
-//! - Q5A (a units) and Q5B (b units) have their gates on G4A and G4B, one joined source S5, and
-//!   drains D5A and D5B.
-//! - All four are PMOS in one n-well NW, so every device sees the same body.
-//!
-//! With a shared body and gate coupling, each pair's current ratio is set by one source-to-source
-//! voltage, so the slope factor n cancels: I(D5A)/I(D5B) = (a/b) I(Q4A)/I(Q4B), eqn. 8 with
-//! lambda = a/b. lambda is a property of the unit counts, never a separate number.
-
 use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
 use crate::prim::row::{DeviceRow, RowError, RowSlot};
 use crate::tech::Tech;
 use std::fmt;
 
+/// The gate-coupled translinear quad of "Interpolating ring VCO with V-to-f linearity compensation",
+/// Fig. 3: diodes Q4A and Q4B on the joined source S4, Q5A (a units) and Q5B (b units) with their gates
+/// on G4A and G4B and their sources on S5, all PMOS in one n-well, so the slope factor n cancels and
+/// I(D5A) / I(D5B) = (a / b) I(Q4A) / I(Q4B).
 #[derive(Clone, Debug)]
 pub struct Quad {
     pub unit: Mos,

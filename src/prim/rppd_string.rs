@@ -1,19 +1,3 @@
-//! RppdString: rppd resistor segments in series with a tap at every junction. Each segment is one
-//! straight bar; the bars stand side by side and Metal1 straps join them at alternating ends (a
-//! meander of straight bars, no bent resistor). A dummy bar at each end of the array has both
-//! heads on the substrate net, and a closed p+ ring around the array ties the substrate.
-//!
-//! The bar is drawn from the kit's rules, not copied from its PCell: PolyRes over the body,
-//! GatPoly heads with one row of square contacts each (no contact bar: CntB.h1 asks 0.05 um of
-//! Metal1 around a bar), SalBlock over the bodies, pSD and EXTBlock over bodies and heads.
-//! EXTBlock (111/0) is needed in the GDS merloom writes: the deck's Rppd.d asks 0.18 um of it
-//! around the resistor's poly, and Magic reads a body as rppd only where PolyRes or GatPoly lies
-//! under EXTBlock, SalBlock and pSD (ihp-sg13g2-cifin.tech, layer pres).
-//!
-//! Growth: the string maps segments to bars in one place (`bars`). A string in unequal steps (the
-//! centre trim's equal-ratio taps) can give each segment its own count of equal bars there, so the
-//! array stays regular and only the tap straps move.
-
 use crate::cell::{Cell, Device, Netlist};
 use crate::geom::Rect;
 use crate::prim::guard_ring::{GuardRing, TapKind};
@@ -40,8 +24,11 @@ pub const W_OFFSET_M: f64 = 6e-9;
 /// The substrate net: the ring, both dummies and every body's third terminal.
 pub const SUBSTRATE: &str = "VSS";
 
-/// Sizes in nm: every segment is one bar of body width w and body length l (between the
-/// SalBlock's edges).
+/// rppd bars in series with a tap at every junction, joined by Metal1 straps at alternating ends, a
+/// dummy bar at each end and a p+ ring around them. Sizes in nm: every segment is one bar of body
+/// width w and body length l (between the SalBlock's edges). EXTBlock (111/0) must be drawn over
+/// bodies and heads: the kit's DRC deck passes without it, but Magic reads a body as rppd only under
+/// EXTBlock, SalBlock and pSD.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct RppdString {
     pub segments: usize,

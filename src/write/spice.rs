@@ -1,5 +1,3 @@
-//! SPICE subcircuit of a cell: the schematic that LVS holds the layout to.
-
 use crate::cell::Cell;
 use std::collections::HashSet;
 
