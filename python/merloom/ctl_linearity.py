@@ -1,8 +1,12 @@
 import argparse
-import os
-import pathlib
 import re
 import sys
+
+# signoff runs the post scripts as plain files, where the package is not on the path
+try:
+    from merloom.bench_output import log_path
+except ImportError:
+    from bench_output import log_path
 
 CODES = (0, 8, 15)
 NOMINAL = 8
@@ -143,14 +147,7 @@ def main(argv=None):
     parser.add_argument("--log", help="the deck's output; default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            log = pathlib.Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise CtlBenchError("no --log and no $SIGNOFF_DIR: nothing to read")
-        if not log.is_file():
-            raise CtlBenchError(f"no file {log}")
+        log = log_path(args.log, CtlBenchError)
         result = figures(*read_log(log.read_text()))
     except CtlBenchError as err:
         print(f"ctl_linearity: error: {err}", file=sys.stderr)

@@ -1,9 +1,14 @@
 import argparse
 import math
-import os
 import pathlib
 import re
 import sys
+
+# signoff runs the post scripts as plain files, where the package is not on the path
+try:
+    from merloom.bench_output import log_path
+except ImportError:
+    from bench_output import log_path
 
 # Standard library only: signoff runs this with the machine's python3.
 
@@ -275,16 +280,10 @@ def main(argv=None):
     parser.add_argument("--log", help="the deck's output; default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            log = pathlib.Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise QuadBenchError("no --log and no $SIGNOFF_DIR: nothing to read")
+        log = log_path(args.log, QuadBenchError)
         schematic = pathlib.Path(args.schematic)
-        for path in (log, schematic):
-            if not path.is_file():
-                raise QuadBenchError(f"no file {path}")
+        if not schematic.is_file():
+            raise QuadBenchError(f"no file {schematic}")
         lambdas = drawn_lambda(schematic.read_text())
         result = figures(read_points(log.read_text()), lambdas)
     except QuadBenchError as err:
