@@ -146,10 +146,10 @@ end
 
 * AC at the nominal code, at both ends and the middle: T = -v(node) / v(FB input), both loops
 * driven together, in phase (common mode) and in opposition (differential)
-alter vl0 dc = $supv
-alter vl1 dc = $supv
-alter vl2 dc = $supv
-alter vl3 dc = 0
+alter vl0 dc = 0
+alter vl1 dc = 0
+alter vl2 dc = 0
+alter vl3 dc = $supv
 foreach p 0 4 8
   let vc = $lov + $p * ($hiv - $lov) / 8
   alter vctl dc = $&vc

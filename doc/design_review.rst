@@ -285,7 +285,7 @@ cell's bench runs and a study of single devices.
        them with replica stage pairs whose common sources move with x. Its odd error, which holds the
        term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.039 % at
        the ten crossings (run ctl-x, the earlier translinear cell), against 0.05 %.
-     - partly: met on the schematic; row ctl_odd waits for the layout, and the ring's own tails are
+     - partly: met on the schematic; row ctl_odd waits for ctl's layout (doc/ctl.md, "Rows"), and the ring's own tails are
        not designed yet
    * - R3-1
      - The quad's units were too small for mismatch. With the kit's PMOS mismatch and 2 um2 units,
@@ -432,12 +432,12 @@ as the shortest simulation that shows it. One case held.
        form is now the flipped converter ("merloom: architecture", section 2).
      - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
        benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd error of
-       0.002 to 0.033 % of centre at the seven corners, phase margin 52.1 to 63.7 degrees with both
+       0.002 to 0.033 % of centre at the seven corners, phase margin 52.1 to 63.6 degrees with both
        loops broken (run ctl-3), and 0.0061 to 0.0436 % over 40 samples at tt (run ctl-4). The loop's
        effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
        row at 7 corners will cover the whole VCO.
-     - partly: met on the schematic (rows ctl_odd, ctl_phase_margin, ctl_odd_samples wait for the
-       layout); the linearity row is open
+     - partly: met on the schematic (rows ctl_odd, ctl_phase_margin, ctl_odd_samples wait for ctl's
+       layout, doc/ctl.md, "Rows"); the linearity row is open
 
 R2-1: a plain degenerated pair cannot serve as Q3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -602,7 +602,7 @@ Runs named in the table
    * - ctl-3
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4`` on main with the redrawn
        translinear cell (nominal code 8)
-     - odd error 0.002 to 0.033 %, phase margin 52.1 to 63.7 degrees (doc/ctl.md)
+     - odd error 0.002 to 0.033 %, phase margin 52.1 to 63.6 degrees (doc/ctl.md)
    * - ctl-4
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4``, the same tree
      - odd error 0.0061 to 0.0436 % over 40 samples

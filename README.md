@@ -30,7 +30,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, vco, write, gallery
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py), the ctl bench's (ctl_linearity.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py), the ctl bench's (ctl_linearity.py), the bench output's path (bench_output.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the translinear cell's transfer, LAM trim table, mismatch and headroom; ctl.sp: the control path); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)

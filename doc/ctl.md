@@ -148,23 +148,23 @@ from 0.024 to 0.032 % and at ff_cold from 0.032 to 0.040 %, so it was not kept.
 ## Bench
 
 benches/ctl.sp sweeps VCTL over 9 equal points from vctl_lo to vctl_hi with a DC sweep at LAM codes
-0, 7 and 15, and reads x = I(DL) / (I(DL) + I(DE)) from ammeters that return the pairs' drains to CM.
+0, 8 and 15, and reads x = I(DL) / (I(DL) + I(DE)) from ammeters that return the pairs' drains to CM.
 python/merloom/ctl_linearity.py (the post script) turns each x into f by eqn. 2 at the design point
 (t_int / t_min = 1/2, eqn. 11 at lambda = 2/3), takes the end line through the first and last
 point, and prints in % of f at the middle point:
 
-- odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 8 (row ctl_odd)
+- odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 8 (row ctl_odd below)
 - lin_err_pct: the largest |e| at code 8
 - the same two at codes 0 and 15 (suffix _lam0, _lam15)
 
-It also prints v_span (v from x by eqn. 8 inverted at lambda(7) = 2/3), margin_min_v with the device,
+It also prints v_span (v from x by eqn. 8 inverted at lambda(8) = 2/3), margin_min_v with the device,
 code and point, the lift's least and greatest value, the least of G4A and G4B, the least voltage across
 Q5's tail, and idd_ua, the path's supply current (replica loads and the bias current included).
 
 The AC part runs on ctl_open at the nominal code at VCTL 0.45, 0.60 and 0.75 V. Each FB input is tied
 to its node through 1e9 H and driven through 1e9 F, both loops at once, in phase (common mode) and in
 opposition (differential). The loop gain is T = -(v(A) +- v(B)) / (v(SA) +- v(SB)). pm_deg is the
-least of 180 + phase(T) at |T| = 1 over the six runs (row ctl_phase_margin), and loop_gain_min_db the
+least of 180 + phase(T) at |T| = 1 over the six runs (row ctl_phase_margin below), and loop_gain_min_db the
 least |T| at 100 Hz.
 
 ## Results
@@ -175,7 +175,7 @@ Runs:
 |---|---|---|
 | ctl-1 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3` | seven corners, with the earlier translinear cell (2 um segments, nominal code 7) |
 | ctl-2 | `signoff run signoff/vco.toml` | SIGNOFF OPEN; 40 samples at tt, the earlier cell |
-| ctl-3 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4` on main after the merge of the redrawn translinear cell | seven corners, nominal code 8 |
+| ctl-3 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4` on main after the merge of the redrawn translinear cell | seven corners, nominal code 8 in the DC and the AC parts |
 | ctl-4 | `signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4`, the same tree | 40 samples at tt |
 | ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI, the earlier cell |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
@@ -188,7 +188,7 @@ centre.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.025 | 0.059 | 0.055 / 0.034 | 0.835 / 0.707 | 0.597 | 0.045 | 57.3 | 29.9 | 56.1 |
 | ss_hot | 0.015 | 0.016 | 0.046 / 0.022 | 0.863 / 0.651 | 0.581 | 0.025 | 56.1 | 26.0 | 50.6 |
-| ss_cold | 0.002 | 0.018 | 0.039 / 0.009 | 0.961 / 0.703 | 0.616 | 0.011 | 63.7 | 33.0 | 47.3 |
+| ss_cold | 0.002 | 0.018 | 0.039 / 0.009 | 0.961 / 0.703 | 0.616 | 0.011 | 63.6 | 33.0 | 47.3 |
 | ff_hot | 0.002 | 0.011 | 0.024 / 0.008 | 0.791 / 0.604 | 0.555 | 0.022 | 52.1 | 24.8 | 65.1 |
 | ff_cold | 0.033 | 0.086 | 0.059 / 0.042 | 0.787 / 0.716 | 0.600 | 0.036 | 57.1 | 32.5 | 63.7 |
 | sf | 0.019 | 0.042 | 0.050 / 0.027 | 0.853 / 0.695 | 0.597 | 0.026 | 56.6 | 29.0 | 55.8 |
@@ -216,6 +216,19 @@ the ring is designed.
 
 The I0 reference settles after a 10 mV step of VREF with 0.46 mV of overshoot at tt (run ctl-step),
 and node A reaches its final value to 0.1 mV within about 1 us of a 10 mV step of VCTL.
+
+## Rows
+
+The control path's rows are written here until ctl has a layout. A signoff row without a layout
+fails, and the open-items list takes no row that the locked list does not hold, so the rows are not
+in signoff/vco.toml yet. The bench ctl is, and `signoff sim signoff/vco.toml ctl --schematic` prints
+every figure.
+
+| row | figure | limit | worst on the schematic |
+|---|---|---|---|
+| ctl_odd | ctl.odd_err_pct at every corner | at most 0.05 % of centre | 0.033 % (ff_cold, run ctl-3) |
+| ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-3) |
+| ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0436 % (sample 25, run ctl-4) |
 
 ## Hand checks
 
