@@ -250,8 +250,8 @@ Phase margin against gm / C at tt. The common-mode loop's unity-gain frequency i
 amplifier's transconductance into the Miller capacitor, gm a_f / (2 pi C): 7.05 uS x 0.861 /
 (2 pi x 1.014 pF) = 0.95 MHz, against 0.999 MHz in the bench. In differential mode Mn's stage gain
 gm_Mn R / 2 = 1.6 is not large, and the Miller capacitor passes only A2 / (1 + A2) of it: 0.95 x
-1.6 / 2.6 = 0.58 MHz, against 0.50 to 0.57 MHz. The phase at the unity-gain frequency was not worked
-by hand.
+1.6 / 2.6 = 0.58 MHz, against 0.50 to 0.57 MHz. No estimate of the phase at the unity-gain
+frequency was made.
 
 ## Weak points
 
