@@ -283,8 +283,8 @@ cell's bench runs and a study of single devices.
        with replica stage pairs.
      - ctl bench at every corner. The tail mirrors are long (unit w 4 um, l 8 um), and bench ctl loads
        them with replica stage pairs whose common sources move with x. Its odd error, which holds the
-       term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.039 % at
-       the ten crossings (run ctl-x, the earlier translinear cell), against 0.05 %.
+       term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.040 % at
+       the ten crossings (run ctl-x2), against 0.05 %.
      - partly: met on the schematic; row ctl_odd waits for ctl's layout (doc/ctl.md, "Rows"), and the ring's own tails are
        not designed yet
    * - R3-1
@@ -326,7 +326,7 @@ cell's bench runs and a study of single devices.
        (doc/ctl.md, "Voltage budget", run ctl-budget). The least drain-source margin over the three
        codes and nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the
        seven corners (runs ctl-1 and ctl-3); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
-       (run ctl-x) with the odd error still 0.0009 %.
+       (run ctl-x2) with the odd error still 0.0028 %.
      - partly: the budget and the schematic exist and every device has margin at the seven corners;
        the layout is open
    * - R3-4
@@ -607,8 +607,13 @@ Runs named in the table
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4``, the same tree
      - odd error 0.0061 to 0.0436 % over 40 samples
    * - ctl-x
-     - ``signoff sim signoff/crossings.toml ctl --schematic``, ten crossings, outside CI
+     - ``signoff sim signoff/crossings.toml ctl --schematic``, ten crossings, outside CI, the earlier
+       translinear cell
      - odd error at most 0.039 %, phase margin at least 52.0 degrees (doc/ctl.md)
+   * - ctl-x2
+     - ``signoff sim signoff/crossings.toml ctl --schematic -j 4`` on main with the redrawn translinear
+       cell, outside CI
+     - odd error 0.0028 to 0.040 %, phase margin 51.9 to 62.6 degrees (doc/ctl.md)
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
      - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)

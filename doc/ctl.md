@@ -178,6 +178,7 @@ Runs:
 | ctl-3 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4` on main after the merge of the redrawn translinear cell | seven corners, nominal code 8 in the DC and the AC parts |
 | ctl-4 | `signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4`, the same tree | 40 samples at tt |
 | ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI, the earlier cell |
+| ctl-x2 | `signoff sim signoff/crossings.toml ctl --schematic -j 4` on main with the redrawn cell | the same crossings |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
 | ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
 
@@ -207,12 +208,13 @@ judged at the nominal code, near which the calibration's pick lies.
 Mismatch, 40 fixed seeds at tt (run ctl-4): odd error 0.0061 to 0.0436 % of centre, worst at sample
 25, against the row's 0.05 % (run ctl-2, with the earlier cell: 0.010 to 0.0445 %). The margin is thin, and it comes from the loop gain below.
 
-Crossings (run ctl-x, with the earlier cell, not repeated on the redrawn one; the same deck at ss and ff transistors with the other passive corner, and at the
-crossed supplies): odd error 0.0009 to 0.039 % (worst ff_wcs_cold_hi), phase margin 52.0 to 62.7
-degrees (worst ss_bcs_hot_hi). Both rows hold. The least margin goes negative at ss_bcs_cold_lo:
-the early tail's mirror output is 13 mV inside triode at VCTL 0.45 V, code 0, where the odd error is
-still 0.0009 %. The ring's common mode will set this margin; the replica's CM is an assumption until
-the ring is designed.
+Crossings (run ctl-x2, on the redrawn cell; the same deck at ss and ff transistors with the other
+passive corner, and at the crossed supplies): odd error 0.0028 to 0.040 % (worst ff_wcs_cold_hi),
+phase margin 51.9 to 62.6 degrees (worst ss_bcs_hot_hi). Both figures hold. The least margin goes
+negative at ss_bcs_cold_lo: the early tail's mirror output is 13 mV inside triode at VCTL 0.45 V, code
+0, where the odd error is still 0.0028 %. The ring's common mode will set this margin; the replica's
+CM is an assumption until the ring is designed. Run ctl-x, on the earlier cell, gave 0.0009 to
+0.039 % and 52.0 to 62.7 degrees.
 
 The I0 reference settles after a 10 mV step of VREF with 0.46 mV of overshoot at tt (run ctl-step),
 and node A reaches its final value to 0.1 mV within about 1 us of a 10 mV step of VCTL.
