@@ -1,6 +1,3 @@
-//! The written views: GDS read back through gds21, the quad's netlist, the kit's layer map, and
-//! the clear errors for a wrong kit and for bad sizes.
-
 use merloom::cell::Cell;
 use merloom::gallery;
 use merloom::geom::Rect;

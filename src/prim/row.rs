@@ -380,8 +380,10 @@ impl DeviceRow {
         let pad_half = r.v1_a / 2 + r.v1_c1;
         let bridge_y1 = low - 40;
         let bridge_y0 = bridge_y1 - r.m1_a;
-        for net in &bridged {
-            let cols = &columns_of[net.as_str()];
+        // in column order, so the shapes come out in the same order on every run
+        let mut bridges: Vec<&Vec<usize>> = bridged.iter().map(|net| &columns_of[net.as_str()]).collect();
+        bridges.sort();
+        for cols in bridges {
             let (left, right) = (down[cols[0]].0, down[cols[1]].0);
             cell.draw(&tech::METAL1, left.extend_to_y(bridge_y0));
             cell.draw(&tech::METAL1, right.extend_to_y(bridge_y0));

@@ -1,10 +1,3 @@
-"""The guard-ring check of python/merloom/guard.py on small layouts drawn here.
-
-The base layout: a 6 um x 6 um ring of Activ 0.3 um wide, Cont 0.16 um squares on its centre line
-at a 0.34 um pitch, Metal1 over the ring, around one transistor (Activ 1.0 um x 0.6 um, GatPoly
-0.13 um crossing it). ptap: pSD 0.03 um past the ring, no NWell. ntap: NWell over everything,
-pSD over the PMOS only.
-"""
 import pathlib
 import subprocess
 import sys
@@ -15,6 +8,8 @@ import pytest
 import merloom
 from merloom.guard import GuardError, check_cell, main, read_list
 
+# a 6 um ring of 0.3 um Activ with Cont on its centre line, around one transistor; ptap has pSD 0.03 um
+# past the ring and no NWell, ntap NWell over everything and pSD over the PMOS only
 OUTER, WIDTH, PITCH = 6000, 300, 340  # nm
 
 
