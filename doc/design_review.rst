@@ -285,8 +285,8 @@ cell's bench runs and a study of single devices.
        them with replica stage pairs whose common sources move with x. Its odd error, which holds the
        term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.040 % at
        the ten crossings (run ctl-x2), against 0.05 %.
-     - partly: met on the schematic; row ctl_odd waits for ctl's layout (doc/ctl.md, "Rows"), and the ring's own tails are
-       not designed yet
+     - partly: met on the schematic, where the goal on row ctl_odd gates CI (run ctl-5); binding on
+       the extracted netlist once ctl is laid out; the ring's own tails are not designed yet
    * - R3-1
      - The quad's units were too small for mismatch. With the kit's PMOS mismatch and 2 um2 units,
        sigma(lambda)/lambda is 6.5 % at tt and 8.4 % at ss_cold over 100 samples. 48 % (tt) and 62 %
@@ -436,8 +436,8 @@ as the shortest simulation that shows it. One case held.
        loops broken (run ctl-3), and 0.0061 to 0.0436 % over 40 samples at tt (run ctl-4). The loop's
        effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
        row at 7 corners will cover the whole VCO.
-     - partly: met on the schematic (rows ctl_odd, ctl_phase_margin, ctl_odd_samples wait for ctl's
-       layout, doc/ctl.md, "Rows"); the linearity row is open
+     - partly: rows ctl_odd, ctl_phase_margin and ctl_odd_samples are met on the schematic and gated by
+       their goals (run ctl-5, doc/ctl.md, "Rows"); binding after ctl's layout; the linearity row is open
 
 R2-1: a plain degenerated pair cannot serve as Q3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -614,6 +614,14 @@ Runs named in the table
      - ``signoff sim signoff/crossings.toml ctl --schematic -j 4`` on main with the redrawn translinear
        cell, outside CI
      - odd error 0.0028 to 0.040 %, phase margin 51.9 to 62.6 degrees (doc/ctl.md)
+   * - ctl-5
+     - ``signoff run signoff/vco.toml --only spec,goals -j 2`` with the three ctl rows and their goals in
+       signoff/vco.toml
+     - goals 3 of 3 passed: odd error at most 0.0331 %, phase margin at least 52.1 degrees, 40 samples at
+       most 0.0436 %
+   * - ctl-g1
+     - ``signoff sim signoff/vco.toml ctl --schematic -j 2`` with the loop amplifier's load at l 8 um
+     - loop gain 27.1 to 34.8 dB, odd error up to 0.0356 %, phase margin down to 46.3 degrees; not kept
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
      - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)

@@ -177,6 +177,8 @@ Runs:
 | ctl-2 | `signoff run signoff/vco.toml` | SIGNOFF OPEN; 40 samples at tt, the earlier cell |
 | ctl-3 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4` on main after the merge of the redrawn translinear cell | seven corners, nominal code 8 in the DC and the AC parts |
 | ctl-4 | `signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4`, the same tree | 40 samples at tt |
+| ctl-5 | `signoff run signoff/vco.toml --only spec,goals -j 2`, the same tree with the rows in signoff/vco.toml | rows and goals |
+| ctl-g1 | `signoff sim signoff/vco.toml ctl --schematic -j 2` with the amplifier load at l 8 um, not kept | seven corners |
 | ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI, the earlier cell |
 | ctl-x2 | `signoff sim signoff/crossings.toml ctl --schematic -j 4` on main with the redrawn cell | the same crossings |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
@@ -221,16 +223,20 @@ and node A reaches its final value to 0.1 mV within about 1 us of a 10 mV step o
 
 ## Rows
 
-The control path's rows are written here until ctl has a layout. A signoff row without a layout
-fails, and the open-items list takes no row that the locked list does not hold, so the rows are not
-in signoff/vco.toml yet. The bench ctl is, and `signoff sim signoff/vco.toml ctl --schematic` prints
-every figure.
+The three rows stand in signoff/vco.toml on cell ctl. Until ctl has a layout, a binding row would
+fail for want of one, and the locked open-items list takes no new row. Each row is therefore written
+as a stretch row, which signoff measures on the schematic, and a [[goal]] on its schematic figure
+holds it to the row's bound, so a miss fails the run. Once ctl is laid out the rows become binding
+on the extracted netlist and the goals are removed.
 
 | row | figure | limit | worst on the schematic |
 |---|---|---|---|
-| ctl_odd | ctl.odd_err_pct at every corner | at most 0.05 % of centre | 0.033 % (ff_cold, run ctl-3) |
-| ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-3) |
-| ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0436 % (sample 25, run ctl-4) |
+| ctl_odd | ctl.odd_err_pct at every corner | at most 0.05 % of centre | 0.0331 % (ff_cold, run ctl-5) |
+| ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-5) |
+| ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0436 % (sample 25, run ctl-5) |
+
+Run ctl-5 is `signoff run signoff/vco.toml --only spec,goals -j 2` with the rows in place: goals 3 of
+3 passed, and the figures equal those of runs ctl-3 and ctl-4.
 
 ## Hand checks
 
@@ -261,7 +267,10 @@ frequency was made.
   about 40 at l 4 um (l 8 um gave 2 dB more and cost 25 degrees of phase margin), and Mn cannot be
   wider without putting the load in triode at ff_hot. The low gain shrinks the v span to 0.557 to
   0.616 against the design's 0.632, which leaves less tuning margin (about +-11.1 % at ff_hot if
-  nothing else moves), and it sets the odd error.
+  nothing else moves), and it sets the odd error. The longer load was tried again on the redrawn
+  translinear cell (run ctl-g1, `signoff sim signoff/vco.toml ctl --schematic -j 2` with the load at
+  w 8 um, l 8 um): loop gain 27.1 to 34.8 dB, odd error 0.0039 to 0.0356 % (worse at tt, 0.0286 %,
+  and at ff_cold) and phase margin down to 46.3 degrees at ff_hot. The load stays at l 4 um.
 - At ff_hot the nodes sit 20 to 29 mV above VCTL and VREF (a common offset of the amplifiers, whose
   load diode sits at 58 mV). It cancels in A - B but shows in the span above.
 - The early tail mirror's output has 11 mV at ss_cold and none at one crossing.
