@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
+use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, FcTrim, LoopAmp, ReplicaStage, TailMirror};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
@@ -105,10 +105,34 @@ pub fn control_path() -> ControlPath {
     }
 }
 
+/// The centre trim at its design sizes (doc/fc_trim.md). Every bank device has l 10 um, so that
+/// W/L is 2 at the nominal code and the tail output keeps its saturation at 0.3 V.
+pub fn fc_trim() -> FcTrim {
+    let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
+    let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
+    FcTrim {
+        step: 1.0166,
+        coarse_step: 1.0155,
+        input_w: 20_000,
+        l: 10_000,
+        finger_w: 1000,
+        length_offset: 190,
+        buffer_ratio: 4,
+        gate_n: n(500, 500, 1),
+        gate_p: p(500, 500, 1),
+        pull_up: p(500, 500, 1),
+        logic_n: n(500, 130, 1),
+        logic_p: p(1000, 130, 1),
+    }
+}
+
 /// Cells with a netlist and no layout yet: each is one schematic file of its own subcircuits,
 /// leaves first, written to build/spice/NAME.spice only.
 pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn std::error::Error>> {
-    Ok(vec![(crate::vco::control::TOP.to_string(), control_path().cells(tech)?)])
+    Ok(vec![
+        (crate::vco::control::TOP.to_string(), control_path().cells(tech)?),
+        (crate::vco::fc_trim::NAME.to_string(), vec![fc_trim().build(crate::vco::fc_trim::NAME, tech)?]),
+    ])
 }
 
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
@@ -182,7 +206,7 @@ mod tests {
         let tech = Tech::sg13g2();
         let drawn: Vec<String> = cells(&tech).unwrap().into_iter().map(|c| c.name).collect();
         let schematic = schematic_cells(&tech).unwrap();
-        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl"]);
+        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl", "fc_trim"]);
         for (name, parts) in &schematic {
             assert!(!drawn.contains(name), "{name} is also a drawn gallery cell");
             let text = crate::write::spice::hierarchy(parts).unwrap();
