@@ -294,3 +294,125 @@ impl Netlist<'_> {
         self.mos(&format!("PU{name}"), &fc.pull_up, [gate, on, "VDD", "VDD"], "holds an off segment's gate at VDD");
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::gallery::fc_trim;
+
+    /// How far a step can move when every part's length is rounded to the grid: each part's W/L by
+    /// up to half a grid step over its effective length, a code's ratio by twice that, a step by
+    /// four times.
+    fn step_rounding(fc: &FcTrim, tech: &Tech) -> f64 {
+        let (input, output) = fc.banks(tech).unwrap();
+        let shortest = [input.fixed, output.fixed].iter().chain(&input.segments).chain(&output.segments).map(|p| p.l).min().unwrap();
+        4.0 * 0.5 * tech.rules.grid as f64 / (shortest - fc.length_offset) as f64
+    }
+
+    #[test]
+    fn drawn_banks_step_by_the_designed_ratios() {
+        let tech = Tech::sg13g2();
+        let fc = fc_trim();
+        let tolerance = step_rounding(&fc, &tech);
+        assert!(tolerance < 1.1e-3, "{tolerance}");
+        for code in 0..15 {
+            let step = fc.drawn_ratio(code + 1, &tech).unwrap() / fc.drawn_ratio(code, &tech).unwrap();
+            let designed = if code % 4 == 3 { fc.coarse_step } else { fc.step };
+            assert!((step / designed - 1.0).abs() < tolerance, "code {code}: {step} against {designed}");
+            // the lengths land far closer than the bound
+            assert!((step / designed - 1.0).abs() < 2e-5, "code {code}: {step} against {designed}");
+        }
+        assert!((fc.drawn_ratio(NOMINAL_CODE, &tech).unwrap() - 1.0).abs() < tolerance);
+        let range = fc.drawn_ratio(15, &tech).unwrap() / fc.drawn_ratio(0, &tech).unwrap();
+        assert!((range / (fc.step.powi(12) * fc.coarse_step.powi(3)) - 1.0).abs() < tolerance);
+    }
+
+    #[test]
+    fn every_bank_finger_has_one_width_and_no_part_is_shorter_than_l() {
+        let fc = fc_trim();
+        let cell = fc.build(NAME, &Tech::sg13g2()).unwrap();
+        let banks: Vec<&Device> = cell.netlist.devices.iter().filter(|d| d.name.contains("_F") || d.name.contains("_S")).collect();
+        assert_eq!(banks.len(), 4 + 4 * (1 + fc.buffer_ratio));
+        for d in banks {
+            let param = |k: &str| crate::prim::mos::parse_um(&d.params.iter().find(|(n, _)| n == k).unwrap().1).unwrap();
+            let ng: i64 = d.params.iter().find(|(n, _)| n == "ng").unwrap().1.parse().unwrap();
+            assert_eq!(param("w"), ng * fc.finger_w, "{}", d.name);
+            assert!(param("l") >= fc.l, "{}", d.name);
+            assert_eq!((d.nets[2].as_str(), d.nets[3].as_str()), ("VDD", "VDD"), "{}", d.name);
+        }
+    }
+
+    #[test]
+    fn both_outputs_share_the_gates_and_the_buffer_is_whole_copies() {
+        let fc = fc_trim();
+        let cell = fc.build(NAME, &Tech::sg13g2()).unwrap();
+        let on = |drain: &str| {
+            let mut v: Vec<(String, Vec<(String, String)>)> =
+                cell.netlist.devices.iter().filter(|d| d.nets[0] == drain && d.name.contains('_')).map(|d| (d.nets[1].clone(), d.params.clone())).collect();
+            v.sort();
+            v
+        };
+        let (tail, buffer) = (on("ITAIL"), on("IBUF"));
+        assert_eq!(tail.len(), 4);
+        let mut copies: Vec<_> = tail.iter().flat_map(|t| std::iter::repeat(t.clone()).take(fc.buffer_ratio)).collect();
+        copies.sort();
+        assert_eq!(buffer, copies);
+        assert_eq!(cell.netlist.ports, PORTS);
+    }
+
+    #[test]
+    fn off_segments_go_to_vdd_and_on_segments_to_iref() {
+        let cell = fc_trim().build(NAME, &Tech::sg13g2()).unwrap();
+        let dev = |n: &str| cell.netlist.devices.iter().find(|d| d.name == n).unwrap_or_else(|| panic!("no {n}"));
+        for (side, on, off) in [("IN", "BT{k}B", "BT{k}"), ("OUT", "AT{k}", "AT{k}B")] {
+            for k in 1..=3 {
+                let (on, off) = (on.replace("{k}", &k.to_string()), off.replace("{k}", &k.to_string()));
+                let gate = if side == "IN" { format!("GIN{k}") } else { format!("GOUT{k}") };
+                assert_eq!(dev(&format!("XTGN{side}{k}")).nets, [gate.as_str(), &on, "IREF", "VSS"]);
+                assert_eq!(dev(&format!("XTGP{side}{k}")).nets, [gate.as_str(), &off, "IREF", "VDD"]);
+                assert_eq!(dev(&format!("XPU{side}{k}")).nets, [gate.as_str(), &on, "VDD", "VDD"]);
+            }
+        }
+    }
+
+    #[test]
+    fn thermometer_counts_the_lines_high() {
+        for (bits, level) in [(0, 0), (1, 1), (2, 2), (3, 3), (0b1110, 2)] {
+            assert_eq!(thermometer(bits), level);
+        }
+    }
+
+    #[test]
+    fn bad_ratios_and_widths_are_clear_errors() {
+        let tech = Tech::sg13g2();
+        for r in [1.0, 0.98, f64::NAN, 1.2] {
+            let mut fc = fc_trim();
+            fc.step = r;
+            let err = fc.build(NAME, &tech).unwrap_err();
+            assert!(matches!(err, FcError::Step(_)), "{r}: {err}");
+            assert!(err.to_string().starts_with("the step ratio must lie above 1"), "{err}");
+        }
+        let mut fc = fc_trim();
+        fc.coarse_step = 1.0;
+        assert_eq!(fc.build(NAME, &tech).unwrap_err().to_string(), "the step ratio must lie above 1 and at most 1.1, got 1");
+        let mut fc = fc_trim();
+        fc.input_w = 0;
+        assert_eq!(fc.build(NAME, &tech).unwrap_err().to_string(), "the input width must be at least 1");
+        let mut fc = fc_trim();
+        fc.finger_w = 0;
+        assert_eq!(fc.build(NAME, &tech).unwrap_err().to_string(), "the finger width must be at least 1");
+        let mut fc = fc_trim();
+        fc.buffer_ratio = 0;
+        assert_eq!(fc.build(NAME, &tech).unwrap_err().to_string(), "the buffer ratio must be at least 1");
+        let mut fc = fc_trim();
+        fc.length_offset = fc.l;
+        assert!(fc.build(NAME, &tech).unwrap_err().to_string().contains("length offset"));
+        let mut fc = fc_trim();
+        fc.input_w = 50;
+        assert!(fc.build(NAME, &tech).unwrap_err().to_string().contains("input segment 1"));
+        let mut fc = fc_trim();
+        fc.pull_up = fc.logic_n;
+        assert_eq!(fc.build(NAME, &tech).unwrap_err().to_string(), "the pull-up must be PMOS");
+        assert_eq!(fc_trim().build("1fc", &tech).unwrap_err(), FcError::BadName("1fc".to_string()));
+    }
+}
