@@ -84,9 +84,12 @@ no limit was eased.
        load's conductance tracks the bias gm, and gate capacitance narrows the spread.
      - cargo test ``centre_trim_table`` (16 codes in 1.7 % equal-percent steps, range 1.288). Run 2 prints
        the range against the spread of rppd alone (1.259), an estimate until the schematic measures the
-       seven-corner spread. The centre row at 7 corners and the [[goal]] that keeps the picked FC code off
-       both end codes are open.
-     - partly: the trim table is done, the corner rows are open
+       seven-corner spread. Cell fc_trim (doc/fc_trim.md) is a PMOS mirror of switched banks, code 4a + b:
+       rows fc_step (largest step 1.657 to 1.692 % at the seven corners), fc_range (1.2756 to 1.2768) and
+       fc_step_samples (1.6561 to 1.6839 % over 40 samples at tt), met on the schematic and gated by
+       their goals (runs fc-1, fc-2). The centre row at 7 corners and the [[goal]] that keeps the picked
+       FC code off both end codes are open.
+     - partly: the trim cell is built and meets its rows on the schematic; the corner rows are open
    * - DR-5
      - The Verilog-A model had no code inputs. A build that picks FC one code away moves f by about 1.7 %,
        so max_err exceeds 0.5 % even with a correct model.
@@ -528,6 +531,15 @@ The project's own findings
        value. The kit is left as it is.
      - hand check in doc/primitives.md, "Resistor string"
      - observed, the kit is left as it is
+   * - P-8
+     - The plan's FC range of 1.288 cannot be met with steps of at most 1.7 %: 1.017^15 = 1.2877. With the
+       steps held under 1.7 % through mismatch (1.0166 fine, 1.0155 coarse), the range is 1.2756.
+     - low
+     - The range row (fc_range) asks for what the trim must cover: the corners' spread of f, 1.259 for
+       rppd alone, over the +-1 % window, 1.259 / 1.0202 = 1.234. The ring's goals on f at the end
+       codes judge the coverage itself.
+     - row fc_range and its goal (run fc-2); the ring's goals on f at FC codes 0 and 15
+     - closed for the cell; the coverage waits for the ring with its bias
 
 Runs named in the table
 -----------------------
@@ -622,6 +634,12 @@ Runs named in the table
    * - ctl-g1
      - ``signoff sim signoff/vco.toml ctl --schematic -j 2`` with the loop amplifier's load at l 8 um
      - loop gain 27.1 to 34.8 dB, odd error up to 0.0356 %, phase margin down to 46.3 degrees; not kept
+   * - fc-1
+     - ``signoff sim signoff/vco.toml fc --schematic -j 2`` on branch i1x-fc, seven corners
+     - largest step 1.657 to 1.692 %, range 1.2756 to 1.2768 (doc/fc_trim.md)
+   * - fc-2
+     - ``signoff run signoff/vco.toml --only spec,goals -j 2`` on branch i1x-fc, 40 samples at tt included
+     - largest step over the samples 1.6561 to 1.6839 %
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
      - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)
