@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
+use crate::vco::{BiasChain, Cmim, ConstantGm, ControlPath, Converter, CurrentReference, Inverter, LoopAmp, OutputBuffer, ReplicaStage, StartUp, TailMirror};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
@@ -105,10 +105,62 @@ pub fn control_path() -> ControlPath {
     }
 }
 
+/// The block's constant-gm reference (doc/bias.md). The unit PMOS is w 2 um, l 1 um at 0.5 uA: P1
+/// has 5 units, P2 20 (ratio 4), and R_B is 3 rppd bars of w 0.5 um, l 24 um (37.4 kohm at tt), the
+/// control path's bar. I_REF 2.5 uA, IBIAS 1 uA and IBUF2 2 uA at tt.
+pub fn constant_gm() -> ConstantGm {
+    let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
+    let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
+    ConstantGm {
+        unit: p(2000, 1000, 1),
+        unit_current: 0.5e-6,
+        diode_units: 5,
+        ratio: 4,
+        r_b: RppdString::new(3, 500, 24_000).expect("a legal rppd string"),
+        n_unit: n(2000, 2000, 1),
+        n_units: 2,
+        iref_units: 2,
+        ibias_units: 2,
+        ibuf_units: 4,
+        startup: StartUp {
+            sense_units: 5,
+            hold: n(150, 20_000, 1),
+            kick: n(150, 40_000, 1),
+            inverter_n: n(500, 500, 1),
+            inverter_p: p(500, 500, 1),
+            run_cap: n(2000, 2000, 1),
+            kick_cap: p(2000, 2000, 1),
+        },
+    }
+}
+
+/// The output buffer (doc/outbuf.md): a 10 uA tail from IBUF2's 2 uA, a pair of w 4 um, l 0.25 um,
+/// and inverters tapered to drive cout.
+pub fn output_buffer() -> OutputBuffer {
+    let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
+    let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
+    let inverter = |wn, wp| Inverter { n: n(wn, 130, 1), p: p(wp, 130, 1) };
+    OutputBuffer {
+        bias_diode: n(2000, 1000, 1),
+        tail_units: 5,
+        pair: n(4000, 250, 2),
+        load: p(2000, 500, 1),
+        n_mirror: n(1000, 500, 1),
+        first: inverter(500, 1000),
+        latch: inverter(300, 600),
+        second: inverter(1000, 2000),
+        driver: inverter(2500, 5000),
+    }
+}
+
 /// Cells with a netlist and no layout yet: each is one schematic file of its own subcircuits,
 /// leaves first, written to build/spice/NAME.spice only.
 pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn std::error::Error>> {
-    Ok(vec![(crate::vco::control::TOP.to_string(), control_path().cells(tech)?)])
+    Ok(vec![
+        (crate::vco::control::TOP.to_string(), control_path().cells(tech)?),
+        (crate::vco::bias::TOP.to_string(), vec![constant_gm().build(tech)?]),
+        (crate::vco::outbuf::TOP.to_string(), vec![output_buffer().build(tech)?]),
+    ])
 }
 
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
@@ -182,7 +234,7 @@ mod tests {
         let tech = Tech::sg13g2();
         let drawn: Vec<String> = cells(&tech).unwrap().into_iter().map(|c| c.name).collect();
         let schematic = schematic_cells(&tech).unwrap();
-        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl"]);
+        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl", "bias", "outbuf"]);
         for (name, parts) in &schematic {
             assert!(!drawn.contains(name), "{name} is also a drawn gallery cell");
             let text = crate::write::spice::hierarchy(parts).unwrap();
