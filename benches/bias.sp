@@ -1,0 +1,56 @@
+* bias.sp -- constant-gm reference: output currents at the DC point, start on a 1 us VDD ramp from 0
+
+* the loads stand in for the FC trim's PMOS diode (five reference units), the control path's NMOS
+* diode and the buffer's; the ammeters sit between each load and its supply
+.subckt loads VDD IREF IBIAS IBUF2
+VAREF VDD TS 0
+XTRIM IREF IREF TS TS sg13_lv_pmos w=10u l=1u ng=5
+VABIAS IBIAS NB 0
+XNB NB NB 0 0 sg13_lv_nmos w=4u l=2u ng=1
+VABUF IBUF2 NU 0
+XNU NU NU 0 0 sg13_lv_nmos w=2u l=1u ng=1
+.ends
+
+* DC copy: held at its operating point by the nodeset; it gives the settled currents
+VDDC vddc 0 {vdd}
+XDC vddc 0 irefc ibiasc ibufc bias
+XLC vddc irefc ibiasc ibufc loads
+.nodeset v(xdc.pg)={vdd - 0.45} v(xdc.ng)=0.3 v(xdc.run)={vdd} v(xdc.kick)=0
+
+* ramp copy: no initial condition, so it starts from the all-zero operating point at VDD = 0
+VDDR vddr 0 pwl 0 0 1u {vdd}
+XRAMP vddr 0 irefr ibiasr ibufr bias
+XLR vddr irefr ibiasr ibufr loads
+
+.control
+op
+let iref = i(v.xlc.varef) * 1e6
+let ibias = i(v.xlc.vabias) * 1e6
+let ibuf = i(v.xlc.vabuf) * 1e6
+let idd = -i(vddc) * 1e6
+let irefv = v(irefc)
+let run = v(xdc.run)
+let kick = v(xdc.kick)
+echo iref_ua = $&iref
+echo ibias_ua = $&ibias
+echo ibuf_ua = $&ibuf
+echo idd_ua = $&idd
+echo iref_node_v = $&irefv
+echo run_v = $&run
+echo kick_v = $&kick
+
+* I_REF of the ramp copy at every time point, read by the post script. Gear integration: with the
+* trapezoidal rule the ammeter current rings from step to step by 6 % at ss_cold
+option method=gear
+tran 5n 3u 0 5n
+let ir = i(v.xlr.varef)
+let n = length(ir)
+let k = 0
+while k < n
+  let tk = time[k]
+  let ik = ir[k]
+  echo ramp $&tk $&ik
+  let k = k + 1
+end
+.endc
+.end
