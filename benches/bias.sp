@@ -15,7 +15,7 @@ XNU NU NU 0 0 sg13_lv_nmos w=2u l=1u ng=1
 VDDC vddc 0 {vdd}
 XDC vddc 0 irefc ibiasc ibufc bias
 XLC vddc irefc ibiasc ibufc loads
-.nodeset v(xdc.pg)={vdd - 0.45} v(xdc.ng)=0.3 v(xdc.run)={vdd} v(xdc.kick)=0
+.nodeset v(xdc.pg)={vdd - 0.45} v(xdc.ng)=0.3
 
 * ramp copy: no initial condition, so it starts from the all-zero operating point at VDD = 0
 VDDR vddr 0 pwl 0 0 1u {vdd}
@@ -29,15 +29,11 @@ let ibias = i(v.xlc.vabias) * 1e6
 let ibuf = i(v.xlc.vabuf) * 1e6
 let idd = -i(vddc) * 1e6
 let irefv = v(irefc)
-let run = v(xdc.run)
-let kick = v(xdc.kick)
 echo iref_ua = $&iref
 echo ibias_ua = $&ibias
 echo ibuf_ua = $&ibuf
 echo idd_ua = $&idd
 echo iref_node_v = $&irefv
-echo run_v = $&run
-echo kick_v = $&kick
 
 * I_REF of the ramp copy at every time point, read by the post script. Gear integration: with the
 * trapezoidal rule the ammeter current rings from step to step by 6 % at ss_cold

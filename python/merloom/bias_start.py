@@ -54,7 +54,7 @@ def start_time(settled, samples):
     level = SHARE * settled
     below = [k for k, (_, i) in enumerate(samples) if i < level]
     if not below:
-        raise BiasBenchError(f"I_REF is at {samples[0][1]:g} A at t = {samples[0][0]:g} s, above {SHARE:.0%} before the ramp")
+        raise BiasBenchError(f"I_REF is at {samples[0][1]:g} A at t = {samples[0][0]:g} s, above {SHARE * 100:.0f} % before the ramp")
     k = below[-1]
     if k == len(samples) - 1:
         return None
@@ -71,12 +71,12 @@ def figures(dc, samples):
     if t is None:
         peak_t, peak_i = max(samples, key=lambda s: s[1])
         out.append("started = 0")
-        out.append(f"* I_REF never stayed at {SHARE:.0%} of {settled * 1e6:.4g} uA by {end_t * 1e6:.4g} us;"
+        out.append(f"* I_REF never stayed at {SHARE * 100:.0f} % of {settled * 1e6:.4g} uA by {end_t * 1e6:.4g} us;"
                    f" highest {peak_i * 1e6:.4g} uA at {peak_t * 1e6:.4g} us")
     else:
         out.append("started = 1")
         out.append(f"t_start_us = {t * 1e6:.6g}")
-        out.append(f"* t_start_us to {SHARE:.0%} of {settled * 1e6:.4g} uA, from the ramp's start")
+        out.append(f"* t_start_us to {SHARE * 100:.0f} % of {settled * 1e6:.4g} uA, from the ramp's start")
     return out
 
 
