@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
+use crate::vco::{BiasChain, Cmim, ControlPath, Converter, CurrentReference, LoopAmp, NodeCap, ReplicaStage, Ring, RingBuffer, RingStage, TailMirror};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
@@ -105,10 +105,28 @@ pub fn control_path() -> ControlPath {
     }
 }
 
+/// The interpolating ring at its design sizes (doc/ring.md): 10 uA a stage and 10 uA a buffer give
+/// 155 MHz at x = 0.40 at tt with t_min about 2 t_int. The buffers' node capacitance sets t_int.
+pub fn ring() -> Ring {
+    let p = |w, l| Mos::new(MosKind::P, w, l, 1).expect("a legal PMOS size");
+    let n = |w, l| Mos::new(MosKind::N, w, l, 1).expect("a legal NMOS size");
+    let load = p(1000, 500);
+    Ring {
+        stage: RingStage { pair: n(2000, 130), load, cap: NodeCap { gate: n(2600, 800), junction: n(10_000, 130) } },
+        buffer: RingBuffer { pair: n(1000, 130), load, tail: n(4000, 2000), cap: NodeCap { gate: n(600, 800), junction: n(2400, 130) } },
+        stages: 4,
+        bias_diode: n(4000, 2000),
+        replica_diode: p(8000, 250),
+    }
+}
+
 /// Cells with a netlist and no layout yet: each is one schematic file of its own subcircuits,
 /// leaves first, written to build/spice/NAME.spice only.
 pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn std::error::Error>> {
-    Ok(vec![(crate::vco::control::TOP.to_string(), control_path().cells(tech)?)])
+    Ok(vec![
+        (crate::vco::control::TOP.to_string(), control_path().cells(tech)?),
+        (crate::vco::ring::TOP.to_string(), ring().cells(tech)?),
+    ])
 }
 
 /// Every gallery cell, in the order signoff/primitives.toml lists them.
@@ -182,7 +200,7 @@ mod tests {
         let tech = Tech::sg13g2();
         let drawn: Vec<String> = cells(&tech).unwrap().into_iter().map(|c| c.name).collect();
         let schematic = schematic_cells(&tech).unwrap();
-        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl"]);
+        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl", "ring"]);
         for (name, parts) in &schematic {
             assert!(!drawn.contains(name), "{name} is also a drawn gallery cell");
             let text = crate::write::spice::hierarchy(parts).unwrap();

@@ -70,19 +70,19 @@ impl Cmim {
 }
 
 /// A netlist-only cell under construction.
-struct Schematic<'a> {
+pub(crate) struct Schematic<'a> {
     cell: Cell,
     tech: &'a Tech,
 }
 
 impl<'a> Schematic<'a> {
-    fn new(name: &str, ports: &[&str], tech: &'a Tech) -> Schematic<'a> {
+    pub(crate) fn new(name: &str, ports: &[&str], tech: &'a Tech) -> Schematic<'a> {
         let mut cell = Cell::new(name);
         cell.netlist.ports = ports.iter().map(|p| p.to_string()).collect();
         Schematic { cell, tech }
     }
 
-    fn mos(&mut self, name: &str, mos: &Mos, [d, g, s, b]: [&str; 4], role: &str) {
+    pub(crate) fn mos(&mut self, name: &str, mos: &Mos, [d, g, s, b]: [&str; 4], role: &str) {
         self.cell.netlist.devices.push(Device {
             name: format!("X{name}"),
             model: mos.kind.model(self.tech).to_string(),
@@ -92,7 +92,7 @@ impl<'a> Schematic<'a> {
         });
     }
 
-    fn sub(&mut self, name: &str, cell: &Cell, nets: &[&str], role: &str) -> Result<(), ControlError> {
+    pub(crate) fn sub(&mut self, name: &str, cell: &Cell, nets: &[&str], role: &str) -> Result<(), ControlError> {
         let wanted = cell.netlist.ports.len();
         if nets.len() != wanted {
             return Err(ControlError::Ports { instance: name.to_string(), cell: cell.name.clone(), given: nets.len(), wanted });
@@ -124,7 +124,7 @@ impl<'a> Schematic<'a> {
         });
     }
 
-    fn done(self) -> Result<Cell, ControlError> {
+    pub(crate) fn done(self) -> Result<Cell, ControlError> {
         let c = self.cell;
         for n in std::iter::once(&c.name).chain(&c.netlist.ports) {
             if !valid_name(n) {
