@@ -52,12 +52,12 @@ foreach x 0.128 0.25 0.40 0.55 0.752
   let vd = v(outp) - v(outn)
   echo pt{$p}_x = $x
   echo pt{$p}_code = $code
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     meas tran rise when vd = 0 rise = $k
     echo pt{$p}_r{$k} = $&rise
   end
-  meas tran first when vd = 0 rise = 9
-  meas tran last when vd = 0 rise = 17
+  meas tran first when vd = 0 rise = 11
+  meas tran last when vd = 0 rise = 19
   meas tran idd avg i(vdd) from = $&first to = $&last
   meas tran temin min v(te1) from = $&first to = $&last
   meas tran tlmin min v(tl1) from = $&first to = $&last
@@ -87,12 +87,12 @@ foreach code 0 15
   let vd = v(outp) - v(outn)
   echo pt{$p}_x = $x
   echo pt{$p}_code = $code
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     meas tran rise when vd = 0 rise = $k
     echo pt{$p}_r{$k} = $&rise
   end
-  meas tran first when vd = 0 rise = 9
-  meas tran last when vd = 0 rise = 17
+  meas tran first when vd = 0 rise = 11
+  meas tran last when vd = 0 rise = 19
   meas tran idd avg i(vdd) from = $&first to = $&last
   meas tran temin min v(te1) from = $&first to = $&last
   meas tran tlmin min v(tl1) from = $&first to = $&last

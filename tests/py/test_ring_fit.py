@@ -78,15 +78,15 @@ def test_swapped_x_points_fail():
 def test_a_missing_point_or_quantity_fails():
     with pytest.raises(RingBenchError, match="points"):
         rf.read_log(bench_log(drop="pt6_"))
-    with pytest.raises(RingBenchError, match="point 2: no value for r17"):
-        rf.read_log(bench_log(drop="pt2_r17 "))
+    with pytest.raises(RingBenchError, match="point 2: no value for r19"):
+        rf.read_log(bench_log(drop="pt2_r19 "))
     with pytest.raises(RingBenchError, match="no maxstep"):
         rf.read_log(bench_log(drop="maxstep"))
 
 
 def test_too_few_crossings_are_refused():
-    with pytest.raises(RingBenchError, match="16 crossings"):
-        rf.frequency(rises(155e6)[:16], STEP)
+    with pytest.raises(RingBenchError, match="18 crossings"):
+        rf.frequency(rises(155e6)[:18], STEP)
     assert rf.frequency(rises(155e6), STEP)[0] == pytest.approx(155e6, rel=1e-9)
 
 
@@ -98,10 +98,11 @@ def test_a_step_just_past_t_over_200_fails():
 
 
 def test_settling_past_the_window_start_fails():
-    late = {8: 2e-4}
-    with pytest.raises(RingBenchError, match="settles only after 9"):
-        rf.frequency(rises(155e6, late), STEP)
-    assert rf.frequency(rises(155e6, {7: 2e-4}), STEP)[1] == 8
+    slow = {k: 2e-4 for k in range(4, 11)}
+    with pytest.raises(RingBenchError, match="settles only after 11"):
+        rf.frequency(rises(155e6, slow), STEP)
+    del slow[10]
+    assert rf.frequency(rises(155e6, slow), STEP)[1] == 10
 
 
 def test_garbled_lines_fail():
@@ -124,9 +125,10 @@ def test_worst_supply_and_tail_in_both_orders():
 
 
 def test_slowest_settling_point_in_both_orders():
-    r = figures(bench_log(late={1: {5: 2e-4}, 6: {6: 2e-4}}))
+    six, seven = {4: 2e-4, 5: 2e-4}, {4: 2e-4, 5: 2e-4, 6: 2e-4}
+    r = figures(bench_log(late={1: six, 6: seven}))
     assert r["settle_periods"] == (7, "point 6, periods until within 0.01 %")
-    r = figures(bench_log(late={1: {6: 2e-4}, 6: {5: 2e-4}}))
+    r = figures(bench_log(late={1: seven, 6: six}))
     assert r["settle_periods"] == (7, "point 1, periods until within 0.01 %")
 
 
