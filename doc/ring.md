@@ -78,6 +78,10 @@ tail_min_v.
 
 ## Results
 
+Runs: ring-0 is `ngspice -b` of benches/ring.sp with the tt models (17 crossings, before the
+window moved); ring-1 is `signoff sim signoff/vco.toml ring --schematic -j 2` with the window after
+the 8th period; ring-2 is the same command on the committed bench.
+
 Run ring-2: `signoff sim signoff/vco.toml ring --schematic -j 2`, schematic, seven corners, fixed
 bench currents.
 
@@ -98,7 +102,7 @@ lambda_opt spans 0.656 to 0.676 against the LAM range with a code to spare at ea
 a ratio of 1.352. The FC rows miss at ff_cold (168.3 MHz at code 0) and ss_hot (140.9 MHz at code
 15) with fixed currents. Two effects add up there:
 
-- f follows the tail current only as about I^0.47. Over the 16 codes f moves by 1.136 at tt, not
+- f follows the tail current only as about I^0.5. Over the 16 codes f moves by 1.136 at tt, not
   the 1.288 of the current. The replica's VSD grows with the current, so the swing grows too.
 - With fixed currents, temperature moves f by the triode loads' mobility: f falls from ff_cold
   to ff_hot by 1.23 and from ss_cold to ss_hot by 1.22.
@@ -117,14 +121,14 @@ to 0.01 % within 4 to 8 periods (run ring-2), measured from the kick as the firs
 which is the solver's error at reltol 1e-4. It does not reach the 8-period window's average.
 
 A point of the calibration needs 10 settling and 8 window periods, about 120 ns at 155 MHz. Stopped
-at the 19th crossing, the ring alone costs about 4.3 CPU-s a point. The whole block will hold
-about 4 times the devices, so at the cost per device of the ring a point would take about 17 CPU-s,
+at the 19th crossing, the ring alone costs about 4.3 CPU-s a point. If the whole block holds
+about 4 times the ring's devices, a point would take about 17 CPU-s at the ring's cost per device,
 and 16 points a calibration about 280 CPU-s. The 55 calibrations in CI would take about 15,000
 CPU-s against the plan's 4,400. These are scaled figures. The block was not simulated.
 
 ## Weak points and what was not run
 
-- The FC rows miss at two corners with fixed currents, and f follows the current only as I^0.47.
+- The FC rows miss at two corners with fixed currents, and f follows the current only as I^0.5.
 - The node capacitance split (fF of oxide and of junction on a node) was not measured. The
   capacitor devices were sized for frequency and t_int, and the ratio of 2 : 1 is not shown.
 - The second frequency method (a window four times longer) was not run.
