@@ -2,8 +2,10 @@ pub mod bias;
 pub mod control;
 pub mod fc_trim;
 pub mod outbuf;
+pub mod ring;
 
 pub use bias::{BiasError, ConstantGm, StartUp};
 pub use control::{BiasChain, Cmim, ControlError, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
 pub use fc_trim::{FcError, FcTrim};
 pub use outbuf::{Inverter, OutputBuffer};
+pub use ring::{NodeCap, Ring, RingBuffer, RingError, RingStage};
