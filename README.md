@@ -30,9 +30,9 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, vco, write, gallery
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the quad bench's arithmetic (quad_transfer.py), the ctl bench's (ctl_linearity.py), the bench output's path (bench_output.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the benches' arithmetic (quad_transfer.py, ctl_linearity.py, fc_steps.py, ring_fit.py, bias_start.py, buffer_duty.py), the bench output's path (bench_output.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
-    benches/                                  signoff benches (quad.sp: the translinear cell's transfer, LAM trim table, mismatch and headroom; ctl.sp: the control path); study decks in benches/study/
+    benches/                                  signoff benches (quad.sp: the translinear cell; ctl.sp: the control path; fc.sp: the centre trim; ring.sp: the ring; bias.sp: the constant-gm bias and its start on a supply ramp; buffer.sp: the output buffer); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
@@ -41,9 +41,12 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
 `merloom build --out build` writes build/gds/CELL.gds, build/spice/CELL.spice, build/lef/CELL.lef
 and build/gds/CELL.json (a summary of the GDS for the read-back test) for every gallery cell. Cells
-that have a netlist and no layout yet (the control path, ctl) go to build/spice/CELL.spice only, one
-file with all their subcircuits; signoff/crossings.toml runs the ctl bench at the corner crossings,
-outside `make test`. The control path's note: doc/ctl.md.
+that have a netlist and no layout yet go to build/spice/CELL.spice only, one file with all their
+subcircuits: the control path ctl (doc/ctl.md), the ring (doc/ring.md), the centre trim fc_trim
+(doc/fc_trim.md), the constant-gm bias (doc/bias.md) and the output buffer outbuf (doc/outbuf.md).
+Their rows in signoff/vco.toml are measured on the schematic, and a goal on each holds it to the
+row's bound until the cell is laid out. signoff/crossings.toml runs the blocks' benches at the
+corner crossings, outside `make test`.
 `merloom bare --cases tests/cases/mos_xor.csv --out build/bare` (`make bare`) writes the bare Mos
 cell of each XOR case.
 Nothing under build/ is committed.
