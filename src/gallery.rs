@@ -127,8 +127,9 @@ pub fn fc_trim() -> FcTrim {
 }
 
 /// The block's constant-gm reference (doc/bias.md). The unit PMOS is w 2 um, l 1 um at 0.5 uA: P1
-/// has 5 units, P2 20 (ratio 4), and R_B is 3 rppd bars of w 0.5 um, l 24 um (37.4 kohm at tt), the
-/// control path's bar. I_REF 2.5 uA, IBIAS 1 uA and IBUF2 2 uA at tt.
+/// has 5 units, P2 20 (ratio 4), and R_B is 2 rppd bars of w 0.5 um, l 24 um (24.7 kohm at tt), the
+/// control path's bar. The NMOS mirror is w 2 um, l 4 um under cascodes of w 2 um, l 2 um.
+/// I_REF 2.5 uA, IBIAS 1 uA and IBUF2 2 uA at tt.
 pub fn constant_gm() -> ConstantGm {
     let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
     let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
@@ -137,9 +138,10 @@ pub fn constant_gm() -> ConstantGm {
         unit_current: 0.5e-6,
         diode_units: 5,
         ratio: 4,
-        r_b: RppdString::new(3, 500, 24_000).expect("a legal rppd string"),
-        n_unit: n(2000, 2000, 1),
+        r_b: RppdString::new(2, 500, 24_000).expect("a legal rppd string"),
+        n_unit: n(2000, 4000, 1),
         n_units: 2,
+        cascode: n(2000, 2000, 1),
         iref_units: 2,
         ibias_units: 2,
         ibuf_units: 4,

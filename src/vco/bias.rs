@@ -86,7 +86,7 @@ impl<'a> Netlister<'a> {
 
 /// The start-up of the reference. RUN is pulled up by a PMOS copy of the reference current and held
 /// down by a long NMOS while KICK is high; an inverter makes KICK from RUN. While KICK is high a long
-/// NMOS passes current from PG into NG, which starts both diodes. Once the copy wins, KICK falls, the
+/// NMOS passes current from PG into NC, the top of the NMOS diode stack, which starts both sides. Once the copy wins, KICK falls, the
 /// hold and the kick turn off, and no device of the start-up carries current.
 #[derive(Clone, Debug)]
 pub struct StartUp {
@@ -104,9 +104,11 @@ pub struct StartUp {
 
 /// Constant-gm (beta-multiplier) reference with its start-up. The gm-defining pair is PMOS: the
 /// diode P1 of `diode_units` units and P2 of `ratio` times as many, with R_B between VDD and P2's
-/// source, so a unit PMOS at the reference's current density has gm R_B fixed by the ratio alone.
-/// P2 sits in a well of its own on its source. An NMOS mirror N1, N2 closes the loop and its gate NG
-/// drives the IREF sink.
+/// source, so P1's gm R_B is fixed by the ratio alone and a unit at the same current density has
+/// 1 / `diode_units` of it. P2 sits in a well of its own on its source. A cascoded NMOS mirror closes
+/// the loop: N1 and its cascode NC1 are stacked diodes under P2, N2 and NC2 sit under P1, and the
+/// IREF sink is a cascoded copy of N1. The cascodes hold the drains of N1, N2 and the sink at the
+/// same voltage, so the two branches carry equal currents at any supply.
 ///
 /// | port | |
 /// |---|---|
@@ -126,6 +128,8 @@ pub struct ConstantGm {
     pub n_unit: Mos,
     /// NMOS units of N1 and of N2
     pub n_units: usize,
+    /// NMOS cascode unit, one on each unit of N1, N2 and the sink
+    pub cascode: Mos,
     /// NMOS units of the IREF sink, on NG
     pub iref_units: usize,
     /// PMOS units of the IBIAS source, on PG
@@ -155,6 +159,7 @@ impl ConstantGm {
         let s = &self.startup;
         kind("reference unit", &self.unit, MosKind::P)?;
         kind("reference NMOS unit", &self.n_unit, MosKind::N)?;
+        kind("NMOS cascode", &self.cascode, MosKind::N)?;
         kind("start-up hold", &s.hold, MosKind::N)?;
         kind("start-up kick", &s.kick, MosKind::N)?;
         kind("start-up inverter's NMOS", &s.inverter_n, MosKind::N)?;
@@ -189,13 +194,16 @@ impl ConstantGm {
 
         // REFERENCE
         s.mos("P1", &units(&self.unit, self.diode_units), ["PG", "PG", "VDD", "VDD"], &format!("gm-defining diode, {} units", self.diode_units));
-        s.mos("P2", &units(&self.unit, k * self.diode_units), ["NG", "PG", "SB", "SB"], &format!("{k} times P1, on R_B, body on its source"));
+        s.mos("P2", &units(&self.unit, k * self.diode_units), ["NC", "PG", "SB", "SB"], &format!("{k} times P1, on R_B, body on its source"));
         s.resistor("RB", &self.r_b, "VDD", "SB", "R_B");
+        s.mos("NC1", &units(&self.cascode, self.n_units), ["NC", "NC", "NG", "VSS"], "cascode diode over N1");
         s.mos("N1", &units(&self.n_unit, self.n_units), ["NG", "NG", "VSS", "VSS"], "NMOS diode");
-        s.mos("N2", &units(&self.n_unit, self.n_units), ["PG", "NG", "VSS", "VSS"], "NMOS mirror into P1");
+        s.mos("NC2", &units(&self.cascode, self.n_units), ["PG", "NC", "D2", "VSS"], "cascode of N2");
+        s.mos("N2", &units(&self.n_unit, self.n_units), ["D2", "NG", "VSS", "VSS"], "NMOS mirror into P1");
 
         // OUTPUTS
-        s.mos("NREF", &units(&self.n_unit, self.iref_units), ["IREF", "NG", "VSS", "VSS"], "I_REF sink");
+        s.mos("NCREF", &units(&self.cascode, self.iref_units), ["IREF", "NC", "DREF", "VSS"], "cascode of the I_REF sink");
+        s.mos("NREF", &units(&self.n_unit, self.iref_units), ["DREF", "NG", "VSS", "VSS"], "I_REF sink");
         s.mos("PBIAS", &units(&self.unit, self.ibias_units), ["IBIAS", "PG", "VDD", "VDD"], "IBIAS source");
         s.mos("PBUF", &units(&self.unit, self.ibuf_units), ["IBUF2", "PG", "VDD", "VDD"], "IBUF2 source");
 
@@ -240,7 +248,7 @@ mod tests {
         assert_eq!(cell.netlist.ports, PORTS);
         let (p1, p2) = (device(&cell, "XP1"), device(&cell, "XP2"));
         assert_eq!(p1.nets, ["PG", "PG", "VDD", "VDD"]);
-        assert_eq!(p2.nets, ["NG", "PG", "SB", "SB"]);
+        assert_eq!(p2.nets, ["NC", "PG", "SB", "SB"]);
         let width = |d: &Device| d.params[0].1.clone();
         assert_eq!(width(p1), "10u");
         assert_eq!(width(p2), "40u");
@@ -251,9 +259,20 @@ mod tests {
     }
 
     #[test]
+    fn every_nmos_leg_is_cascoded_from_nc() {
+        let cell = constant_gm().build(&Tech::sg13g2()).unwrap();
+        assert_eq!(device(&cell, "XNC1").nets, ["NC", "NC", "NG", "VSS"]);
+        assert_eq!(device(&cell, "XN1").nets, ["NG", "NG", "VSS", "VSS"]);
+        assert_eq!(device(&cell, "XNC2").nets, ["PG", "NC", "D2", "VSS"]);
+        assert_eq!(device(&cell, "XN2").nets, ["D2", "NG", "VSS", "VSS"]);
+        assert_eq!(device(&cell, "XNCREF").nets, ["IREF", "NC", "DREF", "VSS"]);
+        assert_eq!(device(&cell, "XNREF").nets, ["DREF", "NG", "VSS", "VSS"]);
+    }
+
+    #[test]
     fn start_up_joins_the_two_diodes_and_is_gated_by_kick() {
         let cell = constant_gm().build(&Tech::sg13g2()).unwrap();
-        assert_eq!(device(&cell, "XKICK").nets, ["PG", "KICK", "NG", "VSS"]);
+        assert_eq!(device(&cell, "XKICK").nets, ["PG", "KICK", "NC", "VSS"]);
         assert_eq!(device(&cell, "XSENSE").nets[..2], ["RUN", "PG"]);
         assert_eq!(device(&cell, "XHOLD").nets[..2], ["RUN", "KICK"]);
         assert_eq!(device(&cell, "XINVN").nets[..2], ["KICK", "RUN"]);
@@ -275,6 +294,9 @@ mod tests {
         let mut b = constant_gm();
         b.unit_current = f64::NAN;
         assert!(b.build(&tech).unwrap_err().to_string().contains("positive number"));
+        let mut b = constant_gm();
+        b.cascode = b.unit;
+        assert_eq!(b.build(&tech).unwrap_err().to_string(), "the NMOS cascode must be NMOS");
         let mut b = constant_gm();
         b.startup.kick = b.startup.inverter_p;
         assert_eq!(b.build(&tech).unwrap_err().to_string(), "the start-up kick must be NMOS");
