@@ -4,8 +4,12 @@ from merloom import bias_start as bs
 from merloom.bias_start import BiasBenchError
 
 
-def bench_log(samples, iref_ua=2.0, extra=()):
-    lines = ["Circuit: * run at tt", f"iref_ua = {iref_ua}"]
+# gm 100 uS and R_B 25 kohm: gm R_B = 2.5
+PROBES = ("rb_probe 0.05 2e-06", "gm_probe -0.001 9e-07", "gm_probe 0 1e-06", "gm_probe 0.001 1.1e-06")
+
+
+def bench_log(samples, iref_ua=2.0, extra=(), probes=PROBES):
+    lines = ["Circuit: * run at tt", f"iref_ua = {iref_ua}", *probes]
     lines += [f"ramp {t:.9g} {i:.9g}" for t, i in samples]
     lines += list(extra)
     return "\n".join(lines) + "\n"
@@ -96,3 +100,49 @@ def test_main_fails_without_a_log(tmp_path, monkeypatch):
     log = tmp_path / "run.log"
     log.write_text(bench_log(ramp([(0, 0), (0.5, 0), (1.5, 2.0), (3.0, 2.0)])))
     assert bs.main(["--log", str(log)]) == 0
+
+
+def started_log(probes=PROBES, extra=()):
+    return bench_log(ramp([(0, 0), (0.5, 0), (1.5, 2.0), (3.0, 2.0)]), probes=probes, extra=extra)
+
+
+def test_gm_rb_hand_case():
+    lines = run(started_log())
+    assert value(lines, "gm_rb") == pytest.approx(2.5, rel=1e-9)
+    assert value(lines, "gm_us") == pytest.approx(100, rel=1e-9)
+    assert value(lines, "rb_kohm") == pytest.approx(25, rel=1e-9)
+    assert value(lines, "p1_ua") == pytest.approx(1.0, rel=1e-9)
+
+
+def test_gm_rb_takes_the_probes_in_any_order():
+    lines = run(started_log(probes=("gm_probe 0.001 1.1e-06", "gm_probe 0 1e-06", "rb_probe 0.05 2e-06", "gm_probe -0.001 9e-07")))
+    assert value(lines, "gm_rb") == pytest.approx(2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", ["gm_probe 0.001", "gm_probe 0.001 1e-6 2e-6", "gm_probe up 1e-6", "rb_probe 0.05", "rb_probe * 2e-6"])
+def test_a_garbled_probe_line_fails(line):
+    with pytest.raises(BiasBenchError, match="unparsed"):
+        bs.read_log(started_log(extra=[line]))
+
+
+@pytest.mark.parametrize("drop, match", [(0, "0 R_B probe lines"), (1, "probe steps"), (2, "probe steps"), (3, "probe steps")])
+def test_a_missing_probe_fails(drop, match):
+    probes = PROBES[:drop] + PROBES[drop + 1:]
+    with pytest.raises(BiasBenchError, match=match):
+        run(started_log(probes=probes))
+
+
+@pytest.mark.parametrize("probes, match", [
+    (PROBES + ("rb_probe 0.05 2e-06",), "2 R_B probe lines"),
+    (PROBES + ("gm_probe 0.001 1.1e-06",), "probe steps"),
+    (("rb_probe 0.05 2e-06", "gm_probe -0.002 8e-07", "gm_probe 0 1e-06", "gm_probe 0.001 1.1e-06"), "probe steps"),
+    (("rb_probe 0.05 2e-06", "gm_probe -0.001 9e-07", "gm_probe 0.0001 1e-06", "gm_probe 0.001 1.1e-06"), "probe steps"),
+    (("rb_probe 0.05 2e-06", "gm_probe -0.001 1.1e-06", "gm_probe 0 1e-06", "gm_probe 0.001 9e-07"), "does not rise"),
+    (("rb_probe 0.05 2e-06", "gm_probe -0.001 1e-06", "gm_probe 0 1e-06", "gm_probe 0.001 1e-06"), "does not rise"),
+    (("rb_probe 0.05 0", *PROBES[1:]), "no current"),
+    (("rb_probe -0.05 -2e-06", *PROBES[1:]), "no current"),
+])
+def test_bad_probes_fail(probes, match):
+    with pytest.raises(BiasBenchError, match=match):
+        run(started_log(probes=probes))
+
