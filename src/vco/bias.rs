@@ -86,8 +86,8 @@ impl<'a> Netlister<'a> {
 
 /// The start-up of the reference. RUN is pulled up by a PMOS copy of the reference current and held
 /// down by a long NMOS while KICK is high; an inverter makes KICK from RUN. While KICK is high a long
-/// NMOS passes current from PG into NC, the top of the NMOS diode stack, which starts both sides. Once the copy wins, KICK falls, the
-/// hold and the kick turn off, and no device of the start-up carries current.
+/// NMOS passes current from PG into NG, N1's diode, which starts N1 and P1 through the mirror. Once
+/// the copy wins, KICK falls, the hold and the kick turn off, and no start-up device carries current.
 #[derive(Clone, Debug)]
 pub struct StartUp {
     /// PMOS units (the reference's unit) on PG that pull RUN up
@@ -272,7 +272,7 @@ mod tests {
     #[test]
     fn start_up_joins_the_two_diodes_and_is_gated_by_kick() {
         let cell = constant_gm().build(&Tech::sg13g2()).unwrap();
-        assert_eq!(device(&cell, "XKICK").nets, ["PG", "KICK", "NC", "VSS"]);
+        assert_eq!(device(&cell, "XKICK").nets, ["PG", "KICK", "NG", "VSS"]);
         assert_eq!(device(&cell, "XSENSE").nets[..2], ["RUN", "PG"]);
         assert_eq!(device(&cell, "XHOLD").nets[..2], ["RUN", "KICK"]);
         assert_eq!(device(&cell, "XINVN").nets[..2], ["KICK", "RUN"]);
