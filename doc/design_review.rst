@@ -115,10 +115,10 @@ no limit was eased.
      - startup row, and fault startup_removed, which must fail it. The bias cell (doc/bias.md) has a
        start-up latch that carries no current once the reference runs. Bench bias ramps VDD from 0 in
        1 us with no initial condition: rows startup_bias (the reference reached 90 % and stayed) and
-       bias_start (at most 1 us after the ramp) at every corner, start 0.79 to 1.03 us from the ramp's
-       start (run bias-1), and at the ten crossings (run bias-x). Fault startup_removed leaves the start-up
-       out and fails startup_bias at ss_cold, where the core stays at 2.3 nA (run bias-fault, and the
-       fault check of the vco run)
+       bias_start (at most 1 us after the ramp) at every corner, start 0.60 to 1.23 us from the ramp's
+       start with the cascoded mirror (run bias-1 of doc/bias.md), and at the ten crossings (run
+       bias-x). Fault startup_removed leaves the start-up out and fails startup_bias at ss_cold and
+       ff_cold, where I_REF is 0.14 and 15 nA at 3 us (run bias-fault, and the fault check of the vco run)
      - partly: the bias starts at every corner and the fault is caught; the locked startup row on the
        whole VCO (FC 0 and 15, OUT's 8th cycle) comes with the top schematic
    * - DR-8

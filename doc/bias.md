@@ -199,7 +199,8 @@ slows the start. With the unit of w 4 um, l 2 um the bench (bias-1's command on 
 
 The patch leaves the start-up out of the netlist. The reference then leaves its zero-current state
 by leakage alone. At ss_cold and ff_cold I_REF is still below 90 % at 3 us (0.14 nA and 15 nA), the
-post script prints started = 0, and the goal on bias_started fails there. At tt, sf and fs the
+post script prints started = 0, and row startup_bias fails there (its schematic item, which the
+fault check judges, and the goal on it). At tt, sf and fs the
 reference starts at 2.45 to 2.60 us, past bias_start's 2.0 us, and at ss_hot and ff_hot within the
 row (1.24 and 0.58 us, run bias-fault).
 
@@ -209,10 +210,13 @@ row (1.24 and 0.58 us, run bias-fault).
 |---|---|---|---|
 | bias_iref_low | bias.iref_ua at every corner | at least 1.3 uA | 1.695 (ss_cold) |
 | bias_iref_high | bias.iref_ua at every corner | at most 5.0 uA | 3.892 (ff_hot) |
-| bias_started | bias.started at every corner | at least 1 | 1 |
+| startup_bias | bias.started at every corner | at least 1 | 1 |
 | bias_start | bias.t_start_us at every corner | at most 2.0 us | 1.230 (ss_cold) |
 
-Each is a stretch row of cell bias with a goal on its schematic figure until the cell has a layout.
+Each is a stretch row of cell bias with a goal on its schematic figure until the cell has a layout,
+except startup_bias. That row binds now, so that the fault can fail its schematic item, and its
+layout item waits under the locked startup rows; the goal on its schematic figure gates it
+meanwhile.
 bias.gm_rb is printed and holds no row.
 
 ## Weak points
