@@ -1,14 +1,15 @@
 * ring.sp -- ring bench: f against x and against the FC code, settling, supply current
 
-* Bench sources stand in for the stage tails and IBUF. The FC trim is emulated until fc_trim joins:
-* every tail source and IBUF are scaled by 1.017^(code - 8).
-.param iee = 10u ibuf = 10u
+* Bench sources stand in for the stage tails, IBUF and I_SW. The FC trim is emulated until fc_trim
+* joins: every tail source and IBUF are scaled by 1.017^(code - 8), and I_SW is not.
+.param iee = 10u ibuf = 10u isw = 8u
 .options reltol=1e-4
 
 VDD vdd 0 {vdd}
 VPI piee 0 {iee}
 VPB pibuf 0 {ibuf}
 IBUFS vdd ibuf {ibuf}
+ISWS isw 0 {isw}
 IE1 te1 0 {0.6*iee}
 IE2 te2 0 {0.6*iee}
 IE3 te3 0 {0.6*iee}
@@ -19,7 +20,7 @@ IL3 tl3 0 {0.4*iee}
 IL4 tl4 0 {0.4*iee}
 * the kick: about 1 fC into OUTP just after the operating point
 IK 0 outp pulse(0 5u 0.1n 50p 50p 0.15n 1)
-XDUT vdd 0 te1 te2 te3 te4 tl1 tl2 tl3 tl4 ibuf outp outn ring
+XDUT vdd 0 te1 te2 te3 te4 tl1 tl2 tl3 tl4 ibuf isw outp outn ring
 
 .control
 op

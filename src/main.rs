@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: merloom build --out DIR [--kit ihp-sg13g2]
        merloom bare --cases CSV --out DIR
-       merloom size [--json] [--t-min NS --t-int NS] [--span HALF_SPAN_OF_V]";
+       merloom size [--json] [--t-min NS --t-int NS] [--span HALF_SPAN_OF_V] [--corners CSV]";
 
 fn build(out: &PathBuf, kit: &str) -> Result<(), Box<dyn std::error::Error>> {
     let tech = Tech::for_kit(kit)?;
@@ -67,12 +67,14 @@ fn run(args: &[String]) -> Result<(), Box<dyn std::error::Error>> {
         "size" => {
             let mut inputs = sizing::SizingInputs::design();
             let (mut json, mut t_min, mut t_int) = (false, None, None);
+            let mut corners = PathBuf::from("doc/ring_corners.csv");
             while let Some(a) = it.next() {
                 match a.as_str() {
                     "--json" => json = true,
                     "--t-min" => t_min = Some(number(a, it.next())?),
                     "--t-int" => t_int = Some(number(a, it.next())?),
                     "--span" => inputs.half_span = number(a, it.next())?,
+                    "--corners" => corners = PathBuf::from(it.next().ok_or("--corners needs a file")?),
                     other => return Err(format!("unknown argument '{other}'\n{USAGE}").into()),
                 }
             }
@@ -82,7 +84,16 @@ fn run(args: &[String]) -> Result<(), Box<dyn std::error::Error>> {
                 _ => return Err("--t-min and --t-int go together".into()),
             }
             let r = sizing::report(&inputs)?;
-            print!("{}", if json { r.json() } else { r.text() });
+            if json {
+                print!("{}", r.json());
+                return Ok(());
+            }
+            let text = std::fs::read_to_string(&corners).map_err(|e| format!("{}: {e}", corners.display()))?;
+            let rows = sizing::ring_corners(&text).map_err(|e| format!("{}: {e}", corners.display()))?;
+            let tech = Tech::sg13g2();
+            let trim = gallery::fc_trim();
+            let drawn = trim.drawn_ratio(15, &tech)? / trim.drawn_ratio(0, &tech)?;
+            print!("{}{}", r.text(), sizing::measured_text(&rows, drawn, &sizing::LambdaTrim::design())?);
             Ok(())
         }
         other => Err(format!("unknown command '{other}'\n{USAGE}").into()),

@@ -355,6 +355,137 @@ fn grid() -> Vec<String> {
     out
 }
 
+// MEASURED SPREAD
+
+/// The centre window of f (MHz) that the FC trim must reach at every corner.
+pub const CENTRE_LOW_MHZ: f64 = 153.45;
+pub const CENTRE_HIGH_MHZ: f64 = 156.55;
+
+pub const CORNER_HEADER: &str = "set,corner,f_fc0_mhz,f_fc8_mhz,f_fc15_mhz,lambda_opt";
+
+/// One run of the ring bench, as the corner table (doc/ring_corners.csv) holds it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RingCorner {
+    /// "corner" for the seven sign-off corners, "crossing" for the crossings run outside CI.
+    pub set: String,
+    pub corner: String,
+    pub f_fc0_mhz: f64,
+    pub f_fc8_mhz: f64,
+    pub f_fc15_mhz: f64,
+    pub lambda_opt: f64,
+}
+
+impl RingCorner {
+    /// The FC end codes reach the centre window: code 0 at or below it, code 15 at or above it.
+    pub fn fc_covers(&self) -> bool {
+        self.f_fc0_mhz <= CENTRE_HIGH_MHZ && self.f_fc15_mhz >= CENTRE_LOW_MHZ
+    }
+}
+
+/// The table's rows. The first line must name the command that made it, the second must be
+/// CORNER_HEADER, and every other line a row of six fields.
+pub fn ring_corners(text: &str) -> std::result::Result<Vec<RingCorner>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, l)) if l.starts_with("# made by: ") && l.len() > "# made by: ".len() => {}
+        _ => return Err("line 1: expected '# made by: COMMAND'".to_string()),
+    }
+    match lines.next() {
+        Some((_, l)) if l.trim() == CORNER_HEADER => {}
+        _ => return Err(format!("line 2: expected the header '{CORNER_HEADER}'")),
+    }
+    let mut rows = Vec::new();
+    for (i, line) in lines {
+        let n = i + 1;
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        let [set, corner, f0, f8, f15, lambda] = fields[..] else {
+            return Err(format!("line {n}: expected 6 fields, got {}: '{line}'", fields.len()));
+        };
+        if set != "corner" && set != "crossing" {
+            return Err(format!("line {n}: set '{set}' is neither 'corner' nor 'crossing'"));
+        }
+        if corner.is_empty() {
+            return Err(format!("line {n}: no corner name"));
+        }
+        let number = |what: &str, v: &str| -> std::result::Result<f64, String> {
+            match v.parse::<f64>() {
+                Ok(x) if x.is_finite() && x > 0.0 => Ok(x),
+                _ => Err(format!("line {n}: {what} '{v}' is not a positive number")),
+            }
+        };
+        rows.push(RingCorner {
+            set: set.to_string(),
+            corner: corner.to_string(),
+            f_fc0_mhz: number("f_fc0_mhz", f0)?,
+            f_fc8_mhz: number("f_fc8_mhz", f8)?,
+            f_fc15_mhz: number("f_fc15_mhz", f15)?,
+            lambda_opt: number("lambda_opt", lambda)?,
+        });
+        if rows.iter().filter(|r| r.set == set && r.corner == corner).count() > 1 {
+            return Err(format!("line {n}: {set} {corner} is listed twice"));
+        }
+    }
+    if !rows.iter().any(|r| r.set == "corner") {
+        return Err("the table holds no corner row".to_string());
+    }
+    Ok(rows)
+}
+
+/// The least and the greatest of one figure over a set of rows, with their corners.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Spread {
+    pub least: (String, f64),
+    pub greatest: (String, f64),
+}
+
+impl Spread {
+    pub fn of(rows: &[&RingCorner], figure: fn(&RingCorner) -> f64) -> Option<Spread> {
+        let least = rows.iter().min_by(|a, b| figure(a).total_cmp(&figure(b)))?;
+        let greatest = rows.iter().max_by(|a, b| figure(a).total_cmp(&figure(b)))?;
+        Some(Spread { least: (least.corner.clone(), figure(least)), greatest: (greatest.corner.clone(), figure(greatest)) })
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.greatest.1 / self.least.1
+    }
+}
+
+/// The measured spread of f at the nominal FC code and of lambda_opt against the trims' ranges.
+pub fn measured_text(rows: &[RingCorner], fc_drawn_range: f64, lam: &LambdaTrim) -> Result<String> {
+    let fc_plan = CentreTrim::design().range()?;
+    let (lam_low, lam_high) = (lam.lambda(1)?, lam.lambda(14)?);
+    let mut s = format!(
+        "\nmeasured ring (fixed bench currents): FC range {:.3} drawn (fc_trim, codes 15 / 0), {:.3} planned; LAM range with a code to spare {:.4} to {:.4}\n",
+        fc_drawn_range, fc_plan, lam_low, lam_high
+    );
+    s.push_str("| set | runs | f at FC 8, least (MHz) | greatest (MHz) | spread | spread over drawn range | FC ends miss the window at | lambda_opt least | greatest | outside the LAM range at |\n");
+    s.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
+    for set in ["corner", "crossing"] {
+        let picked: Vec<&RingCorner> = rows.iter().filter(|r| r.set == set).collect();
+        let (Some(f), Some(l)) = (Spread::of(&picked, |r| r.f_fc8_mhz), Spread::of(&picked, |r| r.lambda_opt)) else {
+            continue;
+        };
+        let list = |names: Vec<&str>| if names.is_empty() { "none".to_string() } else { names.join(" ") };
+        let fc_miss = list(picked.iter().filter(|r| !r.fc_covers()).map(|r| r.corner.as_str()).collect());
+        let lam_miss = list(picked.iter().filter(|r| r.lambda_opt < lam_low || r.lambda_opt > lam_high).map(|r| r.corner.as_str()).collect());
+        s.push_str(&format!(
+            "| {set} | {} | {:.2} ({}) | {:.2} ({}) | {:.3} | {:.3} | {fc_miss} | {:.4} ({}) | {:.4} ({}) | {lam_miss} |\n",
+            picked.len(),
+            f.least.1,
+            f.least.0,
+            f.greatest.1,
+            f.greatest.0,
+            f.ratio(),
+            f.ratio() / fc_drawn_range,
+            l.least.1,
+            l.least.0,
+            l.greatest.1,
+            l.greatest.0
+        ));
+    }
+    Ok(s)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -505,4 +636,73 @@ mod tests {
         assert_eq!(r.lam_rows.len(), 16);
         assert!(r.text().contains("(nominal)"));
     }
+
+    // MEASURED SPREAD
+
+    const MADE: &str = "# made by: python3 python/merloom/ring_corners.py build/signoff/vco.sim.ring/spec\n";
+
+    fn table(rows: &str) -> String {
+        format!("{MADE}{CORNER_HEADER}\n{rows}")
+    }
+
+    #[test]
+    fn corner_table_reads_rows() {
+        let rows = ring_corners(&table("corner,tt,140.0,155.0,175.0,0.66\ncrossing,ff_wcs_cold_hi,150,170,190,0.7\n")).unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[1].corner, "ff_wcs_cold_hi");
+        assert_eq!(rows[1].f_fc15_mhz, 190.0);
+    }
+
+    #[test]
+    fn corner_table_refuses_bad_lines() {
+        let cases = [
+            (format!("{CORNER_HEADER}\ncorner,tt,1,2,3,0.6\n"), "line 1: expected '# made by: COMMAND'"),
+            (format!("{MADE}set,corner,f\ncorner,tt,1,2,3,0.6\n"), "line 2: expected the header"),
+            (table("corner,tt,1,2,3\n"), "line 3: expected 6 fields, got 5"),
+            (table("corner,tt,1,2,3,0.6,7\n"), "line 3: expected 6 fields, got 7"),
+            (table("corner,tt,1,x2,3,0.6\n"), "line 3: f_fc8_mhz 'x2' is not a positive number"),
+            (table("corner,tt,1,2,3,NaN\n"), "line 3: lambda_opt 'NaN' is not a positive number"),
+            (table("corner,tt,1,2,-3,0.6\n"), "line 3: f_fc15_mhz '-3' is not a positive number"),
+            (table("corners,tt,1,2,3,0.6\n"), "line 3: set 'corners'"),
+            (table("corner,,1,2,3,0.6\n"), "line 3: no corner name"),
+            (table("corner,tt,1,2,3,0.6\ncorner,tt,1,2,3,0.6\n"), "line 4: corner tt is listed twice"),
+            (table("crossing,ss_cold_hi,1,2,3,0.6\n"), "no corner row"),
+            (table(""), "no corner row"),
+            (String::new(), "line 1"),
+        ];
+        for (text, want) in cases {
+            let err = ring_corners(&text).unwrap_err();
+            assert!(err.contains(want), "'{err}' does not say '{want}'");
+        }
+    }
+
+    #[test]
+    fn spread_picks_least_and_greatest_in_either_order() {
+        let rows = ring_corners(&table("corner,a,1,130,3,0.6\ncorner,b,1,180,3,0.7\n")).unwrap();
+        for order in [[&rows[0], &rows[1]], [&rows[1], &rows[0]]] {
+            let s = Spread::of(&order, |r| r.f_fc8_mhz).unwrap();
+            assert_eq!(s.least, ("a".to_string(), 130.0));
+            assert_eq!(s.greatest, ("b".to_string(), 180.0));
+        }
+        assert!(Spread::of(&[], |r| r.f_fc8_mhz).is_none());
+    }
+
+    #[test]
+    fn fc_coverage_just_past_each_end() {
+        let row = |f0: f64, f15: f64| RingCorner { set: "corner".into(), corner: "tt".into(), f_fc0_mhz: f0, f_fc8_mhz: 155.0, f_fc15_mhz: f15, lambda_opt: 0.66 };
+        assert!(row(CENTRE_HIGH_MHZ, CENTRE_LOW_MHZ).fc_covers());
+        assert!(!row(CENTRE_HIGH_MHZ + 0.01, 170.0).fc_covers());
+        assert!(!row(140.0, CENTRE_LOW_MHZ - 0.01).fc_covers());
+    }
+
+    #[test]
+    fn measured_text_names_the_misses() {
+        let rows = ring_corners(&table("corner,tt,140,155,175,0.66\ncorner,ss_hot,120,130,150,0.80\ncrossing,x1,158,170,190,0.52\n")).unwrap();
+        let text = measured_text(&rows, 1.276, &LambdaTrim::design()).unwrap();
+        assert!(text.contains("| corner | 2 | 130.00 (ss_hot) | 155.00 (tt) | 1.192 | 0.934 | ss_hot |"), "{text}");
+        assert!(text.contains("| 0.6600 (tt) | 0.8000 (ss_hot) | ss_hot |"), "{text}");
+        assert!(text.contains("| crossing | 1 |"), "{text}");
+        assert!(text.contains("| x1 | 0.5200 (x1) | 0.5200 (x1) | x1 |"), "{text}");
+    }
 }
+

@@ -8,4 +8,4 @@ pub use bias::{BiasError, ConstantGm, StartUp};
 pub use control::{BiasChain, Cmim, ControlError, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
 pub use fc_trim::{FcError, FcTrim};
 pub use outbuf::{Inverter, OutputBuffer};
-pub use ring::{NodeCap, Ring, RingBuffer, RingError, RingStage};
+pub use ring::{NodeCap, Ring, RingBuffer, RingError, RingStage, SwingBias};

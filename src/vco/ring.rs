@@ -1,11 +1,14 @@
 use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
+use crate::prim::rppd_string::{RppdString, SUBSTRATE};
 use crate::tech::Tech;
-use crate::vco::control::{ControlError, Schematic};
+use crate::vco::control::{ControlError, LoopAmp, Schematic};
 use std::fmt;
 
 pub const STAGE: &str = "ring_stage";
 pub const BUFFER: &str = "ring_buf";
+pub const AMP: &str = "ring_amp";
+pub const SWING_RESISTOR: &str = "ring_rsw";
 pub const TOP: &str = "ring";
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -137,27 +140,57 @@ impl RingBuffer {
     }
 }
 
+/// The swing reference and the loop that holds the loads to it. R_SW runs from VDD to ISW, out of
+/// which the bias sinks I_SW, so ISW sits V_SW = I_SW R_SW below VDD whatever the FC code. The
+/// amplifier drives BP until a replica load, carrying a copy of IBUF, drops exactly V_SW. A PMOS
+/// on BP holds the loop's dominant pole and soaks up the kicks that the loads' gates pick up.
+#[derive(Clone, Debug)]
+pub struct SwingBias {
+    pub resistor: RppdString,
+    pub amp: LoopAmp,
+    /// NMOS on the IBUF gate feeding the PMOS diode that sets the amplifier's tail.
+    pub feed: Mos,
+    pub p_diode: Mos,
+    pub decap: Mos,
+}
+
+impl SwingBias {
+    fn check(&self) -> Result<(), RingError> {
+        kind("amplifier bias feed", &self.feed, MosKind::N)?;
+        kind("amplifier bias diode", &self.p_diode, MosKind::P)?;
+        kind("BP capacitor", &self.decap, MosKind::P)
+    }
+
+    /// R_SW as a cell of its own (A on VDD, B on ISW), its dummy bars included.
+    fn resistor_cell(&self) -> Cell {
+        let mut c = Cell::new(SWING_RESISTOR);
+        c.netlist.ports = ["A", "B", SUBSTRATE].map(String::from).to_vec();
+        c.netlist.devices = self.resistor.devices("R", "A", "B", SUBSTRATE);
+        c
+    }
+}
+
 /// The interpolating ring: `stages` stages, each with its own buffer, the last stage's outputs
-/// crossed back into the first. IBUF feeds an NMOS diode whose gate sets every buffer's tail and,
-/// through one more copy, the replica that biases the triode loads: a copy of one load (gate BP)
-/// in series with a PMOS diode from its drain to BP. The diode puts the replica deep in triode, so
-/// that a load carrying the tail current drops about the replica's VSD whatever the corner.
+/// crossed back into the first. IBUF feeds an NMOS diode whose gate sets every buffer's tail, the
+/// replica's current and the amplifier's bias. The triode loads' gate BP comes from the swing
+/// bias, so every load drops V_SW at the FC-scaled current and f follows I_EE / (I_SW R_SW C).
 ///
 /// | port | |
 /// |---|---|
 /// | VDD, VSS | supply |
 /// | TE1 .. TEn | early pairs' common sources; a sink of (1 - x) I_EE each |
 /// | TL1 .. TLn | late pairs' common sources; a sink of x I_EE each |
-/// | IBUF | current in; sets the buffer tails and the replica's current |
+/// | IBUF | current in; sets the buffer tails, the replica and the amplifier |
+/// | ISW | bottom of R_SW; a sink of I_SW, which does not follow the FC code |
 /// | OUTP, OUTN | last stage's outputs |
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug)]
 pub struct Ring {
     pub stage: RingStage,
     pub buffer: RingBuffer,
     pub stages: usize,
     /// IBUF's diode, and the replica's sink (the same device on the same gate).
     pub bias_diode: Mos,
-    pub replica_diode: Mos,
+    pub swing: SwingBias,
 }
 
 impl Ring {
@@ -165,28 +198,36 @@ impl Ring {
         let mut p = vec!["VDD".to_string(), "VSS".to_string()];
         p.extend((1..=self.stages).map(|k| format!("TE{k}")));
         p.extend((1..=self.stages).map(|k| format!("TL{k}")));
-        p.extend(["IBUF", "OUTP", "OUTN"].map(String::from));
+        p.extend(["IBUF", "ISW", "OUTP", "OUTN"].map(String::from));
         p
     }
 
-    /// The schematic file's subcircuits, leaves first: stage, buffer, ring.
+    /// The schematic file's subcircuits, leaves first: stage, buffer, amplifier, R_SW, ring.
     pub fn cells(&self, tech: &Tech) -> Result<Vec<Cell>, RingError> {
         if self.stages < 3 {
             return Err(RingError::TooFewStages(self.stages));
         }
         kind("bias diode", &self.bias_diode, MosKind::N)?;
-        kind("replica diode", &self.replica_diode, MosKind::P)?;
+        self.swing.check()?;
         let stage = self.stage.build(STAGE, tech)?;
         let buffer = self.buffer.build(BUFFER, tech)?;
+        let amp = self.swing.amp.build(AMP, tech)?;
+        let resistor = self.swing.resistor_cell();
         let ports = self.ports();
         let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
         let mut s = Schematic::new(TOP, &port_refs, tech);
 
         // BIAS
         s.mos("BD", &self.bias_diode, ["IBUF", "IBUF", "VSS", "VSS"], "IBUF diode");
-        s.mos("BR", &self.bias_diode, ["BP", "IBUF", "VSS", "VSS"], "replica current, a copy of IBUF");
+        s.mos("BF", &self.swing.feed, ["PB", "IBUF", "VSS", "VSS"], "feeds the amplifier's tail diode");
+        s.mos("BP", &self.swing.p_diode, ["PB", "PB", "VDD", "VDD"], "amplifier's tail diode");
+
+        // SWING REPLICA
+        s.sub("RSW", &resistor, &["VDD", "ISW", "VSS"], "R_SW, carries I_SW")?;
+        s.mos("BR", &self.bias_diode, ["RX", "IBUF", "VSS", "VSS"], "replica current, a copy of IBUF");
         s.mos("RL", &self.stage.load, ["RX", "BP", "VDD", "VDD"], "replica of one load");
-        s.mos("RD", &self.replica_diode, ["BP", "BP", "RX", "VDD"], "keeps the replica in triode");
+        s.sub("A", &amp, &["VDD", "VSS", "ISW", "RX", "BP", "IBUF", "PB"], "holds RX at ISW")?;
+        s.mos("CB", &self.swing.decap, ["VDD", "BP", "VDD", "VDD"], "BP capacitor");
 
         // STAGES
         let n = self.stages;
@@ -199,7 +240,7 @@ impl Ring {
             s.sub(&format!("S{k}"), &stage, &nets, "stage")?;
         }
         let top = s.done()?;
-        Ok(vec![stage, buffer, top])
+        Ok(vec![stage, buffer, amp, resistor, top])
     }
 }
 
@@ -216,7 +257,7 @@ mod tests {
     fn ports_are_the_ones_the_block_joins() {
         let top = cells().pop().unwrap();
         assert_eq!(top.name, TOP);
-        let want = ["VDD", "VSS", "TE1", "TE2", "TE3", "TE4", "TL1", "TL2", "TL3", "TL4", "IBUF", "OUTP", "OUTN"];
+        let want = ["VDD", "VSS", "TE1", "TE2", "TE3", "TE4", "TL1", "TL2", "TL3", "TL4", "IBUF", "ISW", "OUTP", "OUTN"];
         assert_eq!(top.netlist.ports, want);
     }
 
@@ -225,10 +266,16 @@ mod tests {
         let c = cells();
         assert_eq!(c[0].netlist.devices.len(), 10, "stage: 4 pair, 2 load, 4 capacitor devices");
         assert_eq!(c[1].netlist.devices.len(), 9, "buffer: tail, 2 pair, 2 load, 4 capacitor devices");
-        assert_eq!(c[2].netlist.devices.len(), 4 + 2 * 4, "ring: 4 bias devices, 4 buffers and 4 stages");
-        let flat: usize = c[2].netlist.devices.iter().map(|d| c.iter().find(|x| x.name == d.model).map_or(1, |x| x.netlist.devices.len())).sum();
-        assert_eq!(flat, 80, "transistors in the ring, flat");
-        assert!(c[2].netlist.devices.iter().all(|d| d.params.is_empty() || d.model.starts_with("sg13_")), "no m= on own cells");
+        assert_eq!(c[2].netlist.devices.len(), 9, "amplifier: 2 followers, 2 sinks, tail, pair, mirror");
+        assert_eq!(c[3].netlist.devices.len(), 3 + 2, "R_SW: 3 bars and 2 dummies");
+        assert_eq!(c[4].netlist.devices.len(), 8 + 2 * 4, "ring: 8 bias devices, 4 buffers and 4 stages");
+        let flat = |model: &str| -> usize {
+            let top = &c[4];
+            top.netlist.devices.iter().map(|d| c.iter().find(|x| x.name == d.model).map_or(vec![d], |x| x.netlist.devices.iter().collect())).flatten().filter(|d| d.model.starts_with(model)).count()
+        };
+        assert_eq!(flat("sg13_"), 91, "transistors in the ring, flat");
+        assert_eq!(flat("rppd"), 5, "rppd bars in the ring, flat");
+        assert!(c[4].netlist.devices.iter().all(|d| d.params.is_empty() || d.model.starts_with("sg13_")), "no m= on own cells");
     }
 
     #[test]
@@ -244,6 +291,16 @@ mod tests {
     }
 
     #[test]
+    fn the_swing_loop_is_closed_on_the_replica() {
+        let top = cells().pop().unwrap();
+        let find = |name: &str| top.netlist.devices.iter().find(|d| d.name == name).unwrap();
+        assert_eq!(find("XRSW").nets, ["VDD", "ISW", "VSS"]);
+        assert_eq!(find("XA").nets, ["VDD", "VSS", "ISW", "RX", "BP", "IBUF", "PB"], "IN on ISW, FB on the replica, OUT on BP");
+        assert_eq!(find("XRL").nets, ["RX", "BP", "VDD", "VDD"]);
+        assert_eq!(find("XBR").nets, ["RX", "IBUF", "VSS", "VSS"]);
+    }
+
+    #[test]
     fn bad_inputs_are_clear_errors() {
         let tech = Tech::sg13g2();
         let mut r = ring();
@@ -255,6 +312,12 @@ mod tests {
         let mut r = ring();
         r.buffer.cap.junction = r.stage.load;
         assert_eq!(r.cells(&tech).unwrap_err().to_string(), "the ring's junction capacitor must be NMOS");
+        let mut r = ring();
+        r.swing.decap = r.stage.pair;
+        assert_eq!(r.cells(&tech).unwrap_err().to_string(), "the ring's BP capacitor must be PMOS");
+        let mut r = ring();
+        r.swing.amp.pair = r.stage.pair;
+        assert_eq!(r.cells(&tech).unwrap_err().to_string(), "ring netlist: the amplifier pair must be PMOS");
     }
 
     #[test]
@@ -262,7 +325,7 @@ mod tests {
         let mut r = ring();
         r.stages = 5;
         let top = r.cells(&Tech::sg13g2()).unwrap().pop().unwrap();
-        assert_eq!(top.netlist.ports.len(), 2 + 10 + 3);
+        assert_eq!(top.netlist.ports.len(), 2 + 10 + 4);
         assert_eq!(top.netlist.ports[6..8], ["TE5", "TL1"]);
     }
 }
