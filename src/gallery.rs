@@ -179,15 +179,15 @@ pub fn output_buffer() -> OutputBuffer {
 pub fn ring() -> Ring {
     let p = |w, l| Mos::new(MosKind::P, w, l, 1).expect("a legal PMOS size");
     let n = |w, l| Mos::new(MosKind::N, w, l, 1).expect("a legal NMOS size");
-    let load = p(500, 500);
+    let load = p(700, 500);
     Ring {
-        stage: RingStage { pair: n(2000, 130), load, cap: NodeCap { gate: n(2500, 800), junction: n(8000, 130) } },
+        stage: RingStage { pair: n(2000, 130), load, cap: NodeCap { gate: n(2700, 800), junction: n(8000, 130) } },
         buffer: RingBuffer { pair: n(1000, 130), load, tail: n(4000, 2000), cap: NodeCap { gate: n(600, 800), junction: n(2000, 130) } },
         stages: 4,
         bias_diode: n(4000, 2000),
         swing: SwingBias {
             resistor: RppdString::new(3, 500, 24_000).expect("a legal rppd string"),
-            amp: LoopAmp { follower: n(2000, 500), follower_sink: n(2000, 2000), pair: p(4000, 1000), load: n(1000, 4000), tail: p(2000, 1000) },
+            amp: LoopAmp { follower: n(2000, 500), follower_sink: n(2000, 2000), pair: p(4000, 1000), load: n(2000, 4000), tail: p(2000, 1000) },
             feed: n(2000, 2000),
             p_diode: p(2000, 1000),
             decap: p(10_000, 5000),
