@@ -33,12 +33,12 @@ def read_post(text, where):
     return [found[f] for f in FIGURES]
 
 
-def rows(run_folder, set_name):
+def rows(run_folder, set_name, exclude=()):
     """One row a corner folder (RUN/CORNER/post.log), corners in name order."""
     folder = pathlib.Path(run_folder)
     if not folder.is_dir():
         raise CornerTableError(f"no folder {folder}")
-    corners = sorted(p for p in folder.iterdir() if p.is_dir())
+    corners = sorted(p for p in folder.iterdir() if p.is_dir() and p.name not in exclude)
     if not corners:
         raise CornerTableError(f"{folder}: no corner folders")
     out = []
@@ -55,12 +55,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the ring's corner table from the post logs of signoff sim runs")
     parser.add_argument("--corners", required=True, help="the corners' run folder, e.g. build/signoff/vco.sim.ring/spec/ring")
     parser.add_argument("--crossings", help="the crossings' run folder")
+    parser.add_argument("--exclude", action="append", default=[], help="a corner of the crossings' run to leave out (e.g. its tt)")
     args = parser.parse_args(argv)
     command = "python3 python/merloom/ring_corners.py " + " ".join(shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
     try:
         lines = rows(args.corners, "corner")
         if args.crossings:
-            lines += rows(args.crossings, "crossing")
+            lines += rows(args.crossings, "crossing", args.exclude)
     except CornerTableError as err:
         print(f"ring_corners: error: {err}", file=sys.stderr)
         return 1

@@ -56,3 +56,11 @@ def test_a_missing_or_empty_folder_fails(tmp_path, capsys):
     assert rc.main(["--corners", str(tmp_path / "empty")]) == 1
     err = capsys.readouterr().err
     assert "no folder" in err and "no corner folders" in err
+
+
+def test_excluded_crossing_is_left_out(tmp_path, capsys):
+    corners = run_folder(tmp_path, "spec", {"tt": POST})
+    crossings = run_folder(tmp_path, "cross", {"tt": POST, "ff_hot_lo": POST})
+    assert rc.main(["--corners", str(corners), "--crossings", str(crossings), "--exclude", "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(",")[:2] for line in lines[2:]] == [["corner", "tt"], ["crossing", "ff_hot_lo"]]
