@@ -8,17 +8,23 @@ with t_min = 2 t_int (lambda = 2/3, eqn. 11).
 
 ## Circuit
 
-The loads are triode PMOS devices (w 1 um, l 0.5 um) whose gate BP comes from a replica inside the
-ring. The replica is one more load device in series with a PMOS diode (w 8 um, l 0.25 um) from its
-drain to BP, fed by a copy of IBUF. The diode keeps the replica deep in triode, and a load carrying
-the tail current drops about the replica's VSD (about 0.16 V at tt). The outputs therefore sit
-close to VDD, which leaves the stage tails at least 0.42 V at ss_cold.
+The loads are triode PMOS devices whose gate BP is set by a swing loop. R_SW, three rppd bars in
+series (w 0.5 um, l 24 um, 37.4 kohm at tt), runs from VDD to the port ISW, out of which the bias
+sinks I_SW. ISW therefore sits V_SW = I_SW R_SW below VDD, and I_SW does not follow the FC code. A
+replica load, carrying a copy of IBUF, is held at the same voltage by an amplifier that drives BP.
+Every load then drops V_SW when it carries the FC-scaled current, so the loads look like
+R = V_SW / I and f follows I_EE / (I_SW R_SW C). In the block I_EE and I_SW both come from the
+constant-gm bias, so f follows 1 / (R_SW C) and the FC code's current ratio.
 
-A diode load beside a cross-coupled pair was tried first. With a swing large enough for eqn. 2 to
-hold (0.5 V), the common mode sits one VSG below VDD and the tails had 0.08 to 0.11 V at ss_cold
-at the sizes that reach 155 MHz. The ctl budget asks for 0.15 to 0.2 V there. With a small cross
-ratio the swing fell to 0.2 V, and 1/f was no longer linear in x (3.9 % worst residual), because
-the interpolation became one of phase rather than of delay.
+The amplifier is the control path's loop amplifier (LoopAmp) at the ring's own sizes: a PMOS pair
+behind two NMOS source followers, which shift ISW and the replica node RX down one VGS, with an
+NMOS mirror load. Its output reaches down to about 0.1 V, which the loads need at ss_hot. The
+amplifier's sinks and its tail diode are fed from the IBUF diode. A PMOS of 50 um2 on BP sets the
+loop's dominant pole and takes the kicks that the loads' gates pick up from the outputs.
+
+With I_SW = 8 uA, V_SW is 0.296 V at tt and 0.322 V at ss_cold (operating point). A larger swing
+(0.37 V with 1 um loads) was tried first. Its loads sit closer to saturation, and f followed the
+current less (see below).
 
 Each buffer is one NMOS pair with a tail mirrored from the IBUF diode (w 4 um, l 2 um, 1 : 1) and
 the same triode loads. IBUF = 10 uA, so each buffer carries 10 uA and the replica 10 uA.
@@ -34,41 +40,46 @@ Ports of ring:
 | VDD, VSS | supply |
 | TE1 .. TE4 | early pairs' common sources; a sink of (1 - x) I_EE each |
 | TL1 .. TL4 | late pairs' common sources; a sink of x I_EE each |
-| IBUF | current in, 10 uA; sets the buffer tails and the replica |
+| IBUF | current in, 10 uA; sets the buffer tails, the replica and the amplifier |
+| ISW | bottom of R_SW; a sink of I_SW (8 uA), which does not follow the FC code |
 | OUTP, OUTN | last stage's outputs |
 
-The subcircuits are ring_stage, ring_buf and ring, from the Ring struct (src/vco/ring.rs). They are
-written to build/spice/ring.spice. The ring holds 80 transistors.
+The subcircuits are ring_stage, ring_buf, ring_amp, ring_rsw and ring, from the Ring struct
+(src/vco/ring.rs). They are written to build/spice/ring.spice. The ring holds 91 transistors and
+5 rppd bars (3 segments and 2 dummies).
 
 Device sizes (w / l in um, one finger each):
 
 | part | device | size |
 |---|---|---|
 | stage | early and late pairs | 2 / 0.13 |
-| | triode loads | 1 / 0.5 |
-| | oxide capacitor | 2.6 / 0.8 |
-| | junction capacitor (off) | 10 / 0.13 |
+| | triode loads | 0.7 / 0.5 |
+| | oxide capacitor | 2.7 / 0.8 |
+| | junction capacitor (off) | 8 / 0.13 |
 | buffer | pair | 1 / 0.13 |
 | | tail | 4 / 2 |
-| | triode loads | 1 / 0.5 |
+| | triode loads | 0.7 / 0.5 |
 | | oxide capacitor | 0.6 / 0.8 |
-| | junction capacitor (off) | 2.4 / 0.13 |
-| bias | IBUF diode and replica sink | 4 / 2 |
-| | replica diode | 8 / 0.25 |
-
-The control path's replica stages (NMOS pairs w 8 um, l 0.25 um, PMOS diode loads) do not match
-this ring. The pairs here are w 2 um, l 0.13 um, and the outputs sit at 1.12 V at tt (operating
-point, x = 0.40), not one VSG below VDD. The replicas must be redrawn to the ring's pairs and
-common mode before the ctl margins mean anything for the stage tails.
+| | junction capacitor (off) | 2 / 0.13 |
+| swing loop | IBUF diode and replica sink (NMOS) | 4 / 2 |
+| | replica load (PMOS) | 0.7 / 0.5 |
+| | R_SW (rppd, 3 bars and 2 dummies) | 0.5 / 24 |
+| | amplifier followers (NMOS) | 2 / 0.5 |
+| | follower sinks and tail diode feed (NMOS, 5 uA each) | 2 / 2 |
+| | amplifier pair (PMOS) | 4 / 1 |
+| | amplifier mirror (NMOS) | 2 / 4 |
+| | amplifier tail and its diode (PMOS) | 2 / 1 |
+| | BP capacitor (PMOS) | 10 / 5 |
 
 ## Bench
 
-benches/ring.sp drives the tails from bench current sources of fixed value (parameter iee) and IBUF
-from one more (parameter ibuf). The FC trim is emulated until fc_trim joins, by scaling every tail
-source and IBUF by 1.017^(code - 8). Each point starts from its own operating point: the sources
-are altered and tran runs without uic, with a kick of about 1 fC into OUTP at 0.1 ns. reltol is
-1e-4 and the step at most 20 ps. The deck prints the first 19 rising crossings of OUTP - OUTN,
-the supply current averaged over the window and the least tail voltages of stage 1.
+benches/ring.sp drives the tails from bench current sources of fixed value (parameter iee), IBUF
+from one more (parameter ibuf) and ISW from a sink of 8 uA (parameter isw). The FC trim is emulated
+until fc_trim joins, by scaling every tail source and IBUF, but not I_SW, by 1.017^(code - 8). Each
+point starts from its own operating point: the sources are altered and tran runs without uic, with
+a kick of about 1 fC into OUTP at 0.1 ns. reltol is 1e-4 and the step at most 20 ps. The deck
+prints the first 19 rising crossings of OUTP - OUTN, the supply current averaged over the window
+and the least tail voltages of stage 1.
 
 python/merloom/ring_fit.py takes f from the 8 periods after the 10th, refuses a step longer than
 T/200 and a point that has not settled to 0.01 % before the window, and fits a least-squares line
@@ -76,62 +87,186 @@ of 1/(2f) against the five x (eqn. 2). It prints t_min_ns, t_int_ns, lambda_opt,
 f at each x, f_fc0_mhz, f_fc8_mhz and f_fc15_mhz at x = 0.40, settle_periods, idd_ua and
 tail_min_v.
 
+python/merloom/ring_corners.py writes the corner table doc/ring_corners.csv from the post logs of
+a run, and `merloom size` prints the measured spread from it (below).
+
 ## Results
 
-Runs: ring-0 is `ngspice -b` of benches/ring.sp with the tt models (17 crossings, before the
-window moved); ring-1 is `signoff sim signoff/vco.toml ring --schematic -j 2` with the window after
-the 8th period; ring-2 is the same command on the committed bench.
+Run ring-4: `signoff sim signoff/vco.toml ring --schematic -j 2` at commit b944bd7, schematic, seven
+corners, fixed bench currents.
 
-Run ring-2: `signoff sim signoff/vco.toml ring --schematic -j 2`, schematic, seven corners, fixed
-bench currents.
+| corner | t_min (ns) | t_int (ns) | lambda_opt | fit residual (%) | f at x = 0.40 (MHz) | f, FC 0 / 15 (MHz) | f15 / f0 | settling (periods) | supply (uA) | least tail (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.717 | 1.186 | 0.696 | 0.15 | 156.54 | 143.65 / 169.03 | 1.177 | 6 | 144.9 | 0.606 |
+| ss_hot | 3.126 | 1.382 | 0.693 | 0.18 | 135.75 | 124.36 / 146.13 | 1.175 | 6 | 141.6 | 0.482 |
+| ss_cold | 2.653 | 1.147 | 0.698 | 0.13 | 160.82 | 148.48 / 172.62 | 1.163 | 5 | 138.7 | 0.410 |
+| ff_hot | 2.693 | 1.250 | 0.683 | 0.41 | 156.18 | 142.23 / 169.79 | 1.194 | 9 | 150.3 | 0.822 |
+| ff_cold | 2.399 | 1.034 | 0.699 | 0.20 | 177.74 | 163.51 / 191.51 | 1.171 | 6 | 149.5 | 0.741 |
+| sf | 2.691 | 1.167 | 0.698 | 0.11 | 158.23 | 145.25 / 170.82 | 1.176 | 6 | 144.0 | 0.580 |
+| fs | 2.735 | 1.194 | 0.696 | 0.18 | 155.45 | 142.62 / 167.89 | 1.177 | 6 | 145.7 | 0.630 |
 
-| corner | t_min (ns) | t_int (ns) | lambda_opt | fit residual (%) | f at x = 0.40 (MHz) | f, FC 0 / 15 (MHz) | settling (periods) | supply (uA) | least tail (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.677 | 1.321 | 0.670 | 0.22 | 155.78 | 145.49 / 165.31 | 5 | 114.7 | 0.613 |
-| ss_hot | 3.128 | 1.578 | 0.665 | 0.21 | 132.82 | 123.88 / 140.93 | 5 | 112.2 | 0.489 |
-| ss_cold | 2.582 | 1.237 | 0.676 | 0.18 | 162.69 | 151.90 / 172.65 | 4 | 110.7 | 0.418 |
-| ff_hot | 2.816 | 1.474 | 0.656 | 0.49 | 146.34 | 136.83 / 155.21 | 8 | 118.9 | 0.822 |
-| ff_cold | 2.330 | 1.129 | 0.674 | 0.27 | 179.54 | 168.28 / 190.01 | 6 | 118.1 | 0.747 |
-| sf | 2.630 | 1.277 | 0.673 | 0.17 | 159.04 | 148.49 / 168.80 | 4 | 114.2 | 0.588 |
-| fs | 2.715 | 1.350 | 0.668 | 0.24 | 153.40 | 143.27 / 162.77 | 5 | 115.3 | 0.635 |
+The supply current is the largest of the seven points, at FC code 15, and includes IBUF and I_SW.
 
-The supply current is the largest of the seven points, at FC code 15, and includes IBUF.
+Both lambda rows hold at every corner: lambda_opt spans 0.683 to 0.699 against 0.521 to 0.792.
+The FC rows miss at two corners. f at code 0 is 163.5 MHz at ff_cold (at most 156.55) and f at
+code 15 is 146.1 MHz at ss_hot (at least 153.45). f at the nominal code spans 135.8 to 177.7 MHz,
+a ratio of 1.309, against the drawn trim's 1.276. The end codes span only 1.163 to 1.194 of the
+current's 1.288, and the trim with the +-1 % window can take a spread of about 1.02 times that.
 
-lambda_opt spans 0.656 to 0.676 against the LAM range with a code to spare at each end (0.521 to
-0.792), so both lambda rows hold at every corner. f at the nominal code spans 132.8 to 179.5 MHz,
-a ratio of 1.352. The FC rows miss at ff_cold (168.3 MHz at code 0) and ss_hot (140.9 MHz at code
-15) with fixed currents. Two effects add up there:
+## Why f does not follow the current
 
-- f follows the tail current only as about I^0.5. Over the 16 codes f moves by 1.136 at tt, not
-  the 1.288 of the current. The replica's VSD grows with the current, so the swing grows too.
-- With fixed currents, temperature moves f by the triode loads' mobility: f falls from ff_cold
-  to ff_hot by 1.23 and from ss_cold to ss_hot by 1.22.
+With the swing fixed, f still moves only as about I^0.65 over the codes. The cause is the load's
+shape, not the loop. We replaced the triode loads with ideal resistors of 0.35 V / I (run ring-e6
+below), and f15 / f0 became 1.268. With the PMOS loads, a load near saturation carries I_EE only at
+the very end of the swing, so the outputs swing only 0.15 to 0.19 V of the 0.30 to 0.37 V, and f is
+set by the loads' conductance in the middle of the swing. That conductance grows more slowly than
+the current, because the overdrive is small: BP must stay above about 0.1 V at ss_hot with 1.08 V,
+and the loads cannot go deep into triode at this swing. A smaller swing does not help, because the
+pairs then no longer steer fully.
 
-The constant-gm bias will raise the current when hot, which works against the second effect. The
-first one remains: a replica that holds the swing to a fixed fraction of a reference would make f
-follow the current. This is the main open point of the ring.
+What was tried, at tt with x = 0.40 and the FC end codes, each an `ngspice -b` of a two-point deck
+(codes 0 and 15) on a variant of the netlist, with the tt corner's model lines. The decks are not
+committed.
+
+| run | change | f15 / f0 |
+|---|---|---|
+| ring-e1 | loads 1 / 0.5, V_SW 0.37 V | 1.156 |
+| ring-e2 | loads 0.5 / 0.5, V_SW 0.35, 0.30, 0.25 and 0.20 V | 1.174, 1.187, 1.194, 1.156 |
+| ring-e3 | loads 0.3 / 0.13 (lower threshold), V_SW 0.30 V | 1.188 |
+| ring-e4 | a PMOS diode (0.5 / 0.5) beside each load and the replica, V_SW 0.35 V | 1.176 |
+| ring-e5 | loads 0.5 / 0.5, V_SW 0.30 V, node capacitance doubled | 1.188 |
+| ring-e6 | ideal resistors 0.35 V / I instead of the loads | 1.268 |
+
+The three changes tried on the FC rows, each over the seven corners:
+
+- Swing held by the loop instead of the diode replica (run ring-3, `signoff sim signoff/vco.toml
+  ring --schematic -j 2` at commit 98d10d2, loads 0.5 / 0.5): f15 / f0 rose from 1.136 to 1.187 at
+  tt. The spread at the nominal code was 128.0 (ss_hot) to 175.9 MHz (ff_cold), 1.374.
+- Wider loads (0.7 / 0.5) and a stronger amplifier mirror (run ring-4). At ss_hot in ring-3 BP sat
+  at 0.10 to 0.16 V, the amplifier's mirror left saturation, and the replica dropped 27 to 84 mV
+  more than V_SW. With the wider loads BP stays above 0.18 V, the error is 4 to 14 mV, f15 / f0 at
+  ss_hot rose from 1.119 to 1.175 and the spread fell to 1.309.
+- Swing and load shape at tt (runs ring-e1 to ring-e5 above): no load of the PMOS kind reached more
+  than 1.194.
+
+The spread itself is rppd's 1.259 (R_SW sets the swing) times the loop's error (-14 mV at ss_hot,
++5 mV at ff_cold, about 1.03 together) and the loads' shape. The FC rows need f15 / f0 near 1.26 at
+every corner, which a load linear over the swing would give. We see two ways: a load that stays
+in deep triode (a larger overdrive, which the 1.08 V supply does not leave for a PMOS with its
+gate above VSS), or a smaller FC step ratio for f than for the current, which the trim does not
+offer.
+
+## Swing loop
+
+The loop error (RX - ISW at the operating point, run ring-op in the next section) is at most 1.5 mV at tt, -4 to
+-14 mV at ss_hot and +4 to +7 mV at the ff corners, over the FC codes.
+
+BP after the kick (run ring-w, below): at tt BP sits at 381.6 mV at the operating point. Within
+10 ns of the kick it moves by +0.06 and -0.26 mV, and from 10 ns to 330 ns it stays between 381.35
+and 381.55 mV, below the operating point and without overshoot. At ff_hot (522.1 mV) it moves by
++0.06 and -0.07 mV and then stays between 522.00 and 522.06 mV. The largest move is 0.07 % of
+V_SW, and BP shows no ringing at either corner. The phase margin was not run.
+
+Output levels of the last stage (OUTP over the 32-period window of run ring-w, x = 0.40, code 8),
+for matching the control path's replica stages. The outputs swing only about half of V_SW (see
+above). The least early tail voltage over the window is 0.619 V at tt and 0.421 V at ss_cold.
+
+| corner | pairs (w / l) | output high (V) | output low (V) | common mode (V) | swing, single-ended (V) |
+|---|---|---|---|---|---|
+| tt | 2 / 0.13 | 1.188 | 1.023 | 1.107 | 0.165 |
+| ss_cold | 2 / 0.13 | 1.073 | 0.897 | 0.987 | 0.176 |
+
+## Node capacitance
+
+The split was taken from the devices' own capacitances at the operating point on the schematic
+(run ring-op: ngspice -b of an operating-point deck with the corner's model lines, code 8). Oxide is
+the intrinsic gate capacitance and both overlaps of every gate on the node, and the drain overlaps
+of every drain on it. Junction is every drain junction on the node. Node N1P is stage 1's OUTP and
+node B2P is buffer 2's OUTP.
+
+| node | corner | oxide (fF) | junction (fF) | total (fF) | total against tt |
+|---|---|---|---|---|---|
+| stage, N1P | tt | 39.3 | 3.8 | 43.2 | |
+| | ss_hot | 37.3 (-5.2 %) | 4.3 (+14.0 %) | 41.7 | -3.5 % |
+| | ff_cold | 41.3 (+4.8 %) | 3.4 (-11.2 %) | 44.6 | +3.4 % |
+| buffer, B2P | tt | 11.0 | 1.2 | 12.2 | |
+| | ss_hot | 10.5 (-4.9 %) | 1.3 (+14.1 %) | 11.8 | -3.0 % |
+| | ff_cold | 11.6 (+4.7 %) | 1.0 (-11.1 %) | 12.6 | +3.2 % |
+
+The node is not neutral: oxide outweighs junction about 10 : 1, not 2 : 1. The off NMOS meant for
+junction capacitance brings more overlap than junction (4.25 fF of overlap against 2.36 fF of
+junction at 8 um), so a wider one cannot reach 2 : 1. A junction of its own (an n+ diode to the
+substrate) would, but the kit's diode model has no process corner, so the junctions would then move
+with temperature only. This stays open. Note that the gate-heavy node narrows the corner spread
+(total -3.5 % at ss_hot, +3.4 % at ff_cold). A neutral node would widen the 1.309 of run ring-4 to
+about 1.40, a scaled figure that was not simulated.
+
+## Frequency measurement
+
+The 8-period window was compared once with a window four times longer (32 periods after the 10th,
+run ring-w) at x = 0.40, code 8. At tt the two gave 156.539 and 156.539 MHz, a difference of
+-0.0001 %. At ff_hot they gave 156.178 and 156.177 MHz (+0.0007 %), and at ss_cold 160.826 MHz
+both. Every difference is within 0.01 %. This was run on the schematic, not
+on the extracted netlist.
+
+Run ring-w: `ngspice -b` of a 330 ns transient deck (x = 0.40, code 8, one kick, 43 rising
+crossings) with the header lines of the tt, ff_hot and ss_cold runs of ring-4. The deck is not
+committed.
+
+## Crossings
+
+Run ring-x1: `signoff sim signoff/crossings.toml ring --schematic -j 2` at commit b944bd7 (the
+same netlist as ring-4), fixed bench currents. The run's own tt point repeats ring-4 exactly and is
+left out of the table.
+
+| crossing | f at x = 0.40, code 8 (MHz) | f, FC 0 / 15 (MHz) | lambda_opt | fit residual (%) | least tail (V) | trim reaches the window |
+|---|---|---|---|---|---|---|
+| ss_cold_hi | 169.03 | 156.33 / 181.17 | 0.700 | 0.16 | 0.637 | yes |
+| ff_hot_lo | 149.52 | 136.12 / 162.47 | 0.685 | 0.36 | 0.598 | yes |
+| ss_bcs_cold_lo | 170.94 | 156.98 / 184.44 | 0.705 | 0.18 | 0.415 | no |
+| ss_bcs_cold_hi | 179.71 | 165.19 / 193.77 | 0.706 | 0.21 | 0.642 | no |
+| ss_bcs_hot_lo | 147.44 | 134.78 / 157.92 | 0.698 | 0.19 | 0.491 | yes |
+| ss_bcs_hot_hi | 155.11 | 140.98 / 168.86 | 0.697 | 0.24 | 0.719 | yes |
+| ff_wcs_cold_lo | 159.08 | 147.01 / 170.59 | 0.693 | 0.12 | 0.512 | yes |
+| ff_wcs_cold_hi | 167.09 | 154.66 / 178.96 | 0.695 | 0.15 | 0.734 | yes |
+| ff_wcs_hot_lo | 136.79 | 125.34 / 147.89 | 0.684 | 0.32 | 0.589 | no |
+| ff_wcs_hot_hi | 142.41 | 130.58 / 153.91 | 0.683 | 0.38 | 0.811 | yes |
+
+lambda_opt spans 0.683 to 0.706, inside the LAM range with a code to spare at every crossing. f at
+the nominal code spans 136.8 to 179.7 MHz (1.314), about the corners' 1.309, and the trim misses
+the window at three crossings (DR-14 is open). f also moves with the supply: from 1.08 V to 1.32 V
+it rises by 4.1 % (ff_wcs_hot) to 5.2 % (ss_bcs_hot) between crossings that differ only in the
+supply, although V_SW is held to VDD. The cause was not run down.
+
+`merloom size` prints these spreads from doc/ring_corners.csv, which holds runs ring-4 and ring-x1
+and names the command that wrote it on its first line.
 
 ## Calibration pilot
 
-One frequency point on the schematic (80 transistors, the operating point, the kick and a 200 ns
-transient at a 20 ps step) took 7.2 CPU-s at tt: 50.3 CPU-s for the seven points of the bench
-(run ring-0, `ngspice -b` of benches/ring.sp with the tt models, build/ringrun). The ring settles
-to 0.01 % within 4 to 8 periods (run ring-2), measured from the kick as the first period within
-0.01 % of the window's. Single periods after that scatter by up to 1.3e-4 (run ring-1 at fs),
-which is the solver's error at reltol 1e-4. It does not reach the 8-period window's average.
+The ring bench at tt (run ring-p: `ngspice -b` of the tt deck of ring-4, seven points, 91
+transistors, each point a 200 ns transient at a 20 ps step from its own operating point) took
+115.3 s of user CPU and 58.8 s of wall time: 16.5 CPU-s a point. ngspice ran on two threads here
+although OMP_NUM_THREADS was 1, so the CPU time is the figure to budget. The earlier ring took
+7.2 CPU-s a point. The ring settles to 0.01 % within 5 to 9 periods (run ring-4), measured from the
+kick as the first period within 0.01 % of the window's.
 
 A point of the calibration needs 10 settling and 8 window periods, about 120 ns at 155 MHz. Stopped
-at the 19th crossing, the ring alone costs about 4.3 CPU-s a point. If the whole block holds
-about 4 times the ring's devices, a point would take about 17 CPU-s at the ring's cost per device,
-and 16 points a calibration about 280 CPU-s. The 55 calibrations in CI would take about 15,000
+at the 19th crossing, the ring alone would cost about 9.9 CPU-s a point. If the whole block holds
+about 4 times the ring's devices, a point would take about 40 CPU-s at the ring's cost per device,
+and 16 points a calibration about 630 CPU-s. The 55 calibrations in CI would take about 35,000
 CPU-s against the plan's 4,400. These are scaled figures. The block was not simulated.
 
 ## Weak points and what was not run
 
-- The FC rows miss at two corners with fixed currents, and f follows the current only as I^0.5.
-- The node capacitance split (fF of oxide and of junction on a node) was not measured. The
-  capacitor devices were sized for frequency and t_int, and the ratio of 2 : 1 is not shown.
-- The second frequency method (a window four times longer) was not run.
-- The crossings were not run, and the ring bench is not yet in signoff/crossings.toml.
-- `merloom size` does not yet print the measured spread, and no CSV of the runs is written.
-- The control path's replica stages do not match this ring.
+- The FC rows miss at ss_hot and ff_cold with fixed currents, and f follows the current only as
+  about I^0.65 (f15 / f0 1.163 to 1.194 against 1.288).
+- The swing loop's error reaches -14 mV at ss_hot. Its phase margin was not run, only the BP
+  transient after the kick.
+- The node capacitance is gate-heavy (10 : 1), not neutral.
+- The frequency methods were compared on the schematic only.
+- The trim misses the window at three of the ten crossings (DR-14 open), and f moves by 4 to 5 %
+  with the supply at the crossings.
+- The bench's I_SW is a fixed source. With the constant-gm bias, I_EE / I_SW is fixed instead, and
+  the corner spread then follows R_SW and the bias together. That was not run.
+- The control path's replica stages do not yet match this ring (pairs w 2 um, l 0.13 um, common
+  mode in the table above).
