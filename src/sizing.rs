@@ -212,7 +212,7 @@ impl CentreTrim {
 
 /// The spread of f over the seven corners that the FC range must cover, rppd alone: 286 ohm/sq
 /// (+2.0 % by TC) at ss_hot to 234 ohm/sq (-1.0 %) at ff_cold (architecture, section 2).
-/// An estimate until the schematic step measures the spread.
+/// The plan's estimate; `merloom size` prints the measured spread beside it.
 pub fn rppd_corner_spread() -> f64 {
     (286.0 * 1.02) / (234.0 * 0.99)
 }
@@ -306,7 +306,7 @@ impl SizingReport {
             self.lin_err_per_0p01, i.half_span, self.lin_err_per_0p01_quarter
         ));
         s.push_str(&format!(
-            "FC trim: 16 codes, step {:.1} %, range {:.3}; seven-corner spread of f from rppd alone {:.3} (an estimate until the schematic step measures it); range over spread {:.3}\n",
+            "FC trim: 16 codes, step {:.1} %, range {:.3}; planned spread of f from rppd alone {:.3} (measured below); range over spread {:.3}\n",
             self.fc_step_pct, self.fc_range, self.spread_estimate, self.fc_range / self.spread_estimate
         ));
         s

@@ -41,8 +41,8 @@ fn kind(part: &'static str, mos: &Mos, want: MosKind) -> Result<(), RingError> {
 }
 
 /// Capacitance added to each output node: an NMOS in inversion (gate on the node, the rest on VSS)
-/// for oxide, and an NMOS held off with its drain on the node for junction. The two are sized for
-/// about 2 : 1 of oxide to junction, so that the node moves little over the corners (DR-14).
+/// for oxide, and an NMOS held off with its drain on the node for junction. The off device brings
+/// more gate overlap than junction, so the node stays oxide-heavy whatever its width.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct NodeCap {
     pub gate: Mos,
@@ -173,7 +173,7 @@ impl SwingBias {
 /// The interpolating ring: `stages` stages, each with its own buffer, the last stage's outputs
 /// crossed back into the first. IBUF feeds an NMOS diode whose gate sets every buffer's tail, the
 /// replica's current and the amplifier's bias. The triode loads' gate BP comes from the swing
-/// bias, so every load drops V_SW at the FC-scaled current and f follows I_EE / (I_SW R_SW C).
+/// bias, so every load drops V_SW when it carries the FC-scaled current.
 ///
 /// | port | |
 /// |---|---|

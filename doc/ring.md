@@ -130,7 +130,7 @@ committed.
 
 | run | change | f15 / f0 |
 |---|---|---|
-| ring-e1 | loads 1 / 0.5, V_SW 0.37 V | 1.156 |
+| ring-e1 | loads 1 / 0.5, V_SW 0.37 V | 1.157 |
 | ring-e2 | loads 0.5 / 0.5, V_SW 0.35, 0.30, 0.25 and 0.20 V | 1.174, 1.187, 1.194, 1.156 |
 | ring-e3 | loads 0.3 / 0.13 (lower threshold), V_SW 0.30 V | 1.188 |
 | ring-e4 | a PMOS diode (0.5 / 0.5) beside each load and the replica, V_SW 0.35 V | 1.176 |
@@ -153,19 +153,20 @@ The spread itself is rppd's 1.259 (R_SW sets the swing) times the loop's error (
 +5 mV at ff_cold, about 1.03 together) and the loads' shape. The FC rows need f15 / f0 near 1.26 at
 every corner, which a load linear over the swing would give. We see two ways: a load that stays
 in deep triode (a larger overdrive, which the 1.08 V supply does not leave for a PMOS with its
-gate above VSS), or a smaller FC step ratio for f than for the current, which the trim does not
-offer.
+gate above VSS), or a wider current range of the FC trim (about 1.48 against the drawn 1.276, at f
+following I^0.64), which belongs to fc_trim.
 
 ## Swing loop
 
-The loop error (RX - ISW at the operating point, run ring-op in the next section) is at most 1.5 mV at tt, -4 to
--14 mV at ss_hot and +4 to +7 mV at the ff corners, over the FC codes.
+The loop error (RX - ISW at the operating point, run ring-op in the next section) is at most
+1.5 mV at tt, -4 to -14 mV at ss_hot and +4 to +7 mV at the ff corners, over the FC codes.
 
 BP after the kick (run ring-w, below): at tt BP sits at 381.6 mV at the operating point. Within
 10 ns of the kick it moves by +0.06 and -0.26 mV, and from 10 ns to 330 ns it stays between 381.35
 and 381.55 mV, below the operating point and without overshoot. At ff_hot (522.1 mV) it moves by
-+0.06 and -0.07 mV and then stays between 522.00 and 522.06 mV. The largest move is 0.07 % of
-V_SW, and BP shows no ringing at either corner. The phase margin was not run.
++0.06 and -0.07 mV and then stays between 522.00 and 522.06 mV. The largest move is 0.09 % of
+V_SW. After 10 ns BP never rises above its operating point at either corner, so it settles without
+ringing. Only the extremes of the waveform were measured, and the phase margin was not run.
 
 Output levels of the last stage (OUTP over the 32-period window of run ring-w, x = 0.40, code 8),
 for matching the control path's replica stages. The outputs swing only about half of V_SW (see
