@@ -106,6 +106,8 @@ corners, fixed bench currents.
 | fs | 2.735 | 1.194 | 0.696 | 0.18 | 155.45 | 142.62 / 167.89 | 1.177 | 6 | 145.7 | 0.630 |
 
 The supply current is the largest of the seven points, at FC code 15, and includes IBUF and I_SW.
+`signoff run signoff/vco.toml --only spec,goals -j 2` on the same netlist gave the same ring figures
+and fails on the goals of ring_fc0 and ring_fc15 only.
 
 Both lambda rows hold at every corner: lambda_opt spans 0.683 to 0.699 against 0.521 to 0.792.
 The FC rows miss at two corners. f at code 0 is 163.5 MHz at ff_cold (at most 156.55) and f at
