@@ -146,8 +146,11 @@ no limit was eased.
      - medium
      - An error budget of 0.01 % (reltol at most 1e-4, step T/200, crossing interpolation). lambda is
        picked from the interpolated zero of the curvature.
-     - second-method frequency check to 0.01 % on the extracted netlist
-     - open: comes with the frequency measurement of the cal bench, not built yet
+     - second-method frequency check to 0.01 % on the extracted netlist. The ring bench measures f over 8
+       periods after 10 settling periods with crossing interpolation, reltol 1e-4 and a step of at most
+       T/200 (doc/ring.md). A window four times longer gave the same f to 0.0001 % at tt, 0.0007 % at
+       ff_hot and 0.0000 % at ss_cold, on the schematic (run ring-w)
+     - partly: met on the ring's schematic; the extracted netlist and the cal bench are open
    * - DR-11
      - Fig. 3 had no headroom at 1.08 V. Q3 driving the diodes from the rail leaves Q5 -0.08 to +0.10 V
        across drain and source, and a PMOS Q3 needs 1.27 V.
@@ -256,8 +259,13 @@ cell's bench runs and a study of single devices.
        the ring's settling is waited for. The budget is set from a measured pilot before the cal bench,
        and the CI sum is redone from it.
      - the pilot run, recorded in the docs; a benchmark of cal CPU-s per sample; a benchmark of the whole
-       CI pinned to 2 cores
-     - open: comes with the pilot on the schematic and then the calibration routine, not built yet
+       CI pinned to 2 cores. Pilot (doc/ring.md, "Calibration pilot", run ring-p): one frequency point of
+       the ring's schematic (91 transistors, operating point, kick, 18 periods) costs 16.5 CPU-s at tt,
+       and the ring settles to 0.01 % in 5 to 9 periods (run ring-4). Scaled to the block's device count,
+       the 55 calibrations in CI come to about 35,000 CPU-s against the plan's 4,400: the budget does not
+       close as planned
+     - open: the cal budget must be set again from this pilot (fewer points a calibration, or fewer
+       calibrations in CI); the calibration routine is not built yet
    * - DR-13
      - A diode cannot hold the lift. A PMOS diode at 0.30 V at tt gives 0.395 V at ss_cold, where the
        diode nodes fall to about 0.24 V and the copies leave saturation. It gives 0.154 V at ff_hot, where
@@ -281,9 +289,15 @@ cell's bench runs and a study of single devices.
      - The ring's node capacitance is made neutral to the corners (gate against junction about 2 : 1, no
        MIM in the ring), so the spread is rppd's 1.259. The sizing report prints the corner and crossing
        spread against the range.
-     - ring bench at the corners and at the crossings (outside CI), and the centre row
-     - open: comes with the ring, its ring bench and the crossing runs (merloom:corners:crossings), not
-       built yet
+     - ring bench at the corners and at the crossings (outside CI), and the centre row. With fixed bench
+       currents, f at the nominal FC code spans 1.309 over the seven corners (run ring-4) and 1.314 over
+       the ten crossings (run ring-x1), against the drawn trim's 1.276; the trim cannot reach the window
+       at ff_cold and ss_hot, and at three crossings. The ring's node is oxide-heavy (39.3 fF of oxide
+       against 3.8 fF of junction on a stage node at tt), not 2 : 1: an off NMOS adds more gate overlap
+       than junction, and the kit's diode model has no process corner (doc/ring.md). merloom size prints
+       both spreads from doc/ring_corners.csv
+     - open: rows ring_fc0 and ring_fc15 miss (P-9), listed under merloom:vco:centre_trim and
+       merloom:corners:crossings
    * - DR-15
      - The stage tails follow x. The pairs' common sources differ by n U_T ln((1 - x)/x), +65 to -38 mV. A
        tail at l 1 um turns x/(1 - x) into (x/(1 - x))^p with p from 0.96 (tt) to 0.90 (ss_hot). That
@@ -547,6 +561,27 @@ The project's own findings
        codes judge the coverage itself.
      - row fc_range and its goal (run fc-2); the ring's goals on f at FC codes 0 and 15
      - closed for the cell; the coverage waits for the ring with its bias
+   * - P-9
+     - The ring's f follows its tail current only as about I^0.65, so the tail-current trim moves f by
+       1.163 to 1.194 over its 16 codes instead of the current's 1.276. The PMOS loads sit near saturation
+       over the swing, and their mid-swing conductance grows more slowly than the current. With ideal
+       resistors of 0.35 V / I in their place f15 / f0 is 1.268 (run ring-e6).
+     - high
+     - Three attempts, each over the seven corners: a diode replica (run ring-2, 1.136 at tt), the swing
+       held to I_SW R_SW by a loop (ring-3, 1.187), wider loads and a stronger loop (ring-4, 1.177, spread
+       1.309); load and swing variants at tt (ring-e1 to ring-e5) reached at most 1.194. A load whose
+       conductance is linear in the current is still to be found (a resistor load trimmed by taps, or a
+       diode load at the bias's current density with a current trim of twice the range).
+     - rows ring_fc0 and ring_fc15 (stretch, printed in every vco run); merloom size
+     - open: listed under merloom:vco:centre_trim with the best figures
+   * - P-10
+     - The 2 : 1 split of gate against junction capacitance that DR-14 asks for cannot be drawn with an
+       NMOS held off: its gate overlap (4.25 fF) exceeds its junction (2.36 fF). A separate junction diode
+       would serve, but the kit's diode model has no process corner.
+     - medium
+     - None yet. The split is measured and written down (doc/ring.md, node capacitance).
+     - the ring bench's corner runs
+     - open, with DR-14
 
 Runs named in the table
 -----------------------
@@ -647,6 +682,18 @@ Runs named in the table
    * - fc-2
      - ``signoff run signoff/vco.toml --only spec,goals -j 2`` on branch i1x-fc, 40 samples at tt included
      - largest step over the samples 1.6561 to 1.6839 %
+   * - ring-2, ring-3, ring-4
+     - ``signoff sim signoff/vco.toml ring --schematic -j 2`` on the ring with a diode replica (ring-2),
+       with the swing loop (ring-3, commit 98d10d2) and with wider loads (ring-4, commit b944bd7)
+     - f at the nominal FC code spans 1.352, 1.374 and 1.309 over the seven corners; lambda_opt 0.656 to
+       0.699; doc/ring.md
+   * - ring-x1
+     - ``signoff sim signoff/crossings.toml ring --schematic -j 2``, ten crossings, outside CI
+     - spread 1.314; the trim misses the window at three crossings
+   * - ring-w, ring-p, ring-e1 to ring-e6
+     - ``ngspice -b`` decks on the ring's tt netlist (not committed): the 32-period window, the pilot, the
+       load variants
+     - doc/ring.md
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
      - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)
