@@ -87,8 +87,9 @@ no limit was eased.
        seven-corner spread. Cell fc_trim (doc/fc_trim.md) is a PMOS mirror of switched banks, code 4a + b:
        rows fc_step (largest step 1.657 to 1.692 % at the seven corners), fc_range (1.2756 to 1.2768) and
        fc_step_samples (1.6561 to 1.6839 % over 40 samples at tt), met on the schematic and gated by
-       their goals (runs fc-1, fc-2). The centre row at 7 corners and the [[goal]] that keeps the picked
-       FC code off both end codes are open.
+       their goals (runs fc-1, fc-2). The ring's f follows the current only as about I^0.65, so the trim
+       does not yet cover the ring's spread (P-9). The centre row at 7 corners and the [[goal]] that keeps
+       the picked FC code off both end codes are open.
      - partly: the trim cell is built and meets its rows on the schematic; the corner rows are open
    * - DR-5
      - The Verilog-A model had no code inputs. A build that picks FC one code away moves f by about 1.7 %,

@@ -9,7 +9,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 | command | what it does |
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
-| `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range (`merloom size --json` for the same in JSON) |
+| `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range, and the ring's measured spread of f and lambda_opt over the corners and crossings from doc/ring_corners.csv (`merloom size --json` for the planned part in JSON) |
 | `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), LU.b and the wide-metal space of every gallery cell (`check-rules`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
 | `make bench-generation` | builds NMOS UnitArrays of 64, 512 and 4096 units, validates them and writes their views into memory (cargo example generation_cost, release build); prints the times and the 4096-to-512 ratio, and checks no time |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
@@ -30,7 +30,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
 
     Cargo.toml Cargo.lock src/ tests/*.rs     the crate: tech, geom, cell, prim, vco, write, gallery
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
-    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the benches' arithmetic (quad_transfer.py, ctl_linearity.py, fc_steps.py, ring_fit.py, bias_start.py, buffer_duty.py), the bench output's path (bench_output.py)
+    python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the benches' arithmetic (quad_transfer.py, ctl_linearity.py, fc_steps.py, ring_fit.py, bias_start.py, buffer_duty.py), the ring's corner table for the sizing report (ring_corners.py, which writes doc/ring_corners.csv), the bench output's path (bench_output.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the translinear cell; ctl.sp: the control path; fc.sp: the centre trim; ring.sp: the ring; bias.sp: the constant-gm bias and its start on a supply ramp; buffer.sp: the output buffer); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
