@@ -355,8 +355,9 @@ impl TailMirror {
 }
 
 /// Stand-in for the ring's stages as the tail mirrors' load: each stage's early and late pairs with
-/// their gates and drains on the common mode CM, which diode loads hold one PMOS VSG below VDD. The
-/// pairs' common sources then move with x as in the ring (DR-15).
+/// their gates and drains on the common mode CM, which PMOS loads in triode (gates on VSS) hold about
+/// 0.1 V below VDD, near the ring's output common mode. The pairs' common sources then move with x as
+/// in the ring (DR-15).
 #[derive(Clone, Debug)]
 pub struct ReplicaStage {
     pub pair: Mos,
@@ -446,7 +447,7 @@ impl ControlPath {
             }
         }
         for k in 1..=self.replica.loads {
-            s.mos(&format!("LOAD{k}"), &self.replica.load, ["CM", "CM", "VDD", "VDD"], "replica load");
+            s.mos(&format!("LOAD{k}"), &self.replica.load, ["CM", "VSS", "VDD", "VDD"], "replica load, triode");
         }
         s.done()
     }
