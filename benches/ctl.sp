@@ -73,6 +73,10 @@ save @n.xdut.xmirl.xo1.nsg13_lv_nmos[vds] @n.xdut.xmirl.xo1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmirl.xo4.nsg13_lv_nmos[vds] @n.xdut.xmirl.xo4.nsg13_lv_nmos[vdss]
 save @n.xdut.xmire.xo1.nsg13_lv_nmos[vds] @n.xdut.xmire.xo1.nsg13_lv_nmos[vdss]
 save @n.xdut.xmire.xo4.nsg13_lv_nmos[vds] @n.xdut.xmire.xo4.nsg13_lv_nmos[vdss]
+save @n.xdut.xmirl.xc1.nsg13_lv_nmos[vds] @n.xdut.xmirl.xc1.nsg13_lv_nmos[vdss]
+save @n.xdut.xmirl.xc4.nsg13_lv_nmos[vds] @n.xdut.xmirl.xc4.nsg13_lv_nmos[vdss]
+save @n.xdut.xmire.xc1.nsg13_lv_nmos[vds] @n.xdut.xmire.xc1.nsg13_lv_nmos[vdss]
+save @n.xdut.xmire.xc4.nsg13_lv_nmos[vds] @n.xdut.xmire.xc4.nsg13_lv_nmos[vdss]
 op
 let lo = v(nlo)
 let hi = v(nhi)
@@ -135,7 +139,8 @@ foreach code 0 8 15
 + xiref.xn1.nsg13_lv_nmos xiref.xn2.nsg13_lv_nmos xiref.xl2.nsg13_lv_pmos xiref.xt.nsg13_lv_nmos \
 + xiref.xm.nsg13_lv_pmos xbias.xb1.nsg13_lv_nmos xbias.xb3.nsg13_lv_pmos xq5t.nsg13_lv_pmos \
 + xquad.xq5a_0.nsg13_lv_pmos xquad.xq5b_0.nsg13_lv_pmos xmirl.xo1.nsg13_lv_nmos xmirl.xo4.nsg13_lv_nmos \
-+ xmire.xo1.nsg13_lv_nmos xmire.xo4.nsg13_lv_nmos
++ xmire.xo1.nsg13_lv_nmos xmire.xo4.nsg13_lv_nmos xmirl.xc1.nsg13_lv_nmos xmirl.xc4.nsg13_lv_nmos \
++ xmire.xc1.nsg13_lv_nmos xmire.xc4.nsg13_lv_nmos
     let m = @n.xdut.{$dev}[vds] - @n.xdut.{$dev}[vdss]
     foreach p 0 1 2 3 4 5 6 7 8
       let val = m[$p]

@@ -100,7 +100,7 @@ pub fn control_path() -> ControlPath {
         },
         quad: translinear_cell(),
         q5_tail: p(20_000, 4000, 5),
-        mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4 },
+        mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4, cascode: n(32_000, 2000, 4) },
         replica: ReplicaStage { pair: n(2000, 130, 1), load: p(1000, 500, 1), loads: 4 },
     }
 }

@@ -312,29 +312,33 @@ impl BiasChain {
 }
 
 /// Mirror of one Q5 drain into the stage tails: a diode of one unit and `stages` outputs of `ratio`
-/// units each. The units are long so that a tail's drain, which moves with x (DR-15), changes its
-/// current little.
+/// units each, every output under its own cascode on NC. The cascode holds the output's drain near
+/// the diode's voltage, whatever the tail does with x (DR-15). A bare output at the ring's common
+/// source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x into an odd error.
 ///
 /// | port | |
 /// |---|---|
 /// | IN | Q5's drain |
+/// | NC | cascode gate |
 /// | T1 .. Tn | the stage tails |
 #[derive(Clone, Debug)]
 pub struct TailMirror {
     pub unit: Mos,
     pub ratio: usize,
     pub stages: usize,
+    pub cascode: Mos,
 }
 
 impl TailMirror {
     pub fn ports(&self) -> Vec<String> {
-        let mut p = vec!["VSS".to_string(), "IN".to_string()];
+        let mut p = vec!["VSS".to_string(), "IN".to_string(), "NC".to_string()];
         p.extend((1..=self.stages).map(|k| format!("T{k}")));
         p
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, ControlError> {
         kind("mirror unit", &self.unit, MosKind::N)?;
+        kind("tail cascode", &self.cascode, MosKind::N)?;
         if self.ratio == 0 {
             return Err(ControlError::Zero("the mirror's ratio"));
         }
@@ -347,8 +351,9 @@ impl TailMirror {
         s.mos("IN", &self.unit, ["IN", "IN", "VSS", "VSS"], "diode, one unit");
         let out = Mos { w: self.unit.w * self.ratio as i64, ng: self.unit.ng * self.ratio as i64, ..self.unit };
         for k in 1..=self.stages {
-            let tail = format!("T{k}");
-            s.mos(&format!("O{k}"), &out, [&tail, "IN", "VSS", "VSS"], &format!("tail of stage {k}, {} units", self.ratio));
+            let (tail, drain) = (format!("T{k}"), format!("D{k}"));
+            s.mos(&format!("O{k}"), &out, [&drain, "IN", "VSS", "VSS"], &format!("tail of stage {k}, {} units", self.ratio));
+            s.mos(&format!("C{k}"), &self.cascode, [&tail, "NC", &drain, "VSS"], &format!("cascode of stage {k}'s tail"));
         }
         s.done()
     }
@@ -429,7 +434,7 @@ impl ControlPath {
         let late: Vec<String> = (1..=stages).map(|k| format!("TL{k}")).collect();
         let early: Vec<String> = (1..=stages).map(|k| format!("TE{k}")).collect();
         let nets = |input: &'static str, tails: &[String]| -> Vec<String> {
-            let mut n = vec!["VSS".to_string(), input.to_string()];
+            let mut n = vec!["VSS".to_string(), input.to_string(), "NC".to_string()];
             n.extend(tails.iter().cloned());
             n
         };
@@ -526,8 +531,28 @@ mod tests {
         let pairs = top.netlist.devices.iter().filter(|d| d.name.starts_with("XPL") || d.name.starts_with("XPE")).count();
         assert_eq!(pairs, 4 * control_path().mirror.stages);
         let mirror = find(&cells, MIRROR);
-        assert_eq!(mirror.netlist.ports.len(), 2 + control_path().mirror.stages);
+        assert_eq!(mirror.netlist.ports.len(), 3 + control_path().mirror.stages);
         assert_eq!(device(mirror, "XO1").params[0].1, "16u");
+        let cascodes = mirror.netlist.devices.iter().filter(|d| d.name.starts_with("XC")).count();
+        assert_eq!(cascodes, control_path().mirror.stages);
+    }
+
+    #[test]
+    fn every_tail_is_cascoded_on_the_converters_cascode_gate() {
+        let cells = control_path().cells(&Tech::sg13g2()).unwrap();
+        let mirror = find(&cells, MIRROR);
+        assert_eq!(mirror.netlist.ports[..3], ["VSS", "IN", "NC"]);
+        for k in 1..=control_path().mirror.stages {
+            let (output, cascode) = (device(mirror, &format!("XO{k}")), device(mirror, &format!("XC{k}")));
+            assert_eq!(output.nets, [format!("D{k}").as_str(), "IN", "VSS", "VSS"]);
+            assert_eq!(cascode.nets, [format!("T{k}").as_str(), "NC", &output.nets[0], "VSS"]);
+        }
+        let top = find(&cells, TOP);
+        for name in ["XMIRL", "XMIRE"] {
+            assert_eq!(device(top, name).nets[2], "NC", "{name} on NC");
+        }
+        assert_eq!(device(top, "XBIAS").nets[4], "NC");
+        assert_eq!(device(top, "XCONV").nets[6], "NC");
     }
 
     #[test]
@@ -539,6 +564,9 @@ mod tests {
         let mut p = control_path();
         p.mirror.ratio = 0;
         assert_eq!(p.cells(&tech).unwrap_err().to_string(), "the mirror's ratio must be at least 1");
+        let mut p = control_path();
+        p.mirror.cascode = p.q5_tail;
+        assert_eq!(p.cells(&tech).unwrap_err().to_string(), "the tail cascode must be NMOS");
         let mut p = control_path();
         p.replica.load = p.replica.pair;
         assert_eq!(p.cells(&tech).unwrap_err().to_string(), "the replica load must be PMOS");
