@@ -31,7 +31,7 @@ foreach vc 0.45 0.75
   echo === vctl $vc
   print v(xdut.a) v(xdut.b) v(xdut.xconv.ma) v(xdut.xconv.mb) v(xdut.xconv.ga) v(xdut.xconv.gb)
   print v(xdut.xconv.ka) v(xdut.xconv.kb) v(xdut.g4a) v(xdut.g4b) v(xdut.s4) v(xdut.s5) v(xdut.d5a) v(xdut.d5b)
-  print v(xdut.tl1) v(xdut.te1) v(cm) v(ib) v(xdut.pb) v(xdut.nc) v(xdut.pi0) v(xdut.xiref.x) v(xdut.xiref.t)
+  print v(xdut.tl1) v(xdut.te1) v(xdut.xmirl.d1) v(xdut.xmire.d1) v(cm) v(ib) v(xdut.pb) v(xdut.nc) v(xdut.pi0) v(xdut.xiref.x) v(xdut.xiref.t)
   print @n.xdut.xconv.xia.nsg13_lv_pmos[ids] @n.xdut.xconv.xib.nsg13_lv_pmos[ids]
   print v(xdut.xconv.xampa.t) v(xdut.xconv.xampa.fi) v(xdut.xconv.xampa.ff) v(xdut.xconv.xampa.d)
 end

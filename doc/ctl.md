@@ -34,9 +34,22 @@ diode (w 1 um, l 8 um) at 1.3 uA, a few U_T above a cascode's VGS, which puts Mn
 
 Q5's tail is 2.5 I0 from PI0 (five fingers of the I0 source's finger). The tail mirrors have one
 unit of w 4 um, l 8 um as the diode and four units for each of four stage tails, so I_EE = 10 uA.
-The replica stages stand in for the ring: for each stage an early and a late pair (two NMOS of w 8
-um, l 0.25 um each) with gates and drains on CM, and diode-connected PMOS loads that hold CM one VSG
-below VDD. Their common sources move with x as the ring's do (DR-15).
+Each output sits under its own NMOS cascode (w 32 um, l 2 um, four fingers) whose gate is the
+converter's cascode gate NC. The cascode holds the output's drain at 0.15 to 0.40 V over the
+corners, near the diode's 0.14 to 0.38 V, while the stage tail above it moves with x.
+
+The replica stages stand in for the ring: for each stage an early and a late pair at the ring's size
+(two NMOS of w 2 um, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
+l 0.5 um, gates on VSS) hold CM at about 1.12 V at tt, near the ring's output common mode (1.107 V at
+tt, 0.987 V at ss_cold). The pairs' common sources then sit at 0.63 to 0.69 V at tt and move with x
+as the ring's do (DR-15).
+
+A bare mirror output does not work with these replicas. Its drain sits at the common source, about
+0.3 V above the diode, and the long device's current then depends on that offset by an amount that
+changes with the current. With the plain mirrors the odd error was 0.045 % of centre at tt (run
+ctl-r1) and reached 0.063 % over the 40 samples. In a study with the tails held by fixed sources
+the odd error at tt was 0.006 % with the outputs at 0.2 or 0.3 V, 0.022 % at 0.45 V and 0.039 % at
+0.64 V (run ctl-s1). The cascode brings the outputs down to the diode's level.
 
 Ports of ctl:
 
@@ -73,6 +86,9 @@ Device sizes (w / l in um, fingers):
 | | NC diode | 1 / 8 |
 | Q5's tail | | 20 / 4, 5 |
 | tail mirror | unit | 4 / 8 |
+| | output cascode | 32 / 2, 4 |
+| replica stage | pair half | 2 / 0.13 |
+| | load, four | 1 / 0.5 |
 
 ## Voltage budget
 
@@ -88,8 +104,10 @@ before the generators were written:
   PMOS. Its output conductance moves I0A by 0.9 % over the window at tt and 1.5 % at ss_cold
   (run ctl-budget), which adds an even term.
 - The tail mirrors were wide-swing cascode mirrors. At ff_hot the diode's VGS at the lowest input
-  current (0.13 V) left the input cascode 15 mV, and the early and late inputs did not match. They
-  are now plain long mirrors, which DR-15 allows ("long or cascoded").
+  current (0.13 V) left the input cascode 15 mV, and the early and late inputs did not match. The
+  input side now has no cascode, and only the outputs are cascoded. The outputs have the room
+  (the ring's least tail is 0.41 V at ss_cold). A wide-swing mirror with a narrower unit (w 1 um,
+  l 8 or 16 um) raised D5A enough to put Q5A in triode (run ctl-s1), so it was not taken up again.
 - Mn's gate is the amplifier's output. A wider Mn (w 2 um, and w 3 um and 6 um at l 4 um in later
   trials) puts the amplifier's output load in triode at ff_hot. At w 1.5 um, l 4 um, with the load
   at w 8 um, the gate sits at 0.18 V or more there.
@@ -121,29 +139,30 @@ Node voltages (V), VCTL = 0.45 / 0.75:
 | | VDD - X (source) | 0.480 | 0.720 |
 
 Margins: the least of VDS - VDSAT (the model's vdss) over the three codes and nine points, from the
-bench's own print (run ctl-1). Diode-connected devices, the replica stages and the LAM switches are
-left out. Q5 and the mirror outputs are represented by one unit each.
+bench's own print (run ctl-r3). Diode-connected devices, the replica stages and the LAM switches are
+left out. Q5, the mirror outputs and their cascodes are represented by one unit or stage each.
 
 | device | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Mn (A / B) | 0.045 / 0.049 | 0.030 / 0.034 | 0.069 / 0.075 |
 | copies | 0.049 | 0.028 | 0.081 |
 | Mn cascodes (A / B) | 0.119 / 0.221 | 0.191 / 0.303 | 0.022 / 0.109 |
-| copy cascodes | 0.246 | 0.114 | 0.378 |
+| copy cascodes | 0.246 | 0.114 | 0.377 |
 | I0 sources (A / B) | 0.304 / 0.449 | 0.211 / 0.358 | 0.370 / 0.513 |
 | follower sinks (A side) | 0.086 | 0.039 | 0.141 |
 | amplifier tails (A / B) | 0.179 / 0.307 | 0.091 / 0.219 | 0.269 / 0.395 |
 | amplifier pair, VCTL side | 0.088 | 0.060 | 0.100 |
 | amplifier load outputs | 0.159 | 0.256 | 0.028 |
 | I0 reference source | 0.458 | 0.365 | 0.542 |
-| Q5's tail | 0.149 | 0.175 | 0.113 |
-| Q5A, Q5B units | 0.457 / 0.443 | 0.317 / 0.305 | 0.593 / 0.575 |
-| late / early tail mirror outputs | 0.230 / 0.220 | 0.019 / 0.011 | 0.472 / 0.459 |
+| Q5's tail | 0.148 | 0.174 | 0.113 |
+| Q5A, Q5B units | 0.459 / 0.443 | 0.319 / 0.305 | 0.595 / 0.574 |
+| late / early tail mirror outputs | 0.040 / 0.027 | 0.024 / 0.014 | 0.064 / 0.046 |
+| late / early tail cascodes | 0.305 / 0.304 | 0.195 / 0.193 | 0.391 / 0.390 |
 
-The tightest places are the early tail's mirror output at ss_cold (11 mV, at VCTL 0.45 V, where it
-carries 8.7 uA against CM's 0.551 V), the Mn cascode at ff_hot (22 mV) and the amplifier's output load
-at ff_hot (28 mV). A wider mirror unit (w 6 um) gave 25 mV at ss_cold but raised the odd error at tt
-from 0.024 to 0.032 % and at ff_cold from 0.032 to 0.040 %, so it was not kept.
+The tightest places are the early tail's mirror output at ss_cold (14 mV, at code 0 and VCTL 0.45 V,
+where it carries the most current), the Mn cascode at ff_hot (22 mV) and the amplifier's output load
+at ff_hot (28 mV). The cascodes themselves have 0.19 V or more. A cascode of lower VGS would give the
+outputs more room at the cost of odd error and of the cascode's own margin at ss_hot (see Results).
 
 ## Bench
 
@@ -181,21 +200,41 @@ Runs:
 | ctl-g1 | `signoff sim signoff/vco.toml ctl --schematic -j 2` with the amplifier load at l 8 um, not kept | seven corners |
 | ctl-x | `signoff sim signoff/crossings.toml ctl --schematic` | ten corner crossings, outside CI, the earlier cell |
 | ctl-x2 | `signoff sim signoff/crossings.toml ctl --schematic -j 4` on main with the redrawn cell | the same crossings |
+| ctl-r1 | `signoff sim signoff/vco.toml ctl --schematic --corner tt -j 1` on commit 139ad66 (replicas at the ring's pairs, plain tail mirrors) | tt and 40 samples at tt |
+| ctl-r2 | `signoff sim signoff/vco.toml ctl --schematic -j 2` with the mirror unit at w 8 um, l 16 um, not kept | seven corners |
+| ctl-s1 | a DC study of code 8 in ngspice, the converter and the translinear cell as built, the mirrors and the tails varied (the script was not kept in the tree) | fixed tail voltages, cascode sizes, wide-swing mirrors |
+| ctl-r3 | `signoff sim signoff/vco.toml ctl --schematic -j 2`, with the output cascodes | seven corners and 40 samples at tt |
+| ctl-r4 | `signoff sim signoff/crossings.toml ctl --schematic -j 2`, the same tree | ten corner crossings |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
 | ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
 
-Seven corners, schematic, with the translinear cell as it is drawn now (run ctl-3). Errors in % of
-centre.
+Seven corners, schematic, with the replicas at the ring's pairs and the cascoded tail mirrors
+(run ctl-r3). Errors in % of centre.
 
 | corner | odd, code 8 | total, code 8 | odd, code 0 / 15 | total, code 0 / 15 | v span | least margin (V) | phase margin (deg) | loop gain (dB) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.025 | 0.059 | 0.055 / 0.034 | 0.835 / 0.707 | 0.597 | 0.045 | 57.3 | 29.9 | 56.1 |
-| ss_hot | 0.015 | 0.016 | 0.046 / 0.022 | 0.863 / 0.651 | 0.581 | 0.025 | 56.1 | 26.0 | 50.6 |
-| ss_cold | 0.002 | 0.018 | 0.039 / 0.009 | 0.961 / 0.703 | 0.616 | 0.011 | 63.6 | 33.0 | 47.3 |
-| ff_hot | 0.002 | 0.011 | 0.024 / 0.008 | 0.791 / 0.604 | 0.555 | 0.022 | 52.1 | 24.8 | 65.1 |
-| ff_cold | 0.033 | 0.086 | 0.059 / 0.042 | 0.787 / 0.716 | 0.600 | 0.036 | 57.1 | 32.5 | 63.7 |
-| sf | 0.019 | 0.042 | 0.050 / 0.027 | 0.853 / 0.695 | 0.597 | 0.026 | 56.6 | 29.0 | 55.8 |
-| fs | 0.029 | 0.068 | 0.057 / 0.037 | 0.824 / 0.710 | 0.596 | 0.044 | 58.0 | 30.2 | 56.4 |
+| tt | 0.009 | 0.033 | 0.042 / 0.018 | 0.882 / 0.712 | 0.603 | 0.027 | 57.3 | 29.9 | 53.8 |
+| ss_hot | 0.013 | 0.015 | 0.045 / 0.020 | 0.869 / 0.652 | 0.582 | 0.025 | 56.1 | 26.0 | 50.0 |
+| ss_cold | 0.005 | 0.018 | 0.042 / 0.012 | 0.951 / 0.703 | 0.615 | 0.014 | 63.7 | 33.0 | 47.4 |
+| ff_hot | 0.020 | 0.032 | 0.008 / 0.013 | 0.849 / 0.614 | 0.564 | 0.022 | 52.1 | 24.8 | 61.4 |
+| ff_cold | 0.002 | 0.031 | 0.030 / 0.006 | 0.889 / 0.723 | 0.613 | 0.026 | 57.1 | 32.5 | 58.7 |
+| sf | 0.003 | 0.016 | 0.036 / 0.011 | 0.900 / 0.700 | 0.603 | 0.026 | 56.6 | 29.0 | 53.5 |
+| fs | 0.013 | 0.042 | 0.045 / 0.022 | 0.870 / 0.715 | 0.602 | 0.027 | 58.0 | 30.2 | 54.1 |
+
+The odd error at code 8 is 0.002 to 0.020 %, worst at ff_hot. At tt it fell from 0.045 % with the
+plain mirrors (run ctl-r1) to 0.009 %. The mirror unit at w 8 um, l 16 um without cascodes gave 0.016
+to 0.044 %, worst at ff_cold (run ctl-r2). At tt the v span rose from 0.589 to 0.603 and the supply
+current fell from 58.4 to 53.8 uA (runs ctl-r1 and ctl-r3), because the outputs no longer sit 0.3 V
+above the diode and their ratio is closer to 4. The cascodes take no bias current of their own.
+
+In study ctl-s1 (code 8) the cascode was sized between two limits. A narrower or shorter cascode
+(w 8 or 16 um, l 0.5 or 1 um) lowers the outputs' drains and the odd error at tt, but leaves the
+outputs 10 mV or less at ss_cold. A wider one (w 48 or 64 um, l 2 um) raises the outputs' margin
+and the odd error, and leaves the cascode 8 to 25 mV at ss_hot. The converter's phase margin and
+loop gain are those of run ctl-3, since the mirrors are outside both loops.
+
+Before the replicas changed, with the translinear cell as it is drawn now (run ctl-3), the odd error
+at code 8 was 0.002 to 0.033 % (ff_cold worst) and the phase margin 52.1 to 63.6 degrees.
 
 The lift is 0.297 to 0.304 V at every corner, the least diode node 0.378 V (ss_cold), and Q5's tail
 has at least 0.288 V (limit 0.2 V). The total error at the nominal code fell from 0.10 to 0.26 % (run
@@ -207,8 +246,10 @@ eqn. 8 and eqn. 2 over v = 0.5 +- 0.32 give 0.039 % at code 0 (lambda 0.500) and
 (0.8125), and none at code 8. The row is
 judged at the nominal code, near which the calibration's pick lies.
 
-Mismatch, 40 fixed seeds at tt (run ctl-4): odd error 0.0061 to 0.0436 % of centre, worst at sample
-25, against the row's 0.05 % (run ctl-2, with the earlier cell: 0.010 to 0.0445 %). The margin is thin, and it comes from the loop gain below.
+Mismatch, 40 fixed seeds at tt (run ctl-r3): odd error 0.0004 to 0.0279 % of centre, worst at sample
+25, against the row's 0.05 %. With the plain mirrors and the matched replicas it was 0.026 to 0.063 %,
+with 10 samples over the bound (run ctl-r1). With the earlier replicas it was 0.0061 to 0.0436 % (run
+ctl-4).
 
 Crossings (run ctl-x2, on the redrawn cell; the same deck at ss and ff transistors with the other
 passive corner, and at the crossed supplies): odd error 0.0028 to 0.040 % (worst ff_wcs_cold_hi),
@@ -231,12 +272,13 @@ on the extracted netlist and the goals are removed.
 
 | row | figure | limit | worst on the schematic |
 |---|---|---|---|
-| ctl_odd | ctl.odd_err_pct at every corner | at most 0.05 % of centre | 0.0331 % (ff_cold, run ctl-5) |
-| ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-5) |
-| ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0436 % (sample 25, run ctl-5) |
+| ctl_odd | ctl.odd_err_pct at every corner | at most 0.05 % of centre | 0.0196 % (ff_hot, run ctl-r3) |
+| ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-r3) |
+| ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0279 % (sample 25, run ctl-r3) |
 
-Run ctl-5 is `signoff run signoff/vco.toml --only spec,goals -j 2` with the rows in place: goals 3 of
-3 passed, and the figures equal those of runs ctl-3 and ctl-4.
+Run ctl-r3 printed the three rows as met on the schematic. The goals were last run as a whole by run
+ctl-5 (`signoff run signoff/vco.toml --only spec,goals -j 2`, before the replicas changed), which
+passed 3 of 3; that run was not repeated on this tree.
 
 ## Hand checks
 
@@ -273,10 +315,19 @@ frequency was made.
   and at ff_cold) and phase margin down to 46.3 degrees at ff_hot. The load stays at l 4 um.
 - At ff_hot the nodes sit 20 to 29 mV above VCTL and VREF (a common offset of the amplifiers, whose
   load diode sits at 58 mV). It cancels in A - B but shows in the span above.
-- The early tail mirror's output has 11 mV at ss_cold and none at one crossing.
+- The early tail mirror's output has 14 mV at ss_cold (run ctl-r3). Its drain is one cascode VGS
+  below NC, so the margin follows NC's diode and the cascode against the mirror's VDSAT.
+- The tail cascodes' gates are NC, which also biases the converter's cascodes. The ring's tails
+  swing at the oscillation frequency, and the cascodes' gate-drain capacitance couples that into NC.
+  The bench is DC and AC on the converter's loops and does not show it. NC may need its own diode
+  or a capacitor to VSS once the ring and the control path are simulated together.
+- The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is not the
+  ring's 0.987 V exactly, so the tails' margins at that corner are an estimate until the bench runs
+  the ring itself.
 - IBIAS comes from an ideal source; the constant-gm reference's spread over the corners was not run.
 - The phase margin is measured on ctl_open, a schematic-only top. After extraction the loops cannot
   be broken this way unless the layout labels SA and SB. The margins are read from the devices'
   own vds and vdss, which need the schematic's device names; the extracted netlist renumbers them.
-- Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, and the
-  I0 reference's own loop gain (only its step response).
+- Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, the
+  I0 reference's own loop gain (only its step response), and `signoff run` with the goals on this
+  tree.
