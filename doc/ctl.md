@@ -35,8 +35,9 @@ diode (w 1 um, l 8 um) at 1.3 uA, a few U_T above a cascode's VGS, which puts Mn
 Q5's tail is 2.5 I0 from PI0 (five fingers of the I0 source's finger). The tail mirrors have one
 unit of w 4 um, l 8 um as the diode and four units for each of four stage tails, so I_EE = 10 uA.
 Each output sits under its own NMOS cascode (w 32 um, l 2 um, four fingers) whose gate is the
-converter's cascode gate NC. The cascode holds the output's drain at 0.15 to 0.40 V over the
-corners, near the diode's 0.14 to 0.38 V, while the stage tail above it moves with x.
+converter's cascode gate NC. The cascode holds the output's drain at 0.16 to 0.36 V between ss_cold
+and ff_hot, near the diode's 0.14 to 0.38 V, while the stage tail above it moves with x (run
+ctl-budget2).
 
 The replica stages stand in for the ring: for each stage an early and a late pair at the ring's size
 (two NMOS of w 2 um, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
@@ -93,7 +94,8 @@ Device sizes (w / l in um, fingers):
 ## Voltage budget
 
 The stacks below are those of the built schematic at the two ends of the control window, nominal
-LAM code (run ctl-budget). The stacks that did not fit in the first prototype runs were changed
+LAM code (run ctl-budget). The D5A and stage-tail rows are from the same deck on the cascoded mirrors
+and matched replicas (run ctl-budget2). The stacks that did not fit in the first prototype runs were changed
 before the generators were written:
 
 - The I0 reference first used an NMOS follower into R_x under a PMOS diode. At ss_cold the diode's
@@ -127,10 +129,13 @@ Node voltages (V), VCTL = 0.45 / 0.75:
 | | KB (copy) | 0.210 / 0.173 | 0.377 / 0.317 |
 | Q5 | VDD - S5 (Q5's tail) | 0.303 / 0.295 | 0.309 / 0.299 |
 | | S5 - D5A (Q5A) | 0.483 / 0.407 | 0.869 / 0.744 |
-| | D5A (mirror diode) | 0.294 / 0.378 | 0.142 / 0.277 |
-| stage tails | CM | 0.551 | 0.938 |
-| | TL1 (late tail) | 0.196 / 0.157 | 0.758 / 0.703 |
-| | TE1 (early tail) | 0.153 / 0.183 | 0.698 / 0.739 |
+| | D5A (mirror diode) | 0.292 / 0.377 | 0.139 / 0.275 |
+| stage tails | CM | 1.020 | 1.240 |
+| | TL1 (late tail) | 0.500 / 0.451 | 0.905 / 0.840 |
+| | TE1 (early tail) | 0.445 / 0.482 | 0.832 / 0.879 |
+| | D1 of the late mirror (under its cascode) | 0.207 / 0.162 | 0.364 / 0.295 |
+| | D1 of the early mirror | 0.157 / 0.190 | 0.286 / 0.337 |
+| | NC (tail cascodes' gate) | 0.479 | 0.437 |
 | amplifier of A | VDD - T (PMOS tail) | 0.496 / 0.240 | 0.749 / 0.496 |
 | | T - GA (pair, VCTL side) | 0.156 / 0.497 | 0.257 / 0.648 |
 | | FI (follower sink) | 0.131 / 0.391 | 0.297 / 0.554 |
@@ -206,6 +211,7 @@ Runs:
 | ctl-r3 | `signoff sim signoff/vco.toml ctl --schematic -j 2`, with the output cascodes | seven corners and 40 samples at tt |
 | ctl-r4 | `signoff sim signoff/crossings.toml ctl --schematic -j 2`, the same tree | ten corner crossings |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
+| ctl-budget2 | the same deck on the tree of run ctl-r3 | D5A, the stage tails and the mirrors' drains |
 | ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
 
 Seven corners, schematic, with the replicas at the ring's pairs and the cascoded tail mirrors
@@ -251,13 +257,11 @@ Mismatch, 40 fixed seeds at tt (run ctl-r3): odd error 0.0004 to 0.0279 % of cen
 with 10 samples over the bound (run ctl-r1). With the earlier replicas it was 0.0061 to 0.0436 % (run
 ctl-4).
 
-Crossings (run ctl-x2, on the redrawn cell; the same deck at ss and ff transistors with the other
-passive corner, and at the crossed supplies): odd error 0.0028 to 0.040 % (worst ff_wcs_cold_hi),
-phase margin 51.9 to 62.6 degrees (worst ss_bcs_hot_hi). Both figures hold. The least margin goes
-negative at ss_bcs_cold_lo: the early tail's mirror output is 13 mV inside triode at VCTL 0.45 V, code
-0, where the odd error is still 0.0028 %. The ring's common mode will set this margin; the replica's
-CM is an assumption until the ring is designed. Run ctl-x, on the earlier cell, gave 0.0009 to
-0.039 % and 52.0 to 62.7 degrees.
+Crossings (run ctl-r4, the same deck at ss and ff transistors with the other passive corner, and at
+the crossed supplies): odd error 0.0022 to 0.027 % (worst ff_wcs_hot_hi), phase margin 51.9 to 62.6
+degrees (worst ss_bcs_hot_hi). The least margin is -1 mV at ss_bcs_cold_lo, the early tail's mirror
+output at VCTL 0.45 V, code 0, and 7.6 mV at ss_bcs_hot_lo. Before the replicas changed, run ctl-x2
+gave 0.0028 to 0.040 % and 51.9 to 62.6 degrees, with that output 13 mV inside triode.
 
 The I0 reference settles after a 10 mV step of VREF with 0.46 mV of overshoot at tt (run ctl-step),
 and node A reaches its final value to 0.1 mV within about 1 us of a 10 mV step of VCTL.
@@ -307,8 +311,8 @@ frequency was made.
 
 - The loop gain is low: 25 to 33 dB in differential mode. The amplifier's NMOS load has a gm / gds of
   about 40 at l 4 um (l 8 um gave 2 dB more and cost 25 degrees of phase margin), and Mn cannot be
-  wider without putting the load in triode at ff_hot. The low gain shrinks the v span to 0.557 to
-  0.616 against the design's 0.632, which leaves less tuning margin (about +-11.1 % at ff_hot if
+  wider without putting the load in triode at ff_hot. The low gain shrinks the v span to 0.564 to
+  0.615 (run ctl-r3) against the design's 0.632, which leaves less tuning margin (about +-11.1 % at ff_hot if
   nothing else moves), and it sets the odd error. The longer load was tried again on the redrawn
   translinear cell (run ctl-g1, `signoff sim signoff/vco.toml ctl --schematic -j 2` with the load at
   w 8 um, l 8 um): loop gain 27.1 to 34.8 dB, odd error 0.0039 to 0.0356 % (worse at tt, 0.0286 %,
@@ -321,9 +325,11 @@ frequency was made.
   swing at the oscillation frequency, and the cascodes' gate-drain capacitance couples that into NC.
   The bench is DC and AC on the converter's loops and does not show it. NC may need its own diode
   or a capacitor to VSS once the ring and the control path are simulated together.
-- The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is not the
-  ring's 0.987 V exactly, so the tails' margins at that corner are an estimate until the bench runs
-  the ring itself.
+- The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is 1.020 V
+  against the ring's 0.987 V (run ctl-budget2), so the cascodes there have about 33 mV less in the
+  ring than in the bench. They keep 0.19 V at that corner (run ctl-r3).
+- At the crossing ss_bcs_cold_lo the early mirror output is 1 mV inside triode at code 0, VCTL
+  0.45 V (run ctl-r4, against 13 mV in run ctl-x2); the odd error there is 0.0045 %.
 - IBIAS comes from an ideal source; the constant-gm reference's spread over the corners was not run.
 - The phase margin is measured on ctl_open, a schematic-only top. After extraction the loops cannot
   be broken this way unless the layout labels SA and SB. The margins are read from the devices'
