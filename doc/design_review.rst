@@ -306,12 +306,14 @@ cell's bench runs and a study of single devices.
      - medium
      - Long or cascoded tails, with the term counted in the odd budget. The ctl bench loads its mirrors
        with replica stage pairs.
-     - ctl bench at every corner. The tail mirrors are long (unit w 4 um, l 8 um), and bench ctl loads
-       them with replica stage pairs whose common sources move with x. Its odd error, which holds the
-       term, is 0.002 to 0.033 % of centre at the seven corners (run ctl-3) and at most 0.040 % at
-       the ten crossings (run ctl-x2), against 0.05 %.
-     - partly: met on the schematic, where the goal on row ctl_odd gates CI (run ctl-5); binding on
-       the extracted netlist once ctl is laid out; the ring's own tails are not designed yet
+     - ctl bench at every corner. Bench ctl loads the tail mirrors with replica stage pairs whose common
+       sources move with x. Once the replicas took the ring's real pairs (w 2 um, l 0.13 um) and common
+       mode (1.12 V at tt), the plain long mirrors gave 0.045 % at tt and 10 of 40 samples over 0.05 %
+       (run ctl-r1), because their outputs sat 0.3 V above their diodes. Each output now has an NMOS
+       cascode on NC: odd error 0.002 to 0.020 % at the seven corners, 0.0004 to 0.0279 % over 40
+       samples at tt (run ctl-r3), 0.0022 to 0.027 % at the ten crossings (run ctl-r4)
+     - partly: met on the schematic, where the goals on rows ctl_odd and ctl_odd_samples gate CI;
+       binding on the extracted netlist once ctl is laid out
    * - R3-1
      - The quad's units were too small for mismatch. With the kit's PMOS mismatch and 2 um2 units,
        sigma(lambda)/lambda is 6.5 % at tt and 8.4 % at ss_cold over 100 samples. 48 % (tt) and 62 %
@@ -351,7 +353,9 @@ cell's bench runs and a study of single devices.
        (doc/ctl.md, "Voltage budget", run ctl-budget). The least drain-source margin over the three
        codes and nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the
        seven corners (runs ctl-1 and ctl-3); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
-       (run ctl-x2) with the odd error still 0.0028 %.
+       (run ctl-x2) with the odd error still 0.0028 %. With the cascoded tails and the ring's common mode
+       the least margin is 14 mV at the seven corners (early mirror output, ss_cold, run ctl-r3), and
+       that output is 1 mV inside triode at ss_bcs_cold_lo (run ctl-r4, odd error 0.0045 %).
      - partly: the budget and the schematic exist and every device has margin at the seven corners;
        the layout is open
    * - R3-4
@@ -457,8 +461,9 @@ as the shortest simulation that shows it. One case held.
        form is now the flipped converter ("merloom: architecture", section 2).
      - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
        benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd error of
-       0.002 to 0.033 % of centre at the seven corners, phase margin 52.1 to 63.6 degrees with both
-       loops broken (run ctl-3), and 0.0061 to 0.0436 % over 40 samples at tt (run ctl-4). The loop's
+       0.002 to 0.020 % of centre at the seven corners, phase margin 52.1 to 63.7 degrees with both
+       loops broken, and 0.0004 to 0.0279 % over 40 samples at tt (run ctl-r3, with the ring's replicas
+       and cascoded tails; 0.002 to 0.033 % and 0.0061 to 0.0436 % before, runs ctl-3 and ctl-4). The loop's
        effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
        row at 7 corners will cover the whole VCO.
      - partly: rows ctl_odd, ctl_phase_margin and ctl_odd_samples are met on the schematic and gated by
@@ -683,6 +688,13 @@ Runs named in the table
    * - fc-2
      - ``signoff run signoff/vco.toml --only spec,goals -j 2`` on branch i1x-fc, 40 samples at tt included
      - largest step over the samples 1.6561 to 1.6839 %
+   * - ctl-r1 to ctl-r4
+     - ``signoff sim signoff/vco.toml ctl --schematic`` with the replicas at the ring's pairs and common
+       mode: plain mirrors at tt (ctl-r1), mirror unit w 8 um, l 16 um (ctl-r2), cascoded tails at the
+       seven corners and 40 samples (ctl-r3); ``signoff sim signoff/crossings.toml ctl --schematic``
+       (ctl-r4, outside CI)
+     - 0.045 % at tt; up to 0.044 %; 0.002 to 0.020 % and 0.0279 % over the samples; 0.0022 to
+       0.027 % at the crossings (doc/ctl.md)
    * - ring-2, ring-3, ring-4
      - ``signoff sim signoff/vco.toml ring --schematic -j 2`` on the ring with a diode replica (ring-2),
        with the swing loop (ring-3, commit 98d10d2) and with wider loads (ring-4, commit b944bd7)
