@@ -13,3 +13,10 @@ def log_path(given, error):
     if not log.is_file():
         raise error(f"no file {log}")
     return log
+
+
+def print_figures(result):
+    """Each figure as a "name = value" line for signoff, and a comment line with where it was found."""
+    for name, (value, where) in result.items():
+        print(f"{name} = {value:.6g}")
+        print(f"* {name} at {where}")

@@ -4,7 +4,7 @@ import sys
 
 # signoff runs the post scripts as plain files, where the package is not on the path
 try:
-    from merloom.bench_output import log_path
+    from merloom.bench_output import log_path, print_figures
 except ImportError:
     from bench_output import log_path
 
@@ -152,9 +152,7 @@ def main(argv=None):
     except CtlBenchError as err:
         print(f"ctl_linearity: error: {err}", file=sys.stderr)
         return 1
-    for name, (value, where) in result.items():
-        print(f"{name} = {value:.6g}")
-        print(f"* {name} at {where}")
+    print_figures(result)
     return 0
 
 

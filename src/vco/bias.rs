@@ -1,7 +1,8 @@
-use crate::cell::{valid_name, Cell, Device};
+use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
-use crate::prim::rppd_string::{RppdString, SUBSTRATE};
+use crate::prim::rppd_string::RppdString;
 use crate::tech::Tech;
+use crate::vco::schematic::{Schematic, SchematicError};
 use std::fmt;
 
 pub const TOP: &str = "bias";
@@ -13,7 +14,7 @@ pub enum BiasError {
     Zero(&'static str),
     Ratio(usize),
     Current(String),
-    BadName(String),
+    Netlist(SchematicError),
 }
 
 impl fmt::Display for BiasError {
@@ -23,12 +24,18 @@ impl fmt::Display for BiasError {
             BiasError::Zero(what) => write!(f, "{what} must be at least 1"),
             BiasError::Ratio(k) => write!(f, "the beta multiplier's ratio is {k}; it must be at least 2, or the reference has no operating point"),
             BiasError::Current(what) => write!(f, "{what}"),
-            BiasError::BadName(n) => write!(f, "'{n}' is not a valid cell, instance or net name"),
+            BiasError::Netlist(e) => write!(f, "{e}"),
         }
     }
 }
 
 impl std::error::Error for BiasError {}
+
+impl From<SchematicError> for BiasError {
+    fn from(e: SchematicError) -> BiasError {
+        BiasError::Netlist(e)
+    }
+}
 
 pub(crate) fn kind(part: &'static str, mos: &Mos, want: MosKind) -> Result<(), BiasError> {
     if mos.kind == want {
@@ -41,47 +48,6 @@ pub(crate) fn kind(part: &'static str, mos: &Mos, want: MosKind) -> Result<(), B
 /// `units` copies of a unit device, drawn as one device of that many fingers.
 pub fn units(unit: &Mos, units: usize) -> Mos {
     Mos { w: unit.w * units as i64, ng: unit.ng * units as i64, ..*unit }
-}
-
-/// A netlist-only cell under construction.
-pub(crate) struct Netlister<'a> {
-    cell: Cell,
-    tech: &'a Tech,
-}
-
-impl<'a> Netlister<'a> {
-    pub(crate) fn new(name: &str, ports: &[&str], tech: &'a Tech) -> Netlister<'a> {
-        let mut cell = Cell::new(name);
-        cell.netlist.ports = ports.iter().map(|p| p.to_string()).collect();
-        Netlister { cell, tech }
-    }
-
-    pub(crate) fn mos(&mut self, name: &str, mos: &Mos, [d, g, s, b]: [&str; 4], role: &str) {
-        self.cell.netlist.devices.push(Device {
-            name: format!("X{name}"),
-            model: mos.kind.model(self.tech).to_string(),
-            nets: [d, g, s, b].iter().map(|n| n.to_string()).collect(),
-            params: mos.spice_params(),
-            role: role.to_string(),
-        });
-    }
-
-    pub(crate) fn resistor(&mut self, prefix: &str, string: &RppdString, a: &str, b: &str, role: &str) {
-        for mut d in string.devices(prefix, a, b, SUBSTRATE) {
-            d.role = format!("{role}, {}", d.role);
-            self.cell.netlist.devices.push(d);
-        }
-    }
-
-    pub(crate) fn done(self) -> Result<Cell, BiasError> {
-        let c = self.cell;
-        for n in std::iter::once(&c.name).chain(&c.netlist.ports) {
-            if !valid_name(n) {
-                return Err(BiasError::BadName(n.clone()));
-            }
-        }
-        Ok(c)
-    }
 }
 
 /// The start-up of the reference. RUN is pulled up by a PMOS copy of the reference current and held
@@ -189,7 +155,7 @@ impl ConstantGm {
 
     pub fn build(&self, tech: &Tech) -> Result<Cell, BiasError> {
         self.check()?;
-        let mut s = Netlister::new(TOP, &PORTS, tech);
+        let mut s = Schematic::new(TOP, &PORTS, tech);
         let k = self.ratio;
 
         // REFERENCE
@@ -208,10 +174,10 @@ impl ConstantGm {
         s.mos("PBUF", &units(&self.unit, self.ibuf_units), ["IBUF2", "PG", "VDD", "VDD"], "IBUF2 source");
 
         self.draw_startup(&mut s);
-        s.done()
+        Ok(s.done()?)
     }
 
-    fn draw_startup(&self, s: &mut Netlister) {
+    fn draw_startup(&self, s: &mut Schematic) {
         let st = &self.startup;
         s.mos("SENSE", &units(&self.unit, st.sense_units), ["RUN", "PG", "VDD", "VDD"], "pulls RUN up once the reference runs");
         s.mos("HOLD", &st.hold, ["RUN", "KICK", "VSS", "VSS"], "holds RUN low while KICK is high");
@@ -227,6 +193,7 @@ impl ConstantGm {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::Device;
     use crate::gallery::constant_gm;
 
     fn device<'a>(cell: &'a Cell, name: &str) -> &'a Device {

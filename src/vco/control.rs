@@ -1,12 +1,12 @@
-use crate::cell::{valid_name, Cell, Device};
-use crate::prim::mos::{um, Mos, MosKind};
-use crate::prim::rppd_string::{RppdString, SUBSTRATE};
+use crate::cell::Cell;
+use crate::prim::mos::{Mos, MosKind};
+use crate::prim::rppd_string::RppdString;
 use crate::prim::TranslinearCell;
 use crate::tech::Tech;
 use std::fmt;
 
-/// The kit's MIM capacitor (capacitors_mod.lib, subckt cap_cmim PLUS MINUS).
-pub const CMIM_MODEL: &str = "cap_cmim";
+pub use crate::vco::schematic::{Cmim, CMIM_MODEL};
+use crate::vco::schematic::{Schematic, SchematicError};
 
 /// Subcircuit names of the control path, in the order the schematic file holds them.
 pub const AMP: &str = "ctl_amp";
@@ -47,91 +47,20 @@ impl fmt::Display for ControlError {
 
 impl std::error::Error for ControlError {}
 
+impl From<SchematicError> for ControlError {
+    fn from(e: SchematicError) -> ControlError {
+        match e {
+            SchematicError::BadName(n) => ControlError::BadName(n),
+            SchematicError::Ports { instance, cell, given, wanted } => ControlError::Ports { instance, cell, given, wanted },
+        }
+    }
+}
+
 fn kind(part: &'static str, mos: &Mos, want: MosKind) -> Result<(), ControlError> {
     if mos.kind == want {
         Ok(())
     } else {
         Err(ControlError::Kind { part, want })
-    }
-}
-
-/// A cap_cmim of drawn w and l (nm).
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Cmim {
-    pub w: i64,
-    pub l: i64,
-}
-
-impl Cmim {
-    /// Capacitance at the kit's nominal 1.5 fF/um2, area only.
-    pub fn farads(&self) -> f64 {
-        1.5e-3 * (self.w as f64 * 1e-9) * (self.l as f64 * 1e-9)
-    }
-}
-
-/// A netlist-only cell under construction.
-pub(crate) struct Schematic<'a> {
-    cell: Cell,
-    tech: &'a Tech,
-}
-
-impl<'a> Schematic<'a> {
-    pub(crate) fn new(name: &str, ports: &[&str], tech: &'a Tech) -> Schematic<'a> {
-        let mut cell = Cell::new(name);
-        cell.netlist.ports = ports.iter().map(|p| p.to_string()).collect();
-        Schematic { cell, tech }
-    }
-
-    pub(crate) fn mos(&mut self, name: &str, mos: &Mos, [d, g, s, b]: [&str; 4], role: &str) {
-        self.cell.netlist.devices.push(Device {
-            name: format!("X{name}"),
-            model: mos.kind.model(self.tech).to_string(),
-            nets: [d, g, s, b].iter().map(|n| n.to_string()).collect(),
-            params: mos.spice_params(),
-            role: role.to_string(),
-        });
-    }
-
-    pub(crate) fn sub(&mut self, name: &str, cell: &Cell, nets: &[&str], role: &str) -> Result<(), ControlError> {
-        let wanted = cell.netlist.ports.len();
-        if nets.len() != wanted {
-            return Err(ControlError::Ports { instance: name.to_string(), cell: cell.name.clone(), given: nets.len(), wanted });
-        }
-        self.cell.netlist.devices.push(Device {
-            name: format!("X{name}"),
-            model: cell.name.clone(),
-            nets: nets.iter().map(|n| n.to_string()).collect(),
-            params: Vec::new(),
-            role: role.to_string(),
-        });
-        Ok(())
-    }
-
-    fn resistor(&mut self, prefix: &str, string: &RppdString, a: &str, b: &str, role: &str) {
-        for mut d in string.devices(prefix, a, b, SUBSTRATE) {
-            d.role = format!("{role}, {}", d.role);
-            self.cell.netlist.devices.push(d);
-        }
-    }
-
-    fn cap(&mut self, name: &str, cap: &Cmim, top: &str, bottom: &str, role: &str) {
-        self.cell.netlist.devices.push(Device {
-            name: format!("X{name}"),
-            model: CMIM_MODEL.to_string(),
-            nets: vec![top.to_string(), bottom.to_string()],
-            params: vec![("w".to_string(), um(cap.w)), ("l".to_string(), um(cap.l))],
-            role: role.to_string(),
-        });
-    }
-
-    pub(crate) fn done(self) -> Result<Cell, ControlError> {
-        let c = self.cell;
-        for n in std::iter::once(&c.name).chain(&c.netlist.ports) {
-            if !valid_name(n) {
-                return Err(ControlError::BadName(n.clone()));
-            }
-        }
-        Ok(c)
     }
 }
 
@@ -172,7 +101,7 @@ impl LoopAmp {
         s.mos("P2", &self.pair, ["D", "FF", "T", "T"], "pair, FB side");
         s.mos("L1", &self.load, ["D", "D", "VSS", "VSS"], "load diode");
         s.mos("L2", &self.load, ["OUT", "D", "VSS", "VSS"], "load output");
-        s.done()
+        Ok(s.done()?)
     }
 }
 
@@ -233,7 +162,7 @@ impl Converter {
         s.resistor("ZA", &self.zero, "ZA", "GA", "zero resistor of A's loop");
         s.cap("CB", &self.miller, "B", "ZB", "Miller capacitor of B's loop");
         s.resistor("ZB", &self.zero, "ZB", "GB", "zero resistor of B's loop");
-        s.done()
+        Ok(s.done()?)
     }
 }
 
@@ -275,7 +204,7 @@ impl CurrentReference {
         s.resistor("RX", &self.r_x, "X", "VSS", "R_x");
         s.cap("C", &self.miller, "X", "Z", "Miller capacitor");
         s.resistor("Z", &self.zero, "Z", "PI0", "zero resistor");
-        s.done()
+        Ok(s.done()?)
     }
 }
 
@@ -307,7 +236,7 @@ impl BiasChain {
         s.mos("B2", &self.p_diode, ["PB", "PB", "VDD", "VDD"], "PMOS diode");
         s.mos("B3", &self.p_diode, ["NC", "PB", "VDD", "VDD"], "feeds the cascode diode");
         s.mos("B4", &self.cascode_diode, ["NC", "NC", "VSS", "VSS"], "cascode gate: its VGS sits a few U_T above a cascode's");
-        s.done()
+        Ok(s.done()?)
     }
 }
 
@@ -355,7 +284,7 @@ impl TailMirror {
             s.mos(&format!("O{k}"), &out, [&drain, "IN", "VSS", "VSS"], &format!("tail of stage {k}, {} units", self.ratio));
             s.mos(&format!("C{k}"), &self.cascode, [&tail, "NC", &drain, "VSS"], &format!("cascode of stage {k}'s tail"));
         }
-        s.done()
+        Ok(s.done()?)
     }
 }
 
@@ -454,13 +383,14 @@ impl ControlPath {
         for k in 1..=self.replica.loads {
             s.mos(&format!("LOAD{k}"), &self.replica.load, ["CM", "VSS", "VDD", "VDD"], "replica load, triode");
         }
-        s.done()
+        Ok(s.done()?)
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::Device;
     use crate::gallery::control_path;
 
     fn find<'a>(cells: &'a [Cell], name: &str) -> &'a Cell {
@@ -574,6 +504,6 @@ mod tests {
         let mut s = Schematic::new("x", &["A"], &tech);
         let err = s.sub("AMP", &amp, &["A", "B"], "").unwrap_err();
         assert_eq!(err.to_string(), "instance AMP of ctl_amp has 2 nets, the cell has 7 ports");
-        assert_eq!(Schematic::new("1x", &["A"], &tech).done().unwrap_err(), ControlError::BadName("1x".to_string()));
+        assert_eq!(ControlError::from(Schematic::new("1x", &["A"], &tech).done().unwrap_err()), ControlError::BadName("1x".to_string()));
     }
 }

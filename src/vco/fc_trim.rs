@@ -1,6 +1,7 @@
-use crate::cell::{valid_name, Cell, Device};
+use crate::cell::{valid_name, Cell};
 use crate::prim::mos::{Mos, MosError, MosKind, MIN_FINGER_W};
 use crate::tech::Tech;
+use crate::vco::schematic::Schematic;
 use std::fmt;
 
 pub const NAME: &str = "fc_trim";
@@ -210,8 +211,7 @@ impl FcTrim {
             return Err(FcError::BadName(name.to_string()));
         }
         let (input, output) = self.banks(tech)?;
-        let mut s = Netlist { cell: Cell::new(name), tech };
-        s.cell.netlist.ports = PORTS.iter().map(|p| p.to_string()).collect();
+        let mut s = Schematic::new(name, &PORTS, tech);
 
         // DECODERS
         s.decoder("B", "FC0", "FC1", self);
@@ -245,22 +245,13 @@ impl FcTrim {
     }
 }
 
-struct Netlist<'a> {
-    cell: Cell,
-    tech: &'a Tech,
+trait TrimLogic {
+    fn inverter(&mut self, name: &str, input: &str, output: &str, fc: &FcTrim);
+    fn decoder(&mut self, t: &str, x0: &str, x1: &str, fc: &FcTrim);
+    fn switch(&mut self, name: &str, gate: &str, on: &str, off: &str, fc: &FcTrim);
 }
 
-impl Netlist<'_> {
-    fn mos(&mut self, name: &str, mos: &Mos, [d, g, s, b]: [&str; 4], role: &str) {
-        self.cell.netlist.devices.push(Device {
-            name: format!("X{name}"),
-            model: mos.kind.model(self.tech).to_string(),
-            nets: [d, g, s, b].iter().map(|n| n.to_string()).collect(),
-            params: mos.spice_params(),
-            role: role.to_string(),
-        });
-    }
-
+impl TrimLogic for Schematic<'_> {
     fn inverter(&mut self, name: &str, input: &str, output: &str, fc: &FcTrim) {
         self.mos(&format!("{name}P"), &fc.logic_p, [output, input, "VDD", "VDD"], "inverter");
         self.mos(&format!("{name}N"), &fc.logic_n, [output, input, "VSS", "VSS"], "inverter");
@@ -298,6 +289,7 @@ impl Netlist<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::Device;
     use crate::gallery::fc_trim;
 
     /// How far a step can move when every part's length is rounded to the grid: each part's W/L by

@@ -3,6 +3,7 @@ pub mod control;
 pub mod fc_trim;
 pub mod outbuf;
 pub mod ring;
+pub mod schematic;
 
 pub use bias::{BiasError, ConstantGm, StartUp};
 pub use control::{BiasChain, Cmim, ControlError, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};

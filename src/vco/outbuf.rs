@@ -1,7 +1,8 @@
 use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
 use crate::tech::Tech;
-use crate::vco::bias::{kind, units, BiasError, Netlister};
+use crate::vco::bias::{kind, units, BiasError};
+use crate::vco::schematic::Schematic;
 
 pub const TOP: &str = "outbuf";
 pub const PORTS: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUT", "IBUF2"];
@@ -55,7 +56,7 @@ impl OutputBuffer {
         if self.tail_units == 0 {
             return Err(BiasError::Zero("the buffer tail's unit count"));
         }
-        let mut s = Netlister::new(TOP, &PORTS, tech);
+        let mut s = Schematic::new(TOP, &PORTS, tech);
 
         // INPUT PAIR
         s.mos("BIAS", &self.bias_diode, ["IBUF2", "IBUF2", "VSS", "VSS"], "takes IBUF2");
@@ -87,7 +88,7 @@ impl OutputBuffer {
         inverter("I2", &self.second, "Y1", "Y2", "second inverter");
         inverter("J2", &self.second, "Y1B", "Y2B", "OB side's matching load");
         inverter("I3", &self.driver, "Y2", "OUT", "output driver");
-        s.done()
+        Ok(s.done()?)
     }
 }
 

@@ -2,7 +2,8 @@ use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
 use crate::prim::rppd_string::{RppdString, SUBSTRATE};
 use crate::tech::Tech;
-use crate::vco::control::{ControlError, LoopAmp, Schematic};
+use crate::vco::control::{ControlError, LoopAmp};
+use crate::vco::schematic::{Schematic, SchematicError};
 use std::fmt;
 
 pub const STAGE: &str = "ring_stage";
@@ -33,6 +34,12 @@ impl std::error::Error for RingError {}
 impl From<ControlError> for RingError {
     fn from(e: ControlError) -> RingError {
         RingError::Netlist(e)
+    }
+}
+
+impl From<SchematicError> for RingError {
+    fn from(e: SchematicError) -> RingError {
+        RingError::Netlist(e.into())
     }
 }
 
