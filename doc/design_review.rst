@@ -577,7 +577,9 @@ The project's own findings
        held to I_SW R_SW by a loop (ring-3, 1.187), wider loads and a stronger loop (ring-4, 1.177, spread
        1.309); load and swing variants at tt (ring-e1 to ring-e5) reached at most 1.194. A load whose
        conductance is linear in the current is still to be found (a resistor load trimmed by taps, or a
-       diode load at the bias's current density with a current trim of twice the range).
+       diode load at the bias's current density with a current trim of twice the range). Fed from
+       the bias and the trim (study run ring-b1), the spread at the nominal code is 1.213 rather than
+       1.309, and the trim still misses the window by about 1.5 % at both ends.
      - rows ring_fc0 and ring_fc15 (stretch, printed in every vco run); merloom size
      - open: listed under merloom:vco:centre_trim with the best figures
    * - P-10
@@ -707,6 +709,10 @@ Runs named in the table
      - ``ngspice -b`` decks on the ring's tt netlist (not committed): the 32-period window, the pilot, the
        load variants
      - doc/ring.md
+   * - ring-b1
+     - ``ngspice -b benches/study/ring_bias.sp`` at the seven corners: the ring fed by the bias and the
+       FC trim (a study, not in CI)
+     - spread 1.213 at the nominal code; f at code 0 up to 158.7 MHz, at code 15 down to 151.1 MHz
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
      - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)

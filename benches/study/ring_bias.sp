@@ -47,6 +47,7 @@ XDUT vdd 0 te1 te2 te3 te4 tl1 tl2 tl3 tl4 ibuf isw outp outn ring
 .control
 op
 let supply = v(vdd)
+set supv = $&supply
 let maxstep = 20e-12
 echo maxstep = $&maxstep
 set p = 0
@@ -63,13 +64,13 @@ foreach x 0.128 0.25 0.40 0.55 0.752 0.40 0.40
   let b2 = 0
   let b3 = 0
   if $code = 8
-    let b3 = supply
+    let b3 = $supv
   end
   if $code = 15
-    let b0 = supply
-    let b1 = supply
-    let b2 = supply
-    let b3 = supply
+    let b0 = $supv
+    let b1 = $supv
+    let b2 = $supv
+    let b3 = $supv
   end
   alter vf0 dc = $&b0
   alter vf1 dc = $&b1

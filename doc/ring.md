@@ -244,6 +244,39 @@ supply, although V_SW is held to VDD. The cause was not run down.
 `merloom size` prints these spreads from doc/ring_corners.csv, which holds runs ring-4 and ring-x1
 and names the command that wrote it on its first line.
 
+## Ring on the bias
+
+The ring bench holds the tail currents fixed at every corner. In the block they come from the
+constant-gm bias through the FC trim, and I_SW from the bias too, so the study deck
+benches/study/ring_bias.sp feeds the ring from the cells bias and fc_trim. Four times ITAIL, split
+by x, stands in for the translinear cell and the tail mirrors (CCCS on ITAIL's ammeter), and I_SW is
+eight times IBIAS, because the bias has no I_SW output yet. The deck prints the ring bench's lines,
+so python/merloom/ring_fit.py reads its output.
+
+Run ring-b1: `ngspice -b benches/study/ring_bias.sp` in build/study/ring_bias/CORNER, with the
+corner lines of run ring-4 in corner.inc, schematic, x = 0.40 for the FC codes.
+
+| corner | ITAIL at code 8 (uA) | f at code 8 (MHz) | f, FC 0 / 15 (MHz) | f15 / f0 | lambda_opt | supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 2.523 | 156.35 | 144.13 / 168.21 | 1.167 | 0.695 | 160.3 |
+| ss_hot | 2.948 | 141.85 | 131.26 / 151.12 | 1.151 | 0.687 | 182.1 |
+| ss_cold | 1.681 | 142.12 | 130.81 / 153.04 | 1.170 | 0.702 | 103.8 |
+| ff_hot | 3.855 | 171.39 | 158.31 / 184.08 | 1.163 | 0.684 | 248.8 |
+| ff_cold | 2.278 | 172.01 | 158.70 / 184.92 | 1.165 | 0.697 | 150.1 |
+| sf | 2.514 | 157.79 | 145.49 / 169.70 | 1.166 | 0.697 | 158.8 |
+| fs | 2.530 | 155.49 | 143.30 / 167.32 | 1.167 | 0.696 | 161.6 |
+
+With the bias the spread of f at the nominal code falls from 1.309 to 1.213, because the bias puts
+more current in at the slow hot corner. The trim still moves f by only 1.151 to 1.170, so it misses
+the window by about 1.5 % at both ends: 158.7 MHz at code 0 (ff_cold, at most 156.55) and 151.1 MHz
+at code 15 (ss_hot, at least 153.45). A ring whose f followed its current (f15 / f0 = 1.276) would
+cover the 1.213 with room. The load law (P-9 in the review table) is therefore the part to fix, and
+the FC steps must stay at 1.7 % of current, which is what row fc_step holds.
+
+The supply current includes the bias, the trim and the stand-ins' currents into the ring. It
+reaches 249 uA at ff_hot, where the bias gives 1.53 times its tt current. The deck and its runs
+are a study: CI does not run them.
+
 ## Calibration pilot
 
 The ring bench at tt (run ring-p: `ngspice -b` of the tt deck of ring-4, seven points, 91
