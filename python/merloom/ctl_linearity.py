@@ -6,7 +6,7 @@ import sys
 try:
     from merloom.bench_output import log_path, print_figures
 except ImportError:
-    from bench_output import log_path
+    from bench_output import log_path, print_figures
 
 CODES = (0, 8, 15)
 NOMINAL = 8

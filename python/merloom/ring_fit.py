@@ -6,7 +6,7 @@ import sys
 try:
     from merloom.bench_output import log_path, print_figures
 except ImportError:
-    from bench_output import log_path
+    from bench_output import log_path, print_figures
 
 XS = (0.128, 0.25, 0.40, 0.55, 0.752)
 NOMINAL = 8
