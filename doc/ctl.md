@@ -280,9 +280,9 @@ on the extracted netlist and the goals are removed.
 | ctl_phase_margin | ctl.pm_deg at every corner | at least 45 degrees | 52.1 degrees (ff_hot, run ctl-r3) |
 | ctl_odd_samples | ctl.odd_err_pct, 40 fixed seeds at tt | at most 0.05 % of centre | 0.0279 % (sample 25, run ctl-r3) |
 
-Run ctl-r3 printed the three rows as met on the schematic. The goals were last run as a whole by run
-ctl-5 (`signoff run signoff/vco.toml --only spec,goals -j 2`, before the replicas changed), which
-passed 3 of 3; that run was not repeated on this tree.
+Run ctl-r3 printed the three rows as met on the schematic. Run ctl-6, `signoff run signoff/vco.toml
+--only spec,goals -j 3` on the merged tree, gave the same figures (0.0196 %, 52.1 degrees, 0.0279 %)
+and passed every goal of the file.
 
 ## Hand checks
 
