@@ -464,7 +464,7 @@ mod tests {
     #[test]
     fn sizing_report_lambda_is_the_drawn_lambda() {
         let cell = translinear_cell().build("quad", &Tech::sg13g2()).unwrap();
-        let r = report(&SizingInputs::design()).unwrap();
+        let r = report(&SizingInputs::design(), &translinear_cell().lambda_trim().unwrap()).unwrap();
         for row in &r.lam_rows {
             let drawn = drawn_lambda(&cell, row.code);
             assert!((row.lambda - drawn).abs() < 1e-12, "code {}: report {} drawn {drawn}", row.code, row.lambda);

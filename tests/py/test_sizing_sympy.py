@@ -24,7 +24,7 @@ lam_opt = t_min / (t_min + t_int)  # eqn. 11
 
 @pytest.fixture(scope="module")
 def report():
-    out = subprocess.run([MERLOOM, "size", "--json"], capture_output=True, text=True, check=True)
+    out = subprocess.run([MERLOOM, "size", "--json"], capture_output=True, text=True, check=True, cwd=ROOT)
     return json.loads(out.stdout)
 
 
@@ -52,6 +52,14 @@ def test_rust_grid_agrees_with_sympy(report):
 def test_rust_lambda_is_eqn11(report):
     want = float(lam_opt.subs({t_min: report["t_min_ns"], t_int: report["t_int_ns"]}))
     assert abs(report["lambda_opt"] - want) <= 1e-12, "eqn. 11 lambda = t_min / (t_min + t_int)"
+
+
+def test_json_carries_the_measured_corner_set(report):
+    measured = report["measured"]
+    assert measured["source"] == "doc/ring_corners.csv"
+    corners = next(s for s in measured["sets"] if s["set"] == "corner")
+    assert sorted(corners["runs"]) == sorted(["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"])
+    assert report["vctl_v"] == [0.45, 0.60, 0.75]
 
 
 def test_report_figures_agree_with_the_python_arithmetic(report):
