@@ -43,9 +43,7 @@ merloom help | --help | -h
     )
 }
 
-fn short_usage() -> String {
-    "run 'merloom help' for the commands and their options".to_string()
-}
+const HINT: &str = "run 'merloom help' for the commands and their options";
 
 // OPTIONS
 
@@ -91,7 +89,7 @@ impl<'a> Options<'a> {
 }
 
 fn unknown(flag: &str) -> Failure {
-    format!("unknown argument '{flag}'\n{}", short_usage()).into()
+    format!("unknown argument '{flag}'\n{HINT}").into()
 }
 
 // FILES
@@ -220,7 +218,7 @@ fn size(options: &mut Options) -> Result<(), Failure> {
 
 fn run(args: &[String]) -> Result<(), Failure> {
     let Some(command) = args.first() else {
-        return Err(format!("no command given\n{}", short_usage()).into());
+        return Err(format!("no command given\n{HINT}").into());
     };
     let rest = &args[1..];
     if matches!(command.as_str(), "help" | "--help" | "-h") || rest.iter().any(|a| a == "--help" || a == "-h") {
@@ -232,7 +230,7 @@ fn run(args: &[String]) -> Result<(), Failure> {
         "build" => build(&mut options),
         "bare" => bare(&mut options),
         "size" => size(&mut options),
-        other => Err(format!("unknown command '{other}'\n{}", short_usage()).into()),
+        other => Err(format!("unknown command '{other}'\n{HINT}").into()),
     }
 }
 

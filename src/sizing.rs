@@ -114,6 +114,13 @@ pub struct SweepFigures {
     pub tune_down_pct: f64,
 }
 
+impl SweepFigures {
+    /// Either side below the tuning rows' TUNE_MIN_PCT.
+    pub fn short_of_rows(&self) -> bool {
+        self.tune_up_pct < TUNE_MIN_PCT || self.tune_down_pct < TUNE_MIN_PCT
+    }
+}
+
 /// Figures of f at evenly spaced control points (an odd count, so the centre is a point).
 pub fn sweep_figures(f: &[f64]) -> Result<SweepFigures> {
     let n = f.len();
@@ -144,6 +151,9 @@ pub fn sweep_figures(f: &[f64]) -> Result<SweepFigures> {
 pub const VCTL_LO_V: f64 = 0.45;
 pub const VCTL_MID_V: f64 = 0.60;
 pub const VCTL_HI_V: f64 = 0.75;
+
+/// The least tune_up and tune_down of the specification's tuning rows (%).
+pub const TUNE_MIN_PCT: f64 = 10.0;
 
 /// Nine points of v over 0.5 +- half_span, the control window VCTL_LO_V to VCTL_HI_V mapped onto v,
 /// and their figures.
@@ -368,10 +378,18 @@ impl SizingReport {
         }
         s.push_str(&format!("f at v = 0.5 and lambda {:.4}: {:.2} MHz (McNeill eqn. 9)\n", self.lambda_opt, self.f_centre_mhz));
         s.push_str(&format!(
-            "v = 0.5 +- {:.2} over the specification's control window VCTL {VCTL_LO_V:.2} to {VCTL_HI_V:.2} V (v {:.3} to {:.3}, 9 points)\n\n",
+            "v = 0.5 +- {} over the specification's control window VCTL {VCTL_LO_V:.2} to {VCTL_HI_V:.2} V (v {:.3} to {:.3}, 9 points)\n",
             i.half_span,
             i.v_at(VCTL_LO_V),
             i.v_at(VCTL_HI_V)
+        ));
+        let code = self.lam_nominal.unwrap_or(self.lam_nearest);
+        let tune = &self.lam_rows[code as usize].figures;
+        s.push_str(&format!(
+            "tune at LAM code {code}: {:.2} % up and {:.2} % down, against at least {TUNE_MIN_PCT:.0} %{}\n\n",
+            tune.tune_up_pct,
+            tune.tune_down_pct,
+            if tune.short_of_rows() { ", short of the tuning rows" } else { "" }
         ));
         s.push_str("| LAM code | lambda (drawn) | tune_up % | tune_down % | lin_err % of centre |\n|---|---|---|---|---|\n");
         for r in &self.lam_rows {
@@ -386,7 +404,7 @@ impl SizingReport {
             ));
         }
         s.push_str(&format!(
-            "\nend-line error for 0.01 of lambda error: {:.3} % of centre over v = 0.5 +- {:.2}, {:.3} % over v = 0.25 to 0.75\n",
+            "\nend-line error for 0.01 of lambda error: {:.3} % of centre over v = 0.5 +- {}, {:.3} % over v = 0.25 to 0.75\n",
             self.lin_err_per_0p01, i.half_span, self.lin_err_per_0p01_quarter
         ));
         s.push_str(&format!(
@@ -925,6 +943,23 @@ mod tests {
         assert!(text.contains("control window VCTL 0.45 to 0.75 V (v 0.180 to 0.820, 9 points)"), "{text}");
         assert!(text.starts_with(REPORT_TITLE));
         assert_eq!(text.matches("Interpolating ring VCO").count(), 1, "the title once, at the head");
+    }
+
+    #[test]
+    fn tune_short_of_the_rows_is_marked_just_past_the_limit() {
+        let run = |half_span| report(&SizingInputs { half_span, ..SizingInputs::design() }, &drawn_table()).unwrap().text();
+        let wide = run(0.251);
+        assert!(wide.contains("tune at LAM code 8: 10.04 % up and 10.04 % down, against at least 10 %\n"), "{wide}");
+        for half_span in [0.249, 1e-6] {
+            let narrow = run(half_span);
+            assert!(narrow.contains("against at least 10 %, short of the tuning rows\n"), "{narrow}");
+        }
+
+        // either side alone is short, in both orders
+        let figures = |tune_up_pct, tune_down_pct| SweepFigures { f_centre: 155.0, lin_err_pct: 0.0, tune_up_pct, tune_down_pct };
+        assert!(!figures(10.0, 10.0).short_of_rows());
+        assert!(figures(10.0, 9.999).short_of_rows());
+        assert!(figures(9.999, 10.0).short_of_rows());
     }
 
     #[test]

@@ -9,7 +9,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 | command | what it does |
 |---|---|
 | `make` | installs what is missing (a Python venv in build/venv) and builds every view into build/ |
-| `make size` | prints the sizing report: lambda (eqn. 11), tune and end-line error at every LAM code, the FC range, and the ring's measured spread of f and lambda_opt over the corners and crossings from doc/ring_corners.csv (`merloom size --json` for the planned part in JSON) |
+| `make size` | prints the sizing report (`merloom size`). Its planned part gives lambda by eqn. 11 of "Interpolating ring VCO with V-to-f linearity compensation" (McNeill), and tune and end-line error at every LAM code of the drawn translinear cell over the control window (VCTL 0.45 to 0.75 V), with the FC range. Its measured part gives the ring's spread of f and lambda_opt over the corners and crossings of doc/ring_corners.csv, which must hold every corner of the VCO's specification. `merloom size --json` prints both parts as JSON |
 | `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), LU.b and the wide-metal space of every gallery cell (`check-rules`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
 | `make bench-generation` | builds NMOS UnitArrays of 64, 512 and 4096 units, validates them and writes their views into memory (cargo example generation_cost, release build); prints the times and the 4096-to-512 ratio, and checks no time |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
@@ -48,7 +48,7 @@ Their rows in signoff/vco.toml are measured on the schematic, and a goal on each
 row's bound until the cell is laid out. signoff/crossings.toml runs the blocks' benches at the
 corner crossings, outside `make test`.
 `merloom bare --cases tests/cases/mos_xor.csv --out build/bare` (`make bare`) writes the bare Mos
-cell of each XOR case.
+cell of each XOR case. `merloom help` lists every command with its options and their units.
 Nothing under build/ is committed.
 
 ## State
