@@ -23,10 +23,8 @@ R_B uses the control path's bar, so R_B, R_x and the lift all follow the same sh
 
 N1 and its cascode NC1 are stacked diodes under P2 (nodes NG and NC). N2 sits under P1 through
 NC2, and the IREF sink NREF through NCREF, both cascodes with their gates on NC. The cascodes hold
-the drains of N1, N2 and NREF at the same voltage (NG, D2 and DREF in the table below), so the two
-branches and I_REF agree at any supply. In the previous form, without cascodes and with the mirror
-at l 2 um, N2 and the sink sat at 0.80 V against N1's 0.28 V at tt, P1's branch carried 1.27 times
-P2's, and the supply moved I_REF by 22 % at ss.
+the drains of N1, N2 and NREF at the same voltage (NG, D2 and DREF in the voltage budget below), so
+the two branches and I_REF agree at any supply.
 
 | port | |
 |---|---|
@@ -45,9 +43,33 @@ latch power up with KICK high on a rising supply. The kick is weaker than the ho
 alone cannot flip the latch while the supply is too low for the reference to hold itself.
 
 The kick goes into NG, not into NC at the top of the stack. Into NC its gate drive falls as NC
-rises towards two VGS (0.76 V at ss_cold when running). In a bench run during the design, with a
-unit of w 4 um, l 2 um and the kick into NC, the reference had not started by 3 us at ss_cold
-(0.05 uA at the end).
+rises towards two VGS (0.76 V at ss_cold when running, run bias-nodes), and the start is slower.
+With the kick moved to NC and the cell otherwise as drawn (study run bias-k1), the reference still
+starts at every corner, but later, and at ss_cold close to the row's 2.0 us:
+
+| start from the ramp's start (us) | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| kick into NG, as drawn (run bias-1) | 0.948 | 1.029 | 1.230 | 0.600 | 0.823 | 0.962 | 0.937 |
+| kick into NC (run bias-k1) | 1.080 | 1.100 | 1.841 | 0.602 | 0.952 | 1.120 | 1.042 |
+
+This note used to quote a failed start into NC with a unit of w 4 um, l 2 um. The netlist and deck
+of that run are not in the repository, so its figure is taken out and run bias-k1 stands in its
+place.
+
+### Earlier form
+
+The earlier form had no cascodes, three R_B bars and the mirror at l 2 um. We ran it again from a
+copy of its netlist (study run bias-p1):
+
+| earlier form (run bias-p1) | tt, 1.2 V | ss_cold, 1.08 V | ss_cold, 1.32 V |
+|---|---|---|---|
+| N1's drain, NG (V) | 0.281 | 0.341 | 0.344 |
+| N2's and the sink's drains (V) | 0.803 | 0.626 | 0.859 |
+| P1's branch over P2's | 1.27 | 1.19 | 1.31 |
+| I_REF (uA) | 2.474 | 1.482 | 1.804 |
+
+The unequal drains put P1's branch 19 to 31 % above P2's, and I_REF rose by 22 % from 1.08 V to
+1.32 V at ss_cold. The cascoded form moves it by at most 2.8 % (run bias-x).
 
 ## Design window of I_REF
 
@@ -136,6 +158,23 @@ than two samples fail the run.
 | bias-opgm | the tt deck of bias-x with a print of @n.xdc.xp1.nsg13_lv_pmos[gm] after op, `ngspice -b` |
 | bias-study | a netlist of the reference with ammeters in both branches and the bench's probes, seven corners and the four off-supply crossings, DC only, `ngspice -b` |
 | bias-fault | `signoff sim signoff/vco.toml bias --schematic -j 2` on a copy of the tree with tests/faults/startup_removed.patch applied and `make views` |
+| bias-2 | bias-1's command again on the tree of commit a76b10d; it repeats bias-1 to every printed digit |
+| bias-k1 | `ngspice -b benches/study/bias_kick_nc.sp` at the seven corners, then `python3 python/merloom/bias_start.py --log run.log` (study, not in CI) |
+| bias-p1 | `ngspice -b benches/study/bias_plain_mirror.sp` at tt and ss_cold (study, not in CI) |
+
+The study decks read their corner lines from corner.inc in the run folder. For each corner, after
+run bias-2:
+
+```
+mkdir -p build/study/DECK/CORNER && cd build/study/DECK/CORNER
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+sed '/^\.include cells\.spice/,$d' ../../../signoff/vco.sim.bias/spec/bias/CORNER/run.sp > corner.inc
+PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../../../benches/study/DECK.sp > run.log
+```
+
+Deck bias_kick_nc.sp holds a copy of the cell with the kick's source on NC, and bias_plain_mirror.sp
+a copy of the earlier form as merloom wrote it at commit e1999fa, with an ammeter in each branch.
+Both copies must be made again if the cell changes.
 
 Seven corners, schematic (run bias-1). The branch ratio is p1_ua over the bar copy's current.
 
@@ -224,7 +263,10 @@ bias.gm_rb is printed and holds no row.
 - The unit is in moderate inversion, so c is 1.17 and not ln 4. The ring's loads must match the
   unit's current density, not only its gm, to share c at every corner.
 - The IREF stand-in is five reference units. The FC trim's input bank has W/L near 2 and sits at a
-  higher VSG, which takes from NCREF's 0.26 V at ss_cold. The bias was not run with the trim itself.
+  higher VSG, which takes from NCREF's 0.26 V at ss_cold. The bias ran with the trim itself only in
+  the ring study (run ring-b1 of the design note "Ring oscillator", section "Ring on the bias"),
+  where ITAIL at code 8 came within 1 % of bias-1's I_REF at every corner. NCREF's margin was not
+  printed there.
 - The gm and R_B probes are schematic devices at the cell's node voltages. On an extracted netlist
   they give the kit model's gm and R_B at the extracted bias, not the drawn devices' own.
 - I_REF's mismatch (3.1 % sigma at tt) passes on to the ring's current, and the FC trim has to take

@@ -5,9 +5,8 @@ feeds two PMOS diodes. Each diode is copied twice, so that O is pulled up by INN
 pulled down by INP's current through an NMOS mirror, and OB is the same with the sides swapped. O
 and OB swing close to both rails whatever the input common mode, because they are driven by
 currents. Each drives one inverter, and a weak cross-coupled pair between the two inverters'
-outputs pulls their edges together. That takes out the extra delay of the mirrored path, which
-alone put the duty cycle at 57 to 62 % at ff_hot with the least swing (prototype runs with O only).
-Two more inverters drive OUT, and OB's side has one as a matching load.
+outputs pulls their edges together. That takes out the extra delay of the mirrored path. Two more
+inverters drive OUT, and OB's side has one as a matching load.
 
 The pair is NMOS because the ring's common mode is one PMOS VSG below VDD (0.52 V at ss_cold to
 0.93 V at ff_hot in the bench), where a PMOS pair has no tail headroom. The tail is biased from the
@@ -55,7 +54,8 @@ fewer than three full cycles after settling in any case it prints toggled = 0 an
 
 ## Results
 
-Seven corners, schematic (run buffer-1, `signoff sim signoff/vco.toml buffer --schematic -j 2`):
+Seven corners, schematic (run buffer-1, `signoff sim signoff/vco.toml buffer --schematic -j 2`).
+Run buffer-2, the same command on the tree of commit a76b10d, repeats it to every printed digit.
 
 | corner | common mode (V) | duty min / max (%) | rise / fall (ps) | supply (uA) |
 |---|---|---|---|---|
@@ -75,9 +75,35 @@ are read from 20 ps time points, so they are good to about 20 ps.
 | buffer_duty_low | buffer.duty_min_pct at every corner | at least 45 % | 50.27 (ss_cold) |
 | buffer_duty_high | buffer.duty_max_pct at every corner | at most 55 % | 51.89 (ff_hot) |
 
+## Buffer with O only
+
+Without OB's side and the cross-coupled pair, the mirrored path's delay shows in the duty cycle.
+We ran that variant (study run buffer-o1) in the same bench as the cell:
+
+| corner | O only, duty min / max (%, run buffer-o1) | as drawn, duty min / max (%, run buffer-1) |
+|---|---|---|
+| tt | 51.07 / 54.67 | 50.42 / 50.94 |
+| ss_hot | 50.47 / 54.39 | 50.45 / 51.23 |
+| ss_cold | 49.87 / 51.97 | 50.27 / 50.82 |
+| ff_hot | 52.37 / 59.22 | 50.63 / 51.89 |
+| ff_cold | 51.60 / 55.26 | 50.42 / 50.86 |
+| sf | 51.47 / 55.30 | 50.54 / 51.12 |
+| fs | 50.53 / 53.90 | 50.31 / 50.78 |
+
+With O alone the greatest duty cycle is 59.2 % at ff_hot, over the 55 % of buffer_duty_high, and
+55.3 % at ff_cold and sf. At every corner the greatest is at 175.15 MHz with the least swing, as in
+the drawn cell, which stays within 51.9 %.
+
+The run is `ngspice -b benches/study/buffer_o_only.sp` in build/study/buffer_o_only/CORNER at each
+of the seven corners, made as in the design note "Constant-gm bias", section Results (corner.inc from
+the bias bench's run folder), then `python3 python/merloom/buffer_duty.py --log run.log`. The deck
+holds a copy of the cell without OB's copies and mirror, its two inverters and the cross-coupled
+pair, and must be made again if the cell changes. An earlier figure for this variant came from
+prototype runs that are not in the repository and is replaced by run buffer-o1.
+
 ## Weak points
 
 - The supply current is 40 to 98 uA, most of it in the four PMOS copies and the inverters' crowbar
-  current at ff_hot. The block's budget is 400 uA; a smaller tail was not tried.
+  current at ff_hot, against the block's 400 uA. A smaller tail was not tried.
 - The tail current comes from a bench source, not from the bias cell, in this bench.
 - Mismatch was not simulated. An offset at the pair shifts the duty cycle most at the least swing.

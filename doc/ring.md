@@ -3,8 +3,8 @@
 The ring has four differential interpolating stages. Each stage sums an early pair, driven by the
 previous stage, and a late pair, driven through an extra buffer, into one load. The half period is
 N (t_d + x t_b), so t_min = N t_d and t_int = N t_b (eqn. 2 of "Interpolating ring VCO with V-to-f
-linearity compensation"). The design point is I_EE = 10 uA a stage and 155 MHz at x = 0.40 at tt,
-with t_min = 2 t_int (lambda = 2/3, eqn. 11).
+linearity compensation", McNeill). The design point is I_EE = 10 uA a stage and 155 MHz at x = 0.40
+at tt, with t_min = 2 t_int (lambda = 2/3, eqn. 11 of the same paper).
 
 ## Circuit
 
@@ -22,8 +22,8 @@ NMOS mirror load. Its output reaches down to about 0.1 V, which the loads need a
 amplifier's sinks and its tail diode are fed from the IBUF diode. A PMOS of 50 um2 on BP sets the
 loop's dominant pole and takes the kicks that the loads' gates pick up from the outputs.
 
-With I_SW = 8 uA, V_SW is 0.296 V at tt and 0.322 V at ss_cold (operating point). A larger swing
-(0.37 V with 1 um loads) was tried first. Its loads sit closer to saturation, and f followed the
+With I_SW = 8 uA, V_SW is 0.296 V at tt and 0.322 V at ss_cold (run ring-s1, below). A larger
+swing (0.37 V with 1 um loads) was tried first. Its loads sit closer to saturation, and f followed the
 current less (see below).
 
 Each buffer is one NMOS pair with a tail mirrored from the IBUF diode (w 4 um, l 2 um, 1 : 1) and
@@ -83,7 +83,7 @@ and the least tail voltages of stage 1.
 
 python/merloom/ring_fit.py takes f from the 8 periods after the 10th, refuses a step longer than
 T/200 and a point that has not settled to 0.01 % before the window, and fits a least-squares line
-of 1/(2f) against the five x (eqn. 2). It prints t_min_ns, t_int_ns, lambda_opt, fit_err_pct,
+of 1/(2f) against the five x (McNeill, eqn. 2). It prints t_min_ns, t_int_ns, lambda_opt, fit_err_pct,
 f at each x, f_fc0_mhz, f_fc8_mhz and f_fc15_mhz at x = 0.40, settle_periods, idd_ua and
 tail_min_v.
 
@@ -142,8 +142,9 @@ committed.
 The three changes tried on the FC rows, each over the seven corners:
 
 - Swing held by the loop instead of the diode replica (run ring-3, `signoff sim signoff/vco.toml
-  ring --schematic -j 2` at commit 98d10d2, loads 0.5 / 0.5): f15 / f0 rose from 1.136 to 1.187 at
-  tt. The spread at the nominal code was 128.0 (ss_hot) to 175.9 MHz (ff_cold), 1.374.
+  ring --schematic -j 2` at commit 98d10d2, loads 0.5 / 0.5): f15 / f0 at tt rose from 1.136 with
+  the diode replica (run ring-2, the same command at commit 490ea74) to 1.187. The spread at the
+  nominal code was 128.0 (ss_hot) to 175.9 MHz (ff_cold), 1.374.
 - Wider loads (0.7 / 0.5) and a stronger amplifier mirror (run ring-4). At ss_hot in ring-3 BP sat
   at 0.10 to 0.16 V, the amplifier's mirror left saturation, and the replica dropped 27 to 84 mV
   more than V_SW. With the wider loads BP stays above 0.18 V, the error is 4 to 14 mV, f15 / f0 at
@@ -160,8 +161,22 @@ following I^0.64), which belongs to fc_trim.
 
 ## Swing loop
 
-The loop error (RX - ISW at the operating point, run ring-op in the next section) is at most
-1.5 mV at tt, -4 to -14 mV at ss_hot and +4 to +7 mV at the ff corners, over the FC codes.
+The loop error (RX - ISW at the operating point, over FC codes 0, 8 and 15) is at most 1.5 mV at tt,
+-4 to -14 mV at ss_hot and +4 to +7 mV at the ff corners (run ring-s1):
+
+| corner | V_SW (V) | RX - ISW, codes 0 / 8 / 15 (mV) | BP, codes 0 / 8 / 15 (V) |
+|---|---|---|---|
+| tt | 0.296 | 1.5 / 0.3 / -1.0 | 0.414 / 0.382 / 0.350 |
+| ss_hot | 0.331 | -4.3 / -7.4 / -13.9 | 0.252 / 0.216 / 0.182 |
+| ss_cold | 0.322 | -4.3 / -5.5 / -6.7 | 0.275 / 0.249 / 0.225 |
+| ff_hot | 0.272 | 7.1 / 5.6 / 4.1 | 0.566 / 0.522 / 0.479 |
+| ff_cold | 0.264 | 6.3 / 5.4 / 4.5 | 0.588 / 0.559 / 0.530 |
+| sf | 0.296 | 1.8 / 0.6 / -0.7 | 0.446 / 0.414 / 0.383 |
+| fs | 0.296 | 1.3 / 0.0 / -1.2 | 0.385 / 0.353 / 0.321 |
+
+Run ring-s1 is `ngspice -b benches/study/ring_swing.sp` in build/study/ring_swing/CORNER at the seven
+corners, with the bench's fixed currents at x = 0.40, corner.inc made as in the design note
+"Constant-gm bias", section Results. It solves the operating point only.
 
 BP after the kick (run ring-w, below): at tt BP sits at 381.6 mV at the operating point. Within
 10 ns of the kick it moves by +0.06 and -0.26 mV, and from 10 ns to 330 ns it stays between 381.35
@@ -237,9 +252,10 @@ left out of the table.
 
 lambda_opt spans 0.683 to 0.706, inside the LAM range with a code to spare at every crossing. f at
 the nominal code spans 136.8 to 179.7 MHz (1.314), about the corners' 1.309, and the trim misses
-the window at three crossings (DR-14 is open). f also moves with the supply: from 1.08 V to 1.32 V
-it rises by 4.1 % (ff_wcs_hot) to 5.2 % (ss_bcs_hot) between crossings that differ only in the
-supply, although V_SW is held to VDD. The cause was not run down.
+the window at three crossings, the failure that "Design review of the merloom plan" found there
+(DR-14). f also moves with the supply. From 1.08 V to 1.32 V it rises by 4.1 % (ff_wcs_hot) to
+5.2 % (ss_bcs_hot) between crossings that differ only in the supply, although V_SW is held to VDD.
+The cause was not run down.
 
 `merloom size` prints these spreads from doc/ring_corners.csv, which holds runs ring-4 and ring-x1
 and names the command that wrote it on its first line.
@@ -270,8 +286,8 @@ With the bias the spread of f at the nominal code falls from 1.309 to 1.213, bec
 more current in at the slow hot corner. The trim still moves f by only 1.151 to 1.170, so it misses
 the window by about 1.5 % at both ends: 158.7 MHz at code 0 (ff_cold, at most 156.55) and 151.1 MHz
 at code 15 (ss_hot, at least 153.45). A ring whose f followed its current (f15 / f0 = 1.276) would
-cover the 1.213 with room. The load law (P-9 in the review table) is therefore the part to fix, and
-the FC steps must stay at 1.7 % of current, which is what row fc_step holds.
+cover the 1.213 with room. The load law (finding P-9 of the project's "Design review") is therefore
+the part to fix, and the FC steps must stay at 1.7 % of current, which is what row fc_step holds.
 
 The supply current includes the bias, the trim and the stand-ins' currents into the ring. It
 reaches 249 uA at ff_hot, where the bias gives 1.53 times its tt current. The deck and its runs
@@ -300,9 +316,10 @@ CPU-s against the plan's 4,400. These are scaled figures. The block was not simu
   transient after the kick.
 - The node capacitance is gate-heavy (10 : 1), not neutral.
 - The frequency methods were compared on the schematic only.
-- The trim misses the window at three of the ten crossings (DR-14 open), and f moves by 4 to 5 %
-  with the supply at the crossings.
-- The bench's I_SW is a fixed source. With the constant-gm bias, I_EE / I_SW is fixed instead, and
-  the corner spread then follows R_SW and the bias together. That was not run.
-- The control path's replica stages do not yet match this ring (pairs w 2 um, l 0.13 um, common
-  mode in the table above).
+- The trim misses the window at three of the ten crossings, and f moves by 4 to 5 % with the supply
+  at the crossings.
+- The ring bench's I_SW is a fixed source. With the constant-gm bias I_EE / I_SW is fixed instead,
+  which only the study run ring-b1 covers (spread 1.213 at the nominal code, seven corners). The
+  ring on the bias was not run at the crossings.
+- The control path's replica stages take this ring's pairs and common mode, but their common mode is
+  held by triode loads, not by this swing loop (design note "Control path", section Circuit).
