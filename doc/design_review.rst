@@ -5,8 +5,11 @@ This is the project's one review table. It holds every finding of the reviews of
 the project's own work, each with its failing case, its severity, the fix or the reason for none, the test
 or run that covers it, and its state.
 
-A finding stays open until the test or run that covers it exists and passes. A state of "partly" names
-the part that exists.
+A finding stays open until the test or run that covers it exists and passes on the design as it is now.
+A closed row therefore names runs of today's cells. Where a row's run belonged to a former design (the
+plain quad before the translinear cell, the control path before its replicas and cascoded tails), the
+row was run again at commit a76b10d (runs 10 to 13, ctl-7, fc-3, gen-3 and rules-3). A state of
+"partly" names the part that exists.
 
 .. list-table:: Severity
    :header-rows: 1
@@ -47,22 +50,24 @@ no limit was eased.
      - The design targets +-12.5 % at tt, and v = 0.5 +- 0.32 gives +-12.8 %. The lambda = 1 error grows to
        about 1.7 % with it.
      - cargo test ``tuning_is_exactly_ten_pct_at_quarter_span_and_12_8_at_design_span`` (10.00 % and
-       12.80 %). Run 2b, with the trim that the translinear cell draws, gives tune_up and tune_down of 11.17 and
-       13.42 % at LAM code 0 (lambda 0.500), 12.80 and 12.80 % at the nominal code 8 (0.6667), and 13.80 and
-       12.16 % at code 15 (0.8125). Run 2, with the plan's first trim, gave 11.45 and 13.34 % at code 0
+       12.80 %). Run 2b, with the trim that the translinear cell draws, gives tune_up and tune_down of 11.17
+       and 13.42 % at LAM code 0 (lambda 0.500), 12.80 and 12.80 % at the nominal code 8 (0.6667), and 13.80
+       and 12.16 % at code 15 (0.8125). Run 2, with the plan's first trim, gave 11.45 and 13.34 % at code 0
        (0.524). The tune rows at 7 corners (vco:spec:tune_up, vco:spec:tune_down) are open.
      - partly: the sizing is done, the corner rows are open
    * - DR-2
-     - Fig. 3 in bulk MOS does not cancel n. With the diodes driven at their sources, Q5 at its gates and
-       one body, x/(1 - x) = lambda (v/(1 - v))^(1/n), which is 3 to 6 points off at n = 1.2 to 1.4
-       (limit 1.0).
+     - Fig. 3 of "Interpolating ring VCO with V-to-f linearity compensation" does not cancel n in bulk
+       MOS. With the diodes driven at their sources, Q5 at its gates and one body, x/(1 - x) = lambda
+       (v/(1 - v))^(1/n), which is 3 to 6 points off at n = 1.2 to 1.4 (limit 1.0).
      - high
      - The gate-coupled form: joined diode sources, Q5's gates on the Q4 gates, one body. PMOS in one
        n-well gave 0.66 to 0.83 points in the review's runs.
-     - The quad is drawn gate-coupled with its PMOS in one n-well (cargo test
-       ``quad_devices_share_one_body_and_are_gate_coupled``) and passes LVS. Bench quad on the extracted
-       quad (run 5) gives x_err_pts of 0.12 to 0.31 points at the 7 corners against the limit of 1.0,
-       worst at ss_cold.
+     - The translinear cell (design note "Translinear cell") is the gate-coupled quad with every Q4 and
+       Q5 device in one n-well on S4 (cargo test
+       ``quad_devices_share_the_well_on_s4_and_switches_sit_on_the_rails``). It passes LVS (run 10).
+       Row quad_transfer on bench quad gives 0.175 to 0.623 points over the seven corners on the
+       schematic (run T1b) and 0.176 to 0.614 points on the extracted cell (runs 9 and 10), worst at
+       ff_hot, against the limit of 1.0.
      - closed
    * - DR-3
      - The control gain followed the constant-gm bias. I' R_D moves 1.86 times from -40 C to 125 C. Sized
@@ -73,8 +78,9 @@ no limit was eased.
        stays off this tail.
      - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner. The I0
        reference (I0 = VREF / R_x, R_x of R's bar) is built in cell ctl, and bench ctl prints the v
-       span: 0.555 to 0.616 at the seven corners (run ctl-3), against 0.632 by the resistor ratio.
-       The spread comes from the converter's loop gain (doc/ctl.md, "Weak points"), not from I0 R.
+       span: 0.564 to 0.615 at the seven corners (runs ctl-r3 and ctl-7), against 0.632 by the resistor
+       ratio. The spread comes from the converter's loop gain (design note "Control path", section
+       "Weak points"), not from I0 R.
      - partly: the I0 reference exists; the cal bench and the sizing report's span are open
    * - DR-4
      - The FC trim could not hold +-1 %. A 2 % step leaves 1.00 % of residual, and binary segments on a
@@ -84,12 +90,12 @@ no limit was eased.
        load's conductance tracks the bias gm, and gate capacitance narrows the spread.
      - cargo test ``centre_trim_table`` (16 codes in 1.7 % equal-percent steps, range 1.288). Run 2 prints
        the range against the spread of rppd alone (1.259), an estimate until the schematic measures the
-       seven-corner spread. Cell fc_trim (doc/fc_trim.md) is a PMOS mirror of switched banks, code 4a + b:
-       rows fc_step (largest step 1.657 to 1.692 % at the seven corners), fc_range (1.2756 to 1.2768) and
-       fc_step_samples (1.6561 to 1.6839 % over 40 samples at tt), met on the schematic and gated by
-       their goals (runs fc-1, fc-2). The ring's f follows the current only as about I^0.65, so the trim
-       does not yet cover the ring's spread (P-9). The centre row at 7 corners and the [[goal]] that keeps
-       the picked FC code off both end codes are open.
+       seven-corner spread. Cell fc_trim (design note "Centre trim") is a PMOS mirror of switched banks,
+       code 4a + b: rows fc_step (largest step 1.657 to 1.692 % at the seven corners), fc_range (1.2756 to
+       1.2768) and fc_step_samples (1.6561 to 1.6839 % over 40 samples at tt), met on the schematic and
+       gated by their goals (runs fc-1, fc-2, repeated by fc-3). The ring's f follows the current only as
+       about I^0.65, so the trim does not yet cover the ring's spread (P-9). The centre row at 7 corners and
+       the [[goal]] that keeps the picked FC code off both end codes are open.
      - partly: the trim cell is built and meets its rows on the schematic; the corner rows are open
    * - DR-5
      - The Verilog-A model had no code inputs. A build that picks FC one code away moves f by about 1.7 %,
@@ -113,13 +119,13 @@ no limit was eased.
      - high
      - A startup row (1 us VDD ramp, no .ic, FC 0 and 15, at tt, ss_cold and ff_hot). The calibration
        forces no bias node.
-     - startup row, and fault startup_removed, which must fail it. The bias cell (doc/bias.md) has a
-       start-up latch that carries no current once the reference runs. Bench bias ramps VDD from 0 in
-       1 us with no initial condition: rows startup_bias (the reference reached 90 % and stayed) and
-       bias_start (at most 1 us after the ramp) at every corner, start 0.60 to 1.23 us from the ramp's
-       start with the cascoded mirror (run bias-1 of doc/bias.md), and at the ten crossings (run
-       bias-x). Fault startup_removed leaves the start-up out and fails startup_bias at ss_cold and
-       ff_cold, where I_REF is 0.14 and 15 nA at 3 us (run bias-fault, and the fault check of the vco run)
+     - startup row, and fault startup_removed, which must fail it. The bias cell (design note "Constant-gm
+       bias") has a start-up latch that carries no current once the reference runs. Bench bias ramps VDD
+       from 0 in 1 us with no initial condition: rows startup_bias (the reference reached 90 % and stayed)
+       and bias_start (at most 1 us after the ramp) at every corner, start 0.60 to 1.23 us from the ramp's
+       start with the cascoded mirror (run bias-1, repeated by bias-2), and at the ten crossings (run
+       bias-x). Fault startup_removed leaves the start-up out and fails startup_bias at ss_cold and ff_cold,
+       where I_REF is 0.14 and 15 nA at 3 us (run bias-fault, and the fault check of the vco run).
      - partly: the bias starts at every corner and the fault is caught; the locked startup row on the
        whole VCO (FC 0 and 15, OUT's 8th cycle) comes with the top schematic
    * - DR-8
@@ -149,24 +155,23 @@ no limit was eased.
        picked from the interpolated zero of the curvature.
      - second-method frequency check to 0.01 % on the extracted netlist. The ring bench measures f over 8
        periods after 10 settling periods with crossing interpolation, reltol 1e-4 and a step of at most
-       T/200 (doc/ring.md). A window four times longer gave the same f to 0.0001 % at tt, 0.0007 % at
-       ff_hot and 0.0000 % at ss_cold, on the schematic (run ring-w)
+       T/200 (design note "Ring oscillator", section Bench). A window four times longer gave the same f
+       to 0.0001 % at tt, 0.0007 % at ff_hot and 0.0000 % at ss_cold, on the schematic (run ring-w).
      - partly: met on the ring's schematic; the extracted netlist and the cal bench are open
    * - DR-11
-     - Fig. 3 had no headroom at 1.08 V. Q3 driving the diodes from the rail leaves Q5 -0.08 to +0.10 V
-       across drain and source, and a PMOS Q3 needs 1.27 V.
+     - Fig. 3 of McNeill's paper had no headroom at 1.08 V. Q3 driving the diodes from the rail leaves
+       Q5 -0.08 to +0.10 V across drain and source, and a PMOS Q3 needs 1.27 V.
      - high
      - Q3 is folded through mirrors and the diodes' joined source is lifted off the rail. Q5's tail keeps
        at least 0.2 V and Q5 at least 0.1 V at ss_cold.
      - Bench quad at every corner, with rows q5_headroom and tail_headroom and their [[goal]]s. On the
        translinear cell with its own rppd lift, at levels 0.9 to 1.1 of its bias and LAM codes 0, 8 and 15
        (run T1b of the design note "Translinear cell", schematic), Q5's source-drain voltage is at least
-       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.2595 V (ss_hot, limit 0.2 V). Run 9
-       gives the same two figures on the extracted cell. The converter and the real drain loads come with the VCO
-       schematic.
-     - partly: the quad's headroom holds on its real lift (schematic and extracted), the converter's is
-       open
-       (merloom:vco:schematic)
+       0.356 V (ss_cold, limit 0.1 V) and the tail's at least 0.2595 V (ss_hot, limit 0.2 V). Runs 9
+       and 10 give the same two figures on the extracted cell. The converter's own margins are followed
+       under R3-3, and the real drain loads come with the VCO schematic.
+     - partly: the quad's headroom holds on its real lift (schematic and extracted). The whole chain
+       waits for the VCO schematic (merloom:vco:schematic).
 
 Lesser findings of the plan's design review
 -------------------------------------------
@@ -185,7 +190,8 @@ Lesser findings of the plan's design review
      - low
      - The plan gives 0.62 % against the end line's 1.01 %. The 0.49 % holds over the narrower span that
        gives exactly +-10 %.
-     - pytest ``test_least_squares_reading_is_0_62_pct_against_1_01_end_line`` (0.617 % against 1.010 %)
+     - pytest ``test_least_squares_reading_is_0_62_pct_against_1_01_end_line`` (0.617 % against
+       1.010 %), passed in run 12
      - closed
    * - A search on the curvature's sign alone can stop one code off.
      - medium
@@ -196,15 +202,16 @@ Lesser findings of the plan's design review
    * - LVS and extraction on IHP are Magic and netgen inside signoff, not the kit's KLayout LVS deck.
      - low
      - The plan names Magic and netgen inside signoff.
-     - Every gallery cell passes signoff's lvs and pex (run 1, run 3 on all 8 cells, run 6 on 12).
+     - Every gallery cell passes signoff's lvs and pex, 12 of 12 with the translinear cell as quad (run
+       10).
      - closed
    * - A lone MOS fails LU.b.
      - medium
      - The gallery MOS carries a tie, and the XOR compares the bare Mos cell.
      - ``Mos`` draws the bare device and ``TiedMos`` adds the tie and a gate contact. Gallery cells mos_n,
-       mos_p, mos_n_min and mos_p_min pass drc with their tie (run 3). ``make check-xor`` compares the bare
-       cell with the kit's PCell on 14 cases, zero on every layer (run 4), and fault xor_shift is caught
-       (run 3).
+       mos_p, mos_n_min and mos_p_min pass drc with their tie (run 10). ``make check-xor`` compares the
+       bare cell with the kit's PCell on 14 cases, zero on every layer (run 11), and fault xor_shift is
+       caught (run 10).
      - closed
    * - The machine's default PDK is sky130A. With it the kit's .spiceinit loads no OSDI model and every
        IHP deck fails.
@@ -260,11 +267,11 @@ cell's bench runs and a study of single devices.
        the ring's settling is waited for. The budget is set from a measured pilot before the cal bench,
        and the CI sum is redone from it.
      - the pilot run, recorded in the docs; a benchmark of cal CPU-s per sample; a benchmark of the whole
-       CI pinned to 2 cores. Pilot (doc/ring.md, "Calibration pilot", run ring-p): one frequency point of
-       the ring's schematic (91 transistors, operating point, kick, 18 periods) costs 16.5 CPU-s at tt,
-       and the ring settles to 0.01 % in 5 to 9 periods (run ring-4). Scaled to the block's device count,
-       the 55 calibrations in CI come to about 35,000 CPU-s against the plan's 4,400: the budget does not
-       close as planned
+       CI pinned to 2 cores. Pilot (design note "Ring oscillator", section "Calibration pilot", run
+       ring-p): one frequency point of the ring's schematic (91 transistors, operating point, kick, 18
+       periods) costs 16.5 CPU-s at tt, and the ring settles to 0.01 % in 5 to 9 periods (run ring-4).
+       Scaled to the block's device count, the 55 calibrations in CI come to about 35,000 CPU-s against
+       the plan's 4,400, so the budget does not close as planned.
      - open: the cal budget must be set again from this pilot (fewer points a calibration, or fewer
        calibrations in CI); the calibration routine is not built yet
    * - DR-13
@@ -277,11 +284,12 @@ cell's bench runs and a study of single devices.
      - The quad and ctl benches print the lift, the least V(G4A, G4B) and the tail headroom at every
        corner. The translinear cell's lift is 12 rppd bars, 148 kohm at tt. Its bench draws I0 from an
        rppd reference, so the lift is 0.270 to 0.333 V over levels 0.9 to 1.1 at all seven corners, the
-       least V(G4A, G4B) is 0.345 V (ss_cold) and the tail keeps at least 0.2595 V at ss_hot (run T1b of
-       the design note "Translinear cell", schematic). Bench ctl (run ctl-3 of the design note "Control path", schematic, R_L of 12 bars
-       against R_x of 48): lift 0.297 to 0.304 V, least diode node 0.378 V (ss_cold), Q5's tail at least
-       0.288 V.
-     - closed on the schematic for the quad and for the control path; the ctl layout comes later
+       least V(G4A, G4B) is 0.345 V (ss_cold) and the tail keeps at least 0.2595 V at ss_hot (run T1b,
+       schematic, and runs 9 and 10, extracted). Bench ctl on the control path as it is now (replica
+       stages and cascoded tails, R_L of 12 bars against R_x of 48, schematic, run ctl-7): lift 0.297
+       to 0.304 V, least diode node 0.378 V (ss_cold), Q5's tail at least 0.288 V (ss_hot).
+     - closed on the schematic for the quad and for the control path, and on the extracted quad. The
+       ctl layout comes later.
    * - DR-14
      - The FC range fails at the corner crossings. ff transistors with wcs passives at -40 C put f at 0.858
        of tt, so code 15 gives 150.9 MHz, and ss with bcs at 125 C gives 1.146. The spread of 1.336
@@ -295,8 +303,10 @@ cell's bench runs and a study of single devices.
        the ten crossings (run ring-x1), against the drawn trim's 1.276; the trim cannot reach the window
        at ff_cold and ss_hot, and at three crossings. The ring's node is oxide-heavy (39.3 fF of oxide
        against 3.8 fF of junction on a stage node at tt), not 2 : 1: an off NMOS adds more gate overlap
-       than junction, and the kit's diode model has no process corner (doc/ring.md). merloom size prints
-       both spreads from doc/ring_corners.csv
+       than junction, and the kit's diode model has no process corner (design note "Ring oscillator",
+       section "Node capacitance"). merloom size prints both spreads from the ring's corner table
+       (doc/ring_corners.csv). Fed from the bias and the trim, the spread at the nominal code is 1.213
+       over the seven corners (study run ring-b1).
      - open: rows ring_fc0 and ring_fc15 miss (P-9), listed under merloom:vco:centre_trim and
        merloom:corners:crossings
    * - DR-15
@@ -326,7 +336,7 @@ cell's bench runs and a study of single devices.
        lambda_mismatch. The translinear cell's units (16 um2 each, 4 a diode) give 1.38 % at tt and 1.78 %
        at ss_cold over 40 samples on the schematic, against 1.57 % and 2.03 % from the Pelgrom estimate
        with W/L-equivalent areas (runs T2b and T3b of the design note "Translinear cell"). On the
-       extracted cell the row reads 1.53 % at tt (run 9).
+       extracted cell the row reads 1.53 % at tt (runs 9 and 10).
      - closed
    * - R3-2
      - The quad bench could not see mismatch or fail on headroom. Nine quads sit in one deck, so a
@@ -340,8 +350,8 @@ cell's bench runs and a study of single devices.
        LAM codes 0, 8 and 15 and the other codes at v = 0.5. It prints the least V(G4A, G4B) and the lift
        and tail voltages across the cell's rppd lift, and reads the drawn lambda through the series chains
        (design note "Translinear cell", section Bench). Run T1b: quad_transfer 0.175 to 0.623 points over
-       the seven corners, least V(G4A, G4B) 0.345 V (ss_cold). Run 9, extracted: quad_transfer 0.176 to
-       0.614 points.
+       the seven corners, least V(G4A, G4B) 0.345 V (ss_cold). Runs 9 and 10, extracted: quad_transfer
+       0.176 to 0.614 points.
      - closed
    * - R3-3
      - The 1.08 V chain had no margin as planned. A one-diode lift leaves G4A at 0.155 V at ss_cold, and
@@ -349,13 +359,13 @@ cell's bench runs and a study of single devices.
      - high
      - The flipped converter ("merloom: architecture", section 2), the rppd lift, and the ss_cold voltage
        budget written before the schematic. The n-well on S4 gives 49 mV more.
-     - the ctl bench's margins at every corner, and the budget table in the control path's design note
-       (doc/ctl.md, "Voltage budget", run ctl-budget). The least drain-source margin over the three
-       codes and nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the
-       seven corners (runs ctl-1 and ctl-3); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode
-       (run ctl-x2) with the odd error still 0.0028 %. With the cascoded tails and the ring's common mode
-       the least margin is 14 mV at the seven corners (early mirror output, ss_cold, run ctl-r3), and
-       that output is 1 mV inside triode at ss_bcs_cold_lo (run ctl-r4, odd error 0.0045 %).
+     - the ctl bench's margins at every corner, and the budget table of the design note "Control path",
+       section "Voltage budget" (run ctl-budget). The least drain-source margin over the three codes and
+       nine points is 0.011 V (ss_cold, the early tail mirror) to 0.045 V (tt) at the seven corners (runs
+       ctl-1 and ctl-3); at the crossing ss_bcs_cold_lo that output is 13 mV inside triode (run ctl-x2) with
+       the odd error still 0.0028 %. With the cascoded tails and the ring's common mode the least margin is
+       14 mV at the seven corners (early mirror output, ss_cold, runs ctl-r3 and ctl-7), and that output is
+       1 mV inside triode at ss_bcs_cold_lo (run ctl-r4, odd error 0.0045 %).
      - partly: the budget and the schematic exist and every device has margin at the seven corners;
        the layout is open
    * - R3-4
@@ -366,11 +376,12 @@ cell's bench runs and a study of single devices.
      - Both patterns route the drains on tracks S, DA, DB, S from the devices outwards, every column and
        gate stub runs across the whole stack, and gate stubs and dummy ties are mirrored about the row's
        centre. The cross draws its top row with the A-for-B image of those tracks, so it is its own mirror
-       image with A and B exchanged (doc/primitives.md, "Routing symmetry").
-     - ``make check-pairs`` (python/merloom/pair_symmetry.py, at most 5 % of the larger). Run 8: ccpair_n
-       DA:DB 0.18 %, GA:GB 1.94 %; ccpair_n_cross 0.01 % and 0.00 %, against 28.04 %, 4.37 %, 25.20 % and
-       15.32 % in run 6b. Fault ccpair_port_order (port order again) prints "FAIL ccpair_n DA:DB" (28.08 %).
-       Cargo tests ``abba_is_its_own_mirror_image`` and ``cross_mirrors_a_onto_b_about_its_middle``.
+       image with A and B exchanged (design note "Primitive gallery", section "Routing symmetry").
+     - ``make check-pairs`` (python/merloom/pair_symmetry.py, at most 5 % of the larger). Runs 8 and 11:
+       ccpair_n DA:DB 0.18 % and GA:GB 1.94 %, ccpair_n_cross 0.01 % and 0.00 %, against 28.04 %,
+       4.37 %, 25.20 % and 15.32 % in run 6b. Fault ccpair_port_order (port order again) prints "FAIL
+       ccpair_n DA:DB" (run 10). Cargo tests ``abba_is_its_own_mirror_image`` and
+       ``cross_mirrors_a_onto_b_about_its_middle`` (run 12).
      - closed
    * - R3-5
      - The mirror's ratio was characterised at one point. It is 4.081 at OUT 0.2 V, 3.940 at 0.8 V and
@@ -380,7 +391,8 @@ cell's bench runs and a study of single devices.
      - The study sweeps OUT over the compliance range at tt, ss_cold and ff_hot, and draws 40 fixed-seed
        mismatch samples at tt. The gallery comment now states only what the runs show. The unit is left
        as it is. It does not reach a sigma of 0.5 %, which would need about 16 um2 of gate a unit.
-     - Study decks benches/study/mirror_p_sweep.sp and mirror_p_samples.sp (doc/study/mirror_p_ratio.md).
+     - Study decks benches/study/mirror_p_sweep.sp and mirror_p_samples.sp (study "The mirror_p ratio
+       against OUT and mismatch", at commit c14106e, whose mirror_p netlist is the same as today's).
        The ratio is within 1 % of 4 only for OUT 0.45 to 0.70 V at tt, 0.30 to 0.55 V at ss_cold and 0.70
        to 0.90 V at ff_hot. Sigma/mean 1.56 % at tt (40 samples), against 1.45 % from Pelgrom's law with
        the kit's coefficients.
@@ -392,19 +404,21 @@ cell's bench runs and a study of single devices.
      - low
      - Every look-up by net name goes through a hash set or map. The drawn views did not change
        (tests/row_order.rs holds the order of tracks, vias, pins and devices).
-     - ``make bench-generation`` (doc/primitives.md, "Generation cost"). Run gen-1 (before) and gen-2
-       (after), 4096 units without straps: 2371 ms and 136 ms, a 4096/512 ratio of 56.1 and 12.4. The
-       ratio stays above 8, a scratch profile found no function above 12 %, and this is not traced further.
+     - ``make bench-generation`` (design note "Primitive gallery", section "Generation cost"). Runs gen-1
+       (before) and gen-2 (after), 4096 units without straps: 2371 ms and 136 ms, a 4096/512 ratio of
+       56.1 and 12.4. Run gen-3 on today's row builder gives 132 ms and 11.4. The ratio stays above 8, a
+       scratch profile found no function above 12 %, and this is not traced further.
      - closed
    * - R3-7
      - The project's own measure of two kit rules was missing. "merloom: architecture", section 4 (rules),
        asks for LU.b and the wide-metal space to be measured on every drawn cell beside the kit's deck.
      - medium
      - python/merloom/rules.py, run by ``make check`` on every cell of signoff/primitives.toml, with layer
-       numbers read from the kit's layer properties (doc/rules.md).
-     - Run rules-2: 12 cells, 0 fail, worst LU.b 7.080 um (array_n), no cell with a wide line. The drawn
-       cases of tests/py/test_rules.py carry the wide-metal rules. Hand calculation of guard_p's 2.660 um in
-       doc/rules.md.
+       numbers read from the kit's layer properties (design note "LU.b and wide-metal space").
+     - Run rules-3 on today's cells: 12 cells, 0 fail, worst LU.b 7.080 um (array_n), the translinear
+       cell 3.790 um from its NMOS switches, no cell with a wide line. The drawn cases of
+       tests/py/test_rules.py carry the wide-metal rules (run 12). Hand calculation of guard_p's
+       2.660 um in the same note, section "Hand calculation: guard_p".
      - closed
    * - R3-8
      - The kit's LU.b deck, read as text (not run), flags an N+ polygon only when no part of it lies within
@@ -429,8 +443,8 @@ cell's bench runs and a study of single devices.
      - the quad bench's rows (quad_transfer, lambda_mismatch on quad.lambda_code8) and cargo test
        ``sizing_report_lambda_is_the_drawn_lambda`` (the sizing report's lambda at every code equals the
        drawn netlist's W/L ratio). Run T1b: lambda at code 8 is 0.6628 to 0.6771, quad_transfer 0.175 to
-       0.623 points (worst at ff_hot), and every step lies between 0.0198 and 0.0221 (bound 0.025). Run 9,
-       extracted: lambda at code 8 0.6627 to 0.6769, steps 0.0198 to 0.0221.
+       0.623 points (worst at ff_hot), and every step lies between 0.0198 and 0.0221 (bound 0.025). Runs
+       9 and 10, extracted: lambda at code 8 0.6627 to 0.6769, steps 0.0198 to 0.0221.
      - closed
 
 The second review's case
@@ -459,15 +473,16 @@ as the shortest simulation that shows it. One case held.
      - Local feedback to an effective gms R_D of at least 10 at every corner, with its headroom budgeted
        at 1.08 V and -40 C first. The rule stands in merloom:vco:schematic in signoff/pending. The plan's
        form is now the flipped converter ("merloom: architecture", section 2).
-     - Study runs P1 to P5 and B1 to B4 show the case (doc/study/q3_degenerated_pair.md, decks in
-       benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd error of
-       0.002 to 0.020 % of centre at the seven corners, phase margin 52.1 to 63.7 degrees with both
-       loops broken, and 0.0004 to 0.0279 % over 40 samples at tt (run ctl-r3, with the ring's replicas
-       and cascoded tails; 0.002 to 0.033 % and 0.0061 to 0.0436 % before, runs ctl-3 and ctl-4). The loop's
-       effective gms R is 62.6 to 79.7 at tt (doc/ctl.md, "Hand checks"). The cal bench's linearity
-       row at 7 corners will cover the whole VCO.
+     - Study runs P1 to P5 and B1 to B4 show the case (study "Can a plain degenerated pair serve as
+       Q3?", decks in benches/study/). The flipped converter is built (cell ctl). Bench ctl gives an odd
+       error of 0.002 to 0.020 % of centre at the seven corners, phase margin 52.1 to 63.7 degrees with
+       both loops broken, and 0.0004 to 0.0279 % over 40 samples at tt (run ctl-r3, with the ring's
+       replicas and cascoded tails, and run ctl-7 at the corners). The loop's effective gms R is 62.6 to
+       79.7 at tt (design note "Control path", section "Hand checks"). The cal bench's linearity row at
+       7 corners will cover the whole VCO.
      - partly: rows ctl_odd, ctl_phase_margin and ctl_odd_samples are met on the schematic and gated by
-       their goals (run ctl-5, doc/ctl.md, "Rows"); binding after ctl's layout; the linearity row is open
+       their goals (run ctl-6 of the design note "Control path", section Rows). They bind after ctl's
+       layout, and the linearity row is open.
 
 R2-1: a plain degenerated pair cannot serve as Q3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -486,10 +501,11 @@ into the fraction v = 0.5 +- 0.32 ("merloom: architecture", section 2, the v spa
   to 1.21 % (run B4).
 
 The case holds. Q3 is now the flipped converter of "merloom: architecture", section 2, with its
-headroom budgeted at 1.08 V and -40 C first (doc/ctl.md, "Voltage budget"). Its loop's effective gms R
-is about 63 to 80 at tt, and bench ctl gives 0.002 to 0.033 % of centre of odd error at the seven
-corners on the schematic (run ctl-3), against 0.26 % for the plain pair. The study, its decks and its
-commands are in doc/study/q3_degenerated_pair.md; the converter's design and runs are in doc/ctl.md.
+headroom budgeted at 1.08 V and -40 C first (design note "Control path", section "Voltage budget"). Its
+loop's effective gms R is about 63 to 80 at tt, and bench ctl gives 0.002 to 0.020 % of centre of odd
+error at the seven corners on the schematic (runs ctl-r3 and ctl-7), against 0.26 % for the plain pair.
+The study "Can a plain degenerated pair serve as Q3?" holds its decks and commands, and the design
+note "Control path" the converter's design and runs.
 
 The project's own findings
 --------------------------
@@ -510,37 +526,41 @@ The project's own findings
      - medium
      - None in LVS, which has no device on VSS to compare. The tie is now a closed p+ ring that the guard
        check holds.
-     - Fault quad_substrate_tie_removed fails drc only through Pin.e (the VSS pin left with no Metal1
-       under it). Since the tie became a ring, the guard check prints "quad ptap FAIL" without it (fault
-       guard_removed, run 3). No fault removes the p+ ring alone and keeps the n+ ring.
+     - On the translinear cell, fault quad_substrate_tie_removed fails drc through V1.c1 (Metal1 endcap
+       enclosure of Via1) at three vias (run 10), not through a rule on the tie itself. The patch's own
+       note still names Pin.e. Fault guard_removed, which draws the core's ties as strips,
+       makes the guard check print "quad ntap FAIL" and "quad ptap FAIL" (runs 10 and 13). No fault removes
+       the p+ ring alone and keeps the n+ ring.
      - partly: two catches, neither planted for the p+ ring alone
    * - P-2
      - A missing well tie must fail. The case is the quad drawn without its n+ well tie.
      - medium
      - None needed. LVS and DRC both see it.
-     - Fault quad_well_tie_removed fails lvs:quad (the PMOS bodies on a net of their own) and drc (LU.a).
+     - Fault quad_well_tie_removed fails lvs:quad on the translinear cell: the wells lose S4 and VDD, and
+       22 and 12 PMOS bodies sit on nets of their own (run 10).
      - closed
    * - P-3
      - The kit's number reader drops the text after the scale letter. A PCell w of "2q" reads as 2 m, and
        "2uu" as 2 um.
      - medium
      - The xor check refuses both before the PCell is made.
-     - pytest ``test_bad_pcell_parameters_fail``
+     - pytest ``test_bad_pcell_parameters_fail`` (run 12)
      - closed
    * - P-4
      - A resistor string without EXTBlock passes the kit's DRC deck. rppd_string with 111/0 left out is
        drc-clean, and Magic sees no rppd ("rppd: 0 in the layout, 8 in the schematic").
      - high
      - RppdString draws EXTBlock, and a fault plants its absence.
-     - Fault rppd_extblock_removed fails lvs:rppd_string (run 6).
+     - Fault rppd_extblock_removed fails lvs:rppd_string, "rppd: 0 in the layout, 8 in the schematic"
+       (run 10).
      - closed
    * - P-5
      - The cross pair's ring is not planted out by any fault. ccpair_n_cross is drawn by
        ``build_untied`` and an outer ring, so quad_well_tie_removed leaves its ring in place.
      - medium
      - No fault is planted. The guard check holds the ring.
-     - The guard check holds its ptap ring (signoff/guarded.txt, run of ``make check``: 8 rings pass). No
-       fault removes it.
+     - The guard check holds its ptap ring (signoff/guarded.txt, ``make check``: 8 rings pass in run 11).
+       No fault removes it.
      - partly: checked, not planted, and listed here
    * - P-6
      - Two odd unit counts have no common centroid in one row (mirror 1 : 3 or 1 : 1).
@@ -548,7 +568,7 @@ The project's own findings
      - None is possible in one row. The mirror places such a pair as close as one row allows, and the
        CcPair refuses odd counts.
      - cargo test ``two_odd_counts_are_off_by_the_least_that_one_row_allows`` (an offset of (m + n) / 2mn
-       slot pitches, the least of every order of up to 10 units)
+       slot pitches, the least of every order of up to 10 units), run 12
      - closed: by design, documented
    * - P-7
      - The kit's rppd model comes out 0.56 % below its symbol's formula. For 8 bars of w 1 um and l 5 um,
@@ -556,7 +576,7 @@ The project's own findings
      - low
      - None. The model adds its 6 nm width offset twice, and w + 12 nm in the formula gives the simulated
        value. The kit is left as it is.
-     - hand check in doc/primitives.md, "Resistor string"
+     - hand check in the design note "Primitive gallery", section "Sheet resistance and hand check"
      - observed, the kit is left as it is
    * - P-8
      - The plan's FC range of 1.288 cannot be met with steps of at most 1.7 %: 1.017^15 = 1.2877. With the
@@ -565,8 +585,10 @@ The project's own findings
      - The range row (fc_range) asks for what the trim must cover: the corners' spread of f, 1.259 for
        rppd alone, over the +-1 % window, 1.259 / 1.0202 = 1.234. The ring's goals on f at the end
        codes judge the coverage itself.
-     - row fc_range and its goal (run fc-2); the ring's goals on f at FC codes 0 and 15
-     - closed for the cell; the coverage waits for the ring with its bias
+     - row fc_range and its goal (run fc-2, repeated by fc-3); the ring's rows on f at FC codes 0 and
+       15. Fed from the bias and the trim, the ring misses the window by about 1.5 % at both end codes
+       (study run ring-b1), because f follows the current only as about I^0.65 (P-9).
+     - closed for the cell's range. The coverage stays open under P-9.
    * - P-9
      - The ring's f follows its tail current only as about I^0.65, so the tail-current trim moves f by
        1.163 to 1.194 over its 16 codes instead of the current's 1.276. The PMOS loads sit near saturation
@@ -587,7 +609,8 @@ The project's own findings
        NMOS held off: its gate overlap (4.25 fF) exceeds its junction (2.36 fF). A separate junction diode
        would serve, but the kit's diode model has no process corner.
      - medium
-     - None yet. The split is measured and written down (doc/ring.md, node capacitance).
+     - None yet. The split is measured and written down (design note "Ring oscillator", section "Node
+       capacitance").
      - the ring bench's corner runs
      - open, with DR-14
 
@@ -603,13 +626,13 @@ Runs named in the table
      - result
    * - run 1
      - ``signoff run signoff/primitives.toml`` on the views of commit 603349a, first six cells
-     - OPEN (quad_transfer had no bench), see doc/primitives.md
+     - OPEN (quad_transfer had no bench), see the design note "Primitive gallery"
    * - run 2
      - ``merloom size`` (``make size``) with the design inputs t_min 2.6882 ns, t_int 1.3441 ns and
        v = 0.5 +- 0.32
-     - lambda 0.6667 (eqn. 11) and 155.00 MHz at v = 0.5. The nominal LAM code is 7 (lambda 0.662,
-       0.027 % of centre). 0.01 of lambda error costs 0.061 % over the design span and 0.037 % over
-       v = 0.25 to 0.75.
+     - lambda 0.6667 (eqn. 11 of McNeill's paper) and 155.00 MHz at v = 0.5. The nominal LAM code is 7
+       (lambda 0.662, 0.027 % of centre). 0.01 of lambda error costs 0.061 % over the design span and
+       0.037 % over v = 0.25 to 0.75.
    * - run 2b
      - ``merloom size`` at commit 84099e1, the same inputs, with the lambda trim taken from the
        translinear cell's drawn devices
@@ -618,19 +641,19 @@ Runs named in the table
    * - run 3
      - ``signoff run signoff/primitives.toml`` on the views of the issue-4 commit, eight cells
      - SIGNOFF OPEN. lock, drc, lvs, pex (8 of 8) and faults (5 of 5) pass, and quad_transfer is open
-       (doc/primitives.md).
+       (design note "Primitive gallery").
    * - run 4
      - ``make check`` on the views of the issue-4 commit
-     - xor 14 of 14 cases zero, guard 4 of 4 rings pass (doc/primitives.md)
+     - xor 14 of 14 cases zero, guard 4 of 4 rings pass (design note "Primitive gallery")
    * - run 5
      - ``signoff run signoff/primitives.toml -j 4 --only spec,goals,lock`` on the extracted quad, 7
        corners
      - quad_transfer 0.309 points at worst (ss_cold), q5_headroom 0.439 V, tail_headroom 0.297 V
-       (doc/primitives.md)
+       (design note "Primitive gallery")
    * - run 6
      - ``signoff run signoff/primitives.toml`` on the merged views of issue 5, 12 cells
      - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 4 of 4, goals 2 of 2, faults 6 of 6
-       (doc/primitives.md)
+       (design note "Primitive gallery")
    * - run 6b
      - ``make test`` on commit 5a058b6, whose gallery views are run 6's
      - SIGNOFF PASS as run 6. Its extracted ccpair_n and ccpair_n_cross give the port-order figures of R3-4.
@@ -647,79 +670,116 @@ Runs named in the table
        cell as quad
      - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 5 of 5 on the extracted cells (quad_transfer 0.614
        points at worst, ff_hot; lambda_mismatch 1.53 % at tt over 40 samples), goals 2 of 2, faults 7 of 7
-       (doc/translinear.md, doc/primitives.md)
-   * - rules-1, rules-2
+       (design notes "Translinear cell" and "Primitive gallery")
+   * - run 10
+     - ``signoff run signoff/primitives.toml -j 2`` at commit a76b10d, after ``make``
+     - SIGNOFF PASS. drc, lvs and pex 12 of 12, spec 5 of 5 on the extracted cells (quad_transfer 0.176
+       to 0.614 points, worst ff_hot; lambda_mismatch 1.53 % at tt over 40 samples; q5_headroom
+       0.356 V; tail_headroom 0.2595 V), goals 2 of 2, faults 7 of 7. The quad figures repeat run 9.
+   * - run 11
+     - ``make check`` at commit a76b10d, after run 10
+     - xor 14 of 14 cases zero, guard 8 of 8 rings pass, rules 12 cells with 0 fail (run rules-3), pairs
+       4 of 4 under 5 %
+   * - run 12
+     - ``make cargo-test pytest`` at commit a76b10d
+     - cargo test 87 + 3 + 9 passed, pytest 381 passed
+   * - run 13
+     - the guard check (``python -m merloom.guard --list signoff/guarded.txt``) on a copy of commit
+       a76b10d with tests/faults/guard_removed.patch applied and the views rebuilt
+     - "quad ntap FAIL" and "quad ptap FAIL", the other 6 rings pass
+   * - rules-1, rules-2, rules-3
      - ``make check-rules`` on branch i9-rules (rules-1), ``make check`` on main after the merge (rules-2)
-     - 12 cells, 0 fail (doc/rules.md)
-   * - gen-1, gen-2
-     - the cargo example generation_cost before (gen-1) and after (gen-2) the look-up change
-     - doc/primitives.md, "Generation cost"
+       and at commit a76b10d (rules-3, part of run 11)
+     - 12 cells, 0 fail (design note "LU.b and wide-metal space")
+   * - gen-1, gen-2, gen-3
+     - the cargo example generation_cost before (gen-1) and after (gen-2) the look-up change, and
+       ``make bench-generation`` at commit a76b10d with CARGO_BUILD_JOBS=2 (gen-3)
+     - design note "Primitive gallery", section "Generation cost"
    * - ctl-1
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 3``, the seven corners, with the
        earlier translinear cell (2 um segments, nominal code 7)
-     - odd error 0.0003 to 0.032 %, phase margin 52.2 to 63.8 degrees (doc/ctl.md)
+     - odd error 0.0003 to 0.032 %, phase margin 52.2 to 63.8 degrees (design note "Control path")
    * - ctl-2
      - ``signoff run signoff/vco.toml``
      - SIGNOFF OPEN; the three ctl rows met on the schematic, 40 samples 0.010 to 0.0445 %
    * - ctl-3
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 4`` on main with the redrawn
        translinear cell (nominal code 8)
-     - odd error 0.002 to 0.033 %, phase margin 52.1 to 63.6 degrees (doc/ctl.md)
+     - odd error 0.002 to 0.033 %, phase margin 52.1 to 63.6 degrees (design note "Control path")
    * - ctl-4
      - ``signoff sim signoff/vco.toml ctl --schematic --samples 40 --corner tt -j 4``, the same tree
      - odd error 0.0061 to 0.0436 % over 40 samples
    * - ctl-x
      - ``signoff sim signoff/crossings.toml ctl --schematic``, ten crossings, outside CI, the earlier
        translinear cell
-     - odd error at most 0.039 %, phase margin at least 52.0 degrees (doc/ctl.md)
+     - odd error at most 0.039 %, phase margin at least 52.0 degrees (design note "Control path")
    * - ctl-x2
      - ``signoff sim signoff/crossings.toml ctl --schematic -j 4`` on main with the redrawn translinear
        cell, outside CI
-     - odd error 0.0028 to 0.040 %, phase margin 51.9 to 62.6 degrees (doc/ctl.md)
+     - odd error 0.0028 to 0.040 %, phase margin 51.9 to 62.6 degrees (design note "Control path")
    * - ctl-5
      - ``signoff run signoff/vco.toml --only spec,goals -j 2`` with the three ctl rows and their goals in
        signoff/vco.toml
      - goals 3 of 3 passed: odd error at most 0.0331 %, phase margin at least 52.1 degrees, 40 samples at
        most 0.0436 %
+   * - ctl-6
+     - ``signoff run signoff/vco.toml --only spec,goals -j 3`` on main with the replicas and cascoded
+       tails
+     - the ctl rows at 0.0196 %, 52.1 degrees and 0.0279 %, every goal of the file passed
+   * - ctl-7
+     - ``signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 2`` at commit a76b10d
+     - odd error 0.002 to 0.020 %, phase margin 52.1 to 63.7 degrees, v span 0.564 to 0.615, lift 0.297
+       to 0.304 V, least diode node 0.378 V, Q5's tail at least 0.288 V, as run ctl-r3
    * - ctl-g1
      - ``signoff sim signoff/vco.toml ctl --schematic -j 2`` with the loop amplifier's load at l 8 um
      - loop gain 27.1 to 34.8 dB, odd error up to 0.0356 %, phase margin down to 46.3 degrees; not kept
    * - fc-1
      - ``signoff sim signoff/vco.toml fc --schematic -j 2`` on branch i1x-fc, seven corners
-     - largest step 1.657 to 1.692 %, range 1.2756 to 1.2768 (doc/fc_trim.md)
+     - largest step 1.657 to 1.692 %, range 1.2756 to 1.2768 (design note "Centre trim")
    * - fc-2
      - ``signoff run signoff/vco.toml --only spec,goals -j 2`` on branch i1x-fc, 40 samples at tt included
      - largest step over the samples 1.6561 to 1.6839 %
+   * - fc-3
+     - ``signoff sim signoff/vco.toml fc --schematic -j 2`` at commit a76b10d, seven corners and 40
+       samples at tt
+     - the figures of fc-1 and fc-2 again
+   * - bias-1, bias-2, bias-x, bias-fault
+     - ``signoff sim signoff/vco.toml bias --schematic -j 2`` (bias-1, and bias-2 at commit a76b10d),
+       ``signoff sim signoff/crossings.toml bias --schematic -j 2`` (bias-x), and bias-1's command on a
+       copy with tests/faults/startup_removed.patch applied (bias-fault)
+     - start 0.60 to 1.23 us at the corners and crossings; no start by 3 us at ss_cold and ff_cold
+       under the fault (design note "Constant-gm bias")
    * - ctl-r1 to ctl-r4
      - ``signoff sim signoff/vco.toml ctl --schematic`` with the replicas at the ring's pairs and common
        mode: plain mirrors at tt (ctl-r1), mirror unit w 8 um, l 16 um (ctl-r2), cascoded tails at the
        seven corners and 40 samples (ctl-r3); ``signoff sim signoff/crossings.toml ctl --schematic``
        (ctl-r4, outside CI)
      - 0.045 % at tt; up to 0.044 %; 0.002 to 0.020 % and 0.0279 % over the samples; 0.0022 to
-       0.027 % at the crossings (doc/ctl.md)
+       0.027 % at the crossings (design note "Control path")
    * - ring-2, ring-3, ring-4
-     - ``signoff sim signoff/vco.toml ring --schematic -j 2`` on the ring with a diode replica (ring-2),
-       with the swing loop (ring-3, commit 98d10d2) and with wider loads (ring-4, commit b944bd7)
+     - ``signoff sim signoff/vco.toml ring --schematic -j 2`` on the ring with a diode replica (ring-2,
+       commit 490ea74), with the swing loop (ring-3, commit 98d10d2) and with wider loads (ring-4, commit
+       b944bd7)
      - f at the nominal FC code spans 1.352, 1.374 and 1.309 over the seven corners; lambda_opt 0.656 to
-       0.699; doc/ring.md
+       0.699 (design note "Ring oscillator")
    * - ring-x1
      - ``signoff sim signoff/crossings.toml ring --schematic -j 2``, ten crossings, outside CI
      - spread 1.314; the trim misses the window at three crossings
    * - ring-w, ring-p, ring-e1 to ring-e6
      - ``ngspice -b`` decks on the ring's tt netlist (not committed): the 32-period window, the pilot, the
        load variants
-     - doc/ring.md
+     - design note "Ring oscillator"
    * - ring-b1
      - ``ngspice -b benches/study/ring_bias.sp`` at the seven corners: the ring fed by the bias and the
        FC trim (a study, not in CI)
      - spread 1.213 at the nominal code; f at code 0 up to 158.7 MHz, at code 15 down to 151.1 MHz
    * - ctl-budget, ctl-step
      - ``ngspice -b`` on benches/study/ctl_budget.sp and ctl_step.sp
-     - node voltages at ss_cold and ff_hot; settling (doc/ctl.md)
+     - node voltages at ss_cold and ff_hot; settling (design note "Control path")
    * - runs P1 to P5, B1 to B4
      - ``ngspice -b`` on benches/study/q3_degenerated_pair.sp (P1 to P5) and
        benches/study/q3_boosted_follower.sp (B1 to B4), DC with the kit's models, ideal tails and R_D
-     - the figures of R2-1 (doc/study/q3_degenerated_pair.md)
+     - the figures of R2-1 (study "Can a plain degenerated pair serve as Q3?")
    * - runs T1 to T4
      - the quad bench on the earlier translinear cell (2 um segments, nominal code 7), branch i10-bench at
        commit 358ab3e. ``signoff sim signoff/primitives.toml quad --schematic`` at the seven corners (T1)
