@@ -1,8 +1,9 @@
 # Control path
 
 The control path turns VCTL - VREF into the stage tails' x I_EE and (1 - x) I_EE. A flipped
-voltage-to-current converter (the paper's Q3) makes the diode currents v I and (1 - v) I, the
-translinear cell of the quad bench makes x from v and lambda, and two long NMOS mirrors copy Q5's
+voltage-to-current converter (Q3 of "Interpolating ring VCO with V-to-f linearity compensation",
+McNeill) makes the diode currents v I and (1 - v) I, the translinear cell of the quad bench makes x
+from v and lambda, and two long NMOS mirrors copy Q5's
 drain currents into the tails. The odd part of the error in x cannot be trimmed by lambda, so the
 converter must keep it under 0.05 % of centre at every corner.
 
@@ -43,7 +44,8 @@ The replica stages stand in for the ring: for each stage an early and a late pai
 (two NMOS of w 2 um, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
 l 0.5 um, gates on VSS) hold CM at about 1.12 V at tt, near the ring's output common mode (1.107 V at
 tt, 0.987 V at ss_cold). The pairs' common sources then sit at 0.63 to 0.69 V at tt and move with x
-as the ring's do (DR-15).
+as the ring's do, which is how the stage tails come to follow x ("Design review of the merloom
+plan", DR-15).
 
 A bare mirror output does not work with these replicas. Its drain sits at the common source, about
 0.3 V above the diode, and the long device's current then depends on that offset by an amount that
@@ -173,17 +175,18 @@ outputs more room at the cost of odd error and of the cascode's own margin at ss
 
 benches/ctl.sp sweeps VCTL over 9 equal points from vctl_lo to vctl_hi with a DC sweep at LAM codes
 0, 8 and 15, and reads x = I(DL) / (I(DL) + I(DE)) from ammeters that return the pairs' drains to CM.
-python/merloom/ctl_linearity.py (the post script) turns each x into f by eqn. 2 at the design point
-(t_int / t_min = 1/2, eqn. 11 at lambda = 2/3), takes the end line through the first and last
-point, and prints in % of f at the middle point:
+python/merloom/ctl_linearity.py (the post script) turns each x into f by McNeill's eqn. 2 at the
+design point (t_int / t_min = 1/2, eqn. 11 of the same paper at lambda = 2/3), takes the end line
+through the first and last point, and prints in % of f at the middle point:
 
 - odd_err_pct: the largest |e(V) - e(-V)| / 2 at code 8 (row ctl_odd below)
 - lin_err_pct: the largest |e| at code 8
 - the same two at codes 0 and 15 (suffix _lam0, _lam15)
 
-It also prints v_span (v from x by eqn. 8 inverted at lambda(8) = 2/3), margin_min_v with the device,
-code and point, the lift's least and greatest value, the least of G4A and G4B, the least voltage across
-Q5's tail, and idd_ua, the path's supply current (replica loads and the bias current included).
+It also prints v_span (v from x by the paper's eqn. 8 inverted at lambda(8) = 2/3), margin_min_v
+with the device, code and point, the lift's least and greatest value, the least of G4A and G4B, the
+least voltage across Q5's tail, and idd_ua, the path's supply current (replica loads and the bias
+current included).
 
 The AC part runs on ctl_open at the nominal code at VCTL 0.45, 0.60 and 0.75 V. Each FB input is tied
 to its node through 1e9 H and driven through 1e9 F, both loops at once, in phase (common mode) and in
@@ -210,6 +213,7 @@ Runs:
 | ctl-s1 | a DC study of code 8 in ngspice, the converter and the translinear cell as built, the mirrors and the tails varied (the script was not kept in the tree) | fixed tail voltages, cascode sizes, wide-swing mirrors |
 | ctl-r3 | `signoff sim signoff/vco.toml ctl --schematic -j 2`, with the output cascodes | seven corners and 40 samples at tt |
 | ctl-r4 | `signoff sim signoff/crossings.toml ctl --schematic -j 2`, the same tree | ten corner crossings |
+| ctl-7 | `signoff sim signoff/vco.toml ctl --schematic --samples 0 -j 2` at commit a76b10d | seven corners, the figures of ctl-r3 again |
 | ctl-budget | `ngspice -b benches/study/ctl_budget.sp`, ss_cold and ff_hot | node voltages |
 | ctl-budget2 | the same deck on the tree of run ctl-r3 | D5A, the stage tails and the mirrors' drains |
 | ctl-step | `ngspice -b benches/study/ctl_step.sp`, tt, ss_cold, ff_hot | settling |
@@ -242,15 +246,16 @@ loop gain are those of run ctl-3, since the mirrors are outside both loops.
 Before the replicas changed, with the translinear cell as it is drawn now (run ctl-3), the odd error
 at code 8 was 0.002 to 0.033 % (ff_cold worst) and the phase margin 52.1 to 63.6 degrees.
 
-The lift is 0.297 to 0.304 V at every corner, the least diode node 0.378 V (ss_cold), and Q5's tail
-has at least 0.288 V (limit 0.2 V). The total error at the nominal code fell from 0.10 to 0.26 % (run
-ctl-1) to 0.011 to 0.086 %, because code 8 now gives lambda 2/3 to within 0.6 % where the earlier
+On the tree as it is now (run ctl-7) the lift is 0.297 to 0.304 V at every corner, the least diode
+node 0.378 V (ss_cold), and Q5's tail has at least 0.288 V (ss_hot, limit 0.2 V). The total error at
+the nominal code is 0.015 to 0.042 % (runs ctl-r3 and ctl-7), against 0.10 to 0.26 % with the earlier
+translinear cell (run ctl-1), because code 8 gives lambda 2/3 to within 0.6 % where the earlier
 cell's code 7 gave 0.682 to 0.699. The odd error is the converter's and hardly moved.
 
-At the end codes the figures include the translinear law's own odd part: with an ideal converter,
-eqn. 8 and eqn. 2 over v = 0.5 +- 0.32 give 0.039 % at code 0 (lambda 0.500) and 0.019 % at code 15
-(0.8125), and none at code 8. The row is
-judged at the nominal code, near which the calibration's pick lies.
+At the end codes the figures include the translinear law's own odd part. With an ideal converter,
+the paper's eqns. 8 and 2 over v = 0.5 +- 0.32 give 0.039 % at code 0 (lambda 0.500), 0.019 % at
+code 15 (0.8125) and none at code 8. The row is judged at the nominal code, near which the
+calibration's pick lies.
 
 Mismatch, 40 fixed seeds at tt (run ctl-r3): odd error 0.0004 to 0.0279 % of centre, worst at sample
 25, against the row's 0.05 %. With the plain mirrors and the matched replicas it was 0.026 to 0.063 %,
@@ -286,7 +291,8 @@ and passed every goal of the file.
 
 ## Hand checks
 
-Odd error at tt against the weak-inversion model of the study of the degenerated pair. With loop
+Odd error at tt against the weak-inversion model of the study "Can a plain degenerated pair serve as
+Q3?", section "Hand calculation beside the simulation". With loop
 amplifier gain A (FB to OUT) and Mn in weak inversion, the node errors are (n U_T / A) ln(I_Mn), and
 
     (VCTL - VREF) / (n U_T / A) = ln(v / (1 - v)) + 2 G (v - 0.5),   G = A gm_Mn R
@@ -330,10 +336,9 @@ frequency was made.
   ring than in the bench. They keep 0.19 V at that corner (run ctl-r3).
 - At the crossing ss_bcs_cold_lo the early mirror output is 1 mV inside triode at code 0, VCTL
   0.45 V (run ctl-r4, against 13 mV in run ctl-x2); the odd error there is 0.0045 %.
-- IBIAS comes from an ideal source; the constant-gm reference's spread over the corners was not run.
+- IBIAS comes from an ideal source. The path was not run on the constant-gm reference's IBIAS.
 - The phase margin is measured on ctl_open, a schematic-only top. After extraction the loops cannot
   be broken this way unless the layout labels SA and SB. The margins are read from the devices'
   own vds and vdss, which need the schematic's device names; the extracted netlist renumbers them.
-- Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, the
-  I0 reference's own loop gain (only its step response), and `signoff run` with the goals on this
-  tree.
+- Not run: the layout and extraction, noise, transient settling at ss_hot and the crossings, and the
+  I0 reference's own loop gain (only its step response).

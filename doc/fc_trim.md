@@ -119,6 +119,7 @@ The margins are read by device name, so they need the schematic (`--schematic`).
 | fc-c | `signoff sim signoff/vco.toml fc --schematic --corner tt --samples 40 -j 2` | 40 samples, one finger width and length offset, r = c = 1.017 |
 | fc-1 | `signoff sim signoff/vco.toml fc --schematic -j 2` | seven corners, the design above |
 | fc-2 | `signoff run signoff/vco.toml --only spec,goals -j 2` | the rows, 40 samples at tt included |
+| fc-3 | `signoff sim signoff/vco.toml fc --schematic -j 2` at commit a76b10d | seven corners and 40 samples at tt, the figures of fc-1 and fc-2 again |
 
 Seven corners, schematic (run fc-1). Steps in %.
 
@@ -149,9 +150,11 @@ fc_trim has a layout.
 
 ## Weak points
 
-- The range covers rppd's spread of 1.259 with 1.3 % to spare (1.2756 x 1.0202 = 1.301). The
-  ring's measured spread decides whether that holds; the crossings' 1.336 (DR-14) would not fit
-  unless the ring's capacitance is neutral to the corners.
+- The range covers rppd's spread of 1.259 with 1.3 % to spare (1.2756 x 1.0202 = 1.301). The ring
+  spreads more with fixed currents (1.309 over the corners and 1.314 over the crossings) and less
+  when fed from the bias (1.213). Even then the ring's f follows the current only as about I^0.65,
+  so the trim misses the window by about 1.5 % at both end codes (runs ring-4, ring-x1 and ring-b1 of
+  the design note "Ring oscillator").
 - At ss_cold the operating point of code 4 converges only by ngspice's transient fallback, and that
   code's current comes out about 0.03 % low, which gives the least (1.556 %) and the largest
   (1.692 %) step there. Visiting the codes in Gray order did not remove it.
@@ -161,5 +164,6 @@ fc_trim has a layout.
   0.52 to 0.56 V of drive at ss_cold. Their settling after a code change was not simulated.
 - The bank devices have about 1,700 um2 of gate (input 302, tail 279, buffer 1,117), most of the
   2,500 um2 that the plan gives the mirrors and trims; no layout was drawn.
-- Not run: the layout and extraction, the corner crossings, a transient of a code change, the trim
-  with the real bias and the ring as loads.
+- Not run: the layout and extraction, the corner crossings and a transient of a code change. The
+  trim ran with the real bias and the ring as loads only in the ring study (run ring-b1), which
+  prints f and ITAIL but not the trim's own steps and margins.

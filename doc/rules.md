@@ -1,7 +1,7 @@
 # LU.b and wide-metal space
 
 `make check-rules` measures two of the kit's rules on every drawn cell, beside the kit's own DRC deck
-(merloom: architecture, section 4). The measure (python/merloom/rules.py) reads each build/gds/CELL.gds
+("merloom: architecture", section 4). The measure (python/merloom/rules.py) reads each build/gds/CELL.gds
 that `make views` writes, prints the worst LU.b distance and the closest wide-metal space of each cell
 with its place, and exits non-zero on a violation or on anything it cannot read. The cells are those of
 `[library] cells` in signoff/primitives.toml, and any other CELL.gds in the folder.
@@ -53,7 +53,8 @@ farthest points. Of its corners and edge midpoints, the one farthest from the ti
 distance) is printed, so a farthest edge is named by its midpoint. The place is an N+ point, so its
 exact distance to the ties is at most the true greatest distance, which is at most the printed figure.
 In every gallery cell of run rules-1 below the two are equal, so those figures are exact (a one-off call
-of `distance_to` on that run's views, not part of `make check-rules`).
+of `distance_to` on that run's views, not part of `make check-rules`). The translinear cell's figure of
+run rules-3 was not checked in this way.
 
 A cell without N+ area prints `no N+ active outside NWell` and has no LU.b figure. An N+ area without a
 contacted tie fails.
@@ -115,19 +116,21 @@ because merloom draws no inductor.
 
 ## Gallery figures
 
-Run rules-2: `make check` on main at commit 6645eb2, after the common-centroid pair was redrawn with four
-drain tracks (doc/primitives.md, routing symmetry). Verdict: 12 cells, 0 fail. Run rules-1 (`make
-check-rules` on branch i9-rules at commit 6bd6107, before the redraw) gave the same figures but for
-ccpair_n (2.785 um at (2.500, 0.305)) and ccpair_n_cross (3.480 um at (3.720, 1.000)).
+Run rules-3: `make check` at commit a76b10d, with the translinear cell as quad. Verdict: 12 cells, 0
+fail. Run rules-2 (`make check` on main at commit 6645eb2, after the common-centroid pair was redrawn
+with four drain tracks, design note "Primitive gallery", section "Routing symmetry") gave the same
+figures but for the earlier quad, which was PMOS only. Run rules-1 (`make check-rules` on branch
+i9-rules at commit 6bd6107, before the redraw) differed from rules-2 only in ccpair_n (2.785 um at
+(2.500, 0.305)) and ccpair_n_cross (3.480 um at (3.720, 1.000)).
 
-| cell | worst LU.b (um) | at (um) | wide-metal space |
+| cell (run rules-3) | worst LU.b (um) | at (um) | wide-metal space |
 |---|---|---|---|
 | mos_n | 2.880 | (0.000, 1.000) | no wide line |
 | mos_p | no N+ area | | no wide line |
 | mos_n_min | 2.105 | (0.000, 0.300) | no wide line |
 | mos_p_min | no N+ area | | no wide line |
 | array_n | 7.080 | (0.000, 1.000) | no wide line |
-| quad | no N+ area | | no wide line |
+| quad | 3.790 | (2.275, 48.140) | no wide line |
 | guard_p | 2.660 | (2.060, 0.305) | no wide line |
 | guard_n | no N+ area | | no wide line |
 | mirror_p | no N+ area | | no wide line |
@@ -142,7 +145,7 @@ threshold and limit.
 
 ## Hand calculation: guard_p
 
-The drawn coordinates of build/gds/guard_p.gds (the views of runs rules-1 and rules-2), in um:
+The drawn coordinates of build/gds/guard_p.gds (the views of runs rules-1 to rules-3), in um:
 
 | shape | x | y |
 |---|---|---|
@@ -161,7 +164,7 @@ y = 0.18 to 0.43 um, at 2.66 um, and the right device mirrors it at x = 2.50 um.
 | source | LU.b (um) | place (um) |
 |---|---|---|
 | hand calculation | 2.660 | x = 2.06, y = 0.18 to 0.43 |
-| runs rules-1 and rules-2 | 2.660 | (2.060, 0.305), the midpoint of that segment |
+| runs rules-1 to rules-3 | 2.660 | (2.060, 0.305), the midpoint of that segment |
 
 The farthest point is not a corner of the N+ area. Over the corners alone the worst is 2.48 um at
 (2.06, 0), where the bottom side is nearest, and measured to the ring's outside edge (x = -0.90) the
@@ -170,5 +173,5 @@ line to this figure.
 
 ## What was run
 
-`make check` (run rules-2) and `PYTHONPATH=python build/venv/bin/python -m pytest -q tests/py` pass on
-main. The kit's DRC deck was not run on the drawn cases of the tests.
+`make check` (run rules-3) and `make pytest` pass at commit a76b10d. The kit's DRC deck was not run on
+the drawn cases of the tests.

@@ -6,9 +6,9 @@ and built as the gallery cell quad by `translinear_cell()` in src/gallery.rs.
 
 The diodes Q4A and Q4B take the converter's two currents, 2 v I0 and 2 (1 - v) I0, and share the source S4.
 The output pair Q5A and Q5B has its gates on the diodes' gates and its sources on the tail node S5. It
-splits the tail current into x and 1 - x, with x = lambda v / (1 + (lambda - 1) v) (eqn. 8). All quad
-devices sit in one n-well tied to S4, so the loop cancels the slope factor n ("merloom: architecture",
-section 2, Translinear cell). At the nominal bias (I0 = 1 uA, diode sum 2 uA, tail 2.5 uA) every unit
+splits the tail current into x and 1 - x, with x = lambda v / (1 + (lambda - 1) v) (the paper's
+eqn. 8). All quad devices sit in one n-well tied to S4, so the loop cancels the slope factor n
+("merloom: architecture", section 2, Translinear cell). At the nominal bias (I0 = 1 uA, diode sum 2 uA, tail 2.5 uA) every unit
 of Q4 and Q5 runs at the same current density at v = 0.5 and the nominal code, in weak inversion
 (gm/Id 29.8 /V at tt). LAM[3:0] sets lambda, and an rppd string from VDD to S4 makes the lift.
 
@@ -82,7 +82,7 @@ lambda(code) = (24 + code) / 48
 ```
 
 from 0.500 at code 0 to 0.8125 at code 15, in steps of 0.0208. Code 8 gives exactly 2/3, the lambda of
-eqn. 11, and is the nominal code. Every step must be positive and at most 0.025. The sizing report
+McNeill's eqn. 11, and is the nominal code. Every step must be positive and at most 0.025. The sizing report
 (`make size`) takes the trim from the cell's struct (`TranslinearCell::lambda_trim`), and the cargo test
 `sizing_report_lambda_is_the_drawn_lambda` holds the report's lambda at every code equal to the W/L ratio
 of the drawn netlist.
@@ -291,7 +291,9 @@ trim.
 
 Run 9 is `signoff run signoff/primitives.toml -j 4` at commit 84099e1, the same bench on the cell that
 Magic extracts from the layout (capacitance only, so the DC figures follow the drawn devices). Verdict
-SIGNOFF PASS. quad_transfer is 0.614 points at worst (ff_hot), lambda_mismatch 1.53 % at tt over 40
+SIGNOFF PASS. Run 10, `signoff run signoff/primitives.toml -j 2` at commit a76b10d, also passed and
+gave the same x_err_pts, headroom, lift and diode-node figures at every corner, and the same lambda
+at codes 0, 8 and 15 and the same least and largest steps. Its other codes were not compared. quad_transfer is 0.614 points at worst (ff_hot), lambda_mismatch 1.53 % at tt over 40
 samples, q5_headroom 0.356 V (ss_cold) and tail_headroom 0.2595 V (ss_hot). Its trim table and bench
 figures, from each corner's post script:
 
@@ -366,7 +368,7 @@ The inner nodes of a chain take no track. `DeviceRow` joins a net that lies on j
 of neighbouring slots, and is no port, with a Metal1 bridge just below the devices. The 13 inner nodes of
 the LAM chains are joined this way, and the core keeps nine Metal2 tracks (G4A, G4B and SG0 to SG3 above,
 S5, D5A and D5B below), which the cargo test `chain_nodes_take_no_track` holds. The cell is DRC-, LVS-
-and PEX-clean in run 9.
+and PEX-clean in runs 9 and 10.
 
 The cell's bounding box is 82.18 um x 56.23 um, 4621 um2 (build/gds/quad.gds after `make views`). The
 plan gives the translinear cell with its trim 2500 um2 ("merloom: architecture", section 2, area budget),
