@@ -1,12 +1,14 @@
 # Primitive gallery
 
-The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`),
-DRC- and LVS-clean alone.
+The cells that signoff/primitives.toml judges. Each is drawn by merloom's Rust code (`merloom build`)
+and is DRC- and LVS-clean alone.
 
-Run 9: `signoff run signoff/primitives.toml -j 4` on branch i10 at commit 84099e1 (all twelve cells, with
-the translinear cell as quad, 7 min 39 s wall on 8 cores). Verdict: SIGNOFF PASS; lock, drc, lvs, pex (12 of
-12 cells), spec (5 of 5 rows, the quad bench at 7 corners and 40 samples at tt on the extracted cell), goals
-(2 of 2) and faults (7 of 7) pass. Every area below is run 9's.
+Run 9 was `signoff run signoff/primitives.toml -j 4` on branch i10 at commit 84099e1 (all twelve cells, with
+the translinear cell as quad, 7 min 39 s wall on 8 cores). It gave SIGNOFF PASS, with lock, drc, lvs and pex
+passing on 12 of 12 cells, spec on 5 of 5 rows (the quad bench at 7 corners and 40 samples at tt on the
+extracted cell), goals on 2 of 2 and faults on 7 of 7. Run F0, `signoff run signoff/primitives.toml -j 2` on
+branch i17-faults at commit a76b10d, gave SIGNOFF PASS with the same counts and the same twelve areas. Every
+area below is theirs.
 
 Earlier runs, named where their figures first appeared:
 
@@ -28,7 +30,7 @@ Earlier runs, named where their figures first appeared:
 | mos_n_min | TiedMos | sg13_lv_nmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S VSS | 3.241 | pass | pass | pass |
 | mos_p_min | TiedMos | sg13_lv_pmos w 0.15 um, l 0.13 um, ng 1 (kit minimum) | D G S NW | 5.5056 | pass | pass | pass |
 | array_n | UnitArray | 8 units sg13_lv_nmos w 1 um, l 0.5 um + 2 dummies; gates and sources strapped | G S D0..D7 VSS | 134.47 | pass | pass | pass |
-| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and LAM groups of 1, 2, 4, 8 steps, Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, ng 1; a lambda step is 8 unit fingers in series; in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (doc/translinear.md) | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 4621 | pass | pass | pass |
+| quad | TranslinearCell | the block's translinear cell: Q4A, Q4B 4 units, Q5A 3 units and LAM groups of 1, 2, 4, 8 steps, Q5B 6 units, unit sg13_lv_pmos w 16 um, l 1 um, ng 1; a lambda step is 8 unit fingers in series; in one n-well on S4 with n+ and p+ rings; LAM switches and inverters in their own rings; an rppd lift of 12 bars w 0.5 um, l 24 um from VDD to S4 (design note "Translinear cell") | VDD VSS G4A G4B S4 S5 D5A D5B LAM0..LAM3 | 4621 | pass | pass | pass |
 | guard_p | GuardedPair | 2 x sg13_lv_nmos w 2 um, l 0.5 um, ng 2, common source, in a p+ ring | G1 G2 S D1 D2 VSS | 39.997 | pass | pass | pass |
 | guard_n | GuardedPair | 2 x sg13_lv_pmos w 2 um, l 0.5 um, ng 2, common source, in an n+ ring in their n-well | G1 G2 S D1 D2 NW | 45.486 | pass | pass | pass |
 | mirror_p | Mirror | m : n = 1 : 4, unit sg13_lv_pmos w 2 um, l 1 um, ng 2; order B B A B B; 2 dummies; n+ ring in the well, p+ ring outside it; no cascode | IN OUT S NW VSS | 207.56 | pass | pass | pass |
@@ -52,51 +54,101 @@ Earlier runs, named where their figures first appeared:
 
 ## Generation cost
 
-A UnitArray is built, validated and written in time linear in its unit count. Every look-up by net
-name goes through a hash set or map. `DeviceRow` keeps a set beside each list of track nets and finds
-a net's track in a map, `Cell::validate` checks ports and pins against sets, and the LEF writer groups
-the pins by net once. Before this, each of them searched a list once for every column, port or pin,
-so the time grew as the square of the units.
+Every look-up by net name goes through a hash set or map. `DeviceRow` keeps a set beside each list of
+track nets and finds a net's track in a map, `Cell::validate` checks ports and pins against sets, and the
+LEF writer groups the pins by net once. Before commit b209046 each of them searched a list once for every
+column, port or pin, so the work grew as the square of the units.
 
 The drawing did not change. The tests in tests/row_order.rs hold the order of tracks, vias, pins and
-devices of a plain array, a strapped array and a row with risers, and they pass on the old code and
-the new. `make views` before and after the change gave byte-identical SPICE and LEF for all twelve
-cells, and GDS that differ only in the date fields of BGNLIB and BGNSTR. gds21 writes the time of
-writing there, so two runs of the same code never give identical GDS bytes. The comparison masked
-those fields and nothing else (a scratch script, not committed).
+devices of a plain array, a strapped array and a row with risers, and `cargo test --test row_order`
+passes 3 of 3 both at commit 78e177b, just before the change, and at b209046. In run V1 we built the
+views of both commits and compared them with python/merloom/same_views.py. The SPICE, LEF and cell
+manifests (gds/*.json) of all twelve cells are byte-identical, and so are the GDS files once the dates in
+BGNLIB and BGNSTR are masked ("48 files, 48 same"). gds21 writes the time of writing into those dates, so
+two builds never give identical GDS bytes. The script masks those 24 bytes of each record and nothing
+else, and fails on a file that one build lacks or on a GDS stream it cannot walk.
 
-`make bench-generation` runs the cargo example generation_cost in a release build. It builds NMOS
-UnitArrays with the gallery array's unit (w 1 um, l 0.5 um, ng 1) at 64, 512 and 4096 units, once with
-gates and sources strapped and once without straps. Each array is checked by `Cell::validate` and its
-SPICE, GDS and LEF are written into memory. Every line is the fastest of three runs, and nothing is
-asserted on time. A cost linear in the units gives a 4096/512 ratio of 8, a quadratic one 64.
+### Runs
 
 | run | command | code |
 |---|---|---|
-| gen-1 | `cargo run --release --quiet --example generation_cost`, the target's command, in a copy of commit 5a058b6 with the example added | before the change |
-| gen-2 | `make bench-generation` | commit c37378d |
+| V1 | the copies below, `make views` in each, then `python3 python/merloom/same_views.py /tmp/gen/78e177b/build /tmp/gen/b209046/build` | 78e177b against b209046 |
+| gen-3 | `cargo run --release --quiet --example generation_cost` in the copy of 78e177b | before the change |
+| gen-4 | the same in the copy of b209046 | the change |
+| gen-5 | `make bench-generation` | commit 64ff6e4 |
+| gen-6 | `cargo run --release --quiet --example generation_scaling`, three times, then once with `-- 4096 8192 16384 32768` | commit 64ff6e4 |
+| gen-7 | generation_scaling three times in a copy of b746bb5 | the change's source (b746bb5 moves only two fault patches) |
+| gen-8 | `valgrind --tool=cachegrind --cache-sim=no build/target/release/examples/generation_scaling N`, one N a run | 64ff6e4, and 78e177b at 512 and 4096 |
+| gen-9 | `perf record -F 2999` of generation_scaling at 4096 and at 32768, read by `perf report --stdio --no-children --sort symbol` | commit 64ff6e4 |
 
-Both runs were made one after the other on this machine (AMD EPYC, 8 cores, `nproc` 8) with
-CARGO_BUILD_JOBS=2, while other builds kept its load average at 13 to 15. Each cell gives gen-1 / gen-2
-in ms.
+Each copy is the commit's tree with the example added, since neither example existed then:
 
-| straps | units | build | validate | writers | total |
-|---|---|---|---|---|---|
-| G and S | 64 | 0.36 / 0.20 | 0.04 / 0.03 | 1.56 / 0.81 | 1.96 / 1.04 |
-| G and S | 512 | 6.96 / 1.44 | 1.16 / 0.19 | 10.18 / 7.76 | 18.31 / 9.38 |
-| G and S | 4096 | 155.38 / 16.60 | 56.12 / 1.72 | 118.95 / 70.87 | 330.45 / 89.19 |
-| G and S | ratio 4096/512 | 22.3 / 11.5 | 48.2 / 9.3 | 11.7 / 9.1 | 18.1 / 9.5 |
-| none | 64 | 0.52 / 0.27 | 0.15 / 0.05 | 1.15 / 1.05 | 1.82 / 1.37 |
-| none | 512 | 18.94 / 2.18 | 7.64 / 0.32 | 15.68 / 8.43 | 42.26 / 10.94 |
-| none | 4096 | 1307.91 / 30.20 | 461.29 / 3.10 | 602.19 / 102.92 | 2371.39 / 136.22 |
-| none | ratio 4096/512 | 69.1 / 13.8 | 60.4 / 9.6 | 38.4 / 12.2 | 56.1 / 12.4 |
+```
+for c in 78e177b b209046 b746bb5; do
+  mkdir -p /tmp/gen/$c/examples && git archive $c | tar -x -C /tmp/gen/$c
+  cp examples/generation_cost.rs examples/generation_scaling.rs /tmp/gen/$c/examples/
+done
+```
 
-The gen-2 ratios of 9 to 14 are above 8, but the excess is not a square term. A scratch program (not
-committed) timed the unstrapped array at 4096 and 32768 units on commit b746bb5, whose source is the
-same. For 8 times the units, build, validate, SPICE, GDS and LEF took 9.8, 10.0, 7.5, 7.5 and 8.2 times
-as long. A perf profile of the same 4096-unit array, run the same way, showed no function above 12 % of
-the samples, with memmove and gds21's record writer on top. The likely causes of the excess are the working set (the
-unstrapped 4096-unit GDS alone is 9.6 MB) and the load on the machine.
+Every run used this machine (8 cores) with CARGO_BUILD_JOBS=2, while the jobs of other branches kept its
+load average between 4 and 12.
+
+### Before and after the change
+
+generation_cost builds NMOS UnitArrays with the gallery array's unit (w 1 um, l 0.5 um, ng 1) at 64, 512
+and 4096 units, once with gates and sources strapped and once without. Each array is checked by
+`Cell::validate`, and its SPICE, GDS and LEF are written into memory. Every line is the fastest of three,
+and nothing is asserted on time. A cost linear in the units gives a 4096/512 ratio of 8, a quadratic one 64.
+
+| straps | units | gen-3, before (ms) | gen-4, change (ms) | gen-5, 64ff6e4 (ms) |
+|---|---|---|---|---|
+| G and S | 64 | 1.04 | 0.85 | 1.23 |
+| G and S | 512 | 11.03 | 6.64 | 27.29 |
+| G and S | 4096 | 245.63 | 79.90 | 139.56 |
+| G and S | ratio 4096/512 | 22.3 | 12.0 | 5.1 |
+| none | 64 | 1.60 | 1.25 | 1.27 |
+| none | 512 | 34.13 | 9.84 | 10.95 |
+| none | 4096 | 1491.56 | 120.51 | 112.29 |
+| none | ratio 4096/512 | 43.7 | 12.2 | 10.3 |
+
+The unstrapped 4096-unit array, by stage:
+
+| stage | gen-3 (ms) | gen-4 (ms) | gen-5 (ms) |
+|---|---|---|---|
+| build | 772.51 | 27.98 | 29.04 |
+| validate | 316.43 | 2.99 | 2.79 |
+| writers | 402.62 | 89.54 | 80.47 |
+
+The strapped 512-unit line of gen-5 spent 25.15 ms in its writers, against 7.80 and 5.12 ms in gen-3 and
+gen-4. We take that for load on the machine, and it gives gen-5 its strapped ratio of 5.1.
+
+### Scaling past 4096 units
+
+generation_scaling builds the unstrapped array alone, times build, validate, SPICE, GDS and LEF apart and
+prints the GDS size. It takes unit counts as arguments (default 4096 and 32768).
+
+Wall-clock ratios did not settle on this machine. For 8 times the units (32768/4096) the total took 14.8,
+12.6 and 26.6 times as long in the three default runs of gen-6 and 23.5 times in its four-count run, and
+8.4, 10.3 and 10.8 times in gen-7. Single stages moved more, and the build's ratio ranged from 7.2 to 52.3.
+
+The instruction counts of gen-8 do not depend on the load:
+
+| units | instructions, 64ff6e4 | ratio to half the units | instructions, 78e177b |
+|---|---|---|---|
+| 512 | 0.305e9 | | 0.997e9 |
+| 4096 | 2.412e9 | 7.92 to 512 | 45.58e9 (45.7 to 512) |
+| 8192 | 4.809e9 | 1.99 | |
+| 16384 | 9.601e9 | 2.00 | |
+| 32768 | 19.181e9 | 2.00 | |
+
+Each count covers three builds and writes of one array and the start of the process. Since the change,
+the work doubles with the units, so the excess in wall time lies in how long each instruction takes and
+not in extra work. The GDS of the unstrapped array is 9.6 MB at 4096 units and 77 MB at 32768 units.
+
+In gen-9 no function took more than 15 % of the samples. At 4096 units memmove led with 12.1 %, then
+`Write::write_all` (6.6 %) and gds21's `GdsWriter::write_record` (5.0 %). At 32768 units the kernel's page
+allocation (`post_alloc_hook`, 14.9 %) led, then memmove (8.4 %) and the SipHash hasher (4.7 %). We did not
+measure cache misses, so the share of memory traffic and of the other jobs in the excess is not known.
 
 ## Resistor string (RppdString)
 
@@ -120,9 +172,9 @@ SPICE, one line a bar, in the kit's form (xschem symbol rppd.sym, ngspice `.subc
 VSS VSS VSS. Magic extracts `rppd l=5u w=1u` for each bar; netgen drops the two shorted dummies and
 matches the 8 segments node by node (run rppd-1: "10 devices and 10 ports match").
 
-Growth: segments map to bars in one function (`RppdString::bars`). An unequal string, such as the
-centre trim's taps in equal ratio steps (architecture, section 2, 'Centre trim FC[3:0]'), can give each
-segment its own count of equal bars there; the array stays a row of equal bars and only the straps move.
+Growth: segments map to bars in one function (`RppdString::bars`). An unequal string, such as the centre
+trim's taps in equal ratio steps ("merloom: architecture", section 2, "Centre trim FC[3:0]"), can give each
+segment its own count of equal bars there. The array stays a row of equal bars and only the straps move.
 
 ### EXTBlock and 'bar 0'
 
@@ -180,9 +232,10 @@ W=1 L=6 in the schematic and W=1 L=5 in the layout"). So lvs holds the tap order
 
 ## Quad placement
 
-The gallery's quad is the block's translinear cell (`TranslinearCell`, doc/translinear.md). Its core row
-holds, left to right, a dummy, the quad's 17 units in the palindrome of `common_centroid_row` (Q4A 4, Q5A 3,
-Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), the four LAM groups as chains of unit fingers, and a dummy.
+The gallery's quad is the block's translinear cell (`TranslinearCell`, design note "Translinear cell").
+Its core row holds, left to right, a dummy, the quad's 17 units in the palindrome of `common_centroid_row`
+(Q4A 4, Q5A 3, Q5B 6, Q4B 4, so Q5A's odd unit takes the centre), the four LAM groups as chains of unit
+fingers, and a dummy.
 The plain `Quad` primitive (no trim, no lift) stays in the library, and its tests in tests/views.rs keep its
 unit counts and gate coupling.
 
@@ -363,32 +416,67 @@ in signoff/primitives.toml, so no committed run holds them.
 
 ## Faults
 
-| fault | patch | must fail | run 9 |
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The copy is rebuilt
+and one check is run, either a signoff check on one cell or one of the project's own make targets. All
+seven were caught in run F0, whose fault logs give the last column.
+
+| fault | patch | build, then check | run F0 |
 |---|---|---|---|
-| quad_substrate_tie_removed | every row's p+ substrate tie not drawn; the VSS pins left in place | drc:quad | caught (V1.c1: the VSS routes' Via1 stand on Metal1 that is gone) |
-| quad_well_tie_removed | every row's body tie not drawn (its Metal1 kept) | lvs:quad | caught (the core's and the PMOS switches' bodies on nets of their own) |
-| guard_removed | the translinear cell's core drawn with tap strips in place of its two rings | `make check-guard`, printing "quad ntap FAIL" | caught |
-| guard_broken | every ring's left side 0.5 um short of its top side | `make check-guard`, printing "ring open" | caught |
-| xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make check-xor`, printing "n_min (Cont 0.003200 um2)" | caught |
-| rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0); the kit's DRC deck passes without it | lvs:rppd_string (Magic sees no rppd) | caught |
-| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make check-pairs`, printing "FAIL ccpair_n DA:DB" (28.08 % in run 7) | caught |
+| quad_substrate_tie_removed | the p+ substrate tie of every PMOS row with a substrate net not drawn, its VSS pin left in place | `make views`, drc:quad | drc fails with Pin.e on quad (1) and mirror_p (1) and V1.c1 on quad (3, the VSS routes' Via1 on Metal1 that is gone) |
+| quad_well_tie_removed | every row's body tie not drawn, its Metal1 under the label kept | `make views`, lvs:quad | lvs fails on 10 of 12 cells, the quad with 22 PMOS bodies of S4 and 12 of VDD on wells of their own |
+| rppd_extblock_removed | the resistor string drawn without EXTBlock (111/0) | `make views`, lvs:rppd_string | lvs fails on rppd_string (rppd 0 in the layout, 8 in the schematic) and on quad (its lift) |
+| guard_removed | the translinear cell's core drawn with tap strips in place of its two rings | `make views`, `make check-guard` | "quad ntap FAIL" and "quad ptap FAIL" (gate outside the ring) |
+| guard_broken | every ring's left side 0.5 um short of its top side | `make views`, `make check-guard` | "ring open" on all 8 rings |
+| xor_shift | every source/drain contact of the drawn MOS moved 5 nm right | `make bare`, `make check-xor` | 14 of 14 cases differ on Cont only, n_min by 0.003200 um2 |
+| ccpair_port_order | the ABBA pair's row routed in port order again (S, DA, DB, no shield) | `make views`, `make check-pairs` | "FAIL ccpair_n DA:DB", 5.444 against 3.915 fF, 28.08 % |
 
-The substrate-tie fault is caught by DRC alone: the cell's VSS carries only dummies and ring sides, so LVS
-cannot see a missing p+ tie (doc/design_review.rst, P-1). The guard check is a second catch: without its p+
-ring the core prints "quad ptap FAIL" (fault guard_removed, which takes both of the core's rings away).
+A fault's run shows only its own check. To see what else each patch breaks, runs F1 to F7 applied it to a
+clone of commit a76b10d, ran `make views bare` and then `signoff run signoff/primitives.toml --only drc,lvs
+-j 2`.
 
-## Drawing checks (use case 2)
-
-Run 4: `make check` on the views of the issue-4 commit (2026-12-24). Both checks are KLayout Python and
-read the kit's files at check time only.
-
-| check | what it holds | cases | run 4 |
+| run | fault | drc | lvs |
 |---|---|---|---|
-| xor (python/merloom/xor.py) | the bare `Mos` cell equals the kit's SG13_dev nmos or pmos PCell, made with the same w, l, ng strings, on Activ, GatPoly, Cont, Metal1, pSD and NWell | 14 (tests/cases/mos_xor.csv): N and P; minimum w and l; ng 2 and 4; l 5 um; w 1 um over 3 fingers and 1.01 um over 2; the quad and array units | 14 of 14 zero on every layer |
-| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); mirror_p (ntap, ptap) since run M1 | 4 of 4 rings pass (run 4); 6 of 6 (run M1) |
-| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap); from issue 5 also ccpair_n (ptap), ccpair_n_cross (ptap) | 4 of 4 rings pass; `make check` in the ccpair branch's `make test`: 6 of 6 |
+| F1 | xor_shift | fails on 11 of 12 cells (Cnt.c, Cnt.h, M1.c and M1.c1 on every cell with a MOS, Cnt.f on 9), rppd_string passes | passes |
+| F2 | guard_removed | passes | passes |
+| F3 | guard_broken | fails on the 7 ringed cells (Cnt.g, Cnt.h, M1.c and M1.c1 at the gap, where contacts are left without Activ or Metal1, and Cnt.c on quad and mirror_p) | passes |
+| F4 | ccpair_port_order | passes | passes |
+| F5 | quad_well_tie_removed | fails on 10 of 12 cells (LU.a on the PMOS cells, the quad among them, and LU.b on the NMOS cells) | fails on 10 of 12 cells, as in F0 |
+| F6 | rppd_extblock_removed | passes | fails on rppd_string and quad, as in F0 |
+| F7 | quad_substrate_tie_removed | fails as in F0 | fails on quad (port VSS lacks 8 NMOS bodies and 4 NMOS sources or drains) |
 
-| pairs (python/merloom/pair_symmetry.py) | for each cell and net pair of signoff/matched_pairs.txt, the wire capacitance of each net in the netlist that signoff's pex writes (every capacitor on the net, to any other net or VSS), and \|C1 - C2\| over the larger; fails above 5 % | ccpair_n and ccpair_n_cross, DA:DB and GA:GB | 4 of 4 pairs pass, worst 1.94 % (run 7) |
+The XOR fault runs on the bare `Mos` cells of `make bare`, which signoff's drc does not see. Run F8 ran the
+kit's deck on the bare n_2u_1u with and without the patch, from the repository root of each build:
+
+```
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/bare/n_2u_1u.gds \
+  --topcell=n_2u_1u --run_dir=/tmp/drc_n_2u_1u --mp=1
+```
+
+With the patch the deck reports 6 Cnt.c, 6 Cnt.f, 12 Cnt.h, 12 M1.c and 12 M1.c1 markers on the cell's 12
+contacts. Without it there are none of these. Both runs also report LU.b and the density rules, because a
+bare device has no tie and no fill. The contacts of a column already sit at the least Activ enclosure
+(Cnt.c, 0.07 um) on the right of the last column, at the least space to the gate (Cnt.f, 0.11 um) on the
+right of the first, and Metal1 covers them with no margin, so any shift breaks DRC. The fault only has to
+fail the XOR check.
+
+The substrate-tie fault is caught by drc. Run F7 shows that lvs now catches it too on the quad, because
+the NMOS switches' ring reaches the VSS port only through the core's substrate ring. On mirror_p, whose
+VSS carries no device, lvs still cannot see the loss. Row P-1 of "Design review" (section "The project's
+own findings") still says that the quad's VSS carries no device and that the fault fails drc only through
+Pin.e. The guard check is a second catch, since without the core's p+ ring it prints "quad ptap FAIL"
+(fault guard_removed takes both rings away).
+
+## Drawing checks
+
+These are the project's own checks of the drawing ("merloom: architecture", section 4). They are KLayout
+Python and read the kit's files at check time only. Run 4 was `make check` on the views of the issue-4
+commit (2026-12-24). Run F9 was `make check` on branch i17-faults at commit 64ff6e4.
+
+| check | what it holds | cases | results |
+|---|---|---|---|
+| xor (python/merloom/xor.py) | the bare `Mos` cell equals the kit's SG13_dev nmos or pmos PCell, made with the same w, l, ng strings, on Activ, GatPoly, Cont, Metal1, pSD and NWell | 14 (tests/cases/mos_xor.csv): N and P; minimum w and l; ng 2 and 4; l 5 um; w 1 um over 3 fingers and 1.01 um over 2; the quad and array units | 14 of 14 zero on every layer (run 4, run F9) |
+| guard (python/merloom/guard.py) | for each cell of signoff/guarded.txt, each listed tap is one closed Activ loop with its implant, Cont and Metal1 along it, and its hole holds every gate | quad (ntap, ptap), guard_p (ptap), guard_n (ntap), mirror_p (ntap, ptap) since run M1, ccpair_n (ptap) and ccpair_n_cross (ptap) since issue 5 | 4 of 4 rings (run 4), 6 of 6 (run M1 and the ccpair branch's `make test`), 8 of 8 (run F9) |
+| pairs (python/merloom/pair_symmetry.py) | for each cell and net pair of signoff/matched_pairs.txt, the wire capacitance of each net in the netlist that signoff's pex writes (every capacitor on the net, to any other net or VSS), and \|C1 - C2\| over the larger; fails above 5 % | ccpair_n and ccpair_n_cross, DA:DB and GA:GB | 4 of 4 pairs pass, worst 1.94 % (run 7, run F9) |
 
 `make check-pairs` first runs `signoff run signoff/primitives.toml --only pex` so that it reads netlists
 of the views just built.
