@@ -44,7 +44,8 @@ views: rust
 bare: rust
 	$(MERLOOM) bare --cases tests/cases/mos_xor.csv --out build/bare
 
-# The sizing report (use case 1): eqns. 2, 8, 9 and 11, the trim tables, the FC range.
+# The sizing report: McNeill's eqns. 2, 8, 9 and 11 ("Interpolating ring VCO with V-to-f linearity
+# compensation"), the trim tables, the FC range and the block's budgets.
 size: rust
 	$(MERLOOM) size
 
@@ -76,12 +77,13 @@ check-rules: venv views
 	PYTHONPATH=python $(PY) -m merloom.rules --list signoff/primitives.toml --gds build/gds \
 	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# Wire capacitance of matched nets, from the netlists that signoff's extraction writes.
+# Wire capacitance of matched nets, from the netlists that signoff's extraction writes. The run has a
+# folder of its own, so that it leaves the last full run's logs in place.
 extract: views
-	signoff run signoff/primitives.toml --only pex
+	signoff run signoff/primitives.toml --only pex --out build/signoff/primitives-pex
 
 check-pairs: venv extract
-	PYTHONPATH=python $(PY) -m merloom.pair_symmetry --list signoff/matched_pairs.txt --netlists build/signoff/primitives/netlists
+	PYTHONPATH=python $(PY) -m merloom.pair_symmetry --list signoff/matched_pairs.txt --netlists build/signoff/primitives-pex/netlists
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (all that fails is pending) exits 0.
 signoff: views

@@ -76,12 +76,12 @@ no limit was eased.
      - high
      - Q3's tail comes from k VREF / R_x with R_x matched to R_D, so the v span is a resistor ratio. FC
        stays off this tail.
-     - cal bench at ss_hot and ss_cold. The sizing report prints the v span at every corner. The I0
-       reference (I0 = VREF / R_x, R_x of R's bar) is built in cell ctl, and bench ctl prints the v
-       span: 0.564 to 0.615 at the seven corners (runs ctl-r3 and ctl-7), against 0.632 by the resistor
-       ratio. The spread comes from the converter's loop gain (design note "Control path", section
-       "Weak points"), not from I0 R.
-     - partly: the I0 reference exists; the cal bench and the sizing report's span are open
+     - cal bench at ss_hot and ss_cold. The I0 reference (I0 = VREF / R_x, R_x of R's bar) is built in
+       cell ctl, and bench ctl prints the v span: 0.564 to 0.615 at the seven corners (runs ctl-r3 and
+       ctl-7), against 0.632 by the resistor ratio. The spread comes from the converter's loop gain
+       (design note "Control path", section "Weak points"), not from I0 R. The sizing report prints only
+       the planned span, from the resistor ratio, not the measured span at each corner.
+     - partly: the I0 reference exists; the cal bench and a measured span in the sizing report are open
    * - DR-4
      - The FC trim could not hold +-1 %. A 2 % step leaves 1.00 % of residual, and binary segments on a
        base give 2.35 % at code 0. rppd alone spans 1.259 in f.
@@ -521,23 +521,25 @@ The project's own findings
      - test or run that covers it
      - state
    * - P-1
-     - The quad's substrate tie is invisible to LVS. The quad is PMOS only, so VSS carries no device on
-       either side, and a quad drawn without its p+ tie matches in LVS.
+     - The quad's substrate tie was invisible to LVS. The plain quad was PMOS only, so VSS carried no
+       device, and a quad drawn without its p+ tie matched in LVS.
      - medium
-     - None in LVS, which has no device on VSS to compare. The tie is now a closed p+ ring that the guard
-       check holds.
-     - On the translinear cell, fault quad_substrate_tie_removed fails drc through V1.c1 (Metal1 endcap
-       enclosure of Via1) at three vias (run 10), not through a rule on the tie itself. The patch's own
-       note still names Pin.e. Fault guard_removed, which draws the core's ties as strips,
-       makes the guard check print "quad ntap FAIL" and "quad ptap FAIL" (runs 10 and 13). No fault removes
-       the p+ ring alone and keeps the n+ ring.
-     - partly: two catches, neither planted for the p+ ring alone
+     - The tie is a closed p+ ring that the guard check holds. The translinear cell now has NMOS LAM
+       switches whose bodies and sources reach VSS only through that ring, so LVS sees the loss as well.
+     - Fault quad_substrate_tie_removed fails drc on the quad through Pin.e and V1.c1, and Pin.e on
+       mirror_p (runs F0 and 10). Applied with lvs as well, it fails lvs:quad, where port VSS lacks 8
+       NMOS bodies and 4 sources or drains (run F7 of the primitives note). Fault guard_removed makes the
+       guard check print "quad ntap FAIL" and "quad ptap FAIL" (runs 10 and 13). No fault removes the p+
+       ring alone and keeps the n+ ring.
+     - partly: three catches, none planted for the p+ ring alone
    * - P-2
      - A missing well tie must fail. The case is the quad drawn without its n+ well tie.
      - medium
      - None needed. LVS and DRC both see it.
      - Fault quad_well_tie_removed fails lvs:quad on the translinear cell: the wells lose S4 and VDD, and
-       22 and 12 PMOS bodies sit on nets of their own (run 10).
+       22 and 12 PMOS bodies sit on nets of their own (run 10). The fault's own run stops at lvs. Applied
+       with drc as well, it fails LU.a on the PMOS cells, the quad among them (run F5 of the primitives
+       note).
      - closed
    * - P-3
      - The kit's number reader drops the text after the scale letter. A PCell w of "2q" reads as 2 m, and

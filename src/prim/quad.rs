@@ -30,7 +30,7 @@ pub enum QuadError {
 impl fmt::Display for QuadError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
-            QuadError::NotPmos => write!(f, "the quad is drawn in PMOS, all four devices in one n-well (DR-2)"),
+            QuadError::NotPmos => write!(f, "the quad is drawn in PMOS, all four devices in one n-well, so that one body cancels the slope factor"),
             QuadError::ZeroUnits => write!(f, "every quad device needs at least one unit"),
             QuadError::OddCounts(d) => write!(
                 f,
@@ -111,7 +111,7 @@ pub fn common_centroid_row<T: Copy + PartialEq>(counts: &[(T, usize)]) -> Result
 }
 
 impl Quad {
-    /// lambda = a / b, eqn. 11's target set by the unit counts.
+    /// lambda = a / b (McNeill, eqn. 11), set by the unit counts.
     pub fn lambda(&self) -> f64 {
         self.a as f64 / self.b as f64
     }

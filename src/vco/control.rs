@@ -242,7 +242,7 @@ impl BiasChain {
 
 /// Mirror of one Q5 drain into the stage tails: a diode of one unit and `stages` outputs of `ratio`
 /// units each, every output under its own cascode on NC. The cascode holds the output's drain near
-/// the diode's voltage, whatever the tail does with x (DR-15). A bare output at the ring's common
+/// the diode's voltage, whatever the tail does with x. A bare output at the ring's common
 /// source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x into an odd error.
 ///
 /// | port | |
@@ -291,7 +291,7 @@ impl TailMirror {
 /// Stand-in for the ring's stages as the tail mirrors' load: each stage's early and late pairs with
 /// their gates and drains on the common mode CM, which PMOS loads in triode (gates on VSS) hold about
 /// 0.1 V below VDD, near the ring's output common mode. The pairs' common sources then move with x as
-/// in the ring (DR-15).
+/// in the ring.
 #[derive(Clone, Debug)]
 pub struct ReplicaStage {
     pub pair: Mos,
