@@ -25,6 +25,10 @@ CODES = range(16)
 TAIL_GAIN = 2.5  # tail current over I0
 MATCH = 1e-6  # how closely a measured v or level must equal the one the deck names
 
+# ngspice's last resort for an operating point ends a fixed-length transient and keeps its state, with no
+# DC iteration after it. In the quad bench such a point came out with I0 and the tail 0.24 % low.
+TRANSIENT_OP = "Transient op started"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpf])?$", re.I)
@@ -151,6 +155,8 @@ def drawn_lambda(netlist_text, cell="quad"):
 # DECK OUTPUT
 def read_points(log_text):
     """{(code, level, v): {column: value}} from the deck's table; every expected point exactly once."""
+    if TRANSIENT_OP in log_text:
+        raise QuadBenchError("an operating point came from ngspice's transient fallback, which is no DC solution")
     lines = log_text.splitlines()
     header = [i for i, line in enumerate(lines) if line.split()[:1] == ["Index"]]
     if len(header) != 1:

@@ -263,6 +263,15 @@ def test_sources_off_their_point_fail(given, message):
         qt.read_points(table({key(8, 1.0, 0.25): given}))
 
 
+def test_a_point_from_the_transient_fallback_fails():
+    # as ngspice writes it, where the point's values still look like a solution
+    fallback = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    text = table().replace("quad points", fallback + "quad points")
+    with pytest.raises(QuadBenchError, match="transient fallback"):
+        qt.read_points(text)
+    assert qt.read_points(table().replace("quad points", "Note: Dynamic gmin stepping completed\nquad points"))
+
+
 def test_x_outside_0_to_1_fails():
     with pytest.raises(QuadBenchError, match="outside 0 to 1"):
         run_figures(table({key(4, 1.0, 0.5): {"x": 1.0}}))
@@ -280,6 +289,8 @@ def test_the_deck_steps_the_points_that_the_script_expects():
     assert [float(s) for s in lists[4]] == list(qt.GM_LEVELS)
     columns = re.search(r"(?m)^print (.*)$", deck).group(1).split()
     assert tuple(columns) == qt.COLUMNS
+    # S4 and S5 start at the lift's design value; from a cold start two samples of 60 found no point
+    assert re.search(r"(?m)^\.nodeset v\(s4\)=\{vdd - vref/2\} v\(s5\)=\{vdd - vref/2\}$", deck)
 
 
 # COMMAND LINE
