@@ -400,7 +400,7 @@ def contributions(sample, nominal):
 
 
 # QUAD POINT
-def point_control(code, level, v):
+def point_control(code, level, v, every_node=False):
     """One operating point of the quad bench, the sources set as the bench sets them."""
     if not 0 <= code <= 15:
         raise DrawError(f"LAM code {code} lies outside 0 to 15")
@@ -409,7 +409,8 @@ def point_control(code, level, v):
              f"alter ft gain = {quad_transfer.TAIL_GAIN * level!r}"]
     lines += [f"alter elam{bit} gain = {code >> bit & 1}" for bit in range(4)]
     probes = [f"v({node})" for node in POINT_NODES] + [f"i({source})" for source in POINT_CURRENTS]
-    lines += ["op", "print " + " ".join(probes), ".endc", ".end", ""]
+    lines += ["op", "print " + " ".join(probes)] + ["set width = 300", "print all"] * every_node
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -423,8 +424,18 @@ def read_probes(log):
     return probes
 
 
+def read_nodes(log, pattern):
+    """{node: voltage} of a print-all listing, for the nodes whose names match the pattern."""
+    nodes = {}
+    for line in log.splitlines():
+        match = re.match(rf"^([\w.]+) = ({quad_transfer.NUMBER})\s*$", line.strip())
+        if match and re.search(pattern, match.group(1)):
+            nodes[match.group(1)] = float(match.group(2))
+    return nodes
+
+
 def kcl_error(probes):
-    """(I(VAMA) + I(VAMB)) / I(VAMT) - 1: the share of the tail current that does not reach Q5's drains."""
+    """(I(VAMA) + I(VAMB)) / I(VAMT) - 1, the current at Q5's drains over the tail's."""
     return (probes["I(VAMA)"] + probes["I(VAMB)"]) / probes["I(VAMT)"] - 1
 
 
@@ -489,8 +500,8 @@ def command_draw(args):
             print(f"  seed {seed}: {value:.5f} % ({output}, code {code} to {code + 1})")
         rows = step_statistics(tables, bound)
         expected = len(good) * sum(row[4] for row in rows)
-        print(f"normal fit of each of the {len(rows)} steps: expected samples over {bound:g} % in {len(good)}: {expected:.3g},"
-              f" in 40: {40 * sum(row[4] for row in rows):.3g}")
+        forty = "" if len(good) == 40 else f", in 40: {40 * sum(row[4] for row in rows):.3g}"
+        print(f"normal fit of each of the {len(rows)} steps: expected samples over {bound:g} % in {len(good)}: {expected:.3g}{forty}")
         for output, code, mean, sigma, probability in rows[:args.top]:
             print(f"  {output}, code {code} to {code + 1}: mean {mean:.4f} %, sigma {sigma:.4f}, "
                   f"{(bound - mean) / sigma:.2f} sigma to the bound, P {probability:.3g}")
@@ -535,18 +546,29 @@ def command_point(args):
     config = config_of("quad")
     deck = signoff_decks(config, "quad", args.corner, args.out, args.jobs)[1]
     text = deck_text(deck, seed=args.seed, without_nodeset=args.without_nodeset,
-                     control=point_control(args.code, args.level, args.v))
+                     control=point_control(args.code, args.level, args.v, every_node=args.nodes is not None))
     name = f"point_{args.corner}_{args.seed}_code{args.code}_level{args.level:g}_v{args.v:g}" + "_without_nodeset" * args.without_nodeset
     run = simulate(deck, args.out / name, text)
     probes = read_probes(run["log"])
     complete = len(probes) == len(POINT_NODES) + len(POINT_CURRENTS)
-    state = "converges" if run["simulated"] and complete else f"fails: {run['error'] or 'no probe values'}"
+    if not run["simulated"] or not complete:
+        state = f"fails: {run['error'] or 'no probe values'}"
+    elif run["routes"]["transient"]:
+        state = "ends on the transient fallback, which is no DC solution"
+    else:
+        state = "converges"
     print(f"quad at {args.corner}, seed {args.seed}, code {args.code}, level {args.level:g}, v {args.v:g}"
           f"{', without the nodeset' if args.without_nodeset else ''}: {state}")
     print(f"solver {route_text(run)}; vmax warnings {run['vmax']}; run {run['folder']}")
     if complete:
         print(", ".join(f"{name} {value:.9g}" for name, value in probes.items()))
-        print(f"x = {probes['I(VAMA)'] / probes['I(VAMT)']:.9f}, tail current not at Q5's drains {1e6 * kcl_error(probes):+.3f} ppm")
+        print(f"x = {probes['I(VAMA)'] / probes['I(VAMT)']:.9f}, drains over the tail {1e6 * kcl_error(probes):+.3f} ppm")
+    if args.nodes is not None:
+        nodes = read_nodes(run["log"], args.nodes)
+        if not nodes:
+            print(f"no node matches {args.nodes!r}")
+        for node, value in sorted(nodes.items()):
+            print(f"  {node} {value:.7f}")
     return 0 if state == "converges" else 1
 
 
@@ -577,6 +599,7 @@ def main(argv=None):
     point.add_argument("--level", type=float, required=True)
     point.add_argument("--v", type=float, required=True)
     point.add_argument("--without-nodeset", action="store_true", help="leave the bench's .nodeset lines out")
+    point.add_argument("--nodes", metavar="PATTERN", help="also print every node whose name matches the pattern")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")

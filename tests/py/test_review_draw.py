@@ -275,3 +275,21 @@ def test_a_point_outside_the_codes_fails():
     assert "alter fia gain = 1.0" in rd.point_control(12, 1.0, 0.5)
     with pytest.raises(DrawError):
         rd.point_control(16, 1.0, 0.5)
+
+
+def test_a_node_listing_gives_the_matching_nodes_only():
+    log = "v(s4) = 7.79e-01\nxdut.q5a_lam0_0n1 = 1.04999934e+00\nxdut.lift_t1 = 1.05479683e+00\nelam0#branch = 5.4e-12\n"
+    assert rd.read_nodes(log, r"q5a_lam") == {"xdut.q5a_lam0_0n1": pytest.approx(1.04999934)}
+    assert rd.read_nodes(log, r"nothing") == {}
+    assert "print all" in rd.point_control(12, 1.0, 0.5, every_node=True)
+    assert "print all" not in rd.point_control(12, 1.0, 0.5)
+
+
+def test_the_drain_current_over_the_tail_in_either_sense():
+    log = "v(s4) = 7.8e-01\ni(vama) = 1.02608093e-06\ni(vamb) = 1.29843411e-06\ni(vamt) = 2.32427716e-06\n"
+    probes = rd.read_probes(log)
+    assert probes["V(S4)"] == pytest.approx(0.78)
+    assert rd.kcl_error(probes) * 1e6 == pytest.approx(102.35, abs=0.01)
+    probes["I(VAMA)"] = 1.02593415e-06
+    probes["I(VAMB)"] = 1.29832972e-06
+    assert rd.kcl_error(probes) * 1e6 == pytest.approx(-5.72, abs=0.01)
