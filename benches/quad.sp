@@ -59,8 +59,8 @@ XLB db db vss vss sg13_lv_nmos w=2u l=1u ng=1
 .option reltol=1e-6
 
 * OPERATING POINT START
-* S4 and S5 start at the lift's design value. From a cold start the tail source throws S5 and the lift
-* past 1e10 V, and at ss_cold some mismatch samples then find no operating point at all.
+* S4 and S5 start at the lift's design value. From a cold start the solver throws the lift past 1e9 V,
+* and at ss_cold some mismatch samples then find no operating point at all.
 .nodeset v(s4)={vdd - vref/2} v(s5)={vdd - vref/2}
 
 .control
