@@ -615,6 +615,39 @@ The project's own findings
        capacitance").
      - the ring bench's corner runs
      - open, with DR-14
+   * - P-11
+     - The quad bench's operating point failed for some mismatch samples at ss_cold. Ideal sources and a
+       cold start sent every point through gmin stepping, and when that and source stepping failed
+       ngspice fell back to a transient. Seeds 7138 and 7149 did not simulate (code 12, level 1.0, v 0.5
+       and code 8, level 1.0, v 0.58), 2 of 60 in seeds 7101 to 7160 and 4 of seeds 7161 to 7260. Seed
+       7104 passed on a point from the fallback, with lambda_code13 0.76366 against 0.76161.
+     - medium
+     - benches/quad.sp starts S4 and S5 at VDD - VREF / 2, the lift's design value at every corner, and
+       python/merloom/quad_transfer.py refuses a log in which the fallback ran.
+     - cases quad_7138 and quad_7149 of tests/cases/review_draw.csv (``python3
+       benches/study/review_draw.py cases``, run rd-1); 0 of 160 new seeds fail (runs rd-3 and rd-4b);
+       pytest ``test_a_point_from_the_transient_fallback_fails``. The runs are in the study "Survivors of
+       a random mismatch draw".
+     - closed
+   * - P-12
+     - The FC step's margin under mismatch at tt is thin. ITAIL's coarse steps sit 3.14 to 3.71 sigma
+       from 1.7 %. Seed 7568 gives 1.704 % at ITAIL's step from code 3 to 4 (1 of 400 new seeds), where
+       normal fits expect 0.6 in 400 and 0.06 in 40. The first tail segment against the tail's fixed part
+       holds 81 % of that step's variance.
+     - medium
+     - None yet. The trim's segments are resized with the block's area budget.
+     - case fc_7568 of tests/cases/review_draw.csv (a listed miss), row fc_step_samples, runs rd-8 and
+       rd-10
+     - open: merloom:mc:review_draw
+   * - P-13
+     - The fc bench's code 4 at ss_cold comes from ngspice's transient fallback. That point is about
+       0.03 % low and gives the corner's largest step (1.692 %) and its least. With a nodeset on IREF
+       every code converges directly and the largest step is 1.66052 % (run rd-11, a trial).
+     - medium
+     - None yet. A start in benches/fc.sp and the same refusal in python/merloom/fc_steps.py as in the
+       quad bench would serve. Other benches were not checked for the fallback.
+     - none yet
+     - open
 
 Runs named in the table
 -----------------------

@@ -33,7 +33,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the benches' arithmetic (quad_transfer.py, ctl_linearity.py, fc_steps.py, ring_fit.py, bias_start.py, buffer_duty.py), the ring's corner table for the sizing report (ring_corners.py, which writes doc/ring_corners.csv), the bench output's path (bench_output.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
     benches/                                  signoff benches (quad.sp: the translinear cell; ctl.sp: the control path; fc.sp: the centre trim; ring.sp: the ring; bias.sp: the constant-gm bias and its start on a supply ramp; buffer.sp: the output buffer); study decks in benches/study/
-    tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list)
+    tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list; review_draw.csv: the survivors of a mismatch draw, run by benches/study/review_draw.py outside CI)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
     doc/                                      design notes, studies, the rule measure's note (rules.md) and the one review table (design_review.rst)
