@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-use crate::vco::{BiasChain, Cmim, ConstantGm, ControlPath, Converter, CurrentReference, FcTrim, Inverter, LoopAmp, NodeCap, OutputBuffer, ReplicaStage, Ring, RingBuffer, RingStage, StartUp, SwingBias, TailMirror};
+use crate::vco::{BiasChain, Cmim, ConstantGm, ControlPath, Converter, CurrentReference, FcTrim, Inverter, LoopAmp, NodeCap, OutputBuffer, ReplicaStage, Ring, RingBuffer, RingStage, StartUp, SwingBias, TailMirror, Vco};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
@@ -129,7 +129,7 @@ pub fn fc_trim() -> FcTrim {
 /// The block's constant-gm reference (doc/bias.md). The unit PMOS is w 2 um, l 1 um at 0.5 uA: P1
 /// has 5 units, P2 20 (ratio 4), and R_B is 2 rppd bars of w 0.5 um, l 24 um (24.7 kohm at tt), the
 /// control path's bar. The NMOS mirror is w 2 um, l 4 um under cascodes of w 2 um, l 2 um.
-/// I_REF 2.5 uA, IBIAS 1 uA and IBUF2 2 uA at tt.
+/// I_REF 2.5 uA, IBIAS 1 uA, IBUF2 2 uA and I_SW 7.5 uA at tt.
 pub fn constant_gm() -> ConstantGm {
     let p = |w, l, ng| Mos::new(MosKind::P, w, l, ng).expect("a legal PMOS size");
     let n = |w, l, ng| Mos::new(MosKind::N, w, l, ng).expect("a legal NMOS size");
@@ -145,6 +145,7 @@ pub fn constant_gm() -> ConstantGm {
         iref_units: 2,
         ibias_units: 2,
         ibuf_units: 4,
+        isw_units: 6,
         startup: StartUp {
             sense_units: 5,
             hold: n(150, 20_000, 1),
@@ -197,6 +198,11 @@ pub fn ring() -> Ring {
     }
 }
 
+/// The block: every part above, joined.
+pub fn vco() -> Vco {
+    Vco { control: control_path(), trim: fc_trim(), ring: ring(), bias: constant_gm(), buffer: output_buffer() }
+}
+
 /// Cells with a netlist and no layout yet: each is one schematic file of its own subcircuits,
 /// leaves first, written to build/spice/NAME.spice only.
 pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn std::error::Error>> {
@@ -206,6 +212,7 @@ pub fn schematic_cells(tech: &Tech) -> Result<Vec<(String, Vec<Cell>)>, Box<dyn 
         (crate::vco::bias::TOP.to_string(), vec![constant_gm().build(tech)?]),
         (crate::vco::outbuf::TOP.to_string(), vec![output_buffer().build(tech)?]),
         (crate::vco::ring::TOP.to_string(), ring().cells(tech)?),
+        (crate::vco::top::TOP.to_string(), vco().cells(tech)?),
     ])
 }
 
@@ -280,7 +287,7 @@ mod tests {
         let tech = Tech::sg13g2();
         let drawn: Vec<String> = cells(&tech).unwrap().into_iter().map(|c| c.name).collect();
         let schematic = schematic_cells(&tech).unwrap();
-        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl", "fc_trim", "bias", "outbuf", "ring"]);
+        assert_eq!(schematic.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["ctl", "fc_trim", "bias", "outbuf", "ring", "vco"]);
         for (name, parts) in &schematic {
             assert!(!drawn.contains(name), "{name} is also a drawn gallery cell");
             let text = crate::write::spice::hierarchy(parts).unwrap();

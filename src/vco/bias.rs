@@ -6,7 +6,7 @@ use crate::vco::schematic::{Schematic, SchematicError};
 use std::fmt;
 
 pub const TOP: &str = "bias";
-pub const PORTS: [&str; 5] = ["VDD", "VSS", "IREF", "IBIAS", "IBUF2"];
+pub const PORTS: [&str; 6] = ["VDD", "VSS", "IREF", "IBIAS", "IBUF2", "ISW"];
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum BiasError {
@@ -82,6 +82,7 @@ pub struct StartUp {
 /// | IREF | sinks I_REF (2.5 uA at tt) from the FC trim's PMOS diode |
 /// | IBIAS | sources 1 uA at tt into the control path's NMOS diode |
 /// | IBUF2 | sources 2 uA at tt into the output buffer's NMOS diode |
+/// | ISW | sinks I_SW (7.5 uA at tt) from the bottom of the ring's R_SW |
 #[derive(Clone, Debug)]
 pub struct ConstantGm {
     /// The gm-defining PMOS unit; the ring's loads match gm R_B at its current density.
@@ -102,6 +103,8 @@ pub struct ConstantGm {
     pub ibias_units: usize,
     /// PMOS units of the IBUF2 source, on PG
     pub ibuf_units: usize,
+    /// NMOS units of the ISW sink, on NG
+    pub isw_units: usize,
     pub startup: StartUp,
 }
 
@@ -111,13 +114,14 @@ impl ConstantGm {
         self.unit_current * self.diode_units as f64
     }
 
-    /// Design values at tt of the three outputs (IREF, IBIAS, IBUF2), in A.
-    pub fn outputs(&self) -> [f64; 3] {
+    /// Design values at tt of the four outputs (IREF, IBIAS, IBUF2, ISW), in A.
+    pub fn outputs(&self) -> [f64; 4] {
         let branch = self.branch_current();
         [
             branch * self.iref_units as f64 / self.n_units as f64,
             self.unit_current * self.ibias_units as f64,
             self.unit_current * self.ibuf_units as f64,
+            branch * self.isw_units as f64 / self.n_units as f64,
         ]
     }
 
@@ -138,6 +142,7 @@ impl ConstantGm {
             ("the IREF sink's unit count", self.iref_units),
             ("the IBIAS source's unit count", self.ibias_units),
             ("the IBUF2 source's unit count", self.ibuf_units),
+            ("the ISW sink's unit count", self.isw_units),
             ("the start-up sense's unit count", s.sense_units),
         ] {
             if n == 0 {
@@ -172,6 +177,8 @@ impl ConstantGm {
         s.mos("NREF", &units(&self.n_unit, self.iref_units), ["DREF", "NG", "VSS", "VSS"], "I_REF sink");
         s.mos("PBIAS", &units(&self.unit, self.ibias_units), ["IBIAS", "PG", "VDD", "VDD"], "IBIAS source");
         s.mos("PBUF", &units(&self.unit, self.ibuf_units), ["IBUF2", "PG", "VDD", "VDD"], "IBUF2 source");
+        s.mos("NCSW", &units(&self.cascode, self.isw_units), ["ISW", "NC", "DSW", "VSS"], "cascode of the I_SW sink");
+        s.mos("NSW", &units(&self.n_unit, self.isw_units), ["DSW", "NG", "VSS", "VSS"], "I_SW sink");
 
         self.draw_startup(&mut s);
         Ok(s.done()?)
@@ -202,10 +209,11 @@ mod tests {
 
     #[test]
     fn design_currents_at_tt() {
-        let [iref, ibias, ibuf] = constant_gm().outputs();
+        let [iref, ibias, ibuf, isw] = constant_gm().outputs();
         assert!((iref - 2.5e-6).abs() < 1e-12, "{iref}");
         assert!((ibias - 1.0e-6).abs() < 1e-12, "{ibias}");
         assert!((ibuf - 2.0e-6).abs() < 1e-12, "{ibuf}");
+        assert!((isw - 7.5e-6).abs() < 1e-12, "{isw}");
     }
 
     #[test]
@@ -234,6 +242,8 @@ mod tests {
         assert_eq!(device(&cell, "XN2").nets, ["D2", "NG", "VSS", "VSS"]);
         assert_eq!(device(&cell, "XNCREF").nets, ["IREF", "NC", "DREF", "VSS"]);
         assert_eq!(device(&cell, "XNREF").nets, ["DREF", "NG", "VSS", "VSS"]);
+        assert_eq!(device(&cell, "XNCSW").nets, ["ISW", "NC", "DSW", "VSS"]);
+        assert_eq!(device(&cell, "XNSW").nets, ["DSW", "NG", "VSS", "VSS"]);
     }
 
     #[test]

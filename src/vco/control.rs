@@ -19,8 +19,18 @@ pub const TOP: &str = "ctl";
 /// The top with both converter loops brought out for the phase-margin run: the held nodes A and B
 /// and the amplifiers' FB inputs SA and SB are ports of their own.
 pub const TOP_OPEN: &str = "ctl_open";
+/// The control path as the block joins it: Q5's tail comes from the FC trim at S5 and the ring's
+/// stages load the tail mirrors, so neither Q5's own tail nor the replica stages are drawn.
+pub const CORE: &str = "ctl_core";
 
 pub const TOP_PORTS: [&str; 12] = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "LAM0", "LAM1", "LAM2", "LAM3", "CM", "DL", "DE"];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Variant {
+    Bench,
+    LoopsOpen,
+    Core,
+}
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum ControlError {
@@ -330,25 +340,58 @@ impl ControlPath {
         if self.replica.loads == 0 {
             return Err(ControlError::Zero("the replica's load count"));
         }
+        let mut cells = self.parts(tech)?;
+        let top = self.top(TOP, Variant::Bench, &cells, tech)?;
+        let open = self.top(TOP_OPEN, Variant::LoopsOpen, &cells, tech)?;
+        cells.extend([top, open]);
+        Ok(cells)
+    }
+
+    /// The subcircuits of the block's control path, leaves first, ending in ctl_core.
+    ///
+    /// | port | |
+    /// |---|---|
+    /// | VCTL, VREF, IBIAS, LAM0 .. LAM3 | as in ctl |
+    /// | S5 | Q5's tail node; the FC trim's ITAIL flows in here |
+    /// | TE1 .. TEn, TL1 .. TLn | the stage tails: sinks of (1 - x) I_EE and x I_EE |
+    pub fn core_cells(&self, tech: &Tech) -> Result<Vec<Cell>, ControlError> {
+        let mut cells = self.parts(tech)?;
+        let core = self.top(CORE, Variant::Core, &cells, tech)?;
+        cells.push(core);
+        Ok(cells)
+    }
+
+    /// amp, converter, reference, bias, mirror and quad, in the order the files hold them.
+    fn parts(&self, tech: &Tech) -> Result<Vec<Cell>, ControlError> {
         let amp = self.converter.amp.build(AMP, tech)?;
         let converter = self.converter.build(CONVERTER, &amp, tech)?;
         let reference = self.reference.build(REFERENCE, tech)?;
         let bias = self.bias.build(BIAS, tech)?;
         let mirror = self.mirror.build(MIRROR, tech)?;
         let quad = self.quad.build(QUAD, tech).map_err(|e| ControlError::Quad(e.to_string()))?;
-        let top = self.top(TOP, false, &[&bias, &reference, &converter, &quad, &mirror], tech)?;
-        let open = self.top(TOP_OPEN, true, &[&bias, &reference, &converter, &quad, &mirror], tech)?;
-        Ok(vec![amp, converter, reference, bias, mirror, quad, top, open])
+        Ok(vec![amp, converter, reference, bias, mirror, quad])
     }
 
-    fn top(&self, name: &str, open: bool, parts: &[&Cell; 5], tech: &Tech) -> Result<Cell, ControlError> {
-        let [bias, reference, converter, quad, mirror] = *parts;
-        let mut ports: Vec<&str> = TOP_PORTS.to_vec();
+    /// Ports of ctl_core.
+    pub fn core_ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = TOP_PORTS[..9].iter().map(|p| p.to_string()).collect();
+        ports.push("S5".to_string());
+        ports.extend((1..=self.mirror.stages).map(|k| format!("TE{k}")));
+        ports.extend((1..=self.mirror.stages).map(|k| format!("TL{k}")));
+        ports
+    }
+
+    fn top(&self, name: &str, variant: Variant, parts: &[Cell], tech: &Tech) -> Result<Cell, ControlError> {
+        let [_, converter, reference, bias, mirror, quad] = parts else { unreachable!("parts() gives six cells") };
+        let open = variant == Variant::LoopsOpen;
+        let ports: Vec<String> = match variant {
+            Variant::Bench => TOP_PORTS.iter().map(|p| p.to_string()).collect(),
+            Variant::LoopsOpen => TOP_PORTS.iter().chain(&["A", "B", "SA", "SB"]).map(|p| p.to_string()).collect(),
+            Variant::Core => self.core_ports(),
+        };
+        let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
         let (sense_a, sense_b) = if open { ("SA", "SB") } else { ("A", "B") };
-        if open {
-            ports.extend(["A", "B", "SA", "SB"]);
-        }
-        let mut s = Schematic::new(name, &ports, tech);
+        let mut s = Schematic::new(name, &port_refs, tech);
 
         // CONVERTER AND TRANSLINEAR CELL
         s.sub("BIAS", bias, &["VDD", "VSS", "IBIAS", "PB", "NC"], "bias gates")?;
@@ -356,7 +399,9 @@ impl ControlPath {
         let conv_nets = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "PB", "NC", "PI0", "G4A", "G4B", "A", "B", sense_a, sense_b];
         s.sub("CONV", converter, &conv_nets, if open { "converter, loops open at SA and SB" } else { "converter" })?;
         s.sub("QUAD", quad, &["VDD", "VSS", "G4A", "G4B", "S4", "S5", "D5A", "D5B", "LAM0", "LAM1", "LAM2", "LAM3"], "translinear cell")?;
-        s.mos("Q5T", &self.q5_tail, ["S5", "PI0", "VDD", "VDD"], "Q5's tail");
+        if variant != Variant::Core {
+            s.mos("Q5T", &self.q5_tail, ["S5", "PI0", "VDD", "VDD"], "Q5's tail");
+        }
 
         // TAIL MIRRORS
         let stages = self.mirror.stages;
@@ -371,6 +416,10 @@ impl ControlPath {
         let early_nets = nets("D5B", &early);
         s.sub("MIRL", mirror, &late_nets.iter().map(String::as_str).collect::<Vec<_>>(), "late tails, x I_EE")?;
         s.sub("MIRE", mirror, &early_nets.iter().map(String::as_str).collect::<Vec<_>>(), "early tails, (1 - x) I_EE")?;
+
+        if variant == Variant::Core {
+            return Ok(s.done()?);
+        }
 
         // REPLICA STAGES
         for k in 0..stages {
