@@ -24,13 +24,19 @@ VARING vdd vdd_ring 0
 VABUF vdd vdd_outbuf 0
 XDUT vdd_bias vdd_trim vdd_ctl vdd_ring vdd_outbuf 0 vctl vref lam0 lam1 lam2 lam3 fc0 fc1 fc2 fc3 out vco_meter
 CL out 0 {cout}
+VPC pc 0 {fc_code}
 
 * about 1 fC into one ring node just after the operating point, so the ring leaves its balance
 IK 0 xdut.rp pulse(0 5u 0.1n 50p 50p 0.15n 1)
 
 .control
 set numdgt = 12
+op
+let code = v(pc)
+set codev = $&code
 tran 20p 120n 0 20p
+let fc_code = $codev
+print fc_code
 
 * the window: rising crossings 9 to 13 of the ring's differential output
 let vd = v(xdut.rp) - v(xdut.rn)

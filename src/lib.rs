@@ -1,3 +1,4 @@
+pub mod budget;
 pub mod cell;
 pub mod gallery;
 pub mod geom;

@@ -1,11 +1,12 @@
 use merloom::tech::{Tech, KIT_NAME};
-use merloom::{gallery, sizing, write};
+use merloom::{budget, gallery, sizing, write};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 type Failure = Box<dyn std::error::Error>;
 
 const DEFAULT_CORNERS: &str = "doc/ring_corners.csv";
+const DEFAULT_CURRENTS: &str = "doc/vco_currents.csv";
 
 fn usage() -> String {
     let design = sizing::SizingInputs::design();
@@ -23,14 +24,16 @@ merloom bare --cases CSV --out DIR
   --cases CSV     case list, one name,kind,w,l,ng a line (kind N or P, w and l in um as 2u)
   --out DIR       output folder, made where missing
 
-merloom size [--t-min NS --t-int NS] [--span HALF] [--corners CSV] [--json]
+merloom size [--t-min NS --t-int NS] [--span HALF] [--corners CSV] [--currents CSV] [--json]
   Prints the planned sizing by the equations of \"Interpolating ring VCO with V-to-f linearity
-  compensation\" (McNeill) and the ring's measured spread from the corner table.
+  compensation\" (McNeill), the ring's measured spread from the corner table, and the block's
+  device area and supply current by sub-block against the plan's budgets.
   --t-min NS      t_min in ns, the ring's half period at x = 0 (default {:.4})
   --t-int NS      t_int in ns, added to the half period at x = 1 (default {:.4}), given with --t-min
   --span HALF     half span of v over VCTL {:.2} to {:.2} V, above 0 and at most 0.5 (default {:.2})
   --corners CSV   the ring's corner table, every corner of the VCO's specification (default {DEFAULT_CORNERS})
-  --json          the same report as one JSON object
+  --currents CSV  the block's current table by part, every corner of the specification (default {DEFAULT_CURRENTS})
+  --json          the planned and measured sizing as one JSON object, without the budgets
 
 merloom help | --help | -h
   Prints this text.
@@ -173,9 +176,11 @@ fn size(options: &mut Options) -> Result<(), Failure> {
     let mut inputs = sizing::SizingInputs::design();
     let (mut json, mut t_min, mut t_int) = (false, None, None);
     let mut corners = PathBuf::from(DEFAULT_CORNERS);
+    let mut currents = PathBuf::from(DEFAULT_CURRENTS);
     while let Some(flag) = options.next_flag()? {
         match flag {
             "--json" => json = true,
+            "--currents" => currents = PathBuf::from(options.value(flag, "a current table")?),
             "--t-min" => t_min = Some(options.number(flag, "ns")?),
             "--t-int" => t_int = Some(options.number(flag, "ns")?),
             "--span" => inputs.half_span = options.number(flag, "fraction of v")?,
@@ -208,10 +213,16 @@ fn size(options: &mut Options) -> Result<(), Failure> {
     let table = sizing::ring_corners(&text).map_err(|e| format!("{}: {e}", corners.display()))?;
     let measured = sizing::Measured::of(&table, &corners.display().to_string(), fc_drawn_range, &lam)?;
 
+    // The block's budgets: device area from the generated netlists, current from the parts bench.
+    let cells = gallery::vco().cells(&tech)?;
+    let area = budget::BlockArea::of(&cells, merloom::vco::top::TOP)?;
+    let text = read_file(&currents)?;
+    let (made_by, rows) = budget::part_currents(&text, &sizing::SPEC_CORNERS).map_err(|e| format!("{}: {e}", currents.display()))?;
+
     if json {
         print!("{}", planned.json(&measured));
     } else {
-        print!("{}{}", planned.text(), measured.text());
+        print!("{}{}\n{}\n{}", planned.text(), measured.text(), area.text(), budget::currents_text(&made_by, &rows));
     }
     Ok(())
 }
