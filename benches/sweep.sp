@@ -3,6 +3,7 @@
 .param vref = 0.60
 .param lam_code = 8
 .param fc_code = 8
+.param short = 0   $ 1: the ends and the middle of the sweep only, for the crossings
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
@@ -24,6 +25,7 @@ VPMID pmid 0 {vctl_mid}
 VPHI phi 0 {vctl_hi}
 VPLAM plam 0 {lam_code}
 VPFC pfc 0 {fc_code}
+VPS pshort 0 {short}
 
 * about 1 fC into one ring node just after the operating point, so the ring leaves its balance
 IK 0 xdut.rp pulse(0 5u 0.1n 50p 50p 0.15n 1)
@@ -37,12 +39,14 @@ let mid = v(pmid)
 let hi = v(phi)
 let lam = v(plam)
 let fcn = v(pfc)
+let shortn = v(pshort)
 set supv = $&supply
 set vlo = $&lo
 set vmid = $&mid
 set vhi = $&hi
 set lamv = $&lam
 set fcv = $&fcn
+set shortv = $&shortn
 let maxstep = 20e-12
 print maxstep
 
@@ -50,6 +54,11 @@ print maxstep
 * its own operating point (sources altered, then tran without uic) and the kick
 set p = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10
+  if $shortv = 1
+    if $k = 1 | $k = 2 | $k = 3 | $k = 5 | $k = 6 | $k = 7
+      continue
+    end
+  end
   if $k < 9
     let vc = $vlo + ($vhi - $vlo) * $k / 8
     set code = $fcv

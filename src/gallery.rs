@@ -73,7 +73,7 @@ pub fn control_path() -> ControlPath {
     let zero = RppdString::new(1, 500, 96_000).expect("a legal rppd bar");
     let miller = Cmim { w: 26_000, l: 26_000 };
     ControlPath {
-        bias: BiasChain { diode: n(4000, 2000, 1), p_diode: p(4000, 4000, 1), cascode_diode: n(1000, 8000, 1) },
+        bias: BiasChain { diode: n(4000, 2000, 1), p_diode: p(4000, 4000, 1), cascode_diode: n(1000, 8000, 1), tail_cascode_diode: n(1000, 24_000, 1) },
         reference: CurrentReference {
             pair: n(4000, 4000, 1),
             load: p(2000, 4000, 1),
@@ -100,7 +100,7 @@ pub fn control_path() -> ControlPath {
         },
         quad: translinear_cell(),
         q5_tail: p(20_000, 4000, 5),
-        mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4, cascode: n(32_000, 2000, 4) },
+        mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4, cascode: n(4_000, 500, 2) },
         replica: ReplicaStage { pair: n(2000, 130, 1), load: p(1000, 500, 1), loads: 4 },
     }
 }

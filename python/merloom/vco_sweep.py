@@ -10,6 +10,7 @@ except ImportError:
     from bench_output import log_path, print_figures
 
 SWEEP_POINTS = 9
+SHORT_POINTS = 3  # the ends and the middle, in the crossings' short form
 FC_CODES = (0, 15)
 RISES = 13
 SETTLE = 8  # periods before the window
@@ -52,9 +53,10 @@ def read_log(text):
             entry[m.group(2)] = float(m.group(3))
     if maxstep is None:
         raise SweepBenchError("the bench printed no maxstep")
-    count = SWEEP_POINTS + len(FC_CODES)
-    if sorted(points) != list(range(count)):
-        raise SweepBenchError(f"the bench printed points {sorted(points)}, not 0 to {count - 1}")
+    counts = [n + len(FC_CODES) for n in (SWEEP_POINTS, SHORT_POINTS)]
+    count = next((n for n in counts if sorted(points) == list(range(n))), None)
+    if count is None:
+        raise SweepBenchError(f"the bench printed points {sorted(points)}, not 0 to {counts[0] - 1} nor the short form's 0 to {counts[1] - 1}")
     for p, entry in points.items():
         missing = [q for q in QUANTITIES if q not in entry]
         if missing:
@@ -94,27 +96,29 @@ def end_line(vs, fs):
 
 
 def figures(maxstep, points, window, nominal_fc):
-    """{figure: (value, where)}. window is (vctl_lo, vctl_hi) of the corner."""
+    """{figure: (value, where)}. window is (vctl_lo, vctl_hi) of the corner. The short form has the
+    sweep's ends and middle alone, so its end-line error is the curvature at the middle."""
     lo, hi = window
-    for i in range(SWEEP_POINTS):
-        want = lo + (hi - lo) * i / (SWEEP_POINTS - 1)
+    sweep = len(points) - len(FC_CODES)
+    for i in range(sweep):
+        want = lo + (hi - lo) * i / (sweep - 1)
         if abs(points[i]["vctl"] - want) > SPACING or points[i]["fc"] != nominal_fc:
             raise SweepBenchError(f"point {i} is VCTL {points[i]['vctl']:g} V at FC {points[i]['fc']:g}, not {want:g} V at FC {nominal_fc}")
-    mid = points[SWEEP_POINTS // 2]["vctl"]
-    for i, code in enumerate(FC_CODES, SWEEP_POINTS):
+    mid = points[sweep // 2]["vctl"]
+    for i, code in enumerate(FC_CODES, sweep):
         if abs(points[i]["vctl"] - mid) > SPACING or points[i]["fc"] != code:
             raise SweepBenchError(f"point {i} is VCTL {points[i]['vctl']:g} V at FC {points[i]['fc']:g}, not {mid:g} V at FC {code}")
     measured = [frequency([pt[f"r{k}"] for k in range(1, RISES + 1)], maxstep) for pt in points]
-    vs = [pt["vctl"] for pt in points[:SWEEP_POINTS]]
-    fs = [f for f, _ in measured[:SWEEP_POINTS]]
+    vs = [pt["vctl"] for pt in points[:sweep]]
+    fs = [f for f, _ in measured[:sweep]]
     lin, up, down, worst = end_line(vs, fs)
     out = {}
     for v, f in zip(vs, fs):
         out[f"f_v{round(v * 1000):04d}_mhz"] = (f / 1e6, f"FC {nominal_fc}")
-    out[f"f_fc{nominal_fc}_mhz"] = (fs[SWEEP_POINTS // 2] / 1e6, f"VCTL {mid:g} V")
-    for i, code in enumerate(FC_CODES, SWEEP_POINTS):
+    out[f"f_fc{nominal_fc}_mhz"] = (fs[sweep // 2] / 1e6, f"VCTL {mid:g} V")
+    for i, code in enumerate(FC_CODES, sweep):
         out[f"f_fc{code}_mhz"] = (measured[i][0] / 1e6, f"VCTL {mid:g} V")
-    out["lin_err_pct"] = (lin, f"VCTL {vs[worst]:g} V, end line, before trim")
+    out["lin_err_pct"] = (lin, f"VCTL {vs[worst]:g} V, end line over {sweep} points, before trim")
     out["tune_up_pct"] = (up, "end points against the middle one, before trim")
     out["tune_down_pct"] = (down, "end points against the middle one, before trim")
     settle = max(range(len(points)), key=lambda i: measured[i][1])

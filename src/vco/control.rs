@@ -218,42 +218,51 @@ impl CurrentReference {
     }
 }
 
-/// Bias gates from the IBIAS current (the block's constant-gm reference): NB, PB, and the NMOS
-/// cascode gate NC, one narrow diode's VGS.
+/// Bias gates from the IBIAS current (the block's constant-gm reference): NB, PB, and two NMOS
+/// cascode gates, each one narrow diode's VGS.
 ///
 /// | port | |
 /// |---|---|
 /// | NB | diode taking IBIAS |
 /// | PB | PMOS bias gate |
-/// | NC | gate of every NMOS cascode |
+/// | NC | gate of the converter's NMOS cascodes |
+/// | NCT | gate of the tail mirrors' cascodes |
 #[derive(Clone, Debug)]
 pub struct BiasChain {
     pub diode: Mos,
     pub p_diode: Mos,
     pub cascode_diode: Mos,
+    /// Sets NCT, the tail cascodes' gate. Those cascodes are narrower than the converter's, to keep
+    /// capacitance off the ring's tail nodes, so they need a gate of their own.
+    pub tail_cascode_diode: Mos,
 }
 
 impl BiasChain {
-    pub const PORTS: [&'static str; 5] = ["VDD", "VSS", "NB", "PB", "NC"];
+    pub const PORTS: [&'static str; 6] = ["VDD", "VSS", "NB", "PB", "NC", "NCT"];
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, ControlError> {
         kind("bias diode", &self.diode, MosKind::N)?;
         kind("PMOS bias diode", &self.p_diode, MosKind::P)?;
         kind("cascode bias diode", &self.cascode_diode, MosKind::N)?;
+        kind("tail cascode bias diode", &self.tail_cascode_diode, MosKind::N)?;
         let mut s = Schematic::new(name, &Self::PORTS, tech);
         s.mos("B0", &self.diode, ["NB", "NB", "VSS", "VSS"], "takes IBIAS");
         s.mos("B1", &self.diode, ["PB", "NB", "VSS", "VSS"], "feeds the PMOS diode");
         s.mos("B2", &self.p_diode, ["PB", "PB", "VDD", "VDD"], "PMOS diode");
         s.mos("B3", &self.p_diode, ["NC", "PB", "VDD", "VDD"], "feeds the cascode diode");
         s.mos("B4", &self.cascode_diode, ["NC", "NC", "VSS", "VSS"], "cascode gate: its VGS sits a few U_T above a cascode's");
+        s.mos("B5", &self.p_diode, ["NCT", "PB", "VDD", "VDD"], "feeds the tail cascode diode");
+        s.mos("B6", &self.tail_cascode_diode, ["NCT", "NCT", "VSS", "VSS"], "tail cascodes' gate");
         Ok(s.done()?)
     }
 }
 
 /// Mirror of one Q5 drain into the stage tails: a diode of one unit and `stages` outputs of `ratio`
-/// units each, every output under its own cascode on NC. The cascode holds the output's drain near
-/// the diode's voltage, whatever the tail does with x. A bare output at the ring's common
-/// source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x into an odd error.
+/// units each, every output under its own cascode on the port NC (NCT of the bias chain). The cascode
+/// holds the output's drain near the diode's voltage, whatever the tail does with x. A bare output at
+/// the ring's common source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x
+/// into an odd error. The cascode is small (w 4 um), because its drain is the stage's tail node, where
+/// capacitance bends f against VCTL.
 ///
 /// | port | |
 /// |---|---|
@@ -394,7 +403,7 @@ impl ControlPath {
         let mut s = Schematic::new(name, &port_refs, tech);
 
         // CONVERTER AND TRANSLINEAR CELL
-        s.sub("BIAS", bias, &["VDD", "VSS", "IBIAS", "PB", "NC"], "bias gates")?;
+        s.sub("BIAS", bias, &["VDD", "VSS", "IBIAS", "PB", "NC", "NCT"], "bias gates")?;
         s.sub("IREF", reference, &["VDD", "VSS", "VREF", "IBIAS", "PI0"], "I0 = VREF / R_x")?;
         let conv_nets = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "PB", "NC", "PI0", "G4A", "G4B", "A", "B", sense_a, sense_b];
         s.sub("CONV", converter, &conv_nets, if open { "converter, loops open at SA and SB" } else { "converter" })?;
@@ -408,7 +417,7 @@ impl ControlPath {
         let late: Vec<String> = (1..=stages).map(|k| format!("TL{k}")).collect();
         let early: Vec<String> = (1..=stages).map(|k| format!("TE{k}")).collect();
         let nets = |input: &'static str, tails: &[String]| -> Vec<String> {
-            let mut n = vec!["VSS".to_string(), input.to_string(), "NC".to_string()];
+            let mut n = vec!["VSS".to_string(), input.to_string(), "NCT".to_string()];
             n.extend(tails.iter().cloned());
             n
         };
@@ -517,7 +526,7 @@ mod tests {
     }
 
     #[test]
-    fn every_tail_is_cascoded_on_the_converters_cascode_gate() {
+    fn every_tail_is_cascoded_on_a_gate_of_its_own() {
         let cells = control_path().cells(&Tech::sg13g2()).unwrap();
         let mirror = find(&cells, MIRROR);
         assert_eq!(mirror.netlist.ports[..3], ["VSS", "IN", "NC"]);
@@ -528,10 +537,13 @@ mod tests {
         }
         let top = find(&cells, TOP);
         for name in ["XMIRL", "XMIRE"] {
-            assert_eq!(device(top, name).nets[2], "NC", "{name} on NC");
+            assert_eq!(device(top, name).nets[2], "NCT", "{name} on NCT");
         }
-        assert_eq!(device(top, "XBIAS").nets[4], "NC");
+        assert_eq!(device(top, "XBIAS").nets[4..], ["NC", "NCT"]);
         assert_eq!(device(top, "XCONV").nets[6], "NC");
+        let bias = find(&cells, BIAS);
+        assert_eq!(device(bias, "XB6").nets, ["NCT", "NCT", "VSS", "VSS"]);
+        assert_eq!(device(bias, "XB5").nets[..2], ["NCT", "PB"]);
     }
 
     #[test]

@@ -5,14 +5,14 @@ from merloom import vco_sweep as sweep
 LO, HI = 0.45, 0.75
 
 
-def log(freqs, codes=None, idd=None, maxstep=20e-12, unsettled=0, drop=None, extra=""):
+def log(freqs, codes=None, idd=None, maxstep=20e-12, unsettled=0, drop=None, extra="", sweep_points=9):
     """A deck output whose eleven points oscillate at freqs (Hz) from t = 1 ns, the first unsettled
     periods of each 1 % long."""
-    codes = codes or [8] * 9 + [0, 15]
+    codes = codes or [8] * sweep_points + [0, 15]
     idd = idd or [200e-6] * len(freqs)
     lines = [f"maxstep = {maxstep:.12e}"]
     for p, f in enumerate(freqs):
-        v = LO + (HI - LO) * p / 8 if p < 9 else (LO + HI) / 2
+        v = LO + (HI - LO) * p / (sweep_points - 1) if p < sweep_points else (LO + HI) / 2
         lines += [f"pt{p}_vctl = {v:.12e}", f"pt{p}_lam = 8.0", f"pt{p}_fc = {codes[p]}.0"]
         t = 1e-9
         for k in range(1, sweep.RISES + 1):
@@ -96,6 +96,15 @@ def test_a_step_just_past_t_over_200_fails():
         run(log([150e6] * 11, maxstep=period / 200 * 1.001))
 
 
+def test_the_short_form_takes_the_curvature_at_the_middle():
+    out = run(log([150e6, 155e6, 158e6, 150e6, 160e6], sweep_points=3))
+    assert out["lin_err_pct"][0] == pytest.approx(100 * (155 - 154) / 155)
+    assert out["f_fc15_mhz"][0] == pytest.approx(160)
+    assert "f_v0525_mhz" not in out
+    with pytest.raises(sweep.SweepBenchError, match="short form"):
+        sweep.read_log(log([150e6] * 6, sweep_points=4))
+
+
 def test_codes_and_voltages_out_of_place_fail():
     with pytest.raises(sweep.SweepBenchError, match="point 9 .* not .* at FC 0"):
         run(log([150e6] * 11, codes=[8] * 9 + [15, 0]))
@@ -107,7 +116,7 @@ def test_codes_and_voltages_out_of_place_fail():
     "text, message",
     [
         (log([150e6] * 11, drop="maxstep"), "no maxstep"),
-        (log([150e6] * 11, drop="pt10_"), "not 0 to 10"),
+        (log([150e6] * 11, drop="pt10_"), "not 0 to 10 nor the short form"),
         (log([150e6] * 11, drop="pt3_idd"), "point 3: no value for idd"),
         (log([150e6] * 11, drop="pt4_r13"), "point 4: no value for r13"),
         (log([150e6] * 11, extra="pt2_idd = 1e-4\n"), "printed twice"),
