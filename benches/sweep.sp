@@ -76,7 +76,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     let level = $supv * (floor($code / 2 ^ $bit) - 2 * floor($code / 2 ^ ($bit + 1)))
     alter vf{$bit} dc = $&level
   end
-  tran 20p 120n 0 20p
+  tran 20p 140n 0 20p
   let pt{$p}_vctl = v(vctl)[0]
   let pt{$p}_lam = $lamv
   let pt{$p}_fc = $code
@@ -102,11 +102,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
           set rv = $&r
           let pt{$p}_r{$rv} = time[i - 1] - vd[i - 1] * (time[i] - time[i - 1]) / (vd[i] - vd[i - 1])
           print pt{$p}_r{$rv}
-          if r = 9
-            let first = pt{$p}_r9
+          if r = 11
+            let first = pt{$p}_r11
           end
-          if r = 13
-            let last = pt{$p}_r13
+          if r = 15
+            let last = pt{$p}_r15
             let i = n
           end
         end
@@ -114,7 +114,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     end
     let i = i + 1
   end
-  if r < 13
+  if r < 15
     echo error: point $p has only $&r rising crossings
     quit 1
   end

@@ -447,6 +447,70 @@ cell's bench runs and a study of single devices.
        9 and 10, extracted: lambda at code 8 0.6627 to 0.6769, steps 0.0198 to 0.0221.
      - closed
 
+The third turn
+--------------
+
+R4-1 to R4-5 are the findings of "Design review of the merloom plan", section "Review of the top-level
+budgets (third turn)". They were recomputed from the parts' recorded runs and four short decks, with
+no block simulated. The runs named here are in the design note "VCO top schematic", section "Runs".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 26 12
+
+   * - no.
+     - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R4-1
+     - The calibration's CI sum did not close on two cores. 55 calibrations at 75 to 120 CPU-s, today's
+       1,900 CPU-s and pwrup's 720 make 6,745 to 9,220 of 7,200, and the extracted block holds about 546
+       devices, not 329.
+     - high
+     - 12 points a calibration, 1 settling and 3 window periods, counted on the extracted devices and
+       the resets. The top schematic's sweep point costs about 47 CPU-s (8 settling and 4 window
+       periods from a kick, 120 ns at 20 ps, run top-s1), so chained points are needed.
+     - ``make bench-cal`` on the extracted count; whole CI timed on two cores
+     - open: the calibration is not built
+   * - R4-2
+     - One proposed centre-trim fix widens the spread. With V_SW fixed from VREF, f at code 8 spans 126 to
+       195 MHz over the corners, past the 1.314 that the trim can cover.
+     - high
+     - That candidate is struck. V_SW stays I_SW R_SW with I_SW from the bias, and the bias now has the
+       I_SW output.
+     - the sweep bench's f at FC 0 and 15 at every corner (run top-s2) and at the crossings (run top-x1)
+     - open: on the top, f at FC 0 is 158.0 and 159.6 MHz at ff_hot and ff_cold, above the window
+   * - R4-3
+     - The chained point would run at the deck's VCTL. ngspice's reset discards earlier alters, so every
+       chained point would run at the default VCTL and codes.
+     - high
+     - VCTL, the code levels and the .ic values are parameters set by alterparam before reset, and the
+       bench checks them after each reset. The sweep bench runs each point from its own operating point
+       with alter and no reset, and prints each point's VCTL and codes, which its post script checks.
+     - the cal bench's own check and a two-point test deck
+     - open: the calibration is not built
+   * - R4-4
+     - The tuning margin is about half a point. The ring's own lambda with the converter's span gives
+       tune 10.54 to 10.93 %, and a lambda = 1 error of only 2.2 to 2.4 times the row.
+     - medium
+     - The buffers' node capacitors are sized for t_int = t_min / 2 at tt, and the sizing report prints
+       tune at the picked lambda with a goal of at least 11.5 %.
+     - the sweep bench's tune figures at every corner: 9.44 to 10.72 % before trim at LAM 8 (run
+       top-s2)
+     - open
+   * - R4-5
+     - The supply budget was misadded and the buffer's line fails. Summed at ff_hot with the picked code
+       the block was about 340 uA, the buffer about 118 uA against a 50 uA line.
+     - medium
+     - Budget restated (ring, bias and trim 210 uA, control path 25, buffer 60, 105 in reserve). The
+       sizing report sums the block's parts from its own run.
+     - the parts bench's ammeters at every corner (run top-p1), printed by ``merloom size``: the block
+       draws 141.9 to 358.7 uA at FC 8, the buffer 41.1 to 116.5 uA and the ring, bias and trim up to
+       228.4 uA, both over their lines
+     - partly: the per-part currents are measured; the buffer's resize is open
+
 The second review's case
 ------------------------
 
@@ -648,6 +712,29 @@ The project's own findings
        quad bench would serve. Other benches were not checked for the fallback.
      - none yet
      - open
+   * - P-14
+     - Capacitance on the ring's tail nodes bends f against VCTL. On the first top schematic the
+       end-line error before trim was 1.68 to 2.17 % of centre at LAM 8 (run top-s1), with the DC split x
+       as designed. The tail mirrors' cascodes (w 32 um, l 2 um) put their drains on the stage tails.
+       The ring's bench with 40 fF on each tail node gives a fit error of 1.11 % against 0.15 % (run
+       ring-c1).
+     - high
+     - Tail cascodes of w 4 um, l 0.5 um on a gate of their own (NCT, a narrow diode of l 24 um), after
+       four other sizes (runs c1 to c4): 0.21 to 0.43 % before trim at the seven corners (run top-s2),
+       ctl_odd at most 0.022 % (run c5). The mirror outputs keep 8.5 mV at ss_cold and the cascodes
+       10 mV at ss_hot.
+     - the sweep bench at the seven corners; the ctl bench's margins
+     - partly: the margins are thin; a gate that follows the mirror diode is not built
+   * - P-15
+     - The block did not start in 3 us at ss_cold. The FC trim's gate line holds about 10 pF of bank
+       gates, which I_REF slews for microseconds, so the ring's tails and the swing loop stay off. No
+       cycle by 3.2 us at ss_cold and 2.47 us at tt (run top-u0).
+     - high
+     - The bias's start-up holds IREF low while KICK is high, so the trim starts fully on. 1.14 to
+       1.90 us at tt, ss_cold and ff_hot, FC 0 and 15 (run top-u1).
+     - the locked startup row on the top schematic, its goal, and fault startup_removed_block (no cycle
+       at tt and ss_cold, run top-uf)
+     - closed on the schematic
 
 Runs named in the table
 -----------------------
@@ -842,3 +929,7 @@ Runs named in the table
        ss -40 C and ff 125 C (scratch decks, not committed)
      - current per W/L over the 16 um / 1 um unit: 2 um finger 1.17 to 1.34, 16 um / 8 um device 1.37 to
        1.55, 8 units in series 0.967 to 0.991
+   * - top-dc, top-s1, top-s2, top-p1, top-u0, top-u1, top-uf, top-b1, top-x1, ring-c1, c1 to c5
+     - the top schematic's runs, listed with their commands in the design note "VCO top schematic",
+       section "Runs"
+     - as the rows above give them

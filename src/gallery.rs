@@ -154,6 +154,7 @@ pub fn constant_gm() -> ConstantGm {
             inverter_p: p(500, 500, 1),
             run_cap: n(2000, 2000, 1),
             kick_cap: p(2000, 2000, 1),
+            trim_pull: n(500, 1000, 1),
         },
     }
 }

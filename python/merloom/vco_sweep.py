@@ -12,8 +12,8 @@ except ImportError:
 SWEEP_POINTS = 9
 SHORT_POINTS = 3  # the ends and the middle, in the crossings' short form
 FC_CODES = (0, 15)
-RISES = 13
-SETTLE = 8  # periods before the window
+RISES = 15
+SETTLE = 10  # periods before the window
 WINDOW = 4  # periods in the window
 STEPS_PER_PERIOD = 200
 SETTLED = 1e-4  # a period within 0.01 % of the window's

@@ -66,6 +66,8 @@ pub struct StartUp {
     pub run_cap: Mos,
     /// PMOS gate capacitor from KICK to VDD
     pub kick_cap: Mos,
+    /// NMOS from IREF to VSS, on while KICK is high
+    pub trim_pull: Mos,
 }
 
 /// Constant-gm (beta-multiplier) reference with its start-up. The gm-defining pair is PMOS: the
@@ -136,6 +138,7 @@ impl ConstantGm {
         kind("start-up inverter's PMOS", &s.inverter_p, MosKind::P)?;
         kind("RUN capacitor", &s.run_cap, MosKind::N)?;
         kind("KICK capacitor", &s.kick_cap, MosKind::P)?;
+        kind("trim's pull-down", &s.trim_pull, MosKind::N)?;
         for (what, n) in [
             ("the diode's unit count", self.diode_units),
             ("the NMOS mirror's unit count", self.n_units),
@@ -194,6 +197,10 @@ impl ConstantGm {
         // RUN starts low and KICK high on a rising supply, so the start-up fires whatever the ramp
         s.mos("CRUN", &st.run_cap, ["VSS", "RUN", "VSS", "VSS"], "RUN to VSS");
         s.mos("CKICK", &st.kick_cap, ["VDD", "KICK", "VDD", "VDD"], "KICK to VDD");
+
+        // The FC trim's gate line carries some 10 pF of bank gates, which I_REF alone slews in
+        // microseconds, so it is held low while the reference starts and then settles from below.
+        s.mos("KREF", &st.trim_pull, ["IREF", "KICK", "VSS", "VSS"], "pulls the trim's gate line low while KICK is high");
     }
 }
 
