@@ -20,7 +20,9 @@ VF1 fc1 0 0
 VF2 fc2 0 0
 VF3 fc3 0 {vdd}
 
-XB vdd 0 iref ibias ibuf2 bias
+XB vdd 0 iref ibias ibuf2 iswb bias
+* the bias's own I_SW output came after run ring-b1: a source of its own holds it, off the supply
+VSWB iswb 0 0.9
 XF vdd 0 iref fc0 fc1 fc2 fc3 itail ibuf fc_trim
 .nodeset v(xb.pg)={vdd - 0.45} v(xb.nc)=0.6
 

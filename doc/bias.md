@@ -18,6 +18,7 @@ loads run at that density. P2's body is on its own source, so it needs a well of
 | NMOS mirror N1, N2 and the IREF sink | 2 units of w 2 um, l 4 um each |
 | NMOS cascodes NC1, NC2 and NCREF | 2 units of w 2 um, l 2 um each |
 | IBIAS / IBUF2 sources | 2 / 4 PMOS units on PG |
+| ISW sink | 6 NMOS units on NG under 6 cascode units on NC |
 
 R_B uses the control path's bar, so R_B, R_x and the lift all follow the same sheet resistance.
 
@@ -32,6 +33,7 @@ the two branches and I_REF agree at any supply.
 | IREF | sinks I_REF, 2.5 uA at tt, from the FC trim's PMOS diode |
 | IBIAS | sources 1 uA at tt into the control path's NMOS diode |
 | IBUF2 | sources 2 uA at tt into the output buffer's NMOS diode |
+| ISW | sinks I_SW, 7.5 uA at tt, from the bottom of the ring's R_SW |
 
 The start-up has a node RUN, pulled up by a PMOS copy of P1 (five units on PG) and held low by a
 long NMOS (w 0.15 um, l 20 um) whose gate is KICK. An inverter makes KICK from RUN. While KICK is
@@ -40,7 +42,10 @@ the mirror P1. When the copy's current beats the hold, RUN rises, KICK falls, an
 kick turn off. RUN then sits at VDD with no load and KICK at VSS, so the start-up carries no
 current. A gate capacitor from RUN to VSS and one from KICK to VDD (w 2 um, l 2 um each) make the
 latch power up with KICK high on a rising supply. The kick is weaker than the hold, so the kick
-alone cannot flip the latch while the supply is too low for the reference to hold itself.
+alone cannot flip the latch while the supply is too low for the reference to hold itself. A third long
+NMOS (w 0.5 um, l 1 um) on KICK holds IREF low during the start. IREF is the FC trim's gate line, about
+10 pF of bank gates, which I_REF alone would slew for microseconds in the block (design note "VCO top
+schematic", section "Start-up").
 
 The kick goes into NG, not into NC at the top of the stack. Into NC its gate drive falls as NC
 rises towards two VGS (0.76 V at ss_cold when running, run bias-nodes), and the start is slower.

@@ -35,10 +35,13 @@ diode (w 1 um, l 8 um) at 1.3 uA, a few U_T above a cascode's VGS, which puts Mn
 
 Q5's tail is 2.5 I0 from PI0 (five fingers of the I0 source's finger). The tail mirrors have one
 unit of w 4 um, l 8 um as the diode and four units for each of four stage tails, so I_EE = 10 uA.
-Each output sits under its own NMOS cascode (w 32 um, l 2 um, four fingers) whose gate is the
-converter's cascode gate NC. The cascode holds the output's drain at 0.16 to 0.36 V between ss_cold
-and ff_hot, near the diode's 0.14 to 0.38 V, while the stage tail above it moves with x (run
-ctl-budget2).
+Each output sits under its own NMOS cascode (w 4 um, l 0.5 um, two fingers) whose gate NCT is the
+VGS of a second narrow diode (w 1 um, l 24 um), fed like NC. The cascode's drain is the ring's stage
+tail, so it is small. With w 32 um, l 2 um on NC, as the cascodes first were, the tail nodes' capacitance
+bent the block's f against VCTL by about 2 % of centre (design note "VCO top schematic", section "Tail
+cascodes"). The smaller cascode has a higher VGS, which NCT makes up. The figures of runs ctl-r3,
+ctl-budget2 and ctl-7 in this note are of the former cascodes; run c5 of the top's note gives the
+present ones at the seven corners (odd error at most 0.022 %, least margin 8.5 mV).
 
 The replica stages stand in for the ring: for each stage an early and a late pair at the ring's size
 (two NMOS of w 2 um, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
@@ -87,9 +90,10 @@ Device sizes (w / l in um, fingers):
 | bias | NB diode and PB feed | 4 / 2 |
 | | PMOS diode and NC feed | 4 / 4 |
 | | NC diode | 1 / 8 |
+| | NCT diode and its feed | 1 / 24, 4 / 4 |
 | Q5's tail | | 20 / 4, 5 |
 | tail mirror | unit | 4 / 8 |
-| | output cascode | 32 / 2, 4 |
+| | output cascode | 4 / 0.5, 2 |
 | replica stage | pair half | 2 / 0.13 |
 | | load, four | 1 / 0.5 |
 
@@ -327,10 +331,9 @@ frequency was made.
   load diode sits at 58 mV). It cancels in A - B but shows in the span above.
 - The early tail mirror's output has 14 mV at ss_cold (run ctl-r3). Its drain is one cascode VGS
   below NC, so the margin follows NC's diode and the cascode against the mirror's VDSAT.
-- The tail cascodes' gates are NC, which also biases the converter's cascodes. The ring's tails
-  swing at the oscillation frequency, and the cascodes' gate-drain capacitance couples that into NC.
-  The bench is DC and AC on the converter's loops and does not show it. NC may need its own diode
-  or a capacitor to VSS once the ring and the control path are simulated together.
+- The tail cascodes' gate NCT is a long diode's VGS, which rises less at -40 C and more at 125 C than
+  the cascodes need, so the mirror outputs keep 8.5 mV at ss_cold and the cascodes 10 mV at ss_hot
+  (run c5 of the top's note). A gate that follows the mirror diode's voltage would win that back.
 - The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is 1.020 V
   against the ring's 0.987 V (run ctl-budget2), so the cascodes there have about 33 mV less in the
   ring than in the bench. They keep 0.19 V at that corner (run ctl-r3).

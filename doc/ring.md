@@ -74,8 +74,8 @@ Device sizes (w / l in um, one finger each):
 ## Bench
 
 benches/ring.sp drives the tails from bench current sources of fixed value (parameter iee), IBUF
-from one more (parameter ibuf) and ISW from a sink of 8 uA (parameter isw). The FC trim is emulated
-until fc_trim joins, by scaling every tail source and IBUF, but not I_SW, by 1.017^(code - 8). Each
+from one more (parameter ibuf) and ISW from a sink of 8 uA (parameter isw). The FC trim is emulated by
+scaling every tail source and IBUF, but not I_SW, by 1.017^(code - 8). Each
 point starts from its own operating point: the sources are altered and tran runs without uic, with
 a kick of about 1 fC into OUTP at 0.1 ns. reltol is 1e-4 and the step at most 20 ps. The deck
 prints the first 19 rising crossings of OUTP - OUTN, the supply current averaged over the window
@@ -266,7 +266,8 @@ The ring bench holds the tail currents fixed at every corner. In the block they 
 constant-gm bias through the FC trim, and I_SW from the bias too, so the study deck
 benches/study/ring_bias.sp feeds the ring from the cells bias and fc_trim. Four times ITAIL, split
 by x, stands in for the translinear cell and the tail mirrors (CCCS on ITAIL's ammeter), and I_SW is
-eight times IBIAS, because the bias has no I_SW output yet. The deck prints the ring bench's lines,
+eight times IBIAS, because the bias had no I_SW output then. The bias's own I_SW output, which the
+block now uses, sits on a source of its own in the deck. The deck prints the ring bench's lines,
 so python/merloom/ring_fit.py reads its output.
 
 Run ring-b1: `ngspice -b benches/study/ring_bias.sp` in build/study/ring_bias/CORNER, with the
