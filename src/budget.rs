@@ -274,7 +274,7 @@ mod tests {
 
     #[test]
     fn the_printed_areas_are_the_netlists() {
-        // every w and l read back from the written SPICE, summed by hand over the whole file
+        // every w and l read back from the written SPICE and summed over the whole file
         let cells = vco().cells(&Tech::sg13g2()).unwrap();
         let area = BlockArea::of(&cells, "vco").unwrap();
         let text = crate::write::spice::hierarchy(&cells).unwrap();

@@ -4,9 +4,9 @@ import sys
 
 # signoff runs the post scripts as plain files, where the package is not on the path
 try:
-    from merloom.bench_output import log_path, print_figures
+    from merloom.bench_output import log_path, print_figures, window_frequency
 except ImportError:
-    from bench_output import log_path, print_figures
+    from bench_output import log_path, print_figures, window_frequency
 
 XS = (0.128, 0.25, 0.40, 0.55, 0.752)
 NOMINAL = 8
@@ -61,22 +61,8 @@ def read_log(text):
 
 
 def frequency(rises, maxstep):
-    """(f, settling periods) from the rising crossings of OUTP - OUTN. The window is the WINDOW
-    periods after SETTLE. Settling counts the periods until one first comes within 0.01 % of the
-    window's. Later single periods scatter by about 1e-4 with reltol 1e-4 (the solver's own
-    error), which the window's average does not carry, so they are not held to it."""
-    if len(rises) < SETTLE + WINDOW + 1:
-        raise RingBenchError(f"{len(rises)} crossings, the window needs {SETTLE + WINDOW + 1}")
-    if any(b <= a for a, b in zip(rises, rises[1:])):
-        raise RingBenchError("the crossings do not rise in time")
-    period = (rises[SETTLE + WINDOW] - rises[SETTLE]) / WINDOW
-    if maxstep > period / STEPS_PER_PERIOD:
-        raise RingBenchError(f"step {maxstep:g} s is longer than T/{STEPS_PER_PERIOD} of the {period:g} s period")
-    periods = [b - a for a, b in zip(rises, rises[1:])]
-    settle = next((k for k, t in enumerate(periods) if abs(t / period - 1) <= SETTLED), len(periods))
-    if settle > SETTLE:
-        raise RingBenchError(f"the period settles only after {settle} periods, the window starts after {SETTLE}")
-    return 1 / period, settle
+    """(f, settling periods) of one point, over WINDOW periods after SETTLE."""
+    return window_frequency(rises, maxstep, SETTLE, WINDOW, RingBenchError, STEPS_PER_PERIOD, SETTLED)
 
 
 def fit(xs, fs):

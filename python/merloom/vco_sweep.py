@@ -5,9 +5,9 @@ import sys
 
 # signoff runs the post scripts as plain files, where the package is not on the path
 try:
-    from merloom.bench_output import log_path, print_figures
+    from merloom.bench_output import log_path, print_figures, window_frequency
 except ImportError:
-    from bench_output import log_path, print_figures
+    from bench_output import log_path, print_figures, window_frequency
 
 SWEEP_POINTS = 9
 SHORT_POINTS = 3  # the ends and the middle, in the crossings' short form
@@ -65,20 +65,8 @@ def read_log(text):
 
 
 def frequency(rises, maxstep):
-    """(f, settling periods) from the rising crossings of RP - RN. The window is the WINDOW periods
-    after SETTLE; settling counts the periods until one first comes within 0.01 % of the window's."""
-    if len(rises) < SETTLE + WINDOW + 1:
-        raise SweepBenchError(f"{len(rises)} crossings, the window needs {SETTLE + WINDOW + 1}")
-    if any(b <= a for a, b in zip(rises, rises[1:])):
-        raise SweepBenchError("the crossings do not rise in time")
-    period = (rises[SETTLE + WINDOW] - rises[SETTLE]) / WINDOW
-    if maxstep > period / STEPS_PER_PERIOD:
-        raise SweepBenchError(f"step {maxstep:g} s is longer than T/{STEPS_PER_PERIOD} of the {period:g} s period")
-    periods = [b - a for a, b in zip(rises, rises[1:])]
-    settle = next((k for k, t in enumerate(periods) if abs(t / period - 1) <= SETTLED), len(periods))
-    if settle > SETTLE:
-        raise SweepBenchError(f"the period settles only after {settle} periods, the window starts after {SETTLE}")
-    return 1 / period, settle
+    """(f, settling periods) of one point, over WINDOW periods after SETTLE."""
+    return window_frequency(rises, maxstep, SETTLE, WINDOW, SweepBenchError, STEPS_PER_PERIOD, SETTLED)
 
 
 def end_line(vs, fs):
