@@ -55,41 +55,47 @@ Nothing under build/ is committed.
 
 ## State
 
-Every row of the specification and of the project's own configurations, from the clean-clone CI run
-ci-a76b10d (`.ci/run` on commit a76b10d, 2026-12-25, pinned to two cores). Issue 17 changed no circuit,
-so its figures stand. A row on a cell with no layout is measured on the schematic only, and its
-schematic figure is given.
+Every row of the specification and of the project's own configurations. The primitives' rows come
+from the clean-clone CI run ci-17 (`.ci/run` on commit e9cbe44, 2026-12-25, pinned to two cores), the
+VCO's from run top-v1 (`signoff run signoff/vco.toml -j 4` on commit 0c8e9ad), and the block's own
+figures from the runs of doc/vco.md. A row on a cell with no layout is measured on the schematic only,
+and its schematic figure is given.
 
 | row | cell | figure | limit | value (worst corner or sample) | state |
 |---|---|---|---|---|---|
 | centre | vco | cal.f_centre_mhz | 153.45 to 156.55 MHz | | not built: no cal bench |
-| tune_up, tune_down | vco | cal.tune_up_pct, cal.tune_down_pct | at least 10 % | | not built: no cal bench |
-| linearity | vco | cal.lin_err_pct | at most 0.5 % | | not built: no cal bench |
-| supply_current | vco | cal.idd_ua | at most 400 uA | | not built: no cal bench |
+| tune_up, tune_down | vco | cal.tune_up_pct, cal.tune_down_pct | at least 10 % | before trim 9.44 to 10.72 % (sweep, run top-s2) | not built: no cal bench |
+| linearity | vco | cal.lin_err_pct | at most 0.5 % | before trim 0.21 to 0.43 % at LAM 8 (sweep, run top-s2) | not built: no cal bench |
+| supply_current | vco | cal.idd_ua | at most 400 uA | 381.1 at FC 8, ff_hot (sweep, run top-s2) | not built: no cal bench |
 | mc_linearity | vco | cal.lin_ok, 40 samples | mean at least 0.95 | | not built: no cal bench |
-| area | vco | vco.area_um2 | at most 15000 um2 | | not built: no layout |
+| area | vco | vco.area_um2 | at most 15000 um2 | about 17,800 um2: the devices at 40 % of the drawn area and the plan's routing line (`merloom size`) | not built: no layout |
 | va_model | vco | vamodel.max_err_pct | at most 0.5 % | | not built: no Verilog-A view |
-| startup | vco | pwrup.t_start_us | at most 3 us | | not built: no top schematic |
+| startup | vco | pwrup.t_start_us | at most 3 us | 1.903 (ff_hot, FC 15) | met on the schematic; layout to come |
 | linearity_stretch, jitter | vco | cal.lin_err_pct, jit.period_jitter_ps | 0.2 %, 1 ps | | stretch, not built |
 | quad_transfer | quad | quad.x_err_pts | at most 1.0 point | 0.614 (extracted) | met |
 | lambda_mismatch | quad | sigma/mean of quad.lambda_code8, 40 samples | at most 0.03 | 0.0153 | met |
 | q5_headroom | quad | quad.q5_vsd_min_v | at least 0.1 V | 0.356 | met |
 | tail_headroom | quad | quad.tail_v_min_v | at least 0.2 V | 0.260 | met |
-| ctl_odd, ctl_odd_samples | ctl | ctl.odd_err_pct | at most 0.05 % | 0.0196, 0.0279 (40 samples) | met on the schematic |
+| ctl_odd, ctl_odd_samples | ctl | ctl.odd_err_pct | at most 0.05 % | 0.0215, 0.0329 (40 samples) | met on the schematic |
 | ctl_phase_margin | ctl | ctl.pm_deg | at least 45 deg | 52.1 | met on the schematic |
 | fc_step, fc_step_samples | fc_trim | fc.step_max_pct | at most 1.7 % | 1.692, 1.684 (40 samples) | met on the schematic |
 | fc_range | fc_trim | fc.range | at least 1.234 | 1.2756 | met on the schematic |
-| bias_iref_low, bias_iref_high | bias | bias.iref_ua | 1.3 to 5.0 uA | 1.695 to 3.892 | met on the schematic |
-| startup_bias, bias_start | bias | bias.started, bias.t_start_us | 1, at most 2 us | 1, 1.230 | met on the schematic |
+| bias_iref_low, bias_iref_high | bias | bias.iref_ua | 1.3 to 5.0 uA | 1.695 to 3.912 | met on the schematic |
+| startup_bias, bias_start | bias | bias.started, bias.t_start_us | 1, at most 2 us | 1, 1.349 | met on the schematic |
 | buffer_duty_low, buffer_duty_high | outbuf | buffer.duty_min_pct, buffer.duty_max_pct | 45 to 55 % | 50.26 to 51.88 | met on the schematic |
 | ring_lambda_low, ring_lambda_high | ring | ring.lambda_opt | 0.5208 to 0.7917 | 0.6829 to 0.6988 | met on the schematic |
 | ring_fc0 | ring | ring.f_fc0_mhz | at most 156.55 MHz | 163.51 | not met, stretch, in signoff/pending |
 | ring_fc15 | ring | ring.f_fc15_mhz | at least 153.45 MHz | 146.13 | not met, stretch, in signoff/pending |
 
+On the top schematic the centre trim does not reach the window at ff_hot and ff_cold (f at FC 0 is
+158.0 and 159.6 MHz, run top-s2), and the block's current, area and tuning miss the plan's budgets
+(doc/vco.md, section "What misses its line").
+
 What is not built or not met yet is listed, one row each, in signoff/pending, and CI prints it. A
 `signoff run` writes its verdict, figures and checks to build/signoff/NAME/report.json, and the tables
 of every row at every corner to spec/table.md and spec/values.csv. `signoff sim` writes the same files
-for one bench. `make test` took 833 s in run ci-a76b10d on two cores of a machine that was running
-other simulations too, and 354 to 463 s in the earlier clean-clone runs.
+for one bench. `make test` took 1280 s in run ci-18 (`.ci/run` on a clean clone of commit 477cb42,
+pinned to two cores of an otherwise quiet machine). The vco run takes most of it, with the block's
+power-up bench at three corners and two codes, and again under the start-up fault.
 
 The gallery cells and their figures are in doc/primitives.md.
