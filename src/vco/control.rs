@@ -19,8 +19,18 @@ pub const TOP: &str = "ctl";
 /// The top with both converter loops brought out for the phase-margin run: the held nodes A and B
 /// and the amplifiers' FB inputs SA and SB are ports of their own.
 pub const TOP_OPEN: &str = "ctl_open";
+/// The control path as the block joins it: Q5's tail comes from the FC trim at S5 and the ring's
+/// stages load the tail mirrors, so neither Q5's own tail nor the replica stages are drawn.
+pub const CORE: &str = "ctl_core";
 
 pub const TOP_PORTS: [&str; 12] = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "LAM0", "LAM1", "LAM2", "LAM3", "CM", "DL", "DE"];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Variant {
+    Bench,
+    LoopsOpen,
+    Core,
+}
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum ControlError {
@@ -208,42 +218,51 @@ impl CurrentReference {
     }
 }
 
-/// Bias gates from the IBIAS current (the block's constant-gm reference): NB, PB, and the NMOS
-/// cascode gate NC, one narrow diode's VGS.
+/// Bias gates from the IBIAS current (the block's constant-gm reference): NB, PB, and two NMOS
+/// cascode gates, each one narrow diode's VGS.
 ///
 /// | port | |
 /// |---|---|
 /// | NB | diode taking IBIAS |
 /// | PB | PMOS bias gate |
-/// | NC | gate of every NMOS cascode |
+/// | NC | gate of the converter's NMOS cascodes |
+/// | NCT | gate of the tail mirrors' cascodes |
 #[derive(Clone, Debug)]
 pub struct BiasChain {
     pub diode: Mos,
     pub p_diode: Mos,
     pub cascode_diode: Mos,
+    /// Sets NCT, the tail cascodes' gate. Those cascodes are narrower than the converter's, to keep
+    /// capacitance off the ring's tail nodes, so they need a gate of their own.
+    pub tail_cascode_diode: Mos,
 }
 
 impl BiasChain {
-    pub const PORTS: [&'static str; 5] = ["VDD", "VSS", "NB", "PB", "NC"];
+    pub const PORTS: [&'static str; 6] = ["VDD", "VSS", "NB", "PB", "NC", "NCT"];
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell, ControlError> {
         kind("bias diode", &self.diode, MosKind::N)?;
         kind("PMOS bias diode", &self.p_diode, MosKind::P)?;
         kind("cascode bias diode", &self.cascode_diode, MosKind::N)?;
+        kind("tail cascode bias diode", &self.tail_cascode_diode, MosKind::N)?;
         let mut s = Schematic::new(name, &Self::PORTS, tech);
         s.mos("B0", &self.diode, ["NB", "NB", "VSS", "VSS"], "takes IBIAS");
         s.mos("B1", &self.diode, ["PB", "NB", "VSS", "VSS"], "feeds the PMOS diode");
         s.mos("B2", &self.p_diode, ["PB", "PB", "VDD", "VDD"], "PMOS diode");
         s.mos("B3", &self.p_diode, ["NC", "PB", "VDD", "VDD"], "feeds the cascode diode");
         s.mos("B4", &self.cascode_diode, ["NC", "NC", "VSS", "VSS"], "cascode gate: its VGS sits a few U_T above a cascode's");
+        s.mos("B5", &self.p_diode, ["NCT", "PB", "VDD", "VDD"], "feeds the tail cascode diode");
+        s.mos("B6", &self.tail_cascode_diode, ["NCT", "NCT", "VSS", "VSS"], "tail cascodes' gate");
         Ok(s.done()?)
     }
 }
 
 /// Mirror of one Q5 drain into the stage tails: a diode of one unit and `stages` outputs of `ratio`
-/// units each, every output under its own cascode on NC. The cascode holds the output's drain near
-/// the diode's voltage, whatever the tail does with x. A bare output at the ring's common
-/// source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x into an odd error.
+/// units each, every output under its own cascode on the port NC (NCT of the bias chain). The cascode
+/// holds the output's drain near the diode's voltage, whatever the tail does with x. A bare output at
+/// the ring's common source (about 0.65 V at tt) sits 0.3 V above the diode, and that offset turns x
+/// into an odd error. The cascode is small (w 4 um), because its drain is the stage's tail node, where
+/// capacitance bends f against VCTL.
 ///
 /// | port | |
 /// |---|---|
@@ -330,40 +349,75 @@ impl ControlPath {
         if self.replica.loads == 0 {
             return Err(ControlError::Zero("the replica's load count"));
         }
+        let mut cells = self.parts(tech)?;
+        let top = self.top(TOP, Variant::Bench, &cells, tech)?;
+        let open = self.top(TOP_OPEN, Variant::LoopsOpen, &cells, tech)?;
+        cells.extend([top, open]);
+        Ok(cells)
+    }
+
+    /// The subcircuits of the block's control path, leaves first, ending in ctl_core.
+    ///
+    /// | port | |
+    /// |---|---|
+    /// | VCTL, VREF, IBIAS, LAM0 .. LAM3 | as in ctl |
+    /// | S5 | Q5's tail node; the FC trim's ITAIL flows in here |
+    /// | TE1 .. TEn, TL1 .. TLn | the stage tails: sinks of (1 - x) I_EE and x I_EE |
+    pub fn core_cells(&self, tech: &Tech) -> Result<Vec<Cell>, ControlError> {
+        let mut cells = self.parts(tech)?;
+        let core = self.top(CORE, Variant::Core, &cells, tech)?;
+        cells.push(core);
+        Ok(cells)
+    }
+
+    /// amp, converter, reference, bias, mirror and quad, in the order the files hold them.
+    fn parts(&self, tech: &Tech) -> Result<Vec<Cell>, ControlError> {
         let amp = self.converter.amp.build(AMP, tech)?;
         let converter = self.converter.build(CONVERTER, &amp, tech)?;
         let reference = self.reference.build(REFERENCE, tech)?;
         let bias = self.bias.build(BIAS, tech)?;
         let mirror = self.mirror.build(MIRROR, tech)?;
         let quad = self.quad.build(QUAD, tech).map_err(|e| ControlError::Quad(e.to_string()))?;
-        let top = self.top(TOP, false, &[&bias, &reference, &converter, &quad, &mirror], tech)?;
-        let open = self.top(TOP_OPEN, true, &[&bias, &reference, &converter, &quad, &mirror], tech)?;
-        Ok(vec![amp, converter, reference, bias, mirror, quad, top, open])
+        Ok(vec![amp, converter, reference, bias, mirror, quad])
     }
 
-    fn top(&self, name: &str, open: bool, parts: &[&Cell; 5], tech: &Tech) -> Result<Cell, ControlError> {
-        let [bias, reference, converter, quad, mirror] = *parts;
-        let mut ports: Vec<&str> = TOP_PORTS.to_vec();
+    /// Ports of ctl_core.
+    pub fn core_ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = TOP_PORTS[..9].iter().map(|p| p.to_string()).collect();
+        ports.push("S5".to_string());
+        ports.extend((1..=self.mirror.stages).map(|k| format!("TE{k}")));
+        ports.extend((1..=self.mirror.stages).map(|k| format!("TL{k}")));
+        ports
+    }
+
+    fn top(&self, name: &str, variant: Variant, parts: &[Cell], tech: &Tech) -> Result<Cell, ControlError> {
+        let [_, converter, reference, bias, mirror, quad] = parts else { unreachable!("parts() gives six cells") };
+        let open = variant == Variant::LoopsOpen;
+        let ports: Vec<String> = match variant {
+            Variant::Bench => TOP_PORTS.iter().map(|p| p.to_string()).collect(),
+            Variant::LoopsOpen => TOP_PORTS.iter().chain(&["A", "B", "SA", "SB"]).map(|p| p.to_string()).collect(),
+            Variant::Core => self.core_ports(),
+        };
+        let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
         let (sense_a, sense_b) = if open { ("SA", "SB") } else { ("A", "B") };
-        if open {
-            ports.extend(["A", "B", "SA", "SB"]);
-        }
-        let mut s = Schematic::new(name, &ports, tech);
+        let mut s = Schematic::new(name, &port_refs, tech);
 
         // CONVERTER AND TRANSLINEAR CELL
-        s.sub("BIAS", bias, &["VDD", "VSS", "IBIAS", "PB", "NC"], "bias gates")?;
+        s.sub("BIAS", bias, &["VDD", "VSS", "IBIAS", "PB", "NC", "NCT"], "bias gates")?;
         s.sub("IREF", reference, &["VDD", "VSS", "VREF", "IBIAS", "PI0"], "I0 = VREF / R_x")?;
         let conv_nets = ["VDD", "VSS", "VCTL", "VREF", "IBIAS", "PB", "NC", "PI0", "G4A", "G4B", "A", "B", sense_a, sense_b];
         s.sub("CONV", converter, &conv_nets, if open { "converter, loops open at SA and SB" } else { "converter" })?;
         s.sub("QUAD", quad, &["VDD", "VSS", "G4A", "G4B", "S4", "S5", "D5A", "D5B", "LAM0", "LAM1", "LAM2", "LAM3"], "translinear cell")?;
-        s.mos("Q5T", &self.q5_tail, ["S5", "PI0", "VDD", "VDD"], "Q5's tail");
+        if variant != Variant::Core {
+            s.mos("Q5T", &self.q5_tail, ["S5", "PI0", "VDD", "VDD"], "Q5's tail");
+        }
 
         // TAIL MIRRORS
         let stages = self.mirror.stages;
         let late: Vec<String> = (1..=stages).map(|k| format!("TL{k}")).collect();
         let early: Vec<String> = (1..=stages).map(|k| format!("TE{k}")).collect();
         let nets = |input: &'static str, tails: &[String]| -> Vec<String> {
-            let mut n = vec!["VSS".to_string(), input.to_string(), "NC".to_string()];
+            let mut n = vec!["VSS".to_string(), input.to_string(), "NCT".to_string()];
             n.extend(tails.iter().cloned());
             n
         };
@@ -371,6 +425,10 @@ impl ControlPath {
         let early_nets = nets("D5B", &early);
         s.sub("MIRL", mirror, &late_nets.iter().map(String::as_str).collect::<Vec<_>>(), "late tails, x I_EE")?;
         s.sub("MIRE", mirror, &early_nets.iter().map(String::as_str).collect::<Vec<_>>(), "early tails, (1 - x) I_EE")?;
+
+        if variant == Variant::Core {
+            return Ok(s.done()?);
+        }
 
         // REPLICA STAGES
         for k in 0..stages {
@@ -468,7 +526,7 @@ mod tests {
     }
 
     #[test]
-    fn every_tail_is_cascoded_on_the_converters_cascode_gate() {
+    fn every_tail_is_cascoded_on_a_gate_of_its_own() {
         let cells = control_path().cells(&Tech::sg13g2()).unwrap();
         let mirror = find(&cells, MIRROR);
         assert_eq!(mirror.netlist.ports[..3], ["VSS", "IN", "NC"]);
@@ -479,10 +537,13 @@ mod tests {
         }
         let top = find(&cells, TOP);
         for name in ["XMIRL", "XMIRE"] {
-            assert_eq!(device(top, name).nets[2], "NC", "{name} on NC");
+            assert_eq!(device(top, name).nets[2], "NCT", "{name} on NCT");
         }
-        assert_eq!(device(top, "XBIAS").nets[4], "NC");
+        assert_eq!(device(top, "XBIAS").nets[4..], ["NC", "NCT"]);
         assert_eq!(device(top, "XCONV").nets[6], "NC");
+        let bias = find(&cells, BIAS);
+        assert_eq!(device(bias, "XB6").nets, ["NCT", "NCT", "VSS", "VSS"]);
+        assert_eq!(device(bias, "XB5").nets[..2], ["NCT", "PB"]);
     }
 
     #[test]
