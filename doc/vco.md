@@ -65,7 +65,7 @@ not committed):
 
 | run | tail cascode (w / l, fingers) | gate | end-line error tt / ss_cold / ff_hot (% of centre) | least margin (mV) | ctl_odd worst (%) |
 |---|---|---|---|---|---|
-| top-s1 | 32 / 2 um, 4 | NC | 1.91 / 1.92 / 1.68 | 14 | 0.020 |
+| top-s1 (margin and ctl_odd from run ctl-r3 of the control path's note) | 32 / 2 um, 4 | NC | 1.91 / 1.92 / 1.68 | 14 | 0.020 |
 | c1 | 8 / 0.5 um, 4 | NC | 0.39 at tt | -60, mirror outputs in triode | 0.165 |
 | c2 | 16 / 1 um, 2 | NCT, l 12 um | 1.12 / 1.22 / 0.90 | 22 | 0.017 |
 | c3 | 8 / 0.75 um, 1 | NCT, l 16 um | 0.71 / 0.84 / 0.59 | 22 | 0.019 |
