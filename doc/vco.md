@@ -15,6 +15,9 @@ build/spice/vco.spice with all its subcircuits. The block has no layout yet.
 | FC0 .. FC3 | centre code, logic levels, nominal 8 |
 | OUT | CMOS output into cout (20 fF) |
 
+The calibration picks the LAM and FC codes at the supply and temperature of the moment, and the codes
+hold the centre only there. It is run again after the supply changes.
+
 ## How the parts join
 
 | net | from | to | at tt |
