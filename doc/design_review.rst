@@ -480,8 +480,8 @@ no block simulated. The runs named here are in the design note "VCO top schemati
      - high
      - That candidate is struck. V_SW stays I_SW R_SW with I_SW from the bias, and the bias now has the
        I_SW output.
-     - the sweep bench's f at FC 0 and 15 at every corner (run top-s2) and at the crossings (run top-x1)
-     - open: on the top, f at FC 0 is 158.0 and 159.6 MHz at ff_hot and ff_cold, above the window
+     - the sweep bench's f at FC 0 and 15 at every corner (run top-s3) and at the crossings (run top-x3)
+     - open: on the top, f at FC 0 is 157.9 and 159.2 MHz at ff_hot and ff_cold, above the window
    * - R4-3
      - The chained point would run at the deck's VCTL. ngspice's reset discards earlier alters, so every
        chained point would run at the default VCTL and codes.
@@ -497,8 +497,8 @@ no block simulated. The runs named here are in the design note "VCO top schemati
      - medium
      - The buffers' node capacitors are sized for t_int = t_min / 2 at tt, and the sizing report prints
        tune at the picked lambda with a goal of at least 11.5 %.
-     - the sweep bench's tune figures at every corner: 9.44 to 10.72 % before trim at LAM 8 (run
-       top-s2)
+     - the sweep bench's tune figures at every corner: 11.10 to 12.20 % before trim at LAM 8 (run
+       top-s3)
      - open
    * - R4-5
      - The supply budget was misadded and the buffer's line fails. Summed at ff_hot with the picked code
@@ -506,9 +506,9 @@ no block simulated. The runs named here are in the design note "VCO top schemati
      - medium
      - Budget restated (ring, bias and trim 210 uA, control path 25, buffer 60, 105 in reserve). The
        sizing report sums the block's parts from its own run.
-     - the parts bench's ammeters at every corner (run top-p1), printed by ``merloom size``: the block
-       draws 141.9 to 358.7 uA at FC 8, the buffer 41.1 to 116.5 uA and the ring, bias and trim up to
-       228.4 uA, both over their lines
+     - the parts bench's ammeters at every corner (run top-p2), printed by ``merloom size``: the block
+       draws 141.7 to 349.8 uA at FC 8, the buffer 40.9 to 101.9 uA and the ring, bias and trim up to
+       229.2 uA, both over their lines
      - partly: the per-part currents are measured; the buffer's resize is open
 
 The second review's case
@@ -735,6 +735,12 @@ The project's own findings
      - the locked startup row on the top schematic, its goal, and fault startup_removed_block (no cycle
        at tt and ss_cold, run top-uf)
      - closed on the schematic
+   * - P-16
+     - OUT stuck while the ring ran: fs at VCTL 0.45 V, mismatch samples at tt and ff_cold.
+     - high
+     - A pre-amplifier in the buffer, and two-finger ring pairs.
+     - rows out_running, out_running_samples (run top-v2)
+     - closed on the schematic
 
 Runs named in the table
 -----------------------
@@ -929,7 +935,8 @@ Runs named in the table
        ss -40 C and ff 125 C (scratch decks, not committed)
      - current per W/L over the 16 um / 1 um unit: 2 um finger 1.17 to 1.34, 16 um / 8 um device 1.37 to
        1.55, 8 units in series 0.967 to 0.991
-   * - top-dc, top-s1, top-s2, top-p1, top-u0, top-u1, top-uf, top-b1, top-x1, ring-c1, c1 to c5
+   * - top-dc, top-s1, top-s2, top-s3, top-p1, top-p2, top-u0, top-u1, top-uf, top-b1, top-x1 to top-x3,
+       top-v2, ring-c1, c1 to c5
      - the top schematic's runs, listed with their commands in the design note "VCO top schematic",
        section "Runs"
      - as the rows above give them

@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::prim::{CcPair, CcPattern, GuardedPair, Mirror, Mos, MosKind, PairDevice, RppdString, TiedMos, TranslinearCell, UnitArray};
 use crate::tech::Tech;
-use crate::vco::{BiasChain, Cmim, ConstantGm, ControlPath, Converter, CurrentReference, FcTrim, Inverter, LoopAmp, NodeCap, OutputBuffer, ReplicaStage, Ring, RingBuffer, RingStage, StartUp, SwingBias, TailMirror, Vco};
+use crate::vco::{BiasChain, Cmim, ConstantGm, ControlPath, Converter, CurrentReference, FcTrim, Inverter, LoopAmp, NodeCap, OutputBuffer, Preamp, ReplicaStage, Ring, RingBuffer, RingStage, StartUp, SwingBias, TailMirror, Vco};
 
 /// The block's translinear cell, the gallery cell quad. Units of w 16 um and l 1 um give each quad
 /// device 48 to 64 um2 of gate for lambda's mismatch. A step of lambda is 8 unit fingers in series,
@@ -101,7 +101,7 @@ pub fn control_path() -> ControlPath {
         quad: translinear_cell(),
         q5_tail: p(20_000, 4000, 5),
         mirror: TailMirror { unit: n(4000, 8000, 1), ratio: 4, stages: 4, cascode: n(4_000, 500, 2) },
-        replica: ReplicaStage { pair: n(2000, 130, 1), load: p(1000, 500, 1), loads: 4 },
+        replica: ReplicaStage { pair: stage_pair(), load: p(1000, 500, 1), loads: 4 },
     }
 }
 
@@ -167,6 +167,7 @@ pub fn output_buffer() -> OutputBuffer {
     let inverter = |wn, wp| Inverter { n: n(wn, 130, 1), p: p(wp, 130, 1) };
     OutputBuffer {
         bias_diode: n(2000, 1000, 1),
+        preamp: Preamp { pair: n(2000, 500, 1), tail_units: 5, load: RppdString::new(4, 500, 24_000).expect("a legal rppd size") },
         tail_units: 5,
         pair: n(4000, 250, 2),
         load: p(2000, 500, 1),
@@ -178,6 +179,12 @@ pub fn output_buffer() -> OutputBuffer {
     }
 }
 
+/// The ring stage's early and late pairs, which the control path's replica stages copy. Two fingers
+/// keep the ring's swing at ff_cold under mismatch (doc/ring.md).
+pub fn stage_pair() -> Mos {
+    Mos::new(MosKind::N, 4000, 130, 2).expect("a legal NMOS size")
+}
+
 /// The interpolating ring at its design sizes (doc/ring.md): 10 uA a stage and 10 uA a buffer give
 /// 155 MHz at x = 0.40 at tt with t_min about 2 t_int. The buffers' node capacitance sets t_int.
 pub fn ring() -> Ring {
@@ -185,7 +192,7 @@ pub fn ring() -> Ring {
     let n = |w, l| Mos::new(MosKind::N, w, l, 1).expect("a legal NMOS size");
     let load = p(700, 500);
     Ring {
-        stage: RingStage { pair: n(2000, 130), load, cap: NodeCap { gate: n(2700, 800), junction: n(8000, 130) } },
+        stage: RingStage { pair: stage_pair(), load, cap: NodeCap { gate: n(2400, 800), junction: n(6000, 130) } },
         buffer: RingBuffer { pair: n(1000, 130), load, tail: n(4000, 2000), cap: NodeCap { gate: n(600, 800), junction: n(2000, 130) } },
         stages: 4,
         bias_diode: n(4000, 2000),

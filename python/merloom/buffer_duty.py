@@ -8,7 +8,7 @@ except ImportError:
     from bench_output import log_path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-CASE = re.compile(rf"^case c(\d+) f ({NUMBER}) swing ({NUMBER})\s*$")
+CASE = re.compile(rf"^case c(\d+) f ({NUMBER}) swing ({NUMBER}) drop ({NUMBER})\s*$")
 EDGE = re.compile(rf"^edge c(\d+) (10|50|90) (up|down) ({NUMBER})\s*$")
 SUPPLY = re.compile(rf"^supply c(\d+) ({NUMBER})\s*$")
 
@@ -22,7 +22,7 @@ class BufferBenchError(Exception):
 
 
 def read_log(text):
-    """{case: {"f", "swing", "edges": {(pct, dir): [t]}, "supply"}} from the deck's output."""
+    """{case: {"f", "swing", "drop", "edges": {(pct, dir): [t]}, "supply"}} from the deck's output."""
     cases = {}
     for raw in text.splitlines():
         line = raw.strip()
@@ -35,7 +35,7 @@ def read_log(text):
                 if prefix == "case":
                     if c in cases:
                         raise BufferBenchError(f"case c{c} printed twice")
-                    cases[c] = {"f": float(m.group(2)), "swing": float(m.group(3)), "edges": {}, "supply": None}
+                    cases[c] = {"f": float(m.group(2)), "swing": float(m.group(3)), "drop": float(m.group(4)), "edges": {}, "supply": None}
                     continue
                 if c not in cases:
                     raise BufferBenchError(f"line for case c{c} before its case line: {line!r}")
@@ -86,7 +86,7 @@ def figures(cases):
     lines, duties, rises, falls = [], [], [], []
     stuck = []
     for c in sorted(cases):
-        case, where = cases[c], f"c{c} ({cases[c]['f'] / 1e6:.2f} MHz, swing {cases[c]['swing']:g} V)"
+        case, where = cases[c], f"c{c} ({cases[c]['f'] / 1e6:.2f} MHz, swing {cases[c]['swing']:g} V, {cases[c]['drop']:g} V below VDD)"
         e = case["edges"]
         d = duty(e.get((50, "up"), []), e.get((50, "down"), []))
         if d is None:

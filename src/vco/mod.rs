@@ -9,6 +9,6 @@ pub mod top;
 pub use bias::{BiasError, ConstantGm, StartUp};
 pub use control::{BiasChain, Cmim, ControlError, ControlPath, Converter, CurrentReference, LoopAmp, ReplicaStage, TailMirror};
 pub use fc_trim::{FcError, FcTrim};
-pub use outbuf::{Inverter, OutputBuffer};
+pub use outbuf::{Inverter, OutputBuffer, Preamp};
 pub use ring::{NodeCap, Ring, RingBuffer, RingError, RingStage, SwingBias};
 pub use top::{Vco, VcoError};

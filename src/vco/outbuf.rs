@@ -1,5 +1,6 @@
 use crate::cell::Cell;
 use crate::prim::mos::{Mos, MosKind};
+use crate::prim::rppd_string::RppdString;
 use crate::tech::Tech;
 use crate::vco::bias::{kind, units, BiasError};
 use crate::vco::schematic::Schematic;
@@ -14,15 +15,26 @@ pub struct Inverter {
     pub p: Mos,
 }
 
-/// Differential-to-CMOS output buffer. An NMOS pair, whose tail copies IBUF2, feeds two PMOS
-/// diodes; each diode is copied twice, so that O and its complement OB are each pulled up by one
-/// side's current and pulled down by the other side's through an NMOS mirror. O and OB drive one
-/// inverter each, and a weak cross-coupled pair between the two inverters' outputs pulls their edges
-/// together, which takes out the difference in delay between the mirrored and the direct path. Two
-/// more inverters drive OUT; OB's side has one as a matching load.
-///
-/// The pair is NMOS because the ring's common mode sits one PMOS VSG below VDD (0.37 V below it at
-/// ff_hot), where a PMOS pair has no tail headroom.
+/// Pre-amplifier at the ring's common mode. The ring's outputs sit 0.06 to 0.14 V below VDD, too
+/// high for a pair with PMOS diode loads, so an NMOS pair with rppd loads comes first. Its drop
+/// (about a quarter volt at balance) follows the bias's current times rppd, as V_SW does in the
+/// ring, and it puts the current-mode stage's pair in saturation with a few times the ring's swing.
+#[derive(Clone, Debug)]
+pub struct Preamp {
+    pub pair: Mos,
+    /// NMOS tail, in units of the bias diode
+    pub tail_units: usize,
+    /// each side's load, VDD to the drain
+    pub load: RppdString,
+}
+
+/// Differential-to-CMOS output buffer. The pre-amplifier's drains A1 and A2 drive an NMOS pair,
+/// whose tail copies IBUF2 and which feeds two PMOS diodes. Each diode is copied twice, so that O
+/// and its complement OB are each pulled up by one side's current and pulled down by the other
+/// side's through an NMOS mirror. O and OB drive one inverter each, and a weak cross-coupled pair
+/// between the two inverters' outputs pulls their edges together, which takes out the difference
+/// in delay between the mirrored and the direct path. Two more inverters drive OUT, and OB's side has
+/// one as a matching load.
 ///
 /// | port | |
 /// |---|---|
@@ -32,7 +44,8 @@ pub struct Inverter {
 #[derive(Clone, Debug)]
 pub struct OutputBuffer {
     pub bias_diode: Mos,
-    /// NMOS tail, in units of the bias diode
+    pub preamp: Preamp,
+    /// NMOS tail of the current-mode stage, in units of the bias diode
     pub tail_units: usize,
     pub pair: Mos,
     pub load: Mos,
@@ -46,6 +59,7 @@ pub struct OutputBuffer {
 impl OutputBuffer {
     pub fn build(&self, tech: &Tech) -> Result<Cell, BiasError> {
         kind("buffer bias diode", &self.bias_diode, MosKind::N)?;
+        kind("pre-amplifier pair", &self.preamp.pair, MosKind::N)?;
         kind("buffer pair", &self.pair, MosKind::N)?;
         kind("buffer load", &self.load, MosKind::P)?;
         kind("buffer NMOS mirror", &self.n_mirror, MosKind::N)?;
@@ -56,15 +70,27 @@ impl OutputBuffer {
         if self.tail_units == 0 {
             return Err(BiasError::Zero("the buffer tail's unit count"));
         }
+        if self.preamp.tail_units == 0 {
+            return Err(BiasError::Zero("the pre-amplifier tail's unit count"));
+        }
         let mut s = Schematic::new(TOP, &PORTS, tech);
 
-        // INPUT PAIR
+        // PRE-AMPLIFIER
         s.mos("BIAS", &self.bias_diode, ["IBUF2", "IBUF2", "VSS", "VSS"], "takes IBUF2");
+        let pre = &self.preamp;
+        s.mos("PT", &units(&self.bias_diode, pre.tail_units), ["TA", "IBUF2", "VSS", "VSS"], &format!("pre-amplifier tail, {} times IBUF2", pre.tail_units));
+        s.mos("PA1", &pre.pair, ["A1", "INP", "TA", "VSS"], "pre-amplifier pair, INP side");
+        s.mos("PA2", &pre.pair, ["A2", "INN", "TA", "VSS"], "pre-amplifier pair, INN side");
+        s.resistor("RA1", &pre.load, "VDD", "A1", "pre-amplifier load, INP side");
+        s.resistor("RA2", &pre.load, "VDD", "A2", "pre-amplifier load, INN side");
+
+        // CURRENT-MODE PAIR
+        // A2 rises with INP, so it takes INP's place here
         s.mos("TAIL", &units(&self.bias_diode, self.tail_units), ["T", "IBUF2", "VSS", "VSS"], &format!("tail, {} times IBUF2", self.tail_units));
-        s.mos("M1", &self.pair, ["D1", "INP", "T", "VSS"], "pair, INP side");
-        s.mos("M2", &self.pair, ["D2", "INN", "T", "VSS"], "pair, INN side");
-        s.mos("L1", &self.load, ["D1", "D1", "VDD", "VDD"], "load diode, INP side");
-        s.mos("L2", &self.load, ["D2", "D2", "VDD", "VDD"], "load diode, INN side");
+        s.mos("M1", &self.pair, ["D1", "A2", "T", "VSS"], "pair, INP's sense");
+        s.mos("M2", &self.pair, ["D2", "A1", "T", "VSS"], "pair, INN's sense");
+        s.mos("L1", &self.load, ["D1", "D1", "VDD", "VDD"], "load diode, INP's sense");
+        s.mos("L2", &self.load, ["D2", "D2", "VDD", "VDD"], "load diode, INN's sense");
 
         // O AND OB
         s.mos("UO", &self.load, ["O", "D2", "VDD", "VDD"], "pulls O up with INN's current");
@@ -118,6 +144,18 @@ mod tests {
     }
 
     #[test]
+    fn the_preamp_keeps_inp_sense() {
+        let cell = output_buffer().build(&Tech::sg13g2()).unwrap();
+        assert_eq!(device(&cell, "XPA1").nets[..3], ["A1", "INP", "TA"]);
+        assert_eq!(device(&cell, "XPA2").nets[..3], ["A2", "INN", "TA"]);
+        assert_eq!(device(&cell, "XM1").nets[..2], ["D1", "A2"]);
+        assert_eq!(device(&cell, "XM2").nets[..2], ["D2", "A1"]);
+        let load = |side: &str| cell.netlist.devices.iter().filter(|d| d.model == "rppd" && d.nets.contains(&side.to_string())).count();
+        assert_eq!((load("A1"), load("A2")), (1, 1), "one bar of each load ends on its drain");
+        assert!(!cell.netlist.devices.iter().any(|d| d.nets[..2] == ["A1", "A2"] || d.nets[..2] == ["A2", "A1"]));
+    }
+
+    #[test]
     fn out_is_three_inversions_of_o() {
         let cell = output_buffer().build(&Tech::sg13g2()).unwrap();
         let mut net = "O".to_string();
@@ -143,5 +181,11 @@ mod tests {
         let mut b = output_buffer();
         b.tail_units = 0;
         assert_eq!(b.build(&tech).unwrap_err().to_string(), "the buffer tail's unit count must be at least 1");
+        let mut b = output_buffer();
+        b.preamp.tail_units = 0;
+        assert_eq!(b.build(&tech).unwrap_err().to_string(), "the pre-amplifier tail's unit count must be at least 1");
+        let mut b = output_buffer();
+        b.preamp.pair = b.load;
+        assert_eq!(b.build(&tech).unwrap_err().to_string(), "the pre-amplifier pair must be NMOS");
     }
 }

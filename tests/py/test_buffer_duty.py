@@ -22,7 +22,7 @@ def square(period, high, cycles=8, edge=50e-12, start=1e-9):
 def bench_log(cases, supplies=None, extra=()):
     lines = ["Circuit: * run at tt"]
     for c, crossings in enumerate(cases):
-        lines.append(f"case c{c} f 175.15e6 swing 0.15")
+        lines.append(f"case c{c} f 175.15e6 swing 0.08 drop 0.055")
         lines += [f"edge c{c} {pct} {way} {t:.12g}" for pct, way, t in sorted(crossings, key=lambda x: x[2])]
         lines.append(f"supply c{c} {(supplies or {}).get(c, 50.0)}")
     lines += list(extra)
@@ -91,7 +91,7 @@ def test_an_output_that_does_not_toggle_prints_the_failure_and_no_duty():
     assert value(lines, "toggled") == 0
 
 
-@pytest.mark.parametrize("line", ["edge c0 50 up", "edge c0 40 up 1e-9", "edge c0 50 sideways 1e-9", "supply c0", "case c9 f x swing 0.1"])
+@pytest.mark.parametrize("line", ["edge c0 50 up", "edge c0 40 up 1e-9", "edge c0 50 sideways 1e-9", "supply c0", "case c9 f x swing 0.1 drop 0.055", "case c9 f 175.15e6 swing 0.08"])
 def test_a_garbled_line_fails(line):
     with pytest.raises(BufferBenchError, match="unparsed"):
         bd.read_log(bench_log([square(6e-9, 3e-9)], extra=[line]))

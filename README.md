@@ -32,7 +32,7 @@ Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and w
     examples/generation_cost.rs               build, validate and write times of large UnitArrays (`make bench-generation`)
     python/merloom/                           figure arithmetic (figures.py); the XOR (xor.py), guard ring (guard.py), LU.b and wide-metal (rules.py) and pair-symmetry (pair_symmetry.py) checks; the benches' arithmetic (quad_transfer.py, ctl_linearity.py, fc_steps.py, ring_fit.py, bias_start.py, buffer_duty.py, vco_sweep.py), the block's current table for the sizing report (vco_currents.py, which writes doc/vco_currents.csv), the ring's corner table for the sizing report (ring_corners.py, which writes doc/ring_corners.csv), the bench output's path (bench_output.py)
     tests/py/                                 pytest: KLayout read-back, figure arithmetic, sympy cross-check of the sizing
-    benches/                                  signoff benches (quad.sp: the translinear cell; ctl.sp: the control path; fc.sp: the centre trim; ring.sp: the ring; bias.sp: the constant-gm bias and its start on a supply ramp; buffer.sp: the output buffer; sweep.sp: f of the block against VCTL and the FC code; parts.sp: the block's current by part; pwrup.sp: the block's start on a supply ramp); study decks in benches/study/
+    benches/                                  signoff benches (quad.sp: the translinear cell; ctl.sp: the control path; fc.sp: the centre trim; ring.sp: the ring; bias.sp: the constant-gm bias and its start on a supply ramp; buffer.sp: the output buffer; sweep.sp: f of the block against VCTL and the FC code; parts.sp: the block's current by part; pwrup.sp: the block's start on a supply ramp; out.sp: OUT's edges against the ring's); study decks in benches/study/
     tests/cases/                              the project's own test inputs (mos_xor.csv: the XOR case list; review_draw.csv: the survivors of a mismatch draw, run by benches/study/review_draw.py outside CI)
     tests/faults/                             deliberate test bugs, planted by signoff's fault check
     signoff/                                  configurations, the locked limits, the open-items list
@@ -57,20 +57,23 @@ Nothing under build/ is committed.
 
 Every row of the specification and of the project's own configurations. The primitives' rows come
 from the clean-clone CI run ci-17 (`.ci/run` on commit e9cbe44, 2026-12-25, pinned to two cores), the
-VCO's from run top-v1 (`signoff run signoff/vco.toml -j 4` on commit 0c8e9ad), and the block's own
-figures from the runs of doc/vco.md. A row on a cell with no layout is measured on the schematic only,
+VCO's from run top-v2 (`signoff run signoff/vco.toml -j 5`, with the output buffer's pre-amplifier and
+the ring's two-finger pairs), the buffer's duty rows from run buffer-4 (doc/outbuf.md), and the block's
+own figures from the runs of doc/vco.md. A row on a cell with no layout is measured on the schematic only,
 and its schematic figure is given.
 
 | row | cell | figure | limit | value (worst corner or sample) | state |
 |---|---|---|---|---|---|
 | centre | vco | cal.f_centre_mhz | 153.45 to 156.55 MHz | | not built: no cal bench |
-| tune_up, tune_down | vco | cal.tune_up_pct, cal.tune_down_pct | at least 10 % | before trim 9.44 to 10.72 % (sweep, run top-s2) | not built: no cal bench |
-| linearity | vco | cal.lin_err_pct | at most 0.5 % | before trim 0.21 to 0.43 % at LAM 8 (sweep, run top-s2) | not built: no cal bench |
-| supply_current | vco | cal.idd_ua | at most 400 uA | 381.1 at FC 8, ff_hot (sweep, run top-s2) | not built: no cal bench |
+| tune_up, tune_down | vco | cal.tune_up_pct, cal.tune_down_pct | at least 10 % | before trim 11.10 to 12.20 % (sweep, run top-s3) | not built: no cal bench |
+| linearity | vco | cal.lin_err_pct | at most 0.5 % | before trim 0.07 to 0.34 % at LAM 8 (sweep, run top-s3) | not built: no cal bench |
+| supply_current | vco | cal.idd_ua | at most 400 uA | 374.5 at FC 8, ff_hot (sweep, run top-s3) | not built: no cal bench |
 | mc_linearity | vco | cal.lin_ok, 40 samples | mean at least 0.95 | | not built: no cal bench |
-| area | vco | vco.area_um2 | at most 15000 um2 | about 17,800 um2: the devices at 40 % of the drawn area and the plan's routing line (`merloom size`) | not built: no layout |
+| area | vco | vco.area_um2 | at most 15000 um2 | about 18,200 um2: the devices at 40 % of the drawn area and the plan's routing line (`merloom size`) | not built: no layout |
 | va_model | vco | vamodel.max_err_pct | at most 0.5 % | | not built: no Verilog-A view |
-| startup | vco | pwrup.t_start_us | at most 3 us | 1.903 (ff_hot, FC 15) | met on the schematic; layout to come |
+| startup | vco | pwrup.t_start_us | at most 3 us | 1.861 (ff_hot, FC 15) | met on the schematic; layout to come |
+| out_running | vco | out.running | at least 1 | 1 at seven corners and seven points | met on the schematic; layout to come |
+| out_running_samples | vco | out.running, 40 samples at tt and at ff_cold | at least 1 | 1 in all 80 | met on the schematic; layout to come |
 | linearity_stretch, jitter | vco | cal.lin_err_pct, jit.period_jitter_ps | 0.2 %, 1 ps | | stretch, not built |
 | quad_transfer | quad | quad.x_err_pts | at most 1.0 point | 0.614 (extracted) | met |
 | lambda_mismatch | quad | sigma/mean of quad.lambda_code8, 40 samples | at most 0.03 | 0.0153 | met |
@@ -82,13 +85,13 @@ and its schematic figure is given.
 | fc_range | fc_trim | fc.range | at least 1.234 | 1.2756 | met on the schematic |
 | bias_iref_low, bias_iref_high | bias | bias.iref_ua | 1.3 to 5.0 uA | 1.695 to 3.912 | met on the schematic |
 | startup_bias, bias_start | bias | bias.started, bias.t_start_us | 1, at most 2 us | 1, 1.349 | met on the schematic |
-| buffer_duty_low, buffer_duty_high | outbuf | buffer.duty_min_pct, buffer.duty_max_pct | 45 to 55 % | 50.26 to 51.88 | met on the schematic |
-| ring_lambda_low, ring_lambda_high | ring | ring.lambda_opt | 0.5208 to 0.7917 | 0.6829 to 0.6988 | met on the schematic |
-| ring_fc0 | ring | ring.f_fc0_mhz | at most 156.55 MHz | 163.51 | not met, stretch, in signoff/pending |
-| ring_fc15 | ring | ring.f_fc15_mhz | at least 153.45 MHz | 146.13 | not met, stretch, in signoff/pending |
+| buffer_duty_low, buffer_duty_high | outbuf | buffer.duty_min_pct, buffer.duty_max_pct | 45 to 55 % | 50.11 to 52.65 | met on the schematic |
+| ring_lambda_low, ring_lambda_high | ring | ring.lambda_opt | 0.5208 to 0.7917 | 0.6537 to 0.6620 | met on the schematic |
+| ring_fc0 | ring | ring.f_fc0_mhz | at most 156.55 MHz | 163.13 | not met, stretch, in signoff/pending |
+| ring_fc15 | ring | ring.f_fc15_mhz | at least 153.45 MHz | 146.75 | not met, stretch, in signoff/pending |
 
 On the top schematic the centre trim does not reach the window at ff_hot and ff_cold (f at FC 0 is
-158.0 and 159.6 MHz, run top-s2), and the block's current, area and tuning miss the plan's budgets
+157.9 and 159.2 MHz, run top-s3), and the block's current, area and tuning miss the plan's budgets
 (doc/vco.md, section "What misses its line").
 
 What is not built or not met yet is listed, one row each, in signoff/pending, and CI prints it. A

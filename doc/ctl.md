@@ -40,11 +40,12 @@ VGS of a second narrow diode (w 1 um, l 24 um), fed like NC. The cascode's drain
 tail, so it is small. With w 32 um, l 2 um on NC, as the cascodes first were, the tail nodes' capacitance
 bent the block's f against VCTL by about 2 % of centre (design note "VCO top schematic", section "Tail
 cascodes"). The smaller cascode has a higher VGS, which NCT makes up. The figures of runs ctl-r3,
-ctl-budget2 and ctl-7 in this note are of the former cascodes; run c5 of the top's note gives the
-present ones at the seven corners (odd error at most 0.022 %, least margin 8.5 mV).
+ctl-budget2 and ctl-7 in this note are of the former cascodes and of replicas with one-finger pairs.
+Run top-v2 of the top's note gives the present ones at the seven corners: odd error at most 0.022 %,
+least margin 9.5 mV (ss_cold).
 
 The replica stages stand in for the ring: for each stage an early and a late pair at the ring's size
-(two NMOS of w 2 um, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
+(two NMOS of w 4 um in two fingers, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
 l 0.5 um, gates on VSS) hold CM at about 1.12 V at tt, near the ring's output common mode (1.107 V at
 tt, 0.987 V at ss_cold). The pairs' common sources then sit at 0.63 to 0.69 V at tt and move with x
 as the ring's do, which is how the stage tails come to follow x ("Design review of the merloom
@@ -94,7 +95,7 @@ Device sizes (w / l in um, fingers):
 | Q5's tail | | 20 / 4, 5 |
 | tail mirror | unit | 4 / 8 |
 | | output cascode | 4 / 0.5, 2 |
-| replica stage | pair half | 2 / 0.13 |
+| replica stage | pair half | 4 / 0.13, 2 |
 | | load, four | 1 / 0.5 |
 
 ## Voltage budget
@@ -332,8 +333,9 @@ frequency was made.
 - The early tail mirror's output has 14 mV at ss_cold (run ctl-r3). Its drain is one cascode VGS
   below NC, so the margin follows NC's diode and the cascode against the mirror's VDSAT.
 - The tail cascodes' gate NCT is a long diode's VGS, which rises less at -40 C and more at 125 C than
-  the cascodes need, so the mirror outputs keep 8.5 mV at ss_cold and the cascodes 10 mV at ss_hot
-  (run c5 of the top's note). A gate that follows the mirror diode's voltage would win that back.
+  the cascodes need, so the mirror outputs keep 9.5 mV at ss_cold (run top-v2 of the top's note;
+  8.5 mV with one-finger replica pairs, run c5). A gate that follows the mirror diode's voltage would
+  win that back.
 - The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is 1.020 V
   against the ring's 0.987 V (run ctl-budget2), so the cascodes there have about 33 mV less in the
   ring than in the bench. They keep 0.19 V at that corner (run ctl-r3).

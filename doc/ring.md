@@ -33,6 +33,14 @@ Every output node carries an NMOS in inversion for oxide capacitance and an NMOS
 source and body on VSS) for junction capacitance. The buffers' nodes carry smaller ones, and their
 size sets t_int.
 
+The stage pairs have two fingers of w 2 um. At the cold corners with VCTL at 0.45 V the stage's gain
+is least and the ring swings least, and with one finger the pairs' offset (about 8 mV sigma) was a
+large part of it. The block then stopped in 6 of 40 fixed-seed mismatch samples at ff_cold, and its
+outputs sat up to 22 mV apart in others, where the output buffer could no longer follow. Two fingers
+raised the swing there from 0.064 to 0.086 V peak on the nominal block and to at least 0.058 V in
+every sample (bench out, design note "VCO top schematic"). The stage's oxide and junction capacitors
+were made smaller by the pairs' added capacitance, so f at tt stays within 0.3 %.
+
 Ports of ring:
 
 | port | |
@@ -48,14 +56,14 @@ The subcircuits are ring_stage, ring_buf, ring_amp, ring_rsw and ring, from the 
 (src/vco/ring.rs). They are written to build/spice/ring.spice. The ring holds 91 transistors and
 5 rppd bars (3 segments and 2 dummies).
 
-Device sizes (w / l in um, one finger each):
+Device sizes (w / l in um, one finger unless given):
 
 | part | device | size |
 |---|---|---|
-| stage | early and late pairs | 2 / 0.13 |
+| stage | early and late pairs | 4 / 0.13, 2 |
 | | triode loads | 0.7 / 0.5 |
-| | oxide capacitor | 2.7 / 0.8 |
-| | junction capacitor (off) | 8 / 0.13 |
+| | oxide capacitor | 2.4 / 0.8 |
+| | junction capacitor (off) | 6 / 0.13 |
 | buffer | pair | 1 / 0.13 |
 | | tail | 4 / 2 |
 | | triode loads | 0.7 / 0.5 |
@@ -92,28 +100,34 @@ a run, and `merloom size` prints the measured spread from it (below).
 
 ## Results
 
-Run ring-4: `signoff sim signoff/vco.toml ring --schematic -j 2` at commit b944bd7, schematic, seven
-corners, fixed bench currents.
+Run ring-5: `signoff sim signoff/vco.toml ring --schematic -j 3` with the two-finger pairs,
+schematic, seven corners, fixed bench currents.
 
 | corner | t_min (ns) | t_int (ns) | lambda_opt | fit residual (%) | f at x = 0.40 (MHz) | f, FC 0 / 15 (MHz) | f15 / f0 | settling (periods) | supply (uA) | least tail (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.717 | 1.186 | 0.696 | 0.15 | 156.54 | 143.65 / 169.03 | 1.177 | 6 | 144.9 | 0.606 |
-| ss_hot | 3.126 | 1.382 | 0.693 | 0.18 | 135.75 | 124.36 / 146.13 | 1.175 | 6 | 141.6 | 0.482 |
-| ss_cold | 2.653 | 1.147 | 0.698 | 0.13 | 160.82 | 148.48 / 172.62 | 1.163 | 5 | 138.7 | 0.410 |
-| ff_hot | 2.693 | 1.250 | 0.683 | 0.41 | 156.18 | 142.23 / 169.79 | 1.194 | 9 | 150.3 | 0.822 |
-| ff_cold | 2.399 | 1.034 | 0.699 | 0.20 | 177.74 | 163.51 / 191.51 | 1.171 | 6 | 149.5 | 0.741 |
-| sf | 2.691 | 1.167 | 0.698 | 0.11 | 158.23 | 145.25 / 170.82 | 1.176 | 6 | 144.0 | 0.580 |
-| fs | 2.735 | 1.194 | 0.696 | 0.18 | 155.45 | 142.62 / 167.89 | 1.177 | 6 | 145.7 | 0.630 |
+| tt | 2.647 | 1.354 | 0.661 | 0.19 | 156.53 | 143.30 / 169.36 | 1.182 | 6 | 144.9 | 0.633 |
+| ss_hot | 3.042 | 1.562 | 0.661 | 0.21 | 136.07 | 124.38 / 146.75 | 1.180 | 6 | 141.6 | 0.513 |
+| ss_cold | 2.531 | 1.328 | 0.656 | 0.11 | 163.17 | 150.35 / 175.40 | 1.167 | 5 | 138.7 | 0.434 |
+| ff_hot | 2.664 | 1.411 | 0.654 | 0.37 | 154.40 | 140.29 / 168.18 | 1.199 | 7 | 150.1 | 0.853 |
+| ff_cold | 2.332 | 1.191 | 0.662 | 0.11 | 177.83 | 163.13 / 192.06 | 1.177 | 5 | 149.5 | 0.765 |
+| sf | 2.611 | 1.334 | 0.662 | 0.16 | 158.76 | 145.38 / 171.72 | 1.181 | 6 | 144.0 | 0.607 |
+| fs | 2.671 | 1.365 | 0.662 | 0.20 | 155.14 | 141.99 / 167.89 | 1.182 | 6 | 145.7 | 0.656 |
 
 The supply current is the largest of the seven points, at FC code 15, and includes IBUF and I_SW.
-`signoff run signoff/vco.toml --only spec,goals -j 2` on the same netlist gave the same ring figures
-and fails on the goals of ring_fc0 and ring_fc15 only.
+`signoff run signoff/vco.toml -j 5` on the same netlist (run top-v2 of the design note "VCO top
+schematic") printed the same extremes of lambda_opt and of f at the FC ends.
 
-Both lambda rows hold at every corner: lambda_opt spans 0.683 to 0.699 against 0.521 to 0.792.
-The FC rows miss at two corners. f at code 0 is 163.5 MHz at ff_cold (at most 156.55) and f at
-code 15 is 146.1 MHz at ss_hot (at least 153.45). f at the nominal code spans 135.8 to 177.7 MHz,
-a ratio of 1.309, against the drawn trim's 1.276. The end codes span only 1.163 to 1.194 of the
+Both lambda rows hold at every corner: lambda_opt spans 0.654 to 0.662 against 0.521 to 0.792.
+With one finger it spanned 0.683 to 0.699 (run ring-4 at commit b944bd7): the late pairs' larger
+gates slow the buffers, so t_int grew by about 14 % and t_min fell by about 3 %.
+The FC rows miss at two corners. f at code 0 is 163.1 MHz at ff_cold (at most 156.55) and f at
+code 15 is 146.7 MHz at ss_hot (at least 153.45). f at the nominal code spans 136.1 to 177.8 MHz,
+a ratio of 1.307, against the drawn trim's 1.276. The end codes span only 1.167 to 1.199 of the
 current's 1.288, and the trim with the +-1 % window can take a spread of about 1.02 times that.
+
+Runs ring-s1, ring-w, ring-op, ring-b1 and ring-p in the sections below were made on the ring with
+one-finger pairs (w 2 um, stage capacitors 2.7 / 0.8 and 8 / 0.13 um) and were not repeated after the
+pairs were doubled.
 
 ## Why f does not follow the current
 
@@ -233,31 +247,31 @@ committed.
 
 ## Crossings
 
-Run ring-x1: `signoff sim signoff/crossings.toml ring --schematic -j 2` at commit b944bd7 (the
-same netlist as ring-4), fixed bench currents. The run's own tt point repeats ring-4 exactly and is
-left out of the table.
+Run ring-x2: `signoff sim signoff/crossings.toml ring --schematic -j 5` on the netlist of run ring-5,
+fixed bench currents. The run's own tt point repeats ring-5 exactly and is left out of the table.
 
 | crossing | f at x = 0.40, code 8 (MHz) | f, FC 0 / 15 (MHz) | lambda_opt | fit residual (%) | least tail (V) | trim reaches the window |
 |---|---|---|---|---|---|---|
-| ss_cold_hi | 169.03 | 156.33 / 181.17 | 0.700 | 0.16 | 0.637 | yes |
-| ff_hot_lo | 149.52 | 136.12 / 162.47 | 0.685 | 0.36 | 0.598 | yes |
-| ss_bcs_cold_lo | 170.94 | 156.98 / 184.44 | 0.705 | 0.18 | 0.415 | no |
-| ss_bcs_cold_hi | 179.71 | 165.19 / 193.77 | 0.706 | 0.21 | 0.642 | no |
-| ss_bcs_hot_lo | 147.44 | 134.78 / 157.92 | 0.698 | 0.19 | 0.491 | yes |
-| ss_bcs_hot_hi | 155.11 | 140.98 / 168.86 | 0.697 | 0.24 | 0.719 | yes |
-| ff_wcs_cold_lo | 159.08 | 147.01 / 170.59 | 0.693 | 0.12 | 0.512 | yes |
-| ff_wcs_cold_hi | 167.09 | 154.66 / 178.96 | 0.695 | 0.15 | 0.734 | yes |
-| ff_wcs_hot_lo | 136.79 | 125.34 / 147.89 | 0.684 | 0.32 | 0.589 | no |
-| ff_wcs_hot_hi | 142.41 | 130.58 / 153.91 | 0.683 | 0.38 | 0.811 | yes |
+| ss_cold_hi | 171.37 | 158.14 / 184.01 | 0.657 | 0.10 | 0.660 | no |
+| ff_hot_lo | 148.04 | 134.49 / 161.17 | 0.655 | 0.33 | 0.630 | yes |
+| ss_bcs_cold_lo | 173.29 | 158.81 / 187.29 | 0.662 | 0.08 | 0.439 | no |
+| ss_bcs_cold_hi | 182.10 | 167.00 / 196.73 | 0.663 | 0.07 | 0.667 | no |
+| ss_bcs_hot_lo | 147.45 | 134.48 / 158.27 | 0.665 | 0.20 | 0.522 | yes |
+| ss_bcs_hot_hi | 154.87 | 140.45 / 168.92 | 0.665 | 0.23 | 0.749 | yes |
+| ff_wcs_cold_lo | 159.44 | 147.00 / 171.32 | 0.655 | 0.12 | 0.537 | yes |
+| ff_wcs_cold_hi | 167.32 | 154.46 / 179.61 | 0.657 | 0.13 | 0.758 | yes |
+| ff_wcs_hot_lo | 135.87 | 124.23 / 147.15 | 0.653 | 0.32 | 0.620 | no |
+| ff_wcs_hot_hi | 141.29 | 129.27 / 152.98 | 0.654 | 0.36 | 0.842 | no |
 
-lambda_opt spans 0.683 to 0.706, inside the LAM range with a code to spare at every crossing. f at
-the nominal code spans 136.8 to 179.7 MHz (1.314), about the corners' 1.309, and the trim misses
-the window at three crossings, the failure that "Design review of the merloom plan" found there
-(DR-14). f also moves with the supply. From 1.08 V to 1.32 V it rises by 4.1 % (ff_wcs_hot) to
-5.2 % (ss_bcs_hot) between crossings that differ only in the supply, although V_SW is held to VDD.
+lambda_opt spans 0.653 to 0.665, inside the LAM range with a code to spare at every crossing. f at
+the nominal code spans 135.9 to 182.1 MHz (1.340), wider than the corners' 1.307, and the trim misses
+the window at five crossings, the failure that "Design review of the merloom plan" found there
+(DR-14). With one finger the spread was 1.314 and the trim missed at three (run ring-x1 at commit
+b944bd7). f also moves with the supply. From 1.08 V to 1.32 V it rises by 4.0 % (ff_wcs_hot) to
+5.1 % (ss_bcs_cold) between crossings that differ only in the supply, although V_SW is held to VDD.
 The cause was not run down.
 
-`merloom size` prints these spreads from doc/ring_corners.csv, which holds runs ring-4 and ring-x1
+`merloom size` prints these spreads from doc/ring_corners.csv, which holds runs ring-5 and ring-x2
 and names the command that wrote it on its first line.
 
 ## Ring on the bias
@@ -312,7 +326,10 @@ CPU-s against the plan's 4,400. These are scaled figures. The block was not simu
 ## Weak points and what was not run
 
 - The FC rows miss at ss_hot and ff_cold with fixed currents, and f follows the current only as
-  about I^0.65 (f15 / f0 1.163 to 1.194 against 1.288).
+  about I^0.65 (f15 / f0 1.167 to 1.199 against 1.288).
+- The ring swings least at the cold corners with VCTL at 0.45 V: 0.076 V differential peak at
+  ss_cold and 0.080 V at ff_cold over the code ends, and 0.058 V in the worst of 40 samples at
+  ff_cold (bench out, run top-v2). Its gain there was not measured apart from the swing.
 - The swing loop's error reaches -14 mV at ss_hot. Its phase margin was not run, only the BP
   transient after the kick.
 - The node capacitance is gate-heavy (10 : 1), not neutral.

@@ -78,7 +78,8 @@ not committed):
 The block keeps c5. The error is the curvature before trim, at LAM code 8, and the calibration trims
 most of it with the LAM code. The price is margin: the early tail's mirror output at ss_cold keeps
 8.5 mV and the tail cascode at ss_hot 10 mV (run c5, ctl bench), against 14 mV for the old mirror
-output. NCT is a long diode's VGS, which rises less at -40 C and more at 125 C than a cascode's needs,
+output. With the ring's two-finger pairs in the replicas the least margin is 9.5 mV, at ss_cold (run
+top-v2). NCT is a long diode's VGS, which rises less at -40 C and more at 125 C than a cascode's needs,
 so the two ends pull apart. A gate that follows the mirror diode's own voltage would win that margin
 back.
 
@@ -94,93 +95,114 @@ reference runs. The fault startup_removed removes it with the rest of the start-
 
 | corner | FC 0 (us) | FC 15 (us) |
 |---|---|---|
-| tt | 1.194 | 1.140 |
-| ss_cold | 1.714 | 1.559 |
-| ff_hot | 1.853 | 1.903 |
+| tt | 1.175 | 1.130 |
+| ss_cold | 1.661 | 1.540 |
+| ff_hot | 1.821 | 1.861 |
 
 The table gives the time from the start of the 1 us VDD ramp to OUT's 8th cycle (bench pwrup, run
-top-u1). The bench has no initial condition and forces no node, and VCTL and VREF ramp with VDD. A cycle
+top-v2). The bench has no initial condition and forces no node, and VCTL and VREF ramp with VDD. A cycle
 counts once OUT has been above 0.7 VDD, fallen below 0.3 VDD and risen above 0.7 VDD again, so OUT
 riding the ramp is no cycle, and the run stops at the 8th. Under startup_removed the block sees no
-cycle by 3.2 us at tt and ss_cold, and starts by leakage at ff_hot (1.84 and 1.89 us, run top-uf). The
+cycle by 3.2 us at tt and ss_cold, and starts by leakage at ff_hot (1.84 and 1.89 us, run top-uf, on
+the block before the output buffer's pre-amplifier). Run top-v2 runs the fault again, and spec:startup
+fails under it. The
 bias bench's rows still hold with the pull-down: I_REF 1.695 to 3.912 uA, start 0.76 to 1.35 us (run
 top-b1).
 
 ## Results
 
-Bench sweep measures f against VCTL and the FC code at LAM code 8 (run top-s2). Every point of every
-corner oscillates and settles within 7 periods, and f is measured over 4 periods after 8. The bench now
-waits 10 periods, after the crossings below.
+Bench sweep measures f against VCTL and the FC code at LAM code 8 (run top-s3). Every point of every
+corner oscillates and settles within 6 periods, and f is measured over 4 periods after 10.
 
 | corner | f at 0.45 V | f at 0.60 V, FC 8 | f at 0.75 V | FC 0 | FC 15 | end-line error (%) | tune up / down (%) | supply, most (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 172.9 | 157.3 | 141.0 | 144.4 | 169.8 | 0.27 | 9.94 / 10.36 | 241.7 |
-| ss_hot | 157.3 | 143.8 | 129.0 | 132.3 | 153.8 | 0.43 | 9.44 / 10.30 | 251.0 |
-| ss_cold | 157.2 | 142.7 | 127.4 | 131.1 | 154.0 | 0.36 | 10.12 / 10.72 | 151.8 |
-| ff_hot | 188.7 | 172.2 | 155.0 | 158.0 | 186.0 | 0.21 | 9.60 / 9.97 | 381.1 |
-| ff_cold | 191.4 | 173.6 | 155.2 | 159.6 | 187.3 | 0.33 | 10.24 / 10.62 | 308.4 |
-| sf | 175.2 | 159.6 | 143.0 | 146.5 | 172.3 | 0.34 | 9.80 / 10.41 | 231.7 |
-| fs | 171.5 | 155.9 | 139.9 | 143.1 | 168.3 | 0.24 | 9.97 / 10.29 | 270.8 |
+| tt | 176.1 | 157.8 | 139.3 | 144.4 | 170.8 | 0.15 | 11.60 / 11.71 | 237.5 |
+| ss_hot | 160.0 | 144.0 | 127.4 | 132.3 | 154.1 | 0.30 | 11.10 / 11.54 | 255.7 |
+| ss_cold | 161.0 | 144.3 | 126.7 | 132.0 | 156.1 | 0.34 | 11.59 / 12.20 | 152.4 |
+| ff_hot | 192.1 | 172.4 | 153.2 | 157.9 | 186.6 | 0.14 | 11.41 / 11.14 | 374.5 |
+| ff_cold | 194.9 | 173.9 | 152.8 | 159.2 | 188.1 | 0.07 | 12.11 / 12.12 | 239.7 |
+| sf | 178.7 | 160.3 | 141.5 | 146.8 | 173.5 | 0.25 | 11.44 / 11.76 | 235.1 |
+| fs | 174.4 | 156.2 | 138.0 | 143.0 | 169.1 | 0.11 | 11.64 / 11.64 | 239.7 |
 
 Frequencies are in MHz. The end-line error and the tune figures are before trim. f falls as VCTL rises,
 because x, the late pairs' share, rises with VCTL. The tune figures follow the specification's
-definitions. Run top-s2 ran on the netlist before the start-up's pull-down of IREF, which is off once
-the reference runs.
+definitions.
 
-Supply current by part at VCTL 0.60 V and the nominal codes (bench parts, run top-p1), in uA:
+Supply current by part at VCTL 0.60 V and the nominal codes (bench parts, run top-p2), in uA:
 
 | corner | bias | trim | control path | ring | output buffer | block |
 |---|---|---|---|---|---|---|
-| tt | 8.2 | 15.2 | 12.9 | 121.2 | 69.4 | 227.0 |
-| ss_hot | 9.6 | 17.8 | 13.2 | 138.3 | 55.4 | 234.3 |
-| ss_cold | 5.5 | 10.2 | 9.2 | 76.0 | 41.1 | 141.9 |
-| ff_hot | 12.7 | 23.4 | 18.7 | 192.3 | 111.6 | 358.7 |
-| ff_cold | 7.5 | 13.8 | 13.4 | 113.7 | 116.5 | 264.9 |
-| sf | 8.2 | 15.2 | 12.8 | 119.7 | 60.4 | 216.3 |
-| fs | 8.3 | 15.3 | 13.0 | 122.6 | 98.1 | 257.3 |
+| tt | 8.2 | 15.2 | 12.9 | 121.2 | 63.4 | 221.0 |
+| ss_hot | 9.6 | 17.8 | 13.2 | 138.3 | 59.0 | 238.0 |
+| ss_cold | 5.5 | 10.2 | 9.2 | 76.0 | 40.9 | 141.7 |
+| ff_hot | 12.7 | 23.6 | 18.7 | 192.9 | 101.9 | 349.8 |
+| ff_cold | 7.5 | 13.8 | 13.4 | 113.7 | 75.1 | 223.5 |
+| sf | 8.2 | 15.2 | 12.8 | 119.7 | 62.9 | 218.8 |
+| fs | 8.3 | 15.3 | 13.0 | 122.6 | 63.9 | 223.1 |
 
 `merloom size` prints these against the plan's current budget, and the device area of each sub-block
-against its area budget. doc/vco_currents.csv holds the table. It is generated from run top-p1 by
-python/merloom/vco_currents.py. Run top-p1 ran on the same netlist as top-s2.
+against its area budget. doc/vco_currents.csv holds the table. It is generated from run top-p2 by
+python/merloom/vco_currents.py. Runs top-p2, top-s3 and top-v2 ran on the same netlist.
 
 ## Crossings
 
 The short form of bench sweep (`--at short=1`: VCTL 0.45, 0.60 and 0.75 V at FC 8, and FC 0 and 15 at
-0.60 V) ran at the ten crossings of signoff/crossings.toml and at tt (run top-x1, 8 settling periods).
-Its end-line error is the curvature at the middle point alone.
+0.60 V) ran at the ten crossings of signoff/crossings.toml and at tt (run top-x3). Its end-line error
+is the curvature at the middle point alone.
 
 | crossing | FC 8 | FC 0 | FC 15 | curvature (%) | tune up / down (%) | supply, most (uA) |
 |---|---|---|---|---|---|---|
-| ss_cold_hi | 151.5 | 139.3 | 163.3 | 0.29 | 10.09 / 10.67 | 187.1 |
-| ff_hot_lo | 167.9 | 154.1 | 180.1 | 0.51 | 9.12 / 10.14 | 343.1 |
-| ss_bcs_cold_lo | 165.1 | 151.5 | 178.3 | 0.47 | 9.68 / 10.62 | 189.4 |
-| ss_bcs_cold_hi | 175.0 | 160.7 | 188.8 | 0.46 | 9.64 / 10.55 | 221.3 |
+| ss_cold_hi | 152.9 | 140.0 | 165.4 | 0.22 | 11.70 / 12.14 | 173.8 |
+| ff_hot_lo | 166.2 | 152.4 | 178.3 | 0.07 | 11.19 / 11.33 | 344.5 |
+| ss_bcs_cold_lo | 168.2 | 153.8 | 182.1 | 0.46 | 11.28 / 12.19 | 192.3 |
+| ss_bcs_cold_hi | 178.1 | 163.0 | 192.8 | 0.41 | 11.31 / 12.13 | 217.8 |
 | ss_bcs_hot_lo | no figure | | | | | |
-| ss_bcs_hot_hi | 173.5 | 159.0 | 187.3 | 0.37 | 9.36 / 10.10 | 345.4 |
-| ff_wcs_cold_lo | 142.4 | 130.9 | 153.5 | 0.02 | 10.81 / 10.85 | 203.4 |
-| ff_wcs_cold_hi | 151.0 | 138.9 | 162.6 | 0.02 | 10.74 / 10.77 | 301.9 |
-| ff_wcs_hot_lo | 143.7 | 131.8 | 155.2 | 0.14 | 9.83 / 10.10 | 278.1 |
-| ff_wcs_hot_hi | 149.6 | 137.4 | 161.5 | 0.06 | 9.85 / 9.98 | 314.4 |
+| ss_bcs_hot_hi | 175.1 | 160.2 | 189.4 | 0.14 | 11.11 / 11.40 | 349.5 |
+| ff_wcs_cold_lo | 141.8 | 129.9 | 153.3 | 0.10 | 12.50 / 12.30 | 169.4 |
+| ff_wcs_cold_hi | 149.9 | 137.4 | 162.0 | 0.21 | 12.66 / 12.23 | 193.5 |
+| ff_wcs_hot_lo | 142.8 | 130.8 | 154.3 | 0.10 | 11.43 / 11.22 | 276.3 |
+| ff_wcs_hot_hi | 148.7 | 136.3 | 160.7 | 0.17 | 11.43 / 11.09 | 303.7 |
 
-Frequencies are in MHz. At ff_wcs_cold_hi the period settled only after 9 periods in run top-x1, so the
-bench now waits 10, and run top-x2 gave the row above. At ss_bcs_hot_lo the period still drifts by
-about 100 ppm a period after 10 periods (run top-x2): a slow mode, with a time constant of about 3
-periods, follows the kick there. The crossing has no figure, and it is listed. FC 0 is above the window
-at ss_bcs_cold_hi and ss_bcs_hot_hi, as at ff_hot and ff_cold.
+Frequencies are in MHz. At ss_bcs_hot_lo the period settles only after 11 periods, one more than the
+bench waits, so the crossing has no figure, and it is listed. FC 0 is above the window at
+ss_bcs_cold_hi and ss_bcs_hot_hi, as at ff_hot and ff_cold, and FC 15 is 0.1 MHz below it at
+ff_wcs_cold_lo.
+
+## OUT against the ring
+
+Bench out checks that OUT makes one rising edge for every rising zero crossing of the ring's RP - RN.
+Each point starts from its own operating point with the kick of bench sweep, waits 30 ns, and then
+counts both over five of the ring's periods, from a falling crossing of RP - RN to the falling crossing
+after the fifth rising one. A crossing counts once RP - RN has been 2 mV beyond zero the other way.
+The points are VCTL 0.45, 0.60 and 0.75 V at the nominal codes, and VCTL 0.45 V at LAM 0 and 15 and at
+FC 0 and 15, where the ring runs fastest and swings least. out.running is 1 only where the ring made
+its five periods and OUT rose exactly as often at every point. The bench also prints how far the
+ring's outputs sit below VDD and their differential peak, which the output buffer's bench brackets.
+
+| row | where | bound | on the schematic (run top-v2) |
+|---|---|---|---|
+| out_running | the seven corners, seven points each | out.running at least 1 | 1 at every corner and point |
+| out_running_samples | 40 fixed-seed samples at tt and at ff_cold, VCTL 0.45 V, nominal codes | out.running at least 1 | 1 in all 80 samples |
+
+Both rows bind on the block, which has no layout yet, so they stand in signoff/pending, and a goal
+holds each on the schematic. Over the corners the ring's outputs sit 0.054 (ss_cold) to 0.143 V
+(ff_hot) below VDD, with a differential peak of 0.076 (ss_cold) to 0.252 V (ff_hot). In the samples
+the least peak is 0.112 V at tt and 0.058 V at ff_cold.
 
 ## What misses its line
 
-- Centre trim: f at FC 0 is 158.0 MHz at ff_hot and 159.6 MHz at ff_cold, above 156.55 MHz, so those
-  corners cannot reach the window, nor can the crossings ss_bcs_cold_hi and ss_bcs_hot_hi. f at FC 15 is 153.8 and 154.0 MHz at ss_hot and ss_cold, inside it
-  with no code to spare.
-- Supply current: 358.7 uA at ff_hot at FC 8 (the budget asks 300 uA at the code nearest 155 MHz). The
-  output buffer takes 41 to 117 uA against its 60 uA line, and the ring, bias and trim take 228 uA at
-  ff_hot against 210.
-- Area: 4,500 um2 of gate, 1,560 um2 of rppd and 2,028 um2 of cap_cmim. At 40 % devices that is
-  15,149 um2 before the top's routing, against the sub-blocks' 10,300 um2. The control path (7,600
-  against 3,000) and the FC trim (4,267 against 1,500) are over.
-- Tuning: 9.4 to 10.7 % before trim at LAM 8, short of the 11.5 % that the plan's review asks at the
-  picked lambda (R4-4).
+- Centre trim: f at FC 0 is 157.9 MHz at ff_hot and 159.2 MHz at ff_cold, above 156.55 MHz, so those
+  corners cannot reach the window, nor can the crossings ss_bcs_cold_hi and ss_bcs_hot_hi. f at FC 15
+  is 154.1 and 156.1 MHz at ss_hot and ss_cold, and 153.3 MHz at the crossing ff_wcs_cold_lo, 0.1 MHz
+  below the window.
+- Supply current: 349.8 uA at ff_hot at FC 8 (the budget asks 300 uA at the code nearest 155 MHz). The
+  output buffer takes 40.9 to 101.9 uA against its 60 uA line, and the ring, bias and trim take 229 uA
+  at ff_hot against 210.
+- Area: 4,512 um2 of gate, 1,704 um2 of rppd and 2,028 um2 of cap_cmim. At 40 % devices that is
+  15,541 um2 before the top's routing, against the sub-blocks' 10,300 um2. The control path (7,600
+  against 3,000), the FC trim (4,267 against 1,500) and the output buffer (451 against 300) are over.
+- Tuning: 11.1 to 12.2 % before trim at LAM 8, which meets the row's 10 % but not at every corner the
+  11.5 % that the plan's review asks at the picked lambda (R4-4).
 
 These stand in signoff/pending, and they are closed before any layout.
 
@@ -200,3 +222,7 @@ These stand in signoff/pending, and they are closed before any layout.
 | top-b1 | `signoff sim signoff/vco.toml bias --schematic -j 2` with the pull-down | the bias rows hold |
 | top-x1 | `signoff sim signoff/crossings.toml sweep --schematic --at short=1 -j 4`, 8 settling periods | ten crossings and tt |
 | top-x2 | the same with 10 settling periods, `--corner ff_wcs_cold_hi,ss_bcs_hot_lo` | the two crossings that did not settle |
+| top-v2 | `signoff run signoff/vco.toml -j 5`, with the output buffer's pre-amplifier and the ring's two-finger pairs | every row, goal and fault of the configuration; benches out and pwrup |
+| top-s3 | `signoff sim signoff/vco.toml sweep --schematic -j 3`, the same netlist | seven corners |
+| top-p2 | `signoff sim signoff/vco.toml parts --schematic -j 7`, the same netlist | seven corners |
+| top-x3 | `signoff sim signoff/crossings.toml sweep --schematic --at short=1 -j 5`, the same netlist | ten crossings and tt |
