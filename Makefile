@@ -13,7 +13,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MERLOOM := $(CARGO_TARGET_DIR)/debug/merloom
 
-.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-rules check-pairs extract signoff bench-generation clean
+.PHONY: all deps tools venv views bare rust size test test-sizing cargo-test pytest check check-xor check-guard check-rules check-pairs extract signoff bench-generation bench-out clean
 
 all: deps views bare size
 
@@ -96,6 +96,14 @@ test: deps views cargo-test pytest check signoff
 # checks none of them, so it is not part of `make test`.
 bench-generation:
 	cargo run --release --quiet --example generation_cost
+
+# CPU time of bench out on the block at tt: the seven points of row out_running, then the one point of
+# a sample of out_running_samples. GNU time counts ngspice's CPU, because signoff waits for it.
+bench-out: views
+	/usr/bin/time -f "bench out, tt, seven points: %U s user, %S s system" \
+	  signoff sim signoff/vco.toml out --schematic --corner tt --samples 0 -j 1 > /dev/null
+	/usr/bin/time -f "bench out, tt, one point: %U s user, %S s system" \
+	  signoff sim signoff/vco.toml out --schematic --corner tt --samples 0 --at points=1 -j 1 > /dev/null
 
 clean:
 	rm -rf build

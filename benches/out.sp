@@ -4,8 +4,8 @@
 .param lam_code = 8
 .param fc_code = 8
 .param points = 7   $ 1: vctl_lo at the nominal codes only, for the mismatch samples
-.param t_settle = 30n
-.param periods = 5
+.param t_settle = 20n
+.param periods = 4
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
@@ -58,7 +58,7 @@ set npv = $&npoints
 set tsv = $&tsettle
 set perv = $&nper
 
-* the slowest corner runs at about 130 MHz: settling and six of its periods
+* settling, then the counted periods and one and a half more at 8 ns, the slowest period of the block (126.7 MHz)
 let tstop = tsettle + (nper + 1.5) * 8e-9
 set tstopv = $&tstop
 set runningv = 1
@@ -97,7 +97,7 @@ foreach k 0 1 2 3 4 5 6
     let level = $supv * (floor($fcode / 2 ^ $bit) - 2 * floor($fcode / 2 ^ ($bit + 1)))
     alter vf{$bit} dc = $&level
   end
-  tran 50p $tstopv 0 50p
+  tran 100p $tstopv 0 100p
 
   * The window runs from the ring's first falling zero crossing after settling to its falling
   * crossing after the given number of rising ones. OUT rises within half a period of each rising

@@ -739,7 +739,7 @@ The project's own findings
      - OUT stuck while the ring ran: fs at VCTL 0.45 V, mismatch samples at tt and ff_cold.
      - high
      - A pre-amplifier in the buffer, and two-finger ring pairs.
-     - rows out_running, out_running_samples (run top-v2)
+     - rows out_running, out_running_samples (run top-o3)
      - closed on the schematic
 
 Runs named in the table
@@ -936,7 +936,7 @@ Runs named in the table
      - current per W/L over the 16 um / 1 um unit: 2 um finger 1.17 to 1.34, 16 um / 8 um device 1.37 to
        1.55, 8 units in series 0.967 to 0.991
    * - top-dc, top-s1, top-s2, top-s3, top-p1, top-p2, top-u0, top-u1, top-uf, top-b1, top-x1 to top-x3,
-       top-v2, ring-c1, c1 to c5
+       top-v2, top-o3, ring-c1, c1 to c5
      - the top schematic's runs, listed with their commands in the design note "VCO top schematic",
        section "Runs"
      - as the rows above give them

@@ -46,10 +46,10 @@ def test_out_that_follows_the_ring(tmp_path):
     f = run(tmp_path)
     assert f["running"] == 1
     for p in range(7):
-        assert f[f"pt{p}_ring_rises"] == 5
-        assert f[f"pt{p}_out_rises"] == 5
+        assert f[f"pt{p}_ring_rises"] == 4
+        assert f[f"pt{p}_out_rises"] == 4
 
-    # by hand: RP and RN sit 1.2 - 1.1 V below VDD, and RP - RN peaks at 0.1 V
+    # from the stand-in's sines: RP and RN sit 1.2 - 1.1 V below VDD, and RP - RN peaks at 0.1 V
     assert f["pt0_cm_drop"] == pytest.approx(0.1, rel=1e-3)
     assert f["pt0_ring_peak"] == pytest.approx(0.1, rel=1e-2)
     assert (f["pt1_vctl"], f["pt2_vctl"]) == (pytest.approx(0.6), pytest.approx(0.75))
@@ -57,15 +57,15 @@ def test_out_that_follows_the_ring(tmp_path):
 
 
 def test_a_missing_out_edge_fails(tmp_path):
-    f = run(tmp_path, hole=(7 * PERIOD, 8.2 * PERIOD))
-    assert f["pt0_out_rises"] == 4
+    f = run(tmp_path, hole=(5.8 * PERIOD, 6.7 * PERIOD))
+    assert f["pt0_out_rises"] == 3
     assert f["running"] == 0
 
 
 def test_an_extra_out_edge_fails(tmp_path):
     # OUT is low in the second half of each period, where the glitch adds a rising edge
-    f = run(tmp_path, glitch=7.6 * PERIOD)
-    assert f["pt0_out_rises"] == 6
+    f = run(tmp_path, glitch=5.6 * PERIOD)
+    assert f["pt0_out_rises"] == 5
     assert f["running"] == 0
 
 
@@ -73,7 +73,7 @@ def test_an_extra_out_edge_fails(tmp_path):
 def test_the_ring_counts_just_past_its_two_millivolts(tmp_path, peak, counted):
     # RP - RN peaks at peak on each side, against the bench's 2 mV beyond zero
     f = run(tmp_path, points=1, peak=peak)
-    assert f["pt0_ring_rises"] == (5 if counted else 0)
+    assert f["pt0_ring_rises"] == (4 if counted else 0)
     assert f["running"] == (1 if counted else 0)
 
 

@@ -12,6 +12,7 @@ an unbalanced weak-inversion translinear cell, the column quantizer of an image 
 | `make size` | prints the sizing report (`merloom size`). Its planned part gives lambda by eqn. 11 of "Interpolating ring VCO with V-to-f linearity compensation" (McNeill), and tune and end-line error at every LAM code of the drawn translinear cell over the control window (VCTL 0.45 to 0.75 V), with the FC range. Its measured part gives the ring's spread of f and lambda_opt over the corners and crossings of doc/ring_corners.csv, which must hold every corner of the VCO's specification. Its budget part gives the device area of each sub-block from the generated netlists and the supply current of each part from doc/vco_currents.csv against the plan's budgets. `merloom size --json` prints the planned and measured parts as JSON |
 | `make check` | the drawing checks: the drawn MOS against the kit's PCell by XOR (`check-xor`), the guard rings of the cells in signoff/guarded.txt (`check-guard`), LU.b and the wide-metal space of every gallery cell (`check-rules`), and the extracted wire capacitance of the matched nets in signoff/matched_pairs.txt (`check-pairs`, after a `signoff run --only pex`) |
 | `make bench-generation` | builds NMOS UnitArrays of 64, 512 and 4096 units, validates them and writes their views into memory (cargo example generation_cost, release build); prints the times and the 4096-to-512 ratio, and checks no time |
+| `make bench-out` | runs bench out on the block at tt, its seven points and then one point, single-threaded, and prints the CPU time of each: the cost of rows out_running and out_running_samples (doc/vco.md) |
 | `make test` | cargo test, pytest, `make check`, and `signoff run` on signoff/primitives.toml and signoff/vco.toml; fails on any failed check and on SIGNOFF FAIL or ERROR |
 
 Every target exports PDK=ihp-sg13g2. The machine's default kit is another, and with it the kit's
@@ -72,8 +73,8 @@ and its schematic figure is given.
 | area | vco | vco.area_um2 | at most 15000 um2 | about 18,200 um2: the devices at 40 % of the drawn area and the plan's routing line (`merloom size`) | not built: no layout |
 | va_model | vco | vamodel.max_err_pct | at most 0.5 % | | not built: no Verilog-A view |
 | startup | vco | pwrup.t_start_us | at most 3 us | 1.861 (ff_hot, FC 15) | met on the schematic; layout to come |
-| out_running | vco | out.running | at least 1 | 1 at seven corners and seven points | met on the schematic; layout to come |
-| out_running_samples | vco | out.running, 40 samples at tt and at ff_cold | at least 1 | 1 in all 80 | met on the schematic; layout to come |
+| out_running | vco | out.running | at least 1 | 1 at seven corners and seven points (run top-o3) | met on the schematic; layout to come |
+| out_running_samples | vco | out.running, 40 samples at tt and at ff_cold | at least 1 | 1 in all 80 (run top-o3) | met on the schematic; layout to come |
 | linearity_stretch, jitter | vco | cal.lin_err_pct, jit.period_jitter_ps | 0.2 %, 1 ps | | stretch, not built |
 | quad_transfer | quad | quad.x_err_pts | at most 1.0 point | 0.614 (extracted) | met |
 | lambda_mismatch | quad | sigma/mean of quad.lambda_code8, 40 samples | at most 0.03 | 0.0153 | met |

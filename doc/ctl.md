@@ -333,9 +333,8 @@ frequency was made.
 - The early tail mirror's output has 14 mV at ss_cold (run ctl-r3). Its drain is one cascode VGS
   below NC, so the margin follows NC's diode and the cascode against the mirror's VDSAT.
 - The tail cascodes' gate NCT is a long diode's VGS, which rises less at -40 C and more at 125 C than
-  the cascodes need, so the mirror outputs keep 9.5 mV at ss_cold (run top-v2 of the top's note;
-  8.5 mV with one-finger replica pairs, run c5). A gate that follows the mirror diode's voltage would
-  win that back.
+  the cascodes need, so the mirror outputs keep 9.5 mV at ss_cold (run top-v2 of the top's note). A
+  gate that follows the mirror diode's voltage would win that back.
 - The replicas' CM is held by triode loads, not by the ring's swing loop. At ss_cold it is 1.020 V
   against the ring's 0.987 V (run ctl-budget2), so the cascodes there have about 33 mV less in the
   ring than in the bench. They keep 0.19 V at that corner (run ctl-r3).

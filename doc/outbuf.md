@@ -1,14 +1,15 @@
 # Output buffer
 
 The output buffer turns the ring's differential output into a CMOS clock on OUT. The ring's outputs
-sit close to VDD, 0.054 to 0.143 V below it (bench out, run top-v2), because its loads are triode PMOS
+sit close to VDD, 0.054 to 0.143 V below it (bench out, run top-o3), because its loads are triode PMOS
 devices that drop only the swing. A pair with PMOS diode loads has no room there, so the buffer has
 two stages.
 
 The pre-amplifier is an NMOS pair (w 2 um, l 0.5 um) with a tail of 10 uA and a load of four rppd bars
 (about 50 kohm at tt) on each side. At balance each load carries 5 uA and drops about 0.25 V, and
-the pair's gain, gm R, is about 7 by hand at tt with the pair in weak inversion. The drop is the
-bias's current times rppd, as the ring's V_SW is, so it follows the corners as V_SW does.
+the pair's gain, gm R, comes to about 7 at tt for the pair in weak inversion (5 uA over n U_T, times
+50 kohm). The drop is the bias's current times rppd, as the ring's V_SW is, so it follows the corners
+as V_SW does.
 The pair is narrow, because its drain now swings and its gate-drain capacitance loads the ring's last
 stage through the Miller effect.
 
@@ -54,7 +55,7 @@ Every inverter has l 0.13 um.
 benches/buffer.sp drives INP and INN with sines whose common mode sits a fixed drop below VDD, and
 feeds IBUF2 from a 2 uA source. OUT drives cout. The drops, 0.05 and 0.15 V, and the differential
 peak-to-peak swings, 0.08 and 0.52 V, bracket what the ring gives in bench out over every corner, the
-control window, the code ends and the mismatch samples (run top-v2: 0.054 to 0.143 V below VDD, and a
+control window, the code ends and the mismatch samples (run top-o3: 0.054 to 0.143 V below VDD, and a
 differential peak of 0.058 to 0.252 V). Eight cases are run at each corner: 134.85 and 175.15 MHz (155 MHz -+13 %), each
 swing and each drop. For each case the deck prints every crossing of 10, 50 and 90 % of VDD,
 interpolated between the 20 ps time points, and the cell's average supply current over 40 to 80 ns.
@@ -117,7 +118,7 @@ cross-coupled pair, and must be made again if the cell changes.
 ## Mismatch
 
 On the block, OUT follows the ring in every one of 40 fixed-seed samples at tt and at ff_cold with
-VCTL at 0.45 V (row out_running_samples, run top-v2). The buffer's own bench with the same seeds
+VCTL at 0.45 V (row out_running_samples, run top-o3). The buffer's own bench with the same seeds
 (run buffer-m2, `signoff sim signoff/vco.toml buffer --schematic --corner tt,ff_cold --samples 40`)
 toggles in every sample and case, but its duty cycle spreads:
 

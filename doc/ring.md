@@ -33,13 +33,12 @@ Every output node carries an NMOS in inversion for oxide capacitance and an NMOS
 source and body on VSS) for junction capacitance. The buffers' nodes carry smaller ones, and their
 size sets t_int.
 
-The stage pairs have two fingers of w 2 um. At the cold corners with VCTL at 0.45 V the stage's gain
-is least and the ring swings least, and with one finger the pairs' offset (about 8 mV sigma) was a
-large part of it. The block then stopped in 6 of 40 fixed-seed mismatch samples at ff_cold, and its
-outputs sat up to 22 mV apart in others, where the output buffer could no longer follow. Two fingers
-raised the swing there from 0.064 to 0.086 V peak on the nominal block and to at least 0.058 V in
-every sample (bench out, design note "VCO top schematic"). The stage's oxide and junction capacitors
-were made smaller by the pairs' added capacitance, so f at tt stays within 0.3 %.
+The stage pairs have two fingers of w 2 um. At the cold corners with VCTL at 0.45 V the ring swings
+least, and there the pairs' offset decides whether the ring keeps running and whether its outputs
+stay close enough together for the output buffer. With one finger the block stopped in 6 of 40
+fixed-seed samples at ff_cold. With two, the differential peak there is 0.086 V on the nominal block
+and at least 0.058 V in every sample (bench out, design note "VCO top schematic"). The stage's oxide
+and junction capacitors are smaller by the pairs' added capacitance.
 
 Ports of ring:
 
@@ -118,8 +117,6 @@ The supply current is the largest of the seven points, at FC code 15, and includ
 schematic") printed the same extremes of lambda_opt and of f at the FC ends.
 
 Both lambda rows hold at every corner: lambda_opt spans 0.654 to 0.662 against 0.521 to 0.792.
-With one finger it spanned 0.683 to 0.699 (run ring-4 at commit b944bd7): the late pairs' larger
-gates slow the buffers, so t_int grew by about 14 % and t_min fell by about 3 %.
 The FC rows miss at two corners. f at code 0 is 163.1 MHz at ff_cold (at most 156.55) and f at
 code 15 is 146.7 MHz at ss_hot (at least 153.45). f at the nominal code spans 136.1 to 177.8 MHz,
 a ratio of 1.307, against the drawn trim's 1.276. The end codes span only 1.167 to 1.199 of the
@@ -266,8 +263,7 @@ fixed bench currents. The run's own tt point repeats ring-5 exactly and is left 
 lambda_opt spans 0.653 to 0.665, inside the LAM range with a code to spare at every crossing. f at
 the nominal code spans 135.9 to 182.1 MHz (1.340), wider than the corners' 1.307, and the trim misses
 the window at five crossings, the failure that "Design review of the merloom plan" found there
-(DR-14). With one finger the spread was 1.314 and the trim missed at three (run ring-x1 at commit
-b944bd7). f also moves with the supply. From 1.08 V to 1.32 V it rises by 4.0 % (ff_wcs_hot) to
+(DR-14). f also moves with the supply. From 1.08 V to 1.32 V it rises by 4.0 % (ff_wcs_hot) to
 5.1 % (ss_bcs_cold) between crossings that differ only in the supply, although V_SW is held to VDD.
 The cause was not run down.
 
@@ -329,7 +325,7 @@ CPU-s against the plan's 4,400. These are scaled figures. The block was not simu
   about I^0.65 (f15 / f0 1.167 to 1.199 against 1.288).
 - The ring swings least at the cold corners with VCTL at 0.45 V: 0.076 V differential peak at
   ss_cold and 0.080 V at ff_cold over the code ends, and 0.058 V in the worst of 40 samples at
-  ff_cold (bench out, run top-v2). Its gain there was not measured apart from the swing.
+  ff_cold (bench out, run top-o3). Its gain there was not measured apart from the swing.
 - The swing loop's error reaches -14 mV at ss_hot. Its phase margin was not run, only the BP
   transient after the kick.
 - The node capacitance is gate-heavy (10 : 1), not neutral.

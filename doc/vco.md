@@ -171,15 +171,15 @@ ff_wcs_cold_lo.
 ## OUT against the ring
 
 Bench out checks that OUT makes one rising edge for every rising zero crossing of the ring's RP - RN.
-Each point starts from its own operating point with the kick of bench sweep, waits 30 ns, and then
-counts both over five of the ring's periods, from a falling crossing of RP - RN to the falling crossing
-after the fifth rising one. A crossing counts once RP - RN has been 2 mV beyond zero the other way.
+Each point starts from its own operating point with the kick of bench sweep, waits 20 ns, and then
+counts both over four of the ring's periods, from a falling crossing of RP - RN to the falling crossing
+after the fourth rising one. The step is at most 100 ps. A crossing counts once RP - RN has been 2 mV beyond zero the other way.
 The points are VCTL 0.45, 0.60 and 0.75 V at the nominal codes, and VCTL 0.45 V at LAM 0 and 15 and at
 FC 0 and 15, where the ring runs fastest and swings least. out.running is 1 only where the ring made
-its five periods and OUT rose exactly as often at every point. The bench also prints how far the
+its four periods and OUT rose exactly as often at every point. The bench also prints how far the
 ring's outputs sit below VDD and their differential peak, which the output buffer's bench brackets.
 
-| row | where | bound | on the schematic (run top-v2) |
+| row | where | bound | on the schematic (run top-o3) |
 |---|---|---|---|
 | out_running | the seven corners, seven points each | out.running at least 1 | 1 at every corner and point |
 | out_running_samples | 40 fixed-seed samples at tt and at ff_cold, VCTL 0.45 V, nominal codes | out.running at least 1 | 1 in all 80 samples |
@@ -187,7 +187,11 @@ ring's outputs sit below VDD and their differential peak, which the output buffe
 Both rows bind on the block, which has no layout yet, so they stand in signoff/pending, and a goal
 holds each on the schematic. Over the corners the ring's outputs sit 0.054 (ss_cold) to 0.143 V
 (ff_hot) below VDD, with a differential peak of 0.076 (ss_cold) to 0.252 V (ff_hot). In the samples
-the least peak is 0.112 V at tt and 0.058 V at ff_cold.
+the least peak is 0.111 V at tt and 0.058 V at ff_cold.
+
+`make bench-out` gives the bench's cost at tt: 58 CPU-s for the seven points and 10 CPU-s for the one
+point of a sample (run bo-2). Seven corners of seven points and 80 sample points therefore take about
+1,200 CPU-s of the vco run in CI.
 
 ## What misses its line
 
@@ -226,3 +230,5 @@ These stand in signoff/pending, and they are closed before any layout.
 | top-s3 | `signoff sim signoff/vco.toml sweep --schematic -j 3`, the same netlist | seven corners |
 | top-p2 | `signoff sim signoff/vco.toml parts --schematic -j 7`, the same netlist | seven corners |
 | top-x3 | `signoff sim signoff/crossings.toml sweep --schematic --at short=1 -j 5`, the same netlist | ten crossings and tt |
+| top-o3 | `signoff sim signoff/vco.toml out --schematic -j 8`, the same netlist, bench out with 20 ns of settling and four periods | both rows of bench out |
+| bo-2 | `taskset -c 4 make bench-out` | 58.33 and 10.27 CPU-s of user time |
