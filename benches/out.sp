@@ -100,8 +100,8 @@ foreach k 0 1 2 3 4 5 6
   tran 100p $tstopv 0 100p
 
   * The window runs from the ring's first falling zero crossing after settling to its falling
-  * crossing after the given number of rising ones. OUT rises within half a period of each rising
-  * crossing of the ring, so a buffer that follows makes exactly as many rising edges in it.
+  * crossing after the given number of rising ones. A buffer that follows, with a delay under one
+  * period, makes exactly as many rising edges in it.
   * A ring crossing counts only after vd has been beyond 2 mV the other way.
   let vd = v(xdut.rp) - v(xdut.rn)
   let vo = v(out)

@@ -98,8 +98,9 @@ On the top schematic the centre trim does not reach the window at ff_hot and ff_
 What is not built or not met yet is listed, one row each, in signoff/pending, and CI prints it. A
 `signoff run` writes its verdict, figures and checks to build/signoff/NAME/report.json, and the tables
 of every row at every corner to spec/table.md and spec/values.csv. `signoff sim` writes the same files
-for one bench. `make test` took 1280 s in run ci-18 (`.ci/run` on a clean clone of commit 477cb42,
-pinned to two cores of an otherwise quiet machine). The vco run takes most of it, with the block's
-power-up bench at three corners and two codes, and again under the start-up fault.
+for one bench. `make test` took 2338 s in run ci-29b (`.ci/run` on a clean clone of commit 5c4cde0,
+pinned to two cores of an otherwise quiet machine). The vco run takes most of it: its spec check took
+1381 s, with bench out's 49 corner points and 80 sample points, and its fault check 657 s, with the
+block's power-up bench again under the start-up fault.
 
 The gallery cells and their figures are in doc/primitives.md.
