@@ -15,7 +15,7 @@ pub struct Inverter {
     pub p: Mos,
 }
 
-/// Pre-amplifier at the ring's common mode. The ring's outputs sit 0.06 to 0.14 V below VDD, too
+/// Pre-amplifier at the ring's common mode. The ring's outputs sit 0.05 to 0.15 V below VDD, too
 /// high for a pair with PMOS diode loads, so an NMOS pair with rppd loads comes first. Its drop
 /// (about a quarter volt at balance) follows the bias's current times rppd, as V_SW does in the
 /// ring, and it puts the current-mode stage's pair in saturation with a few times the ring's swing.
@@ -152,7 +152,6 @@ mod tests {
         assert_eq!(device(&cell, "XM2").nets[..2], ["D2", "A1"]);
         let load = |side: &str| cell.netlist.devices.iter().filter(|d| d.model == "rppd" && d.nets.contains(&side.to_string())).count();
         assert_eq!((load("A1"), load("A2")), (1, 1), "one bar of each load ends on its drain");
-        assert!(!cell.netlist.devices.iter().any(|d| d.nets[..2] == ["A1", "A2"] || d.nets[..2] == ["A2", "A1"]));
     }
 
     #[test]

@@ -45,8 +45,8 @@ Run top-v2 of the top's note gives the present ones at the seven corners: odd er
 least margin 9.5 mV (ss_cold).
 
 The replica stages stand in for the ring: for each stage an early and a late pair at the ring's size
-(two NMOS of w 4 um in two fingers, l 0.13 um each) with gates and drains on CM. Four PMOS loads in triode (w 1 um,
-l 0.5 um, gates on VSS) hold CM at about 1.12 V at tt, near the ring's output common mode (1.107 V at
+(two NMOS of w 4 um in two fingers, l 0.13 um each) with gates and drains on CM. Four PMOS loads in
+triode (w 1 um, l 0.5 um, gates on VSS) hold CM at about 1.12 V at tt, near the ring's output common mode (1.107 V at
 tt, 0.987 V at ss_cold). The pairs' common sources then sit at 0.63 to 0.69 V at tt and move with x
 as the ring's do, which is how the stage tails come to follow x ("Design review of the merloom
 plan", DR-15).
